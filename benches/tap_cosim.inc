@@ -1,0 +1,82 @@
+* set by the deck: tap_start (s, first sdi bit), tap_word (0 to 127, {sel[1:0], trim[4:0]}, trim in two's complement)
+
+* compiled register, written by the build next to the .vvp
+.include ../build/tap/hemcurve_tap_model.inc
+
+.param tap_period = 1u
+.param tap_edge = 2n
+
+* a word outside 0 to 127, or not an integer, turns the bits into nan, which stops the deck at the sdi source.
+.param tap_word_checked = {(tap_word >= 0 && tap_word <= 127 && tap_word == floor(tap_word)) ? tap_word : 1 / 0}
+
+* word bits in shift order, sel[1] first
+.param tap_bit6 = {floor(tap_word_checked / 64) - 2 * floor(tap_word_checked / 128)}
+.param tap_bit5 = {floor(tap_word_checked / 32) - 2 * floor(tap_word_checked / 64)}
+.param tap_bit4 = {floor(tap_word_checked / 16) - 2 * floor(tap_word_checked / 32)}
+.param tap_bit3 = {floor(tap_word_checked / 8) - 2 * floor(tap_word_checked / 16)}
+.param tap_bit2 = {floor(tap_word_checked / 4) - 2 * floor(tap_word_checked / 8)}
+.param tap_bit1 = {floor(tap_word_checked / 2) - 2 * floor(tap_word_checked / 4)}
+.param tap_bit0 = {tap_word_checked - 2 * floor(tap_word_checked / 2)}
+
+* stimulus shapes, 0 to 1
+* icarus misses a reset that is already low at time zero, so the clock runs throughout and clocks the reset in once vdd_logic is up.
+* rst_n rises two periods before the first bit, so tap_start must be at least 2 us after vdd_logic is up.
+vtap_clk_shape tap_clk_shape 0 pulse(0 1 {tap_start + tap_period / 2 - tap_period * floor(tap_start / tap_period)}
++ {tap_edge} {tap_edge} {tap_period / 2 - tap_edge} {tap_period})
+vtap_rst_shape tap_rst_shape 0 pwl(0 0 {tap_start - 2 * tap_period} 0 {tap_start - 2 * tap_period + tap_edge} 1)
+vtap_sdi_shape tap_sdi_shape 0 pwl(0 0
++ {tap_start} 0 {tap_start + tap_edge} {tap_bit6}
++ {tap_start + 1 * tap_period} {tap_bit6} {tap_start + 1 * tap_period + tap_edge} {tap_bit5}
++ {tap_start + 2 * tap_period} {tap_bit5} {tap_start + 2 * tap_period + tap_edge} {tap_bit4}
++ {tap_start + 3 * tap_period} {tap_bit4} {tap_start + 3 * tap_period + tap_edge} {tap_bit3}
++ {tap_start + 4 * tap_period} {tap_bit3} {tap_start + 4 * tap_period + tap_edge} {tap_bit2}
++ {tap_start + 5 * tap_period} {tap_bit2} {tap_start + 5 * tap_period + tap_edge} {tap_bit1}
++ {tap_start + 6 * tap_period} {tap_bit1} {tap_start + 6 * tap_period + tap_edge} {tap_bit0}
++ {tap_start + 7 * tap_period} {tap_bit0} {tap_start + 7 * tap_period + tap_edge} 0)
+vtap_load_shape tap_load_shape 0 pwl(0 0 {tap_start + 7 * tap_period} 0 {tap_start + 7 * tap_period + tap_edge} 1
++ {tap_start + 8 * tap_period} 1 {tap_start + 8 * tap_period + tap_edge} 0)
+
+* pins at vdd_logic level
+btap_clk tap_clk vss v = v(vdd_logic) * v(tap_clk_shape)
+btap_sdi tap_sdi vss v = v(vdd_logic) * v(tap_sdi_shape)
+btap_load tap_load vss v = v(vdd_logic) * v(tap_load_shape)
+btap_rst_n tap_rst_n_drive vss v = v(vdd_logic) * v(tap_rst_shape)
+rtap_rst_n tap_rst_n_drive tap_rst_n 2k
+ctap_rst_n tap_rst_n vss 20f
+
+* register in icarus
+* in_low equals in_high, so an edge never passes through x, which icarus would take as an extra clock edge.
+.model tap_adc adc_bridge in_low = 0.5 in_high = 0.5
+atap_in [tap_clk tap_rst_n tap_sdi tap_load] [tap_clk_d tap_rst_n_d tap_sdi_d tap_load_d] tap_adc
+* ivlng takes the module's ports in declaration order, inputs then outputs, and every bus msb first.
+atap_dut [tap_clk_d tap_rst_n_d tap_sdi_d tap_load_d]
++ [tap_sdo_d tap_trim4_d tap_trim3_d tap_trim2_d tap_trim1_d tap_trim0_d tap_sel1_d tap_sel0_d] tap_register
+
+* outputs at vdd_logic level, 2k and 20f
+.model tap_dac dac_bridge out_low = 0 out_high = 1 out_undef = 0.5 t_rise = 2n t_fall = 2n
+atap_out [tap_trim0_d tap_trim1_d tap_trim2_d tap_trim3_d tap_trim4_d tap_sel0_d tap_sel1_d tap_sdo_d]
++ [tap_trim0_shape tap_trim1_shape tap_trim2_shape tap_trim3_shape tap_trim4_shape tap_sel0_shape tap_sel1_shape tap_sdo_shape] tap_dac
+btap_trim0 tap_trim0_drive vss v = v(vdd_logic) * v(tap_trim0_shape)
+btap_trim1 tap_trim1_drive vss v = v(vdd_logic) * v(tap_trim1_shape)
+btap_trim2 tap_trim2_drive vss v = v(vdd_logic) * v(tap_trim2_shape)
+btap_trim3 tap_trim3_drive vss v = v(vdd_logic) * v(tap_trim3_shape)
+btap_trim4 tap_trim4_drive vss v = v(vdd_logic) * v(tap_trim4_shape)
+btap_sel0 tap_sel0_drive vss v = v(vdd_logic) * v(tap_sel0_shape)
+btap_sel1 tap_sel1_drive vss v = v(vdd_logic) * v(tap_sel1_shape)
+btap_sdo tap_sdo_drive vss v = v(vdd_logic) * v(tap_sdo_shape)
+rtap_trim0 tap_trim0_drive tap_trim0 2k
+rtap_trim1 tap_trim1_drive tap_trim1 2k
+rtap_trim2 tap_trim2_drive tap_trim2 2k
+rtap_trim3 tap_trim3_drive tap_trim3 2k
+rtap_trim4 tap_trim4_drive tap_trim4 2k
+rtap_sel0 tap_sel0_drive tap_sel0 2k
+rtap_sel1 tap_sel1_drive tap_sel1 2k
+rtap_sdo tap_sdo_drive tap_sdo 2k
+ctap_trim0 tap_trim0 vss 20f
+ctap_trim1 tap_trim1 vss 20f
+ctap_trim2 tap_trim2 vss 20f
+ctap_trim3 tap_trim3 vss 20f
+ctap_trim4 tap_trim4 vss 20f
+ctap_sel0 tap_sel0 vss 20f
+ctap_sel1 tap_sel1 vss 20f
+ctap_sdo tap_sdo vss 20f
