@@ -1,11 +1,11 @@
 * hemcurve_core
 
-.subckt hemcurve_core vdda vss pbias pcasc pbias_c pcasc_c base2 emit2
+.subckt hemcurve_core vdda vss pbias pcasc pbias_c pcasc_c base2 emit2 c1a fgate
 
 * i_p mirror, reference leg on q2
-xmp5 x5 pbias vdda vdda sg13_hv_pmos w=8u l=4u ng=1 as=3.2p ad=3.2p ps=16.8u pd=16.8u
+xmp5 x5 pbias vdda vdda sg13_hv_pmos w=8u l=4u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
 * long main device for matching, about 0.8 v vsg at 1 ua
-xmp43 pbias pcasc x5 vdda sg13_hv_pmos w=8u l=1u ng=1 as=3.2p ad=3.2p ps=16.8u pd=16.8u
+xmp43 pbias pcasc x5 vdda sg13_hv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
 * cascode, short, sits in r1 drop
 xr1 pbias pcasc vss rhigh w=1u l=180u b=0
 * r1 times i_p about 0.25 v keeps mp5 saturated
@@ -13,22 +13,22 @@ xmn2c pcasc vclamp c2 vss sg13_hv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd
 * q2 collector clamp
 
 * i_p mirror, q1 leg
-xmp7 x7 pbias vdda vdda sg13_hv_pmos w=8u l=4u ng=1 as=3.2p ad=3.2p ps=16.8u pd=16.8u
+xmp7 x7 pbias vdda vdda sg13_hv_pmos w=8u l=4u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
 * same as mp5
-xmp44 c1a pcasc x7 vdda sg13_hv_pmos w=8u l=1u ng=1 as=3.2p ad=3.2p ps=16.8u pd=16.8u
+xmp44 c1a pcasc x7 vdda sg13_hv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
 xmn1c c1a vclamp c1 vss sg13_hv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 * same as mn2c so vce1 equals vce2
 
-* clamp loop follower
-xmnf vdda c1a base2 vss sg13_hv_nmos w=20u l=1u ng=1 as=8p ad=8p ps=40.8u pd=40.8u
+* clamp loop follower, gate brought out so the loop can be broken
+xmnf vdda fgate base2 vss sg13_hv_nmos w=20u l=1u ng=1 as=8p ad=8p ps=40.8u pd=40.8u
 * wide for low vgs, drives every base on base2
 xcc c1a vss cap_cmim w=20u l=20u
 * dominant pole of the clamp loop, 0.6 pf
 
 * clamp bias, follows emit2 through base2
-xmp9 x9 pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xmp9 x9 pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * quarter of i_p
-xmp45 vclamp pcasc x9 vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xmp45 vclamp pcasc x9 vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmncl vclamp vclamp base2 vss sg13_hv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 * sixteen times denser than mn1c, collectors sit just above base2
 
@@ -80,9 +80,9 @@ xr2d r2z emit2 vss rppd w=2u l=105u b=0
 * about 55 kohm for 1 ua at 27 c
 
 * ictat branch
-xmp11 x11 pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xmp11 x11 pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * quarter of i_p feeds q13
-xmp46 g13 pcasc x11 vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xmp46 g13 pcasc x11 vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn13c g13 vclamp c13 vss sg13_hv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 * weaker than the clamp diode, holds vce13 near 1 v
 xq13a c13 nb vss vss npn13G2 Nx=1 selft=0
@@ -95,10 +95,22 @@ xcg13 g13 vss cap_cmim w=10u l=10u
 * ictat loop pole
 
 * i_c mirror, reference leg
-xmp12 x12 pbias_c vdda vdda sg13_hv_pmos w=4u l=4u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xmp12 x12 pbias_c vdda vdda sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 * half the i_p unit, 0.5 ua
-xmp47 pbias_c pcasc_c x12 vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xmp47 pbias_c pcasc_c x12 vdda sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 xr1c pbias_c pcasc_c vss rhigh w=1u l=360u b=0
 * same drop as r1 at half the current
+
+* estimated wire loads
+xwc1a c1a vss cparasitic c=15f
+xwfgate fgate vss cparasitic c=10f
+xwbase2 base2 vss cparasitic c=40f
+xwemit2 emit2 vss cparasitic c=30f
+xwpbias pbias vss cparasitic c=40f
+xwpcasc pcasc vss cparasitic c=30f
+xwpbiasc pbias_c vss cparasitic c=20f
+xwpcascc pcasc_c vss cparasitic c=20f
+xwg13 g13 vss cparasitic c=10f
+xwnb nb vss cparasitic c=10f
 
 .ends hemcurve_core

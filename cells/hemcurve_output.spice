@@ -10,21 +10,26 @@ xr4 r34 vptat vss rppd w=2u l=5u b=0
 * vbe multiplier, vbg = base2 - k vbe3
 xq3a base2 base2 e3 vss npn13G2 Nx=1 selft=0
 xq3b base2 base2 e3 vss npn13G2 Nx=1 selft=0
-xr5 base2 vbg vss rppd w=1u l=87u b=0
-* k about 0.025, zero slope lands at 1.000 v
+xr5 base2 vbg vss rppd w=1u l=154u b=0
+* k about 0.045, zero slope lands at 1.000 v
 xr6 vbg e3 vss rppd w=1u l=3360u b=0
 * divider about 0.6 ua
 xcout vbg vss cap_cmim w=26u l=26u
 * 1 pf on the unbuffered output
 
 * e3 sink, one i_p
-xmpo xo pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmpco no pcasc xo vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmnro no no vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmnso e3 no vss vss sg13_hv_nmos w=8u l=8u ng=1 as=3.2p ad=3.2p ps=17.6u pd=17.6u
+xmpo xo pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpco no pcasc xo vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnro no no vss vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+xmnso e3 no vss vss sg13_hv_nmos w=80u l=2u ng=8 as=27.2p ad=27.2p ps=165.4u pd=165.4u
 
 * start-up injection into the output branch
 xrk kick base2 vss rppd w=1u l=40u b=0
 * limits the kick current
+
+* estimated wire loads
+xwvbg vbg vss cparasitic c=30f
+xwe3 e3 vss cparasitic c=10f
+xwptap ptap vss cparasitic c=10f
 
 .ends hemcurve_output

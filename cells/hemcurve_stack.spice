@@ -3,31 +3,31 @@
 .subckt hemcurve_stack vdda vss pbias pcasc pbias_c pcasc_c base2 vptat
 
 * dense device feeds, half of i_p each
-xmpa1 xa1 pbias vdda vdda sg13_hv_pmos w=4u l=4u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xmpca1 b1 pcasc xa1 vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xmpa2 xa2 pbias vdda vdda sg13_hv_pmos w=4u l=4u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xmpca2 b2 pcasc xa2 vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xmpa3 xa3 pbias vdda vdda sg13_hv_pmos w=4u l=4u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xmpca3 b3 pcasc xa3 vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xmpa1 xa1 pbias vdda vdda sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xmpca1 b1 pcasc xa1 vdda sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xmpa2 xa2 pbias vdda vdda sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xmpca2 b2 pcasc xa2 vdda sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xmpa3 xa3 pbias vdda vdda sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xmpca3 b3 pcasc xa3 vdda sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 
 * pedestal feed, half of i_p
-xmpp xp pbias vdda vdda sg13_hv_pmos w=4u l=4u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
-xmpcp n0 pcasc xp vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xmpp xp pbias vdda vdda sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xmpcp n0 pcasc xp vdda sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 
 * sink references, a quarter of i_p and half of i_c
-xmpr xr pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmpcr np pcasc xr vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmnrp np np vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-* long for matching of the sinks
-xmpq xq pbias_c vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmpcq nc pcasc_c xq vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xmnrc nc nc vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xmpr xr pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpcr np pcasc xr vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnrp np np vss vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+* weak inversion keeps vdsat near 80 mv
+xmpq xq pbias_c vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpcq nc pcasc_c xq vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnrc nc nc vss vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 
 * pedestal, lifts every sink out of triode
-xr8a n0 r8x vss rppd w=2u l=385u b=0
-xr8b r8x r8y vss rppd w=2u l=385u b=0
-xr8c r8y r8z vss rppd w=2u l=385u b=0
-xr8d r8z vss vss rppd w=2u l=385u b=0
+xr8a n0 r8x vss rppd w=2u l=377u b=0
+xr8b r8x r8y vss rppd w=2u l=377u b=0
+xr8c r8y r8z vss rppd w=2u l=377u b=0
+xr8d r8z vss vss rppd w=2u l=377u b=0
 * about 200 kohm, ptat drop with i_p
 
 * pair one
@@ -91,13 +91,21 @@ xqb3o base2 b3 vptat vss npn13G2 Nx=1 selft=0
 xqb3p base2 b3 vptat vss npn13G2 Nx=1 selft=0
 
 * sinks, next dense feed plus the sparse current
-xmns1p n1 np vss vss sg13_hv_nmos w=7u l=8u ng=1 as=2.8p ad=2.8p ps=14.8u pd=14.8u
-xmns1c n1 nc vss vss sg13_hv_nmos w=0.5u l=8u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xmns2p n2 np vss vss sg13_hv_nmos w=7u l=8u ng=1 as=2.8p ad=2.8p ps=14.8u pd=14.8u
-xmns2c n2 nc vss vss sg13_hv_nmos w=0.5u l=8u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmns1p n1 np vss vss sg13_hv_nmos w=70u l=2u ng=7 as=23.8p ad=23.8p ps=144.8u pd=144.8u
+xmns1c n1 nc vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmns2p n2 np vss vss sg13_hv_nmos w=70u l=2u ng=7 as=23.8p ad=23.8p ps=144.8u pd=144.8u
+xmns2c n2 nc vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * top sink also returns the r_pt current
-xmns3p vptat np vss vss sg13_hv_nmos w=19u l=8u ng=1 as=7.6p ad=7.6p ps=38.8u pd=38.8u
-xmns3c vptat nc vss vss sg13_hv_nmos w=0.5u l=8u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmns3p vptat np vss vss sg13_hv_nmos w=190u l=2u ng=19 as=64.6p ad=64.6p ps=392.9u pd=392.9u
+xmns3c vptat nc vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* estimated wire loads
+xwvptat vptat vss cparasitic c=20f
+xwn0 n0 vss cparasitic c=10f
+xwn1 n1 vss cparasitic c=10f
+xwn2 n2 vss cparasitic c=10f
+xwnp np vss cparasitic c=15f
+xwnc nc vss cparasitic c=10f
 
 .ends hemcurve_stack

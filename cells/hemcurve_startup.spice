@@ -19,4 +19,7 @@ xmn2 pbias_c su vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2
 xmn4 vdda su kick vss sg13_hv_nmos w=1u l=2u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xmn5 vdda su kick vss sg13_hv_nmos w=1u l=2u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
+* estimated wire load
+xwsu su vss cparasitic c=10f
+
 .ends hemcurve_startup
