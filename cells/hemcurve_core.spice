@@ -3,7 +3,7 @@
 .subckt hemcurve_core vdda vss pbias pcasc pbias_c pcasc_c base2 emit2 c1a fgate
 
 * i_p mirror, reference leg on q2
-xmp5 x5 pbias vdda vdda sg13_hv_pmos w=8u l=4u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+xmp5 x5 pbias vdda vdda sg13_hv_pmos w=16u l=8u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
 * long main device for matching, about 0.8 v vsg at 1 ua
 xmp43 pbias pcasc x5 vdda sg13_hv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
 * cascode, short, sits in r1 drop
@@ -13,7 +13,7 @@ xmn2c pcasc vclamp c2 vss sg13_hv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd
 * q2 collector clamp
 
 * i_p mirror, q1 leg
-xmp7 x7 pbias vdda vdda sg13_hv_pmos w=8u l=4u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+xmp7 x7 pbias vdda vdda sg13_hv_pmos w=16u l=8u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
 * same as mp5
 xmp44 c1a pcasc x7 vdda sg13_hv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
 xmn1c c1a vclamp c1 vss sg13_hv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
@@ -26,7 +26,7 @@ xcc c1a vss cap_cmim w=20u l=20u
 * dominant pole of the clamp loop, 0.6 pf
 
 * clamp bias, follows emit2 through base2
-xmp9 x9 pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp9 x9 pbias vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * quarter of i_p
 xmp45 vclamp pcasc x9 vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmncl vclamp vclamp base2 vss sg13_hv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
@@ -80,7 +80,7 @@ xr2d r2z emit2 vss rppd w=2u l=105u b=0
 * about 55 kohm for 1 ua at 27 c
 
 * ictat branch
-xmp11 x11 pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmp11 x11 pbias vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * quarter of i_p feeds q13
 xmp46 g13 pcasc x11 vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn13c g13 vclamp c13 vss sg13_hv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
@@ -95,7 +95,7 @@ xcg13 g13 vss cap_cmim w=10u l=10u
 * ictat loop pole
 
 * i_c mirror, reference leg
-xmp12 x12 pbias_c vdda vdda sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xmp12 x12 pbias_c vdda vdda sg13_hv_pmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 * half the i_p unit, 0.5 ua
 xmp47 pbias_c pcasc_c x12 vdda sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 xr1c pbias_c pcasc_c vss rhigh w=1u l=360u b=0

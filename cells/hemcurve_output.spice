@@ -18,7 +18,7 @@ xcout vbg vss cap_cmim w=26u l=26u
 * 1 pf on the unbuffered output
 
 * e3 sink, one i_p
-xmpo xo pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpo xo pbias vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpco no pcasc xo vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmnro no no vss vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 xmnso e3 no vss vss sg13_hv_nmos w=80u l=2u ng=8 as=27.2p ad=27.2p ps=165.4u pd=165.4u

@@ -3,25 +3,25 @@
 .subckt hemcurve_stack vdda vss pbias pcasc pbias_c pcasc_c base2 vptat
 
 * dense device feeds, half of i_p each
-xmpa1 xa1 pbias vdda vdda sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xmpa1 xa1 pbias vdda vdda sg13_hv_pmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 xmpca1 b1 pcasc xa1 vdda sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xmpa2 xa2 pbias vdda vdda sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xmpa2 xa2 pbias vdda vdda sg13_hv_pmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 xmpca2 b2 pcasc xa2 vdda sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-xmpa3 xa3 pbias vdda vdda sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xmpa3 xa3 pbias vdda vdda sg13_hv_pmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 xmpca3 b3 pcasc xa3 vdda sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 
 * pedestal feed, half of i_p
-xmpp xp pbias vdda vdda sg13_hv_pmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xmpp xp pbias vdda vdda sg13_hv_pmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 xmpcp n0 pcasc xp vdda sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
 
-* sink references, a quarter of i_p and half of i_c
-xmpr xr pbias vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpcr np pcasc xr vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmnrp np np vss vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+* sink references, one i_p and twice i_c, large for matching
+xmpr xr pbias vdda vdda sg13_hv_pmos w=16u l=8u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+xmpcr np pcasc xr vdda sg13_hv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+xmnrp np np vss vss sg13_hv_nmos w=80u l=2u ng=8 as=27.2p ad=27.2p ps=165.4u pd=165.4u
 * weak inversion keeps vdsat near 80 mv
-xmpq xq pbias_c vdda vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpcq nc pcasc_c xq vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmnrc nc nc vss vss sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
+xmpq xq pbias_c vdda vdda sg13_hv_pmos w=16u l=8u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+xmpcq nc pcasc_c xq vdda sg13_hv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+xmnrc nc nc vss vss sg13_hv_nmos w=80u l=2u ng=8 as=27.2p ad=27.2p ps=165.4u pd=165.4u
 
 * pedestal, lifts every sink out of triode
 xr8a n0 r8x vss rppd w=2u l=377u b=0

@@ -1,6 +1,8 @@
+* written by cells/trim_netlist.py, edit that script and run it again
+
 .subckt hemcurve_trim vdda vss vdd_logic trim0 trim1 trim2 trim3 trim4 sel0 sel1 pbias pcasc emit2 ptap vptat vbg test
 
-* trim ladder, r_trim = (16 + code) * r_lsb
+* trim ladder
 xr0_0 emit2 ladder1 vss rppd w=2u l=6.3u b=0 ; unit lsb, about 850 ohm with heads
 
 xr1_0 ladder1 seg1_1 vss rppd w=2u l=6.3u b=0 ; unit lsb
@@ -38,6 +40,8 @@ xr4_14 seg4_14 seg4_15 vss rppd w=2u l=6.3u b=0 ; unit lsb
 xr4_15 seg4_15 ptap vss rppd w=2u l=6.3u b=0 ; unit lsb
 
 * segment shorts
+* the msb short is closed when b4 is high, the others when their bit is low, so code 0
+* leaves 16 units in and code -16 leaves only the five switch resistances.
 xsw0 emit2 short0 ladder1 vss sg13_hv_nmos w=140u l=0.45u ng=14 as=29.6p ad=26.6p ps=25.92u pd=5.32u ; ron under 14 ohm at ss, -40 c, 0.7 v
 xsw1 ladder1 short1 ladder2 vss sg13_hv_nmos w=140u l=0.45u ng=14 as=29.6p ad=26.6p ps=25.92u pd=5.32u ; same as short0
 xsw2 ladder2 short2 ladder3 vss sg13_hv_nmos w=140u l=0.45u ng=14 as=29.6p ad=26.6p ps=25.92u pd=5.32u ; same as short0
@@ -45,20 +49,25 @@ xsw3 ladder3 short3 ladder4 vss sg13_hv_nmos w=140u l=0.45u ng=14 as=29.6p ad=26
 xsw4 ladder4 b4 ptap vss sg13_hv_nmos w=140u l=0.45u ng=14 as=29.6p ad=26.6p ps=25.92u pd=5.32u ; same as short0
 
 * power-on clear
-xpull1 pull_mid pbias vdda vdda sg13_hv_pmos w=0.4u l=10u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; about i_p / 10
-xpull2 sense pbias pull_mid vdda sg13_hv_pmos w=0.4u l=10u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; stacked, l beyond model range
+* the pull-up copies pbias, so clear needs the core bias. xhold keeps sense high while vdda
+* ramps before the bias has started.
+xpull sense pbias vdda vdda sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 0.1 ua from pbias
 xdetect sense vdd_logic vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, trips near 0.9 v
-xhold sense vdda cap_cmim w=6u l=6u ; holds sense up during a vdda ramp
+xhold sense vdda cap_cmim w=3u l=3u ; holds sense up during a vdda ramp
 xrelease_p release sense vdda vdda sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long, limits crowbar on slow sense
 xrelease_n release sense vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long, limits crowbar on slow sense
 xclear_p clear release vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives seven clear gates
-xclear_n clear release vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum
+xclear_n clear release vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; light load
+
+* level shifters
+* while clear is high the enable device opens the set side, so each latch is held at bit 0
+* without a fight as vdd_logic comes up.
 
 * trim0 shifter
 xtrim0_inv_p trim0_b trim0 vdd_logic vdd_logic sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; vdd_logic domain, balanced
 xtrim0_inv_n trim0_b trim0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum length
 xb0_pull_a b0_latch_b trim0 b0_foot vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; beats latch pmos at 1.08 v
-xb0_gate b0_foot release vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; full vdda gate, small drop
+xb0_enable b0_foot release vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; vdda gate, small series drop
 xb0_pull_b b0_latch trim0_b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; beats latch pmos at 1.08 v
 xb0_clear b0_latch clear vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; only fights a weak pmos
 xb0_load_a b0_latch_b b0_latch vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, so the nmos wins
@@ -72,7 +81,7 @@ xshort0_drive_n short0 b0_latch vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p 
 xtrim1_inv_p trim1_b trim1 vdd_logic vdd_logic sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; vdd_logic domain, balanced
 xtrim1_inv_n trim1_b trim1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum length
 xb1_pull_a b1_latch_b trim1 b1_foot vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; beats latch pmos at 1.08 v
-xb1_gate b1_foot release vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; full vdda gate, small drop
+xb1_enable b1_foot release vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; vdda gate, small series drop
 xb1_pull_b b1_latch trim1_b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; beats latch pmos at 1.08 v
 xb1_clear b1_latch clear vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; only fights a weak pmos
 xb1_load_a b1_latch_b b1_latch vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, so the nmos wins
@@ -86,7 +95,7 @@ xshort1_drive_n short1 b1_latch vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p 
 xtrim2_inv_p trim2_b trim2 vdd_logic vdd_logic sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; vdd_logic domain, balanced
 xtrim2_inv_n trim2_b trim2 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum length
 xb2_pull_a b2_latch_b trim2 b2_foot vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; beats latch pmos at 1.08 v
-xb2_gate b2_foot release vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; full vdda gate, small drop
+xb2_enable b2_foot release vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; vdda gate, small series drop
 xb2_pull_b b2_latch trim2_b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; beats latch pmos at 1.08 v
 xb2_clear b2_latch clear vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; only fights a weak pmos
 xb2_load_a b2_latch_b b2_latch vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, so the nmos wins
@@ -100,7 +109,7 @@ xshort2_drive_n short2 b2_latch vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p 
 xtrim3_inv_p trim3_b trim3 vdd_logic vdd_logic sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; vdd_logic domain, balanced
 xtrim3_inv_n trim3_b trim3 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum length
 xb3_pull_a b3_latch_b trim3 b3_foot vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; beats latch pmos at 1.08 v
-xb3_gate b3_foot release vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; full vdda gate, small drop
+xb3_enable b3_foot release vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; vdda gate, small series drop
 xb3_pull_b b3_latch trim3_b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; beats latch pmos at 1.08 v
 xb3_clear b3_latch clear vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; only fights a weak pmos
 xb3_load_a b3_latch_b b3_latch vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, so the nmos wins
@@ -114,7 +123,7 @@ xshort3_drive_n short3 b3_latch vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p 
 xtrim4_inv_p trim4_b trim4 vdd_logic vdd_logic sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; vdd_logic domain, balanced
 xtrim4_inv_n trim4_b trim4 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum length
 xb4_pull_a b4_latch_b trim4 b4_foot vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; beats latch pmos at 1.08 v
-xb4_gate b4_foot release vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; full vdda gate, small drop
+xb4_enable b4_foot release vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; vdda gate, small series drop
 xb4_pull_b b4_latch trim4_b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; beats latch pmos at 1.08 v
 xb4_clear b4_latch clear vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; only fights a weak pmos
 xb4_load_a b4_latch_b b4_latch vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, so the nmos wins
@@ -126,7 +135,7 @@ xb4_out_n b4 b4_latch_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p
 xsel0_inv_p sel0_b sel0 vdd_logic vdd_logic sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; vdd_logic domain, balanced
 xsel0_inv_n sel0_b sel0 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum length
 xs0_pull_a s0_latch_b sel0 s0_foot vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; beats latch pmos at 1.08 v
-xs0_gate s0_foot release vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; full vdda gate, small drop
+xs0_enable s0_foot release vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; vdda gate, small series drop
 xs0_pull_b s0_latch sel0_b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; beats latch pmos at 1.08 v
 xs0_clear s0_latch clear vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; only fights a weak pmos
 xs0_load_a s0_latch_b s0_latch vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, so the nmos wins
@@ -140,7 +149,7 @@ xs0_out_b_n s0_b s0_latch vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0
 xsel1_inv_p sel1_b sel1 vdd_logic vdd_logic sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; vdd_logic domain, balanced
 xsel1_inv_n sel1_b sel1 vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum length
 xs1_pull_a s1_latch_b sel1 s1_foot vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; beats latch pmos at 1.08 v
-xs1_gate s1_foot release vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; full vdda gate, small drop
+xs1_enable s1_foot release vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; vdda gate, small series drop
 xs1_pull_b s1_latch sel1_b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; beats latch pmos at 1.08 v
 xs1_clear s1_latch clear vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; only fights a weak pmos
 xs1_load_a s1_latch_b s1_latch vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, so the nmos wins
@@ -179,8 +188,10 @@ xiptat_pass_n test iptat_on iptat vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.102p ad
 xiptat_pass_p test iptat_off iptat vdda sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 1 gohm load, sized for leakage
 
 * iptat copy
-xcopy_main copy_mid pbias vdda vdda sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; core mirror leg
-xcopy_cascode iptat copy_gate copy_mid vdda sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; core cascode
+* the copy is turned off at its cascode gate rather than by a series switch, so no drain
+* node is left floating when the test mux is elsewhere.
+xcopy_main copy_mid pbias vdda vdda sg13_hv_pmos w=16u l=8u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u ; core i_p leg, four unit fingers
+xcopy_cascode iptat copy_gate copy_mid vdda sg13_hv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u ; core cascode
 xcopy_gate_n copy_gate iptat_on pcasc vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static gate, leakage only
 xcopy_gate_p copy_gate iptat_off pcasc vdda sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static gate, leakage only
 xcopy_off copy_gate iptat_on vdda vdda sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds the cascode off

@@ -1,0 +1,155 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "cells" / "hemcurve.spice"
+
+# lines of an ngspice log that void a run
+_FATAL = re.compile(
+    r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such command|unable to open|could not find|too (few|many) parameters|undefined parameter|"
+    r"transient op started",
+    re.I | re.M,
+)
+_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner a command bench runs at, from signoff's environment."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not environ.get(name)]
+        if missing:
+            raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"missing file {path}")
+        self.name = environ.get("SIGNOFF_CORNER", "")
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        self.vdd_logic = float(environ.get("SIGNOFF_VDD_LOGIC") or 1.2)
+        self.seed = environ.get("SIGNOFF_SEED", "")
+
+
+def deck(corner, title, body):
+    """A deck on the corner's models and the cells under test, with the top level from the repository."""
+    return (f"{title}\n.include {corner.header}\n.include {corner.netlist}\n.include {TOP}\n"
+            f".option method=gear reltol=1e-4\n{body}\n.end\n")
+
+
+def run(corner, name, text, minutes=20):
+    """Runs one deck in the corner's folder and returns its log; any error in the log raises."""
+    path = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    path.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, capture_output=True, text=True,
+                              timeout=60 * minutes)
+    except FileNotFoundError:
+        raise SimulationError("ngspice not found") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    fatal = [line.strip() for line in output.split("\n") if _FATAL.search(line)]
+    if fatal or done.returncode:
+        raise SimulationError(f"{name}: {fatal[0] if fatal else f'exit code {done.returncode}'} (see {log})")
+    return output
+
+
+def values(text, names):
+    """The last value printed under each name; a missing or garbled one raises."""
+    found = {}
+    for key, value in _VALUE.findall(text):
+        found[key.lower()] = value
+    result = {}
+    for name in names:
+        if name.lower() not in found:
+            raise SimulationError(f"no value printed for {name}")
+        try:
+            result[name] = float(found[name.lower()])
+        except ValueError:
+            raise SimulationError(f"garbled value for {name}: {found[name.lower()]!r}") from None
+        if not np.isfinite(result[name]):
+            raise SimulationError(f"{name} is not finite")
+    return result
+
+
+def read_raw(path):
+    """Names and data of a binary ngspice raw file, one row per point."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing raw file {path}")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path} is not a binary raw file")
+    header = data[:marker].decode(errors="replace")
+    try:
+        count = int(re.search(r"No. Variables: (\d+)", header)[1])
+        points = int(re.search(r"No. Points: (\d+)", header)[1])
+    except TypeError:
+        raise SimulationError(f"{path} has no variable or point count") from None
+    names = re.findall(r"^\t\d+\t(\S+)\t\S+", header, re.M)
+    complex_data = "Flags: complex" in header
+    width = 16 if complex_data else 8
+    if len(names) != count or len(data) - marker - 8 < count * points * width:
+        raise SimulationError(f"{path} is cut short")
+    table = np.frombuffer(data[marker + 8:marker + 8 + count * points * width], dtype=np.float64)
+    table = table.reshape(points, count, 2)[..., 0] + 1j * table.reshape(points, count, 2)[..., 1] if complex_data \
+        else table.reshape(points, count)
+    return names, table
+
+
+def nodesets(path):
+    """.nodeset lines from the last point of a settled transient, circuit nodes only."""
+    names, table = read_raw(path)
+    lines = [f".nodeset {name}={table[-1, index]:.9g}" for index, name in enumerate(names)
+             if name.startswith("v(") and "#" not in name and not re.match(r"v\([nqr]\.", name)]
+    if not lines:
+        raise SimulationError(f"{path} holds no node voltages")
+    return "\n".join(lines)
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.9g} {level:.9g}" for time, level in points) + ")"
+
+
+def inputs(corner, codes, sels, windows, edge=5e-9):
+    """Sources for trim[4:0] and sel[1:0]: one code and select a window, at the vdd_logic level through 2 kohm."""
+    from hemcurve.trim import code_to_bits
+
+    bits = [code_to_bits(code) + [sel & 1, sel >> 1 & 1] for code, sel in zip(codes, sels)]
+    lines = []
+    for index, port in enumerate(["trim0", "trim1", "trim2", "trim3", "trim4", "sel0", "sel1"]):
+        points, level = [(0, 0)], 0
+        for (start, _), word in zip(windows, bits):
+            new = word[index] * corner.vdd_logic
+            if new != level:
+                points += [(start, level), (start + edge, new)]
+                level = new
+        lines.append(f"v{port} {port}_drive 0 {pwl(points)}")
+        lines.append(f"r{port} {port}_drive {port} 2k")
+    return "\n".join(lines)
+
+
+def supplies(corner, ramp=10e-6):
+    return (f"vdda vdda 0 pwl(0 0 {ramp:g} {corner.vdd:g})\n"
+            f"vlogic vdd_logic 0 pwl(0 0 {ramp:g} {corner.vdd_logic:g})")
+
+
+DUT = ("xdut vdda 0 vdd_logic trim0 trim1 trim2 trim3 trim4 sel0 sel1 vbg test hemcurve\n"
+       "cload vbg 0 0.1p\nrtester test 0 1g\nctester test 0 30p")
