@@ -37,12 +37,12 @@ vtap_load_shape tap_load_shape 0 pwl(0 0 {tap_start + 7 * tap_period} 0 {tap_sta
 + {tap_start + 8 * tap_period} 1 {tap_start + 8 * tap_period + tap_edge} 0)
 
 * pins at vdd_logic level
-btap_clk tap_clk vss v = v(vdd_logic) * v(tap_clk_shape)
-btap_sdi tap_sdi vss v = v(vdd_logic) * v(tap_sdi_shape)
-btap_load tap_load vss v = v(vdd_logic) * v(tap_load_shape)
-btap_rst_n tap_rst_n_drive vss v = v(vdd_logic) * v(tap_rst_shape)
+btap_clk tap_clk 0 v = v(vdd_logic) * v(tap_clk_shape)
+btap_sdi tap_sdi 0 v = v(vdd_logic) * v(tap_sdi_shape)
+btap_load tap_load 0 v = v(vdd_logic) * v(tap_load_shape)
+btap_rst_n tap_rst_n_drive 0 v = v(vdd_logic) * v(tap_rst_shape)
 rtap_rst_n tap_rst_n_drive tap_rst_n 2k
-ctap_rst_n tap_rst_n vss 20f
+ctap_rst_n tap_rst_n 0 20f
 
 * register in icarus
 * in_low equals in_high, so an edge never passes through x, which icarus would take as an extra clock edge.
@@ -56,14 +56,14 @@ atap_dut [tap_clk_d tap_rst_n_d tap_sdi_d tap_load_d]
 .model tap_dac dac_bridge out_low = 0 out_high = 1 out_undef = 0.5 t_rise = 2n t_fall = 2n
 atap_out [tap_trim0_d tap_trim1_d tap_trim2_d tap_trim3_d tap_trim4_d tap_sel0_d tap_sel1_d tap_sdo_d]
 + [tap_trim0_shape tap_trim1_shape tap_trim2_shape tap_trim3_shape tap_trim4_shape tap_sel0_shape tap_sel1_shape tap_sdo_shape] tap_dac
-btap_trim0 tap_trim0_drive vss v = v(vdd_logic) * v(tap_trim0_shape)
-btap_trim1 tap_trim1_drive vss v = v(vdd_logic) * v(tap_trim1_shape)
-btap_trim2 tap_trim2_drive vss v = v(vdd_logic) * v(tap_trim2_shape)
-btap_trim3 tap_trim3_drive vss v = v(vdd_logic) * v(tap_trim3_shape)
-btap_trim4 tap_trim4_drive vss v = v(vdd_logic) * v(tap_trim4_shape)
-btap_sel0 tap_sel0_drive vss v = v(vdd_logic) * v(tap_sel0_shape)
-btap_sel1 tap_sel1_drive vss v = v(vdd_logic) * v(tap_sel1_shape)
-btap_sdo tap_sdo_drive vss v = v(vdd_logic) * v(tap_sdo_shape)
+btap_trim0 tap_trim0_drive 0 v = v(vdd_logic) * v(tap_trim0_shape)
+btap_trim1 tap_trim1_drive 0 v = v(vdd_logic) * v(tap_trim1_shape)
+btap_trim2 tap_trim2_drive 0 v = v(vdd_logic) * v(tap_trim2_shape)
+btap_trim3 tap_trim3_drive 0 v = v(vdd_logic) * v(tap_trim3_shape)
+btap_trim4 tap_trim4_drive 0 v = v(vdd_logic) * v(tap_trim4_shape)
+btap_sel0 tap_sel0_drive 0 v = v(vdd_logic) * v(tap_sel0_shape)
+btap_sel1 tap_sel1_drive 0 v = v(vdd_logic) * v(tap_sel1_shape)
+btap_sdo tap_sdo_drive 0 v = v(vdd_logic) * v(tap_sdo_shape)
 rtap_trim0 tap_trim0_drive tap_trim0 2k
 rtap_trim1 tap_trim1_drive tap_trim1 2k
 rtap_trim2 tap_trim2_drive tap_trim2 2k
@@ -72,11 +72,11 @@ rtap_trim4 tap_trim4_drive tap_trim4 2k
 rtap_sel0 tap_sel0_drive tap_sel0 2k
 rtap_sel1 tap_sel1_drive tap_sel1 2k
 rtap_sdo tap_sdo_drive tap_sdo 2k
-ctap_trim0 tap_trim0 vss 20f
-ctap_trim1 tap_trim1 vss 20f
-ctap_trim2 tap_trim2 vss 20f
-ctap_trim3 tap_trim3 vss 20f
-ctap_trim4 tap_trim4 vss 20f
-ctap_sel0 tap_sel0 vss 20f
-ctap_sel1 tap_sel1 vss 20f
-ctap_sdo tap_sdo vss 20f
+ctap_trim0 tap_trim0 0 20f
+ctap_trim1 tap_trim1 0 20f
+ctap_trim2 tap_trim2 0 20f
+ctap_trim3 tap_trim3 0 20f
+ctap_trim4 tap_trim4 0 20f
+ctap_sel0 tap_sel0 0 20f
+ctap_sel1 tap_sel1 0 20f
+ctap_sdo tap_sdo 0 20f

@@ -153,3 +153,24 @@ def supplies(corner, ramp=10e-6):
 
 DUT = ("xdut vdda 0 vdd_logic trim0 trim1 trim2 trim3 trim4 sel0 sel1 vbg test hemcurve\n"
        "cload vbg 0 0.1p\nrtester test 0 1g\nctester test 0 30p")
+
+
+def settled(corner, name, circuit, settle=60e-6):
+    """Settles the circuit from a supply ramp and returns nodesets of its last point and its vbg there.
+
+    ngspice finds no operating point of the reference from scratch, and its transient fallback is
+    switched off, so the small-signal benches start from a real power-up instead."""
+    body = [supplies(corner), circuit, ".control", f"tran 100n {settle:g}", "remzerovec", f"write {name}.raw",
+            f"meas tran vbg_settled find v(vbg) at={settle:g}", ".endc"]
+    log = run(corner, name, deck(corner, f"hemcurve {name}, settled from power-up", "\n".join(body)))
+    return nodesets(corner.folder / f"{name}.raw"), values(log, ["vbg_settled"])["vbg_settled"]
+
+
+def dc_supplies(corner, ac_on_vdda=False):
+    return (f"vdda vdda 0 dc {corner.vdd:g}" + (" ac 1" if ac_on_vdda else "") + "\n"
+            f"vlogic vdd_logic 0 dc {corner.vdd_logic:g}")
+
+
+def check_operating_point(vbg_op, vbg_settled, tolerance=2e-3):
+    if abs(vbg_op - vbg_settled) > tolerance:
+        raise SimulationError(f"operating point vbg {vbg_op:.6f} V differs from the settled {vbg_settled:.6f} V")

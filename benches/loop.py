@@ -1,0 +1,65 @@
+import sys
+
+import numpy as np
+
+from hemcurve import simulate
+
+# the five blocks as in the top level, with a series source between the gain node and the follower gate
+BLOCKS = """xcore vdda 0 pbias pcasc pbias_c pcasc_c base2 emit2 c1a fgate hemcurve_core
+xstack vdda 0 pbias pcasc pbias_c pcasc_c base2 vptat hemcurve_stack
+xoutput vdda 0 pbias pcasc base2 ptap vptat vbg kick hemcurve_output
+xstartup vdda 0 pbias pbias_c base2 kick hemcurve_startup
+xtrim vdda 0 vdd_logic trim0 trim1 trim2 trim3 trim4 sel0 sel1 pbias pcasc emit2 ptap vptat vbg test hemcurve_trim
+vbreak fgate c1a dc 0 ac 1
+cload vbg 0 0.1p
+rtester test 0 1g
+ctester test 0 30p"""
+CODE_ZERO = "\n".join(f"r{port} {port} 0 2k" for port in ("trim0", "trim1", "trim2", "trim3", "trim4", "sel0", "sel1"))
+
+
+def phase_margin(frequency, gain):
+    """Phase margin of a loop gain T(f) at its first unity crossing, in degrees."""
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise simulate.SimulationError(f"loop gain {magnitude[0]:.3g} is below 1 at {frequency[0]:g} Hz")
+    below = np.nonzero(magnitude < 1)[0]
+    if not below.size:
+        raise simulate.SimulationError("loop gain never falls below 1")
+    high = below[0]
+    low = high - 1
+    # log interpolation of the crossing
+    fraction = np.log(magnitude[low]) / (np.log(magnitude[low]) - np.log(magnitude[high]))
+    phase = np.unwrap(np.angle(gain))
+    crossing = np.exp(np.log(frequency[low]) + fraction * (np.log(frequency[high]) - np.log(frequency[low])))
+    at_crossing = phase[low] + fraction * (phase[high] - phase[low])
+    return 180 + np.degrees(at_crossing), crossing, 20 * np.log10(magnitude[0])
+
+
+def main():
+    corner = simulate.Corner()
+    circuit = CODE_ZERO + "\n" + BLOCKS
+    nodesets, vbg_settled = simulate.settled(corner, "loop_settle", circuit)
+
+    body = [simulate.dc_supplies(corner), circuit, nodesets, ".control", "op", "let vbg_op = v(vbg)", "print vbg_op",
+            "ac dec 40 1 1g", "let loop_gain = -v(c1a) / v(fgate)", "wrdata loop_gain.data loop_gain", ".endc"]
+    log = simulate.run(corner, "loop_ac", simulate.deck(corner, "hemcurve clamp loop, broken at the follower gate", "\n".join(body)))
+    vbg_op = simulate.values(log, ["vbg_op"])["vbg_op"]
+    simulate.check_operating_point(vbg_op, vbg_settled)
+
+    table = np.loadtxt(corner.folder / "loop_gain.data")
+    if table.ndim != 2 or table.shape[1] != 3:
+        raise simulate.SimulationError("loop_gain.data is not one complex vector")
+    margin, crossing, dc_gain = phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2])
+
+    print(f"vbg_op_v = {vbg_op:.6f}")
+    print(f"pm_deg = {margin:.2f}")
+    print(f"unity_khz = {crossing / 1e3:.3f}")
+    print(f"loop_dc_db = {dc_gain:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (simulate.SimulationError, ValueError, OSError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

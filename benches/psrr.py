@@ -1,0 +1,32 @@
+import sys
+
+from hemcurve import simulate
+
+CODE_ZERO = "\n".join(f"r{port} {port} 0 2k" for port in ("trim0", "trim1", "trim2", "trim3", "trim4", "sel0", "sel1"))
+
+
+def main():
+    corner = simulate.Corner()
+    circuit = CODE_ZERO + "\n" + simulate.DUT
+    nodesets, vbg_settled = simulate.settled(corner, "psrr_settle", circuit)
+
+    body = [simulate.dc_supplies(corner, ac_on_vdda=True), circuit, nodesets, ".control", "op",
+            "let vbg_op = v(vbg)", "print vbg_op", "ac dec 10 1 10meg",
+            "meas ac gain_dc find vdb(vbg) at=10", "meas ac gain_1k find vdb(vbg) at=1k",
+            "meas ac gain_100k find vdb(vbg) at=100k", ".endc"]
+    log = simulate.run(corner, "psrr_ac", simulate.deck(corner, "hemcurve supply rejection", "\n".join(body)))
+    found = simulate.values(log, ["vbg_op", "gain_dc", "gain_1k", "gain_100k"])
+    simulate.check_operating_point(found["vbg_op"], vbg_settled)
+
+    print(f"vbg_op_v = {found['vbg_op']:.6f}")
+    print(f"psrr_dc_db = {-found['gain_dc']:.3f}")
+    print(f"psrr_1k_db = {-found['gain_1k']:.3f}")
+    print(f"psrr_100k_db = {-found['gain_100k']:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (simulate.SimulationError, ValueError) as error:
+        print(f"psrr bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,40 @@
+hemcurve whole circuit, power-up and register load
+
+.include ../cells/hemcurve.spice
+
+.param vdd=3.3 vdd_logic=1.2
+* sel 01, code 0
+.param tap_word=32 tap_start=120u
+
+* vdda first, vdd_logic held at 0 for 100 us
+vdda vdda 0 pwl(0 0 10u {vdd})
+vlogic vdd_logic 0 pwl(0 0 100u 0 110u {vdd_logic})
+
+.include tap_cosim.inc
+
+xdut vdda 0 vdd_logic tap_trim0 tap_trim1 tap_trim2 tap_trim3 tap_trim4 tap_sel0 tap_sel1 vbg test hemcurve
+
+* next stage and tester
+cload vbg 0 0.1p
+rtester test 0 1g
+ctester test 0 30p
+
+.control
+tran 50n 300u
+
+* reading at the test pin
+meas tran vbg_v find v(test) at=300u
+meas tran vbg_pin_side_v find v(vbg) at=300u
+
+* every shifter output held low from the end of the vdda ramp until vdd_logic is up
+meas tran vdda_settled find v(vdda) at=20u
+let clear_ok = 1
+foreach output b0 b1 b2 b3 b4 s0 s1
+  meas tran held_high max v(xdut.xtrim.$output) from=10u to=105u
+  let clear_ok = clear_ok * (held_high lt 0.1 * vdda_settled)
+end
+
+print clear_ok
+.endc
+
+.end
