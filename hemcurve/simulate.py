@@ -47,7 +47,7 @@ class Corner:
 def deck(corner, title, body):
     """A deck on the corner's models and the cells under test, with the top level from the repository."""
     return (f"{title}\n.include {corner.header}\n.include {corner.netlist}\n.include {TOP}\n"
-            f".option method=gear reltol=1e-4\n{body}\n.end\n")
+            f".option method=gear reltol=1e-4 trtol=1\n{body}\n.end\n")
 
 
 def run(corner, name, text, minutes=20):
