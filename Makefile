@@ -26,3 +26,6 @@ test: tap
 
 clean:
 	rm -rf build
+
+crossings: tap
+	@echo "crossings: not written yet" && false
