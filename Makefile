@@ -28,4 +28,4 @@ clean:
 	rm -rf build
 
 crossings: tap
-	@echo "crossings: not written yet" && false
+	python3 crossings/report.py $(SIGNOFF)

@@ -4,7 +4,7 @@ from hemcurve import measure, simulate, trim
 from hemcurve.design import CODE_MAX, CODE_MIN, TARGET_V
 
 SETTLE = 60e-6
-WINDOW = 10e-6
+WINDOW = 20e-6
 
 
 def main():

@@ -1,0 +1,282 @@
+Crossing corners
+================
+
+The three sign-off corners tie slow MOS to cold, low vdda and worst-case passives, and fast MOS to hot, high vdda and best-case passives. The corners below cross those pairings inside the ranges of the specification. They were run once outside CI before the corners were taken as closed. Only the start-up, headroom, loop and system benches are run, on the schematic netlists of the five cells, with the project's rows judged at every crossing.
+
+Corners
+-------
+
+MOS names the NMOS letter first. Passives are the resistor, MIM capacitor and HBT sections, which are set together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MOS
+     - passives
+     - vdda (V)
+     - temperature (C)
+     - vdd_logic (V)
+   * - ss_cold_high
+     - ss
+     - wcs
+     - 3.6
+     - -40
+     - 1.08
+   * - ff_hot_low
+     - ff
+     - bcs
+     - 2.7
+     - 125
+     - 1.32
+   * - ss_cold_bcs
+     - ss
+     - bcs
+     - 2.7
+     - -40
+     - 1.08
+   * - ff_hot_wcs
+     - ff
+     - wcs
+     - 2.7
+     - 125
+     - 1.32
+   * - sf_cold
+     - sf
+     - typ
+     - 2.7
+     - -40
+     - 1.08
+   * - fs_cold
+     - fs
+     - typ
+     - 2.7
+     - -40
+     - 1.08
+   * - sf_hot
+     - sf
+     - typ
+     - 3.6
+     - 125
+     - 1.32
+   * - fs_hot
+     - fs
+     - typ
+     - 3.6
+     - 125
+     - 1.32
+
+Limits
+------
+
+These rows of the specification are judged at every crossing. Other printed figures are listed and not judged, because their rows hold at the sign-off corners alone. Note that the specification names the saturation margin at 2.7 V, slow MOS and -40 C, a condition that only ss_cold_bcs among the crossings meets. The row is judged at every crossing here all the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+   * - startup
+     - ``startup.error_pct``
+     - at most 1 %
+   * - npn_vce
+     - ``startup.vce_max_v``
+     - at most 1.5 V
+   * - saturation_margin
+     - ``headroom.margin_mv``
+     - at least 100 mV
+   * - phase_margin
+     - ``loop.pm_deg``
+     - at least 45 deg
+   * - function_corners
+     - ``system.vbg_v``
+     - 0.97 to 1.03 V
+   * - clear_ok
+     - ``system.clear_ok``
+     - at least 1
+
+Results
+-------
+
+The figures come from the schematic. They were printed by ``signoff sim crossings/hemcurve.toml startup headroom loop system --corner ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs,sf_cold,fs_cold,sf_hot,fs_hot -j 2 --out build/crossings``, which ``make crossings`` runs from the root of the repository. A run that failed is listed with the message of signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 9 45 16 16
+
+   * - corner
+     - bench
+     - figures
+     - met
+     - missed
+   * - ss_cold_high
+     - startup
+     - vbg_final = 1.0077, vbg_high = 1.0077, vbg_low = 1.0077, idd_avg = -7.7438e-06, error_pct = 0, vce_max_v = 1.166, idd_ua = 7.7438
+     - startup, npn_vce
+     -  
+   * - ss_cold_high
+     - headroom
+     - margin_mv = 114.03, vce_q2_v = 0.75221, vbg_settled_v = 1.0077
+     - saturation_margin
+     -  
+   * - ss_cold_high
+     - loop
+     - vbg_op_v = 1.0077, pm_deg = 111.91, unity_khz = 3182.7, loop_dc_db = 102.01
+     - phase_margin
+     -  
+   * - ss_cold_high
+     - system
+     - vbg_v = 1.0077, vbg_pin_side_v = 1.0077, vdda_settled = 3.6, held_high = 8.6849e-07..5.2442e-06, clear_ok = 1
+     - function_corners, clear_ok
+     -  
+   * - ff_hot_low
+     - startup
+     - vbg_final = 0.99271, vbg_high = 0.99271, vbg_low = 0.99271, idd_avg = -1.3991e-05, error_pct = 0, vce_max_v = 0.88376, idd_ua = 13.991
+     - startup, npn_vce
+     -  
+   * - ff_hot_low
+     - headroom
+     - margin_mv = -154.87, vce_q2_v = 0.49326, vbg_settled_v = 0.99271
+     -  
+     - saturation_margin (margin_mv = -154.87)
+   * - ff_hot_low
+     - loop
+     - vbg_op_v = 0.99271, pm_deg = 104.48, unity_khz = 4723.4, loop_dc_db = 89.53
+     - phase_margin
+     -  
+   * - ff_hot_low
+     - system
+     - vbg_v = 0.99261, vbg_pin_side_v = 0.99268, vdda_settled = 2.7, held_high = 1.6401e-06..8.1199e-06, clear_ok = 1
+     - function_corners, clear_ok
+     -  
+   * - ss_cold_bcs
+     - startup
+     - vbg_final = 0.99657, vbg_high = 0.99657, vbg_low = 0.99657, idd_avg = -9.2498e-06, error_pct = 0, vce_max_v = 1.1666, idd_ua = 9.2498
+     - startup, npn_vce
+     -  
+   * - ss_cold_bcs
+     - headroom
+     - margin_mv = 84.149, vce_q2_v = 0.74398, vbg_settled_v = 0.99657
+     -  
+     - saturation_margin (margin_mv = 84.149)
+   * - ss_cold_bcs
+     - loop
+     - vbg_op_v = 0.99657, pm_deg = 106.53, unity_khz = 5112.3, loop_dc_db = 100.03
+     - phase_margin
+     -  
+   * - ss_cold_bcs
+     - system
+     - vbg_v = 0.99649, vbg_pin_side_v = 0.99654, vdda_settled = 2.7, held_high = 7.5695e-07..4.5316e-06, clear_ok = 1
+     - function_corners, clear_ok
+     -  
+   * - ff_hot_wcs
+     - startup
+     - vbg_final = 1.0076, vbg_high = 1.0076, vbg_low = 1.0076, idd_avg = -1.1099e-05, error_pct = 0, vce_max_v = 0.90459, idd_ua = 11.099
+     - startup, npn_vce
+     -  
+   * - ff_hot_wcs
+     - headroom
+     - margin_mv = -167.4, vce_q2_v = 0.49628, vbg_settled_v = 1.0076
+     -  
+     - saturation_margin (margin_mv = -167.4)
+   * - ff_hot_wcs
+     - loop
+     - vbg_op_v = 1.0076, pm_deg = 109.77, unity_khz = 2974.4, loop_dc_db = 92.97
+     - phase_margin
+     -  
+   * - ff_hot_wcs
+     - system
+     - vbg_v = 1.0075, vbg_pin_side_v = 1.0075, vdda_settled = 2.7, held_high = 1.6736e-06..8.1199e-06, clear_ok = 1
+     - function_corners, clear_ok
+     -  
+   * - sf_cold
+     - startup
+     - vbg_final = 1.0015, vbg_high = 1.0015, vbg_low = 1.0015, idd_avg = -8.1548e-06, error_pct = 0, vce_max_v = 1.1517, idd_ua = 8.1548
+     - startup, npn_vce
+     -  
+   * - sf_cold
+     - headroom
+     - margin_mv = 112.93, vce_q2_v = 0.74363, vbg_settled_v = 1.0015
+     - saturation_margin
+     -  
+   * - sf_cold
+     - loop
+     - vbg_op_v = 1.0015, pm_deg = 109.13, unity_khz = 4027.8, loop_dc_db = 100.98
+     - phase_margin
+     -  
+   * - sf_cold
+     - system
+     - vbg_v = 1.0015, vbg_pin_side_v = 1.0015, vdda_settled = 2.7, held_high = 7.2892e-07..4.5781e-06, clear_ok = 1
+     - function_corners, clear_ok
+     -  
+   * - fs_cold
+     - startup
+     - vbg_final = 1.0006, vbg_high = 1.0006, vbg_low = 1.0006, idd_avg = -8.1212e-06, error_pct = 0, vce_max_v = 1.0685, idd_ua = 8.1212
+     - startup, npn_vce
+     -  
+   * - fs_cold
+     - headroom
+     - margin_mv = 112.84, vce_q2_v = 0.74213, vbg_settled_v = 1.0006
+     - saturation_margin
+     -  
+   * - fs_cold
+     - loop
+     - vbg_op_v = 1.0006, pm_deg = 108.52, unity_khz = 4101.5, loop_dc_db = 101.01
+     - phase_margin
+     -  
+   * - fs_cold
+     - system
+     - vbg_v = 1.0005, vbg_pin_side_v = 1.0006, vdda_settled = 2.7, held_high = 7.0754e-07..4.211e-06, clear_ok = 1
+     - function_corners, clear_ok
+     -  
+   * - sf_hot
+     - startup
+     - vbg_final = 1.001, vbg_high = 1.001, vbg_low = 1.001, idd_avg = -1.2652e-05, error_pct = 0, vce_max_v = 0.92711, idd_ua = 12.652
+     - startup, npn_vce
+     -  
+   * - sf_hot
+     - headroom
+     - margin_mv = -105.82, vce_q2_v = 0.50279, vbg_settled_v = 1.001
+     -  
+     - saturation_margin (margin_mv = -105.82)
+   * - sf_hot
+     - loop
+     - failed: the command of bench loop exited with 1: loop bench failed: loop_ac: Error: The operating point could not be simulated successfully. (see /work/main/build/crossings/spec/loop/sf_hot/loop_ac.log); see build/crossings/spec/loop/sf_hot/command.log
+     -  
+     - phase_margin
+   * - sf_hot
+     - system
+     - vbg_v = 1.0009, vbg_pin_side_v = 1.0009, vdda_settled = 3.6, held_high = 1.7035e-06..9.3052e-06, clear_ok = 1
+     - function_corners, clear_ok
+     -  
+   * - fs_hot
+     - startup
+     - vbg_final = 1, vbg_high = 1, vbg_low = 1, idd_avg = -1.2622e-05, error_pct = 0, vce_max_v = 0.91072, idd_ua = 12.622
+     - startup, npn_vce
+     -  
+   * - fs_hot
+     - headroom
+     - margin_mv = -147.91, vce_q2_v = 0.50057, vbg_settled_v = 1
+     -  
+     - saturation_margin (margin_mv = -147.91)
+   * - fs_hot
+     - loop
+     - vbg_op_v = 1, pm_deg = 107.08, unity_khz = 3720.9, loop_dc_db = 93.47
+     - phase_margin
+     -  
+   * - fs_hot
+     - system
+     - vbg_v = 0.99997, vbg_pin_side_v = 1, vdda_settled = 3.6, held_high = 1.4634e-06..8.2633e-06, clear_ok = 1
+     - function_corners, clear_ok
+     -  
+
+Misses
+------
+
+- ff_hot_low headroom: saturation_margin (margin_mv = -154.87)
+- ss_cold_bcs headroom: saturation_margin (margin_mv = 84.149)
+- ff_hot_wcs headroom: saturation_margin (margin_mv = -167.4)
+- sf_hot headroom: saturation_margin (margin_mv = -105.82)
+- fs_hot headroom: saturation_margin (margin_mv = -147.91)
+- sf_hot loop: the command of bench loop exited with 1: loop bench failed: loop_ac: Error: The operating point could not be simulated successfully. (see /work/main/build/crossings/spec/loop/sf_hot/loop_ac.log); see build/crossings/spec/loop/sf_hot/command.log (failed)

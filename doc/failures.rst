@@ -1,0 +1,47 @@
+Design failures
+===============
+
+No operating point from scratch
+-------------------------------
+
+ngspice found no operating point of the whole circuit without help. The npn substrate nodes went to NaN, and both gmin stepping and source stepping failed. With nodesets on every circuit node taken from a settled transient, the operating point converges at once, so the small-signal benches first settle the circuit from a supply ramp (``settled`` in ``hemcurve/simulate.py``).
+
+False solutions in a DC temperature sweep
+-----------------------------------------
+
+A DC sweep of temperature jumped between false solutions, with vbg at 1.137 V and 0.907 V at neighbouring points. Transients at each temperature agreed with each other. Temperature sweeps are therefore run as a transient from power-up at every temperature.
+
+Stack sinks in triode
+---------------------
+
+The stack sinks and their references ran in triode. PSP gives a vdsat of about 0.17 V at W/L near 1, which left no margin for sinks at 0.2 V, and they carried 10 to 15 % less current than designed. The sinks and references are now W/L 5 per finger in weak inversion (vdsat near 80 mV), and a 200 kohm rppd pedestal under the stack keeps every sink at 0.2 V or more at slow_cold.
+
+Mirror ratios scaled by width
+-----------------------------
+
+Mirror ratios built by scaling W alone were 10 % off in weak inversion, because the threshold voltage depends on width. Every mirror and sink is now built from equal fingers (ng), 4 um by 8 um for PMOS and 10 um by 2 um for NMOS.
+
+VCE of Q13
+----------
+
+The collector of Q13 settled 1.25 V above its emitter, beyond the 1.2 V settled budget for npn VCE. Its cascode was made weaker (w=1u l=10u), and the collector now settles near 0.95 V.
+
+No zero-slope point at 1.000 V
+------------------------------
+
+The npn13G2 of the PDK has its zero-slope voltage near 1.0 V (EA 1.056 eV, with NF rising with temperature). A large k in the VBG_GEN divider left no zero-slope point at 1.000 V. k is now about 0.045 (R5 of 154 um against R6 of 3360 um, both rppd), with small R3 and R4.
+
+Register outputs read x
+-----------------------
+
+The ngspice fragment of the register referred to a node vss that the system deck never ties to ground. The behavioural drivers floated to about 0.6 V and the register outputs read x. The drivers and loads of the fragment now refer to node 0.
+
+Timestep too small when hot
+---------------------------
+
+Transients from power-up stopped with "timestep too small" at a few temperatures between 95 and 125 C. The command benches now run with trtol=1.
+
+Untrimmed spread
+----------------
+
+The 30-seed mismatch run at typical shows an untrimmed sigma near 1 % of VBG. About 8 mV comes from the npn units, 3 mV from the stack sink mirrors after their reference was enlarged from 2 to 8 fingers, and about 3 mV from the core mirrors. The trim reaches only about plus or minus 2.6 %. This is not fixed yet, and trim_range and trim_residual are pending.
