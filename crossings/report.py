@@ -16,12 +16,12 @@ INTRO = """\
 Crossing corners
 ================
 
-The three sign-off corners tie slow MOS to cold, low vdda and worst-case passives, and fast MOS to hot, high vdda and best-case passives. The corners below cross those pairings inside the ranges of the specification. They were run once outside CI before the corners were taken as closed. Only the start-up, headroom, loop and system benches are run, on the schematic netlists of the five cells, with the project's rows judged at every crossing.
+The three sign-off corners tie slow MOS to cold, low vdda and worst-case passives, and fast MOS to hot, high vdda and best-case passives. The crossing corners below combine the ranges of the specification in the ways those three leave out. The corners count as closed only after the start-up, headroom, loop and system benches have run once at every crossing. These runs are made outside CI, on the schematic netlists of the five cells.
 
 Corners
 -------
 
-MOS names the NMOS letter first. Passives are the resistor, MIM capacitor and HBT sections, which are set together.
+The MOS column gives the NMOS letter first. The passives column gives the section used for the resistors, MIM capacitors and HBT alike.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ LIMITS = """
 Limits
 ------
 
-These rows of the specification are judged at every crossing. Other printed figures are listed and not judged, because their rows hold at the sign-off corners alone. Note that the specification names the saturation margin at 2.7 V, slow MOS and -40 C, a condition that only ss_cold_bcs among the crossings meets. The row is judged at every crossing here all the same.
+Six rows of the specification are judged at every crossing. Other printed figures are listed and not judged, because their rows hold at the sign-off corners alone. Note that the specification names the saturation margin at 2.7 V, slow MOS and -40 C, and among the crossings only ss_cold_bcs is at that condition. The row is judged at every crossing all the same.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +52,7 @@ RESULTS = """
 Results
 -------
 
-The figures come from the schematic. They were printed by ``{command}``, which ``make crossings`` runs from the root of the repository. A run that failed is listed with the message of signoff.
+The figures come from the schematic. They were printed by ``{command}``, which ``make crossings`` runs from the root of the repository. A run that failed is listed with the message of signoff, and its rows count as missed.
 
 .. list-table::
    :header-rows: 1
@@ -119,9 +119,9 @@ def main(signoff):
     summaries = {}
     for line in done.stdout.splitlines():
         bench, _, rest = line.partition(" ")
-        corner, colon, text = rest.partition(": ")
+        corner, colon, summary = rest.partition(": ")
         if bench in BENCHES and corner in names and colon:
-            summaries[bench, corner] = text.strip()
+            summaries[bench, corner] = summary.strip()
 
     text = INTRO
     for corner in corners:
@@ -142,6 +142,7 @@ def main(signoff):
             if figures is None:
                 message = summary or f"no result printed (exit {done.returncode}): {' '.join(output.split()[-40:]) or 'no output'}"
                 failures.append(f"{corner} {bench}: {message}")
+                misses += [f"{corner}, {bench}: {row['name']} not measured, because the run failed" for row in judged]
                 text += item([corner, bench, f"failed: {message}", "", ", ".join(row["name"] for row in judged)])
                 continue
             met, missed = [], []
@@ -154,12 +155,13 @@ def main(signoff):
                     met.append(row["name"])
                 else:
                     missed.append(f"{row['name']} ({name} = {figures[name]})")
-            misses += [f"{corner} {bench}: {entry}" for entry in missed]
+            misses += [f"{corner}, {bench}: {entry}" for entry in missed]
             text += item([corner, bench, ", ".join(f"{key} = {value}" for key, value in figures.items()),
                           ", ".join(met), ", ".join(missed)])
 
     text += "\nMisses\n------\n\n"
-    text += "".join(f"- {entry}\n" for entry in misses + [f"{entry} (failed)" for entry in failures]) or "No row was missed and no run failed.\n"
+    text += "Every row that missed or was not measured at a crossing is listed below.\n\n" if misses else "Every row was met at every crossing.\n"
+    text += "".join(f"- {entry}\n" for entry in misses)
     DOC.write_text(text)
 
     for entry in misses:
