@@ -45,9 +45,10 @@ let vce_b1 = v(xdut.base2) - v(xdut.xstack.n1)
 let vce_b2 = v(xdut.base2) - v(xdut.xstack.n2)
 let vce_b3 = v(xdut.base2) - v(xdut.vptat)
 let vce_q3 = v(xdut.base2) - v(xdut.xoutput.e3)
-let vce_max_v = vecmax(vce_q1)
-foreach name vce_q2 vce_q13 vce_a1 vce_a2 vce_a3 vce_b1 vce_b2 vce_b3 vce_q3
+let vce_max_v = 0
+foreach name vce_q1 vce_q2 vce_q13 vce_a1 vce_a2 vce_a3 vce_b1 vce_b2 vce_b3 vce_q3
   let peak = vecmax($name)
+  echo "{$name}_peak_v = $&peak"
   let vce_max_v = vce_max_v * (vce_max_v ge peak) + peak * (peak gt vce_max_v)
 end
 
