@@ -1,5 +1,3 @@
-import sys
-
 import numpy as np
 
 from hemcurve import measure, simulate, trim
@@ -34,8 +32,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (simulate.SimulationError, trim.TrimRangeError, ValueError) as error:
-        print(f"drift bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.command("drift", main)

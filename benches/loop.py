@@ -1,5 +1,3 @@
-import sys
-
 import numpy as np
 
 from hemcurve import simulate
@@ -14,7 +12,6 @@ vbreak fgate c1a dc 0 ac 1
 cload vbg 0 0.1p
 rtester test 0 1g
 ctester test 0 30p"""
-CODE_ZERO = "\n".join(f"r{port} {port} 0 2k" for port in ("trim0", "trim1", "trim2", "trim3", "trim4", "sel0", "sel1"))
 
 
 def phase_margin(frequency, gain):
@@ -37,7 +34,7 @@ def phase_margin(frequency, gain):
 
 def main():
     corner = simulate.Corner()
-    circuit = CODE_ZERO + "\n" + BLOCKS
+    circuit = simulate.CODE_ZERO + "\n" + BLOCKS
     nodesets, vbg_settled = simulate.settled(corner, "loop_settle", circuit)
 
     body = [simulate.dc_supplies(corner), circuit, nodesets, ".control", "op", "let vbg_op = v(vbg)", "print vbg_op",
@@ -58,8 +55,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (simulate.SimulationError, ValueError, OSError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.command("loop", main)

@@ -1,9 +1,9 @@
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
+from hemcurve import simulate
 from hemcurve.reading import WrdataError, read_wrdata
 
 CHANGES = [60e-6 + 100e-6 * index for index in range(7)]
@@ -36,8 +36,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (WrdataError, KeyError, ValueError) as error:
-        print(f"mux post failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.command("mux", main)

@@ -1,13 +1,9 @@
-import sys
-
 from hemcurve import simulate
-
-CODE_ZERO = "\n".join(f"r{port} {port} 0 2k" for port in ("trim0", "trim1", "trim2", "trim3", "trim4", "sel0", "sel1"))
 
 
 def main():
     corner = simulate.Corner()
-    circuit = CODE_ZERO + "\n" + simulate.DUT
+    circuit = simulate.CODE_ZERO + "\n" + simulate.DUT
     nodesets, vbg_settled = simulate.settled(corner, "psrr_settle", circuit)
 
     body = [simulate.dc_supplies(corner, ac_on_vdda=True), circuit, nodesets, ".control", "op",
@@ -25,8 +21,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (simulate.SimulationError, ValueError) as error:
-        print(f"psrr bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.command("psrr", main)

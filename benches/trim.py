@@ -1,5 +1,3 @@
-import sys
-
 from hemcurve import measure, simulate, trim
 from hemcurve.design import CODE_MAX, CODE_MIN, TARGET_V
 
@@ -37,8 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (simulate.SimulationError, trim.TrimRangeError, ValueError) as error:
-        print(f"trim bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    simulate.command("trim", main)

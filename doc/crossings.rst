@@ -1,12 +1,12 @@
 Crossing corners
 ================
 
-The three sign-off corners tie slow MOS to cold, low vdda and worst-case passives, and fast MOS to hot, high vdda and best-case passives. The corners below cross those pairings inside the ranges of the specification. They were run once outside CI before the corners were taken as closed. Only the start-up, headroom, loop and system benches are run, on the schematic netlists of the five cells, with the project's rows judged at every crossing.
+The three sign-off corners tie slow MOS to cold, low vdda and worst-case passives, and fast MOS to hot, high vdda and best-case passives. The crossing corners below combine the ranges of the specification in the ways those three leave out. The corners count as closed only after the start-up, headroom, loop and system benches have run once at every crossing. These runs are made outside CI, on the schematic netlists of the five cells.
 
 Corners
 -------
 
-MOS names the NMOS letter first. Passives are the resistor, MIM capacitor and HBT sections, which are set together.
+The MOS column gives the NMOS letter first. The passives column gives the section used for the resistors, MIM capacitors and HBT alike.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +69,7 @@ MOS names the NMOS letter first. Passives are the resistor, MIM capacitor and HB
 Limits
 ------
 
-These rows of the specification are judged at every crossing. Other printed figures are listed and not judged, because their rows hold at the sign-off corners alone. Note that the specification names the saturation margin at 2.7 V, slow MOS and -40 C, a condition that only ss_cold_bcs among the crossings meets. The row is judged at every crossing here all the same.
+Six rows of the specification are judged at every crossing. Other printed figures are listed and not judged, because their rows hold at the sign-off corners alone. Note that the specification names the saturation margin at 2.7 V, slow MOS and -40 C, and among the crossings only ss_cold_bcs is at that condition. The row is judged at every crossing all the same.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +99,7 @@ These rows of the specification are judged at every crossing. Other printed figu
 Results
 -------
 
-The figures come from the schematic. They were printed by ``signoff sim crossings/hemcurve.toml startup headroom loop system --corner ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs,sf_cold,fs_cold,sf_hot,fs_hot -j 2 --out build/crossings``, which ``make crossings`` runs from the root of the repository. A run that failed is listed with the message of signoff.
+The figures come from the schematic. They were printed by ``signoff sim crossings/hemcurve.toml startup headroom loop system --corner ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs,sf_cold,fs_cold,sf_hot,fs_hot -j 2 --out build/crossings``, which ``make crossings`` runs from the root of the repository. A run that failed is listed with the message of signoff, and its rows count as missed.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +112,7 @@ The figures come from the schematic. They were printed by ``signoff sim crossing
      - missed
    * - ss_cold_high
      - startup
-     - vbg_final = 1.0077, vbg_high = 1.0077, vbg_low = 1.0077, idd_avg = -7.7438e-06, error_pct = 0, vce_max_v = 1.166, idd_ua = 7.7438
+     - vbg_final = 1.0077, vbg_high = 1.0077, vbg_low = 1.0077, idd_avg = -7.7438e-06, error_pct = 0, vce_max_v = 1.341, idd_ua = 7.7438
      - startup, npn_vce
      -  
    * - ss_cold_high
@@ -122,17 +122,17 @@ The figures come from the schematic. They were printed by ``signoff sim crossing
      -  
    * - ss_cold_high
      - loop
-     - vbg_op_v = 1.0077, pm_deg = 111.91, unity_khz = 3182.7, loop_dc_db = 102.01
+     - vbg_op_v = 1.0077, pm_deg = 115.06, unity_khz = 2817.6, loop_dc_db = 102.01
      - phase_margin
      -  
    * - ss_cold_high
      - system
-     - vbg_v = 1.0077, vbg_pin_side_v = 1.0077, vdda_settled = 3.6, held_high = 8.6849e-07..5.2442e-06, clear_ok = 1
+     - vbg_v = 1.0077, vbg_pin_side_v = 1.0077, vdda_settled = 3.6, held_high = 8.6849e-07..0.026533, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - ff_hot_low
      - startup
-     - vbg_final = 0.99271, vbg_high = 0.99271, vbg_low = 0.99271, idd_avg = -1.3991e-05, error_pct = 0, vce_max_v = 0.88376, idd_ua = 13.991
+     - vbg_final = 0.99271, vbg_high = 0.99271, vbg_low = 0.99271, idd_avg = -1.399e-05, error_pct = 0, vce_max_v = 0.8919, idd_ua = 13.99
      - startup, npn_vce
      -  
    * - ff_hot_low
@@ -142,17 +142,17 @@ The figures come from the schematic. They were printed by ``signoff sim crossing
      - saturation_margin (margin_mv = -154.87)
    * - ff_hot_low
      - loop
-     - vbg_op_v = 0.99271, pm_deg = 104.48, unity_khz = 4723.4, loop_dc_db = 89.53
+     - vbg_op_v = 0.99271, pm_deg = 108.77, unity_khz = 4190.5, loop_dc_db = 89.53
      - phase_margin
      -  
    * - ff_hot_low
      - system
-     - vbg_v = 0.99261, vbg_pin_side_v = 0.99268, vdda_settled = 2.7, held_high = 1.6401e-06..8.1199e-06, clear_ok = 1
+     - vbg_v = 0.99261, vbg_pin_side_v = 0.99268, vdda_settled = 2.7, held_high = 1.8321e-06..0.040366, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - ss_cold_bcs
      - startup
-     - vbg_final = 0.99657, vbg_high = 0.99657, vbg_low = 0.99657, idd_avg = -9.2498e-06, error_pct = 0, vce_max_v = 1.1666, idd_ua = 9.2498
+     - vbg_final = 0.99657, vbg_high = 0.99657, vbg_low = 0.99657, idd_avg = -9.2498e-06, error_pct = 0, vce_max_v = 1.1669, idd_ua = 9.2498
      - startup, npn_vce
      -  
    * - ss_cold_bcs
@@ -162,17 +162,17 @@ The figures come from the schematic. They were printed by ``signoff sim crossing
      - saturation_margin (margin_mv = 84.149)
    * - ss_cold_bcs
      - loop
-     - vbg_op_v = 0.99657, pm_deg = 106.53, unity_khz = 5112.3, loop_dc_db = 100.03
+     - vbg_op_v = 0.99657, pm_deg = 110.63, unity_khz = 4579.6, loop_dc_db = 100.03
      - phase_margin
      -  
    * - ss_cold_bcs
      - system
-     - vbg_v = 0.99649, vbg_pin_side_v = 0.99654, vdda_settled = 2.7, held_high = 7.5695e-07..4.5316e-06, clear_ok = 1
+     - vbg_v = 0.99649, vbg_pin_side_v = 0.99654, vdda_settled = 2.7, held_high = 7.5691e-07..0.021733, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - ff_hot_wcs
      - startup
-     - vbg_final = 1.0076, vbg_high = 1.0076, vbg_low = 1.0076, idd_avg = -1.1099e-05, error_pct = 0, vce_max_v = 0.90459, idd_ua = 11.099
+     - vbg_final = 1.0076, vbg_high = 1.0076, vbg_low = 1.0076, idd_avg = -1.1097e-05, error_pct = 0, vce_max_v = 0.90802, idd_ua = 11.097
      - startup, npn_vce
      -  
    * - ff_hot_wcs
@@ -182,17 +182,17 @@ The figures come from the schematic. They were printed by ``signoff sim crossing
      - saturation_margin (margin_mv = -167.4)
    * - ff_hot_wcs
      - loop
-     - vbg_op_v = 1.0076, pm_deg = 109.77, unity_khz = 2974.4, loop_dc_db = 92.97
+     - vbg_op_v = 1.0076, pm_deg = 113.08, unity_khz = 2614.2, loop_dc_db = 92.97
      - phase_margin
      -  
    * - ff_hot_wcs
      - system
-     - vbg_v = 1.0075, vbg_pin_side_v = 1.0075, vdda_settled = 2.7, held_high = 1.6736e-06..8.1199e-06, clear_ok = 1
+     - vbg_v = 1.0075, vbg_pin_side_v = 1.0075, vdda_settled = 2.7, held_high = 1.8321e-06..0.04046, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - sf_cold
      - startup
-     - vbg_final = 1.0015, vbg_high = 1.0015, vbg_low = 1.0015, idd_avg = -8.1548e-06, error_pct = 0, vce_max_v = 1.1517, idd_ua = 8.1548
+     - vbg_final = 1.0015, vbg_high = 1.0015, vbg_low = 1.0015, idd_avg = -8.1548e-06, error_pct = 0, vce_max_v = 1.1516, idd_ua = 8.1548
      - startup, npn_vce
      -  
    * - sf_cold
@@ -202,17 +202,17 @@ The figures come from the schematic. They were printed by ``signoff sim crossing
      -  
    * - sf_cold
      - loop
-     - vbg_op_v = 1.0015, pm_deg = 109.13, unity_khz = 4027.8, loop_dc_db = 100.98
+     - vbg_op_v = 1.0015, pm_deg = 112.78, unity_khz = 3576.9, loop_dc_db = 100.98
      - phase_margin
      -  
    * - sf_cold
      - system
-     - vbg_v = 1.0015, vbg_pin_side_v = 1.0015, vdda_settled = 2.7, held_high = 7.2892e-07..4.5781e-06, clear_ok = 1
+     - vbg_v = 1.0015, vbg_pin_side_v = 1.0015, vdda_settled = 2.7, held_high = 7.2889e-07..0.021959, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - fs_cold
      - startup
-     - vbg_final = 1.0006, vbg_high = 1.0006, vbg_low = 1.0006, idd_avg = -8.1212e-06, error_pct = 0, vce_max_v = 1.0685, idd_ua = 8.1212
+     - vbg_final = 1.0006, vbg_high = 1.0006, vbg_low = 1.0006, idd_avg = -8.1212e-06, error_pct = 0, vce_max_v = 1.0917, idd_ua = 8.1212
      - startup, npn_vce
      -  
    * - fs_cold
@@ -222,17 +222,17 @@ The figures come from the schematic. They were printed by ``signoff sim crossing
      -  
    * - fs_cold
      - loop
-     - vbg_op_v = 1.0006, pm_deg = 108.52, unity_khz = 4101.5, loop_dc_db = 101.01
+     - vbg_op_v = 1.0006, pm_deg = 112.4, unity_khz = 3633.6, loop_dc_db = 101.01
      - phase_margin
      -  
    * - fs_cold
      - system
-     - vbg_v = 1.0005, vbg_pin_side_v = 1.0006, vdda_settled = 2.7, held_high = 7.0754e-07..4.211e-06, clear_ok = 1
+     - vbg_v = 1.0005, vbg_pin_side_v = 1.0006, vdda_settled = 2.7, held_high = 7.0751e-07..0.020659, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - sf_hot
      - startup
-     - vbg_final = 1.001, vbg_high = 1.001, vbg_low = 1.001, idd_avg = -1.2652e-05, error_pct = 0, vce_max_v = 0.92711, idd_ua = 12.652
+     - vbg_final = 1.001, vbg_high = 1.001, vbg_low = 1.001, idd_avg = -1.2652e-05, error_pct = 0, vce_max_v = 0.9405, idd_ua = 12.652
      - startup, npn_vce
      -  
    * - sf_hot
@@ -247,12 +247,12 @@ The figures come from the schematic. They were printed by ``signoff sim crossing
      - phase_margin
    * - sf_hot
      - system
-     - vbg_v = 1.0009, vbg_pin_side_v = 1.0009, vdda_settled = 3.6, held_high = 1.7035e-06..9.3052e-06, clear_ok = 1
+     - vbg_v = 1.0009, vbg_pin_side_v = 1.0009, vdda_settled = 3.6, held_high = 1.8073e-06..0.042572, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - fs_hot
      - startup
-     - vbg_final = 1, vbg_high = 1, vbg_low = 1, idd_avg = -1.2622e-05, error_pct = 0, vce_max_v = 0.91072, idd_ua = 12.622
+     - vbg_final = 1, vbg_high = 1, vbg_low = 1, idd_avg = -1.2621e-05, error_pct = 0, vce_max_v = 0.91871, idd_ua = 12.621
      - startup, npn_vce
      -  
    * - fs_hot
@@ -262,21 +262,23 @@ The figures come from the schematic. They were printed by ``signoff sim crossing
      - saturation_margin (margin_mv = -147.91)
    * - fs_hot
      - loop
-     - vbg_op_v = 1, pm_deg = 107.08, unity_khz = 3720.9, loop_dc_db = 93.47
+     - vbg_op_v = 1, pm_deg = 110.89, unity_khz = 3289.6, loop_dc_db = 93.47
      - phase_margin
      -  
    * - fs_hot
      - system
-     - vbg_v = 0.99997, vbg_pin_side_v = 1, vdda_settled = 3.6, held_high = 1.4634e-06..8.2633e-06, clear_ok = 1
+     - vbg_v = 0.99997, vbg_pin_side_v = 1, vdda_settled = 3.6, held_high = 1.49e-06..0.040029, clear_ok = 1
      - function_corners, clear_ok
      -  
 
 Misses
 ------
 
-- ff_hot_low headroom: saturation_margin (margin_mv = -154.87)
-- ss_cold_bcs headroom: saturation_margin (margin_mv = 84.149)
-- ff_hot_wcs headroom: saturation_margin (margin_mv = -167.4)
-- sf_hot headroom: saturation_margin (margin_mv = -105.82)
-- fs_hot headroom: saturation_margin (margin_mv = -147.91)
-- sf_hot loop: the command of bench loop exited with 1: loop bench failed: loop_ac: Error: The operating point could not be simulated successfully. (see /work/main/build/crossings/spec/loop/sf_hot/loop_ac.log); see build/crossings/spec/loop/sf_hot/command.log (failed)
+Every row that missed or was not measured at a crossing is listed below.
+
+- ff_hot_low, headroom: saturation_margin (margin_mv = -154.87)
+- ss_cold_bcs, headroom: saturation_margin (margin_mv = 84.149)
+- ff_hot_wcs, headroom: saturation_margin (margin_mv = -167.4)
+- sf_hot, headroom: saturation_margin (margin_mv = -105.82)
+- sf_hot, loop: phase_margin not measured, because the run failed
+- fs_hot, headroom: saturation_margin (margin_mv = -147.91)

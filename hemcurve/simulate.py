@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -174,3 +175,15 @@ def dc_supplies(corner, ac_on_vdda=False):
 def check_operating_point(vbg_op, vbg_settled, tolerance=2e-3):
     if abs(vbg_op - vbg_settled) > tolerance:
         raise SimulationError(f"operating point vbg {vbg_op:.6f} V differs from the settled {vbg_settled:.6f} V")
+
+
+CODE_ZERO = "\n".join(f"r{port} {port} 0 2k" for port in ("trim0", "trim1", "trim2", "trim3", "trim4", "sel0", "sel1"))
+
+
+def command(name, main):
+    """Runs a command bench's main; any failure is reported and ends it with exit code 1."""
+    try:
+        main()
+    except (SimulationError, ValueError, KeyError, OSError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
