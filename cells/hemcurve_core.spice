@@ -1,6 +1,6 @@
 * hemcurve_core
 
-.subckt hemcurve_core vdda vss pbias pcasc pbias_c pcasc_c base2 emit2 c1a fgate
+.subckt hemcurve_core vdda vss pbias pcasc pbias_c pcasc_c base2 emit2 c1a fgate g13 igate
 
 * i_p mirror, reference leg on q2
 xmp5 x5 pbias vdda vdda sg13_hv_pmos w=16u l=8u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u ; long main device for matching, about 0.8 v vsg at 1 ua
@@ -68,15 +68,15 @@ xr2b r2x r2y vss rppd w=2u l=105u b=0 ; quarter of r2
 xr2c r2y r2z vss rppd w=2u l=105u b=0 ; quarter of r2
 xr2d r2z emit2 vss rppd w=2u l=105u b=0 ; about 55 kohm for 1 ua at 27 c
 
-* ictat branch
+* ictat branch, loop gate brought out like the clamp's
 xmp11 x11 pbias vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; quarter of i_p feeds q13
 xmp46 g13 pcasc x11 vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode
 xmn13c g13 vclamp c13 vss sg13_hv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u ; weaker than the clamp diode, holds vce13 near 1 v
 xq13a c13 nb vss vss npn13G2 Nx=1 selft=0 ; unit, two make q13
 xq13b c13 nb vss vss npn13G2 Nx=1 selft=0 ; unit, two make q13
-xmnic pcasc_c g13 nb vss sg13_hv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u ; puts vbe13 across r7
+xmnic pcasc_c igate nb vss sg13_hv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u ; puts vbe13 across r7
 xr7 nb vss vss rhigh w=1u l=950u b=0 ; rhigh, its tc flattens i_c
-xcg13 g13 vss cap_cmim w=10u l=10u ; ictat loop pole, 0.15 pf
+xcg13 g13 vss cap_cmim w=20u l=20u ; ictat loop pole, 0.6 pf
 
 * i_c mirror, reference leg
 xmp12 x12 pbias_c vdda vdda sg13_hv_pmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u ; half the i_p unit, 0.5 ua
@@ -93,6 +93,7 @@ xwpcasc pcasc vss cparasitic c=30f ; estimated wire load
 xwpbiasc pbias_c vss cparasitic c=20f ; estimated wire load
 xwpcascc pcasc_c vss cparasitic c=20f ; estimated wire load
 xwg13 g13 vss cparasitic c=10f ; estimated wire load
+xwigate igate vss cparasitic c=5f ; estimated wire load
 xwnb nb vss cparasitic c=10f ; estimated wire load
 
 .ends hemcurve_core

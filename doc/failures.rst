@@ -45,3 +45,13 @@ Untrimmed spread
 ----------------
 
 The 30-seed mismatch run at typical shows an untrimmed sigma near 1 % of VBG. About 8 mV comes from the npn units, 3 mV from the stack sink mirrors after their reference was enlarged from 2 to 8 fingers, and about 3 mV from the core mirrors. The trim reaches only about plus or minus 2.6 %. This is not fixed yet, and trim_range and trim_residual are pending.
+
+Phase margin of the ICTAT loop
+------------------------------
+
+The loop that holds VBE of Q13 across R7 is a second feedback loop in the core. Broken at the gate of its follower, it showed 43 degrees of phase margin at slow_cold with 0.15 pF on its gain node g13. The cap_cmim on g13 was raised to 0.6 pF, which gives 75 to 78 degrees at the three corners, and the loop bench now measures both loops.
+
+Charge of the trim switches
+---------------------------
+
+A code change of the 30-seed trim run set VBG ringing between 0.6 and 2.0 V for about 10 us, because the 140 um segment switches dumped their gate charge into the ladder with nanosecond edges. The switch gate drivers are now long, weak inverters with 1 pF of cap_cmim on each gate, so a gate moves in a few microseconds, and the trim bench holds each code for 20 us.
