@@ -39,13 +39,11 @@ def main():
     nodesets, vbg_settled = simulate.settled(corner, "loop_settle", circuit)
 
     # one loop driven at a time
-    body = [simulate.dc_supplies(corner), circuit, nodesets, ".control", "op", "let vbg_op = v(vbg)", "print vbg_op",
-            "alter @vbreakic[acmag] = 0", "ac dec 40 1 1g", "let clamp_gain = -v(c1a) / v(fgate)",
-            "wrdata clamp_gain.data clamp_gain",
-            "alter @vbreak[acmag] = 0", "alter @vbreakic[acmag] = 1", "ac dec 40 1 1g", "let ictat_gain = -v(g13) / v(igate)",
-            "wrdata ictat_gain.data ictat_gain", ".endc"]
-    log = simulate.run(corner, "loop_ac", simulate.deck(corner, "hemcurve clamp and ictat loops, broken at their follower gates",
-                                                        "\n".join(body)))
+    analysis = {"control": ["alter @vbreakic[acmag] = 0", "ac dec 40 1 1g", "let clamp_gain = -v(c1a) / v(fgate)",
+                            "wrdata clamp_gain.data clamp_gain", "alter @vbreak[acmag] = 0", "alter @vbreakic[acmag] = 1",
+                            "ac dec 40 1 1g", "let ictat_gain = -v(g13) / v(igate)", "wrdata ictat_gain.data ictat_gain"]}
+    log = simulate.small_signal(corner, "loop_ac", "hemcurve clamp and ictat loops, broken at their follower gates",
+                                        circuit, nodesets, analysis)
     vbg_op = simulate.values(log, ["vbg_op"])["vbg_op"]
     simulate.check_operating_point(vbg_op, vbg_settled)
     print(f"vbg_op_v = {vbg_op:.6f}")

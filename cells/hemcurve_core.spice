@@ -5,7 +5,7 @@
 * i_p mirror, reference leg on q2
 xmp5 x5 pbias vdda vdda sg13_hv_pmos w=16u l=8u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u ; long main device for matching, about 0.8 v vsg at 1 ua
 xmp43 pbias pcasc x5 vdda sg13_hv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u ; cascode, short, sits in r1 drop
-xr1 pbias pcasc vss rhigh w=1u l=180u b=0 ; r1 times i_p about 0.25 v keeps mp5 saturated
+xr1 pbias pcasc vss rhigh w=1u l=260u b=0 ; r1 times i_p about 0.35 v keeps mp5 saturated when hot
 xmn2c pcasc vclamp c2 vss sg13_hv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u ; q2 collector clamp, gate follows emit2
 
 * i_p mirror, q1 leg
@@ -71,17 +71,23 @@ xr2d r2z emit2 vss rppd w=2u l=105u b=0 ; about 55 kohm for 1 ua at 27 c
 * ictat branch, loop gate brought out like the clamp's
 xmp11 x11 pbias vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; quarter of i_p feeds q13
 xmp46 g13 pcasc x11 vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode
-xmn13c g13 vclamp c13 vss sg13_hv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u ; weaker than the clamp diode, holds vce13 near 1 v
+xmn13c g13 v13 c13 vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; q13 collector clamp, copies mn13d
 xq13a c13 nb vss vss npn13G2 Nx=1 selft=0 ; unit, two make q13
 xq13b c13 nb vss vss npn13G2 Nx=1 selft=0 ; unit, two make q13
 xmnic pcasc_c igate nb vss sg13_hv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u ; puts vbe13 across r7
 xr7 nb vss vss rhigh w=1u l=950u b=0 ; rhigh, its tc flattens i_c
 xcg13 g13 vss cap_cmim w=20u l=20u ; ictat loop pole, 0.6 pf
 
+* q13 clamp bias, one vbe up so the collector follows the base
+xmp13 x13 pbias vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one unit finger, a quarter of i_p
+xmp48 v13 pcasc x13 vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode
+xmn13d v13 v13 e14 vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same size and current as mn13c
+xq14 e14 e14 vss vss npn13G2 Nx=1 selft=0 ; unit diode, about vbe of q13
+
 * i_c mirror, reference leg
 xmp12 x12 pbias_c vdda vdda sg13_hv_pmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u ; half the i_p unit, 0.5 ua
 xmp47 pbias_c pcasc_c x12 vdda sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; cascode
-xr1c pbias_c pcasc_c vss rhigh w=1u l=360u b=0 ; same drop as r1 at half the current
+xr1c pbias_c pcasc_c vss rhigh w=1u l=750u b=0 ; about 0.45 v at i_c keeps mp12 saturated when hot
 
 * estimated wire loads
 xwc1a c1a vss cparasitic c=15f ; estimated wire load

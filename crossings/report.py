@@ -7,7 +7,7 @@ from pathlib import Path
 CONFIG = "crossings/hemcurve.toml"
 LIMIT_FILES = ["signoff/hemcurve.limits.toml", "signoff/hemcurve.toml"]
 BENCHES = ["startup", "headroom", "loop", "system"]
-ROWS = ["startup", "npn_vce", "saturation_margin", "phase_margin", "function_corners", "clear_ok"]
+ROWS = ["startup", "npn_vce", "saturation_margin", "phase_margin", "ictat_phase_margin", "function_corners", "clear_ok"]
 OUT = "build/crossings"
 DOC = Path("doc/crossings.rst")
 FIGURE = re.compile(r"^(\w+)=(\S+)$")
@@ -38,7 +38,7 @@ LIMITS = """
 Limits
 ------
 
-Six rows of the specification are judged at every crossing. Other printed figures are listed and not judged, because their rows hold at the sign-off corners alone. Note that the specification names the saturation margin at 2.7 V, slow MOS and -40 C, and among the crossings only ss_cold_bcs is at that condition. The row is judged at every crossing all the same.
+The rows below are judged at every crossing. Other printed figures are listed and not judged, because their rows hold at the sign-off corners alone. Note that the specification names the saturation margin at 2.7 V, slow MOS and -40 C, and among the crossings only ss_cold_bcs is at that condition. The row is judged at every crossing all the same.
 
 .. list-table::
    :header-rows: 1

@@ -55,3 +55,13 @@ Charge of the trim switches
 ---------------------------
 
 A code change of the 30-seed trim run set VBG ringing between 0.6 and 2.0 V for about 10 us, because the 140 um segment switches dumped their gate charge into the ladder with nanosecond edges. The switch gate drivers are now long, weak inverters with 1 pF of cap_cmim on each gate, so a gate moves in a few microseconds, and the trim bench holds each code for 20 us.
+
+No operating point at the sf, 125 C crossing
+--------------------------------------------
+
+At the crossing with sf MOS, 3.6 V and 125 C, Newton failed from the nodesets of the settled power-up, so psrr and loop could not run there. ngspice's transient operating point with a supply ramp did converge, with vbg within 2 mV of the settled value, but its AC run gave 36 dB of supply rejection where two settled transients 0.1 V apart give about 86 dB. The transient operating point therefore stays off in every bench, and the crossing is recorded as not measured.
+
+Saturation at 125 C
+-------------------
+
+The first crossing run showed Q13's cascode in triode at 125 C (margin -160 mV), because its gate came from the clamp bias of Q1 and Q2 while its drain sits one VGS above Q13's base. Its gate now comes from a diode-connected NMOS on a unit npn diode (xmn13d, xq14), so the collector of Q13 follows its base. R1 and R1c were lengthened to 260 um and 750 um of rhigh, which keeps the PMOS mirrors 130 mV or more from triode at 125 C.

@@ -172,6 +172,16 @@ def dc_supplies(corner, ac_on_vdda=False):
             f"vlogic vdd_logic 0 dc {corner.vdd_logic:g}")
 
 
+def small_signal(corner, name, title, circuit, nodesets, analysis):
+    """Runs an operating point from nodesets of a settled power-up, then the analysis around it.
+
+    The transient operating point stays off: at the sf, 125 C crossing it returned a point whose
+    vbg matched the settled one within 2 mV while its supply rejection was 50 dB wrong."""
+    body = [dc_supplies(corner, analysis.get("ac_on_vdda", False)), circuit, nodesets, ".control", "op",
+            "let vbg_op = v(vbg)", "print vbg_op", *analysis["control"], ".endc"]
+    return run(corner, name, deck(corner, title, "\n".join(body)))
+
+
 def check_operating_point(vbg_op, vbg_settled, tolerance=2e-3):
     if abs(vbg_op - vbg_settled) > tolerance:
         raise SimulationError(f"operating point vbg {vbg_op:.6f} V differs from the settled {vbg_settled:.6f} V")
