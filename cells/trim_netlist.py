@@ -82,7 +82,7 @@ for bit in range(5):
     note = "ron under 14 ohm at ss, -40 c, 0.7 v" if bit == 0 else "same as short0"
     o(mos(f"sw{bit}", "nmos", bounds[bit], gate, bounds[bit + 1], "vss",
           P["sw_w"], P["sw_l"], P["sw_ng"], note))
-    o(f"xslow{bit} {gate} vss cap_cmim w=26u l=26u ; 1 pf, edges of a few us")
+    o(f"xslow{bit} {gate} vss cap_cmim w=18u l=18u ; 0.5 pf, edges of a few us")
 o("")
 
 # power-on clear
@@ -134,9 +134,9 @@ for pin, bit in channels:
                         "light load", "light load")
         idx = bit[1]
         out += inverter(f"short{idx}_drive", f"{bit}_latch", f"short{idx}", "vdda",
-                        0.3, 40, 0.3, 100, "slow gate edge, spreads the switch charge", "slow gate edge")
+                        0.3, 40, 0.3, 40, "slow gate edge, spreads the switch charge", "slow gate edge")
     elif bit == "b4":
-        out += inverter("b4_out", "b4_latch_b", "b4", "vdda", 0.3, 40, 0.3, 100,
+        out += inverter("b4_out", "b4_latch_b", "b4", "vdda", 0.3, 40, 0.3, 40,
                         "slow gate edge, spreads the switch charge", "slow gate edge")
     else:
         out += inverter(f"{bit}_out", f"{bit}_latch_b", bit, "vdda", 1, 0.45, 0.5, 0.45,

@@ -115,134 +115,134 @@ The figures come from the schematic. They were printed by ``signoff sim crossing
      - missed
    * - ss_cold_high
      - startup
-     - vbg_final = 1.0077, vbg_high = 1.0077, vbg_low = 1.0077, vce_q1_peak_v = 0.79901, vce_q2_peak_v = 0.75631, vce_q13_peak_v = 1.3413, vce_a1_peak_v = 0.76254, vce_a2_peak_v = 0.78528, vce_a3_peak_v = 0.78531, vce_b1_peak_v = 1.2285, vce_b2_peak_v = 1.1845, vce_b3_peak_v = 0.77932, vce_q3_peak_v = 0.77301, idd_avg = -7.7438e-06, error_pct = 0, vce_max_v = 1.3413, idd_ua = 7.7438
+     - vbg_final = 1.0077, vbg_high = 1.0077, vbg_low = 1.0077, vce_q1_peak_v = 0.80062, vce_q2_peak_v = 0.75533, vce_q13_peak_v = 1.1618, vce_a1_peak_v = 0.76274, vce_a2_peak_v = 0.7851, vce_a3_peak_v = 0.78512, vce_b1_peak_v = 1.2207, vce_b2_peak_v = 1.1767, vce_b3_peak_v = 0.78085, vce_q3_peak_v = 0.77297, idd_avg = -7.9214e-06, error_pct = 0, vce_max_v = 1.2207, idd_ua = 7.9214
      - startup, npn_vce
      -  
    * - ss_cold_high
      - headroom
-     - margin_mv = 114.03, vce_q2_v = 0.75221, vbg_settled_v = 1.0077
+     - margin_mv = 114.01, vce_q2_v = 0.75128, vbg_settled_v = 1.0077
      - saturation_margin
      -  
    * - ss_cold_high
      - loop
-     - vbg_op_v = 1.0077, pm_deg = 115.02, unity_khz = 2823.7, loop_dc_db = 102.01, ictat_pm_deg = 75.93, ictat_unity_khz = 1588, ictat_loop_dc_db = 121.97
+     - vbg_op_v = 1.0077, pm_deg = 114.24, unity_khz = 2734, loop_dc_db = 102.52, ictat_pm_deg = 84.92, ictat_unity_khz = 1594.9, ictat_loop_dc_db = 120.87
      - phase_margin, ictat_phase_margin
      -  
    * - ss_cold_high
      - system
-     - vbg_v = 1.0077, vbg_pin_side_v = 1.0077, vdda_settled = 3.6, held_high = 8.6849e-07..0.026534, clear_ok = 1
+     - vbg_v = 1.0077, vbg_pin_side_v = 1.0077, vdda_settled = 3.6, held_high = 8.6849e-07..0.026331, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - ff_hot_low
      - startup
-     - vbg_final = 0.99271, vbg_high = 0.99271, vbg_low = 0.99271, vce_q1_peak_v = 0.571, vce_q2_peak_v = 0.49641, vce_q13_peak_v = 0.89169, vce_a1_peak_v = 0.50543, vce_a2_peak_v = 0.50824, vce_a3_peak_v = 0.50827, vce_b1_peak_v = 0.71417, vce_b2_peak_v = 0.63794, vce_b3_peak_v = 0.55878, vce_q3_peak_v = 0.52464, idd_avg = -1.399e-05, error_pct = 0, vce_max_v = 0.89169, idd_ua = 13.99
+     - vbg_final = 0.99271, vbg_high = 0.99271, vbg_low = 0.99271, vce_q1_peak_v = 0.57259, vce_q2_peak_v = 0.49553, vce_q13_peak_v = 0.6974, vce_a1_peak_v = 0.5055, vce_a2_peak_v = 0.50753, vce_a3_peak_v = 0.50753, vce_b1_peak_v = 0.71418, vce_b2_peak_v = 0.63811, vce_b3_peak_v = 0.55949, vce_q3_peak_v = 0.525, idd_avg = -1.4361e-05, error_pct = 0, vce_max_v = 0.71418, idd_ua = 14.361
      - startup, npn_vce
      -  
    * - ff_hot_low
      - headroom
-     - margin_mv = -154.87, vce_q2_v = 0.49326, vbg_settled_v = 0.99271
+     - margin_mv = 130.47, vce_q2_v = 0.49226, vbg_settled_v = 0.99271
+     - saturation_margin
      -  
-     - saturation_margin (margin_mv = -154.87)
    * - ff_hot_low
      - loop
-     - vbg_op_v = 0.99271, pm_deg = 108.81, unity_khz = 4189.6, loop_dc_db = 89.53, ictat_pm_deg = 77.85, ictat_unity_khz = 1999, ictat_loop_dc_db = 80.23
+     - vbg_op_v = 0.9927, pm_deg = 108.49, unity_khz = 4154, loop_dc_db = 93.18, ictat_pm_deg = 84.02, ictat_unity_khz = 2119, ictat_loop_dc_db = 112.76
      - phase_margin, ictat_phase_margin
      -  
    * - ff_hot_low
      - system
-     - vbg_v = 0.99261, vbg_pin_side_v = 0.99268, vdda_settled = 2.7, held_high = 1.8321e-06..0.040354, clear_ok = 1
+     - vbg_v = 0.9926, vbg_pin_side_v = 0.99267, vdda_settled = 2.7, held_high = 1.8321e-06..0.040328, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - ss_cold_bcs
      - startup
-     - vbg_final = 0.99657, vbg_high = 0.99657, vbg_low = 0.99657, vce_q1_peak_v = 0.79424, vce_q2_peak_v = 0.74676, vce_q13_peak_v = 1.1666, vce_a1_peak_v = 0.75527, vce_a2_peak_v = 0.77569, vce_a3_peak_v = 0.77576, vce_b1_peak_v = 0.92944, vce_b2_peak_v = 0.88703, vce_b3_peak_v = 0.77004, vce_q3_peak_v = 0.76126, idd_avg = -9.2498e-06, error_pct = 0, vce_max_v = 1.1666, idd_ua = 9.2498
+     - vbg_final = 0.99657, vbg_high = 0.99657, vbg_low = 0.99657, vce_q1_peak_v = 0.79595, vce_q2_peak_v = 0.74638, vce_q13_peak_v = 1.1618, vce_a1_peak_v = 0.75543, vce_a2_peak_v = 0.7757, vce_a3_peak_v = 0.77577, vce_b1_peak_v = 0.92841, vce_b2_peak_v = 0.886, vce_b3_peak_v = 0.77107, vce_q3_peak_v = 0.7615, idd_avg = -9.4674e-06, error_pct = 0, vce_max_v = 1.1618, idd_ua = 9.4674
      - startup, npn_vce
      -  
    * - ss_cold_bcs
      - headroom
-     - margin_mv = 84.149, vce_q2_v = 0.74398, vbg_settled_v = 0.99657
+     - margin_mv = 111.05, vce_q2_v = 0.74304, vbg_settled_v = 0.99657
+     - saturation_margin
      -  
-     - saturation_margin (margin_mv = 84.149)
    * - ss_cold_bcs
      - loop
-     - vbg_op_v = 0.99657, pm_deg = 110.53, unity_khz = 4590, loop_dc_db = 100.03, ictat_pm_deg = 73.29, ictat_unity_khz = 2342.6, ictat_loop_dc_db = 122.25
+     - vbg_op_v = 0.99657, pm_deg = 110.52, unity_khz = 4455.2, loop_dc_db = 101.03, ictat_pm_deg = 84.75, ictat_unity_khz = 2353.2, ictat_loop_dc_db = 121.16
      - phase_margin, ictat_phase_margin
      -  
    * - ss_cold_bcs
      - system
-     - vbg_v = 0.99649, vbg_pin_side_v = 0.99654, vdda_settled = 2.7, held_high = 7.5691e-07..0.021734, clear_ok = 1
+     - vbg_v = 0.99649, vbg_pin_side_v = 0.99654, vdda_settled = 2.7, held_high = 7.5691e-07..0.021678, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - ff_hot_wcs
      - startup
-     - vbg_final = 1.0076, vbg_high = 1.0076, vbg_low = 1.0076, vce_q1_peak_v = 0.57584, vce_q2_peak_v = 0.49987, vce_q13_peak_v = 0.90774, vce_a1_peak_v = 0.51934, vce_a2_peak_v = 0.52762, vce_a3_peak_v = 0.5274, vce_b1_peak_v = 0.73187, vce_b2_peak_v = 0.65414, vce_b3_peak_v = 0.57136, vce_q3_peak_v = 0.54562, idd_avg = -1.1097e-05, error_pct = 0, vce_max_v = 0.90774, idd_ua = 11.097
+     - vbg_final = 1.0076, vbg_high = 1.0076, vbg_low = 1.0076, vce_q1_peak_v = 0.57813, vce_q2_peak_v = 0.499, vce_q13_peak_v = 0.70412, vce_a1_peak_v = 0.51953, vce_a2_peak_v = 0.5267, vce_a3_peak_v = 0.52646, vce_b1_peak_v = 0.73206, vce_b2_peak_v = 0.65447, vce_b3_peak_v = 0.57279, vce_q3_peak_v = 0.54596, idd_avg = -1.1401e-05, error_pct = 0, vce_max_v = 0.73206, idd_ua = 11.401
      - startup, npn_vce
      -  
    * - ff_hot_wcs
      - headroom
-     - margin_mv = -167.4, vce_q2_v = 0.49628, vbg_settled_v = 1.0076
+     - margin_mv = 107.11, vce_q2_v = 0.49487, vbg_settled_v = 1.0076
+     - saturation_margin
      -  
-     - saturation_margin (margin_mv = -167.4)
    * - ff_hot_wcs
      - loop
-     - vbg_op_v = 1.0076, pm_deg = 113.1, unity_khz = 2613.9, loop_dc_db = 92.97, ictat_pm_deg = 79.41, ictat_unity_khz = 1355.9, ictat_loop_dc_db = 78.98
+     - vbg_op_v = 1.0076, pm_deg = 112.26, unity_khz = 2571.1, loop_dc_db = 93.54, ictat_pm_deg = 83.88, ictat_unity_khz = 1426.4, ictat_loop_dc_db = 112.86
      - phase_margin, ictat_phase_margin
      -  
    * - ff_hot_wcs
      - system
-     - vbg_v = 1.0075, vbg_pin_side_v = 1.0075, vdda_settled = 2.7, held_high = 1.8321e-06..0.040449, clear_ok = 1
+     - vbg_v = 1.0075, vbg_pin_side_v = 1.0075, vdda_settled = 2.7, held_high = 1.8321e-06..0.040488, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - sf_cold
      - startup
-     - vbg_final = 1.0015, vbg_high = 1.0015, vbg_low = 1.0015, vce_q1_peak_v = 0.79314, vce_q2_peak_v = 0.74635, vce_q13_peak_v = 1.1513, vce_a1_peak_v = 0.75761, vce_a2_peak_v = 0.78098, vce_a3_peak_v = 0.78107, vce_b1_peak_v = 0.9776, vce_b2_peak_v = 0.93427, vce_b3_peak_v = 0.77279, vce_q3_peak_v = 0.7632, idd_avg = -8.1548e-06, error_pct = 0, vce_max_v = 1.1512, idd_ua = 8.1548
+     - vbg_final = 1.0015, vbg_high = 1.0015, vbg_low = 1.0015, vce_q1_peak_v = 0.79493, vce_q2_peak_v = 0.74596, vce_q13_peak_v = 1.1604, vce_a1_peak_v = 0.75782, vce_a2_peak_v = 0.78098, vce_a3_peak_v = 0.78107, vce_b1_peak_v = 0.9754, vce_b2_peak_v = 0.93207, vce_b3_peak_v = 0.77386, vce_q3_peak_v = 0.76345, idd_avg = -8.3506e-06, error_pct = 0, vce_max_v = 1.1604, idd_ua = 8.3506
      - startup, npn_vce
      -  
    * - sf_cold
      - headroom
-     - margin_mv = 112.93, vce_q2_v = 0.74363, vbg_settled_v = 1.0015
+     - margin_mv = 112.93, vce_q2_v = 0.74256, vbg_settled_v = 1.0015
      - saturation_margin
      -  
    * - sf_cold
      - loop
-     - vbg_op_v = 1.0015, pm_deg = 112.71, unity_khz = 3585.1, loop_dc_db = 100.98, ictat_pm_deg = 74.67, ictat_unity_khz = 1914.8, ictat_loop_dc_db = 122.33
+     - vbg_op_v = 1.0015, pm_deg = 112.37, unity_khz = 3472.9, loop_dc_db = 101.57, ictat_pm_deg = 84.79, ictat_unity_khz = 1922.5, ictat_loop_dc_db = 121.09
      - phase_margin, ictat_phase_margin
      -  
    * - sf_cold
      - system
-     - vbg_v = 1.0015, vbg_pin_side_v = 1.0015, vdda_settled = 2.7, held_high = 7.2889e-07..0.021959, clear_ok = 1
+     - vbg_v = 1.0015, vbg_pin_side_v = 1.0015, vdda_settled = 2.7, held_high = 7.2889e-07..0.021896, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - fs_cold
      - startup
-     - vbg_final = 1.0006, vbg_high = 1.0006, vbg_low = 1.0006, vce_q1_peak_v = 0.79187, vce_q2_peak_v = 0.7449, vce_q13_peak_v = 1.0918, vce_a1_peak_v = 0.7543, vce_a2_peak_v = 0.76881, vce_a3_peak_v = 0.76902, vce_b1_peak_v = 0.97607, vce_b2_peak_v = 0.93292, vce_b3_peak_v = 0.77281, vce_q3_peak_v = 0.74425, idd_avg = -8.1212e-06, error_pct = 0, vce_max_v = 1.0918, idd_ua = 8.1212
+     - vbg_final = 1.0006, vbg_high = 1.0006, vbg_low = 1.0006, vce_q1_peak_v = 0.79362, vce_q2_peak_v = 0.74444, vce_q13_peak_v = 1.0932, vce_a1_peak_v = 0.75439, vce_a2_peak_v = 0.76874, vce_a3_peak_v = 0.76895, vce_b1_peak_v = 0.97435, vce_b2_peak_v = 0.9312, vce_b3_peak_v = 0.77373, vce_q3_peak_v = 0.74454, idd_avg = -8.3171e-06, error_pct = 0, vce_max_v = 1.0932, idd_ua = 8.3171
      - startup, npn_vce
      -  
    * - fs_cold
      - headroom
-     - margin_mv = 112.84, vce_q2_v = 0.74213, vbg_settled_v = 1.0006
+     - margin_mv = 112.83, vce_q2_v = 0.74102, vbg_settled_v = 1.0006
      - saturation_margin
      -  
    * - fs_cold
      - loop
-     - vbg_op_v = 1.0006, pm_deg = 112.34, unity_khz = 3641.8, loop_dc_db = 101.01, ictat_pm_deg = 74.61, ictat_unity_khz = 1925.1, ictat_loop_dc_db = 122.14
+     - vbg_op_v = 1.0006, pm_deg = 112.04, unity_khz = 3525.4, loop_dc_db = 101.63, ictat_pm_deg = 84.82, ictat_unity_khz = 1932.6, ictat_loop_dc_db = 121.03
      - phase_margin, ictat_phase_margin
      -  
    * - fs_cold
      - system
-     - vbg_v = 1.0005, vbg_pin_side_v = 1.0006, vdda_settled = 2.7, held_high = 7.0751e-07..0.020665, clear_ok = 1
+     - vbg_v = 1.0005, vbg_pin_side_v = 1.0006, vdda_settled = 2.7, held_high = 7.0751e-07..0.020634, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - sf_hot
      - startup
-     - vbg_final = 1.001, vbg_high = 1.001, vbg_low = 1.001, vce_q1_peak_v = 0.57611, vce_q2_peak_v = 0.50691, vce_q13_peak_v = 0.94042, vce_a1_peak_v = 0.51693, vce_a2_peak_v = 0.52786, vce_a3_peak_v = 0.52781, vce_b1_peak_v = 0.75589, vce_b2_peak_v = 0.67814, vce_b3_peak_v = 0.56516, vce_q3_peak_v = 0.55202, idd_avg = -1.2652e-05, error_pct = 0, vce_max_v = 0.94041, idd_ua = 12.652
+     - vbg_final = 1.001, vbg_high = 1.001, vbg_low = 1.001, vce_q1_peak_v = 0.57825, vce_q2_peak_v = 0.50667, vce_q13_peak_v = 0.76067, vce_a1_peak_v = 0.51723, vce_a2_peak_v = 0.52703, vce_a3_peak_v = 0.52697, vce_b1_peak_v = 0.75499, vce_b2_peak_v = 0.67723, vce_b3_peak_v = 0.56572, vce_q3_peak_v = 0.55175, idd_avg = -1.2985e-05, error_pct = 0, vce_max_v = 0.76067, idd_ua = 12.985
      - startup, npn_vce
      -  
    * - sf_hot
      - headroom
-     - margin_mv = -105.82, vce_q2_v = 0.50279, vbg_settled_v = 1.001
+     - margin_mv = 153, vce_q2_v = 0.50187, vbg_settled_v = 1.001
+     - saturation_margin
      -  
-     - saturation_margin (margin_mv = -105.82)
    * - sf_hot
      - loop
      - failed: the command of bench loop exited with 1: loop bench failed: loop_ac: Error: The operating point could not be simulated successfully. (see /work/main/build/crossings/spec/loop/sf_hot/loop_ac.log); see build/crossings/spec/loop/sf_hot/command.log
@@ -250,27 +250,27 @@ The figures come from the schematic. They were printed by ``signoff sim crossing
      - phase_margin, ictat_phase_margin
    * - sf_hot
      - system
-     - vbg_v = 1.0009, vbg_pin_side_v = 1.0009, vdda_settled = 3.6, held_high = 1.8073e-06..0.04257, clear_ok = 1
+     - vbg_v = 1.0009, vbg_pin_side_v = 1.0009, vdda_settled = 3.6, held_high = 1.8073e-06..0.042512, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - fs_hot
      - startup
-     - vbg_final = 1, vbg_high = 1, vbg_low = 1, vce_q1_peak_v = 0.5755, vce_q2_peak_v = 0.50453, vce_q13_peak_v = 0.93281, vce_a1_peak_v = 0.51878, vce_a2_peak_v = 0.5269, vce_a3_peak_v = 0.52681, vce_b1_peak_v = 0.75334, vce_b2_peak_v = 0.67578, vce_b3_peak_v = 0.56515, vce_q3_peak_v = 0.55515, idd_avg = -1.2621e-05, error_pct = 0, vce_max_v = 0.93281, idd_ua = 12.621
+     - vbg_final = 1.0001, vbg_high = 1.0001, vbg_low = 1.0001, vce_q1_peak_v = 0.57744, vce_q2_peak_v = 0.5043, vce_q13_peak_v = 0.73366, vce_a1_peak_v = 0.51896, vce_a2_peak_v = 0.52576, vce_a3_peak_v = 0.52568, vce_b1_peak_v = 0.75273, vce_b2_peak_v = 0.67517, vce_b3_peak_v = 0.5665, vce_q3_peak_v = 0.55466, idd_avg = -1.2954e-05, error_pct = 0, vce_max_v = 0.75273, idd_ua = 12.954
      - startup, npn_vce
      -  
    * - fs_hot
      - headroom
-     - margin_mv = -147.91, vce_q2_v = 0.50057, vbg_settled_v = 1
+     - margin_mv = 147.97, vce_q2_v = 0.49963, vbg_settled_v = 1.0001
+     - saturation_margin
      -  
-     - saturation_margin (margin_mv = -147.91)
    * - fs_hot
      - loop
-     - vbg_op_v = 1, pm_deg = 110.92, unity_khz = 3289, loop_dc_db = 93.47, ictat_pm_deg = 78.29, ictat_unity_khz = 1637, ictat_loop_dc_db = 80.33
-     - phase_margin, ictat_phase_margin
+     - failed: the command of bench loop exited with 1: loop bench failed: loop_ac: Error: The operating point could not be simulated successfully. (see /work/main/build/crossings/spec/loop/fs_hot/loop_ac.log); see build/crossings/spec/loop/fs_hot/command.log
      -  
+     - phase_margin, ictat_phase_margin
    * - fs_hot
      - system
-     - vbg_v = 0.99997, vbg_pin_side_v = 1, vdda_settled = 3.6, held_high = 1.49e-06..0.040027, clear_ok = 1
+     - vbg_v = 0.99998, vbg_pin_side_v = 1, vdda_settled = 3.6, held_high = 1.49e-06..0.039975, clear_ok = 1
      - function_corners, clear_ok
      -  
 
@@ -279,10 +279,7 @@ Misses
 
 Every row that missed or was not measured at a crossing is listed below.
 
-- ff_hot_low, headroom: saturation_margin (margin_mv = -154.87)
-- ss_cold_bcs, headroom: saturation_margin (margin_mv = 84.149)
-- ff_hot_wcs, headroom: saturation_margin (margin_mv = -167.4)
-- sf_hot, headroom: saturation_margin (margin_mv = -105.82)
 - sf_hot, loop: phase_margin not measured, because the run failed
 - sf_hot, loop: ictat_phase_margin not measured, because the run failed
-- fs_hot, headroom: saturation_margin (margin_mv = -147.91)
+- fs_hot, loop: phase_margin not measured, because the run failed
+- fs_hot, loop: ictat_phase_margin not measured, because the run failed
