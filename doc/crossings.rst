@@ -115,7 +115,7 @@ The figures come from the schematic. They were printed by ``signoff sim crossing
      - missed
    * - ss_cold_high
      - startup
-     - vbg_final = 1.0077, vbg_high = 1.0077, vbg_low = 1.0077, vce_q1_peak_v = 0.80062, vce_q2_peak_v = 0.75533, vce_q13_peak_v = 1.1618, vce_a1_peak_v = 0.76274, vce_a2_peak_v = 0.7851, vce_a3_peak_v = 0.78512, vce_b1_peak_v = 1.2207, vce_b2_peak_v = 1.1767, vce_b3_peak_v = 0.78085, vce_q3_peak_v = 0.77297, idd_avg = -7.9214e-06, error_pct = 0, vce_max_v = 1.2207, idd_ua = 7.9214
+     - vbg_final = 1.0077, vbg_high = 1.0077, vbg_low = 1.0077, vce_q1_peak_v = 0.80124, vce_q2_peak_v = 0.75681, vce_q13_peak_v = 1.1618, vce_a1_peak_v = 0.76261, vce_a2_peak_v = 0.78508, vce_a3_peak_v = 0.78511, vce_b1_peak_v = 1.2673, vce_b2_peak_v = 1.2233, vce_b3_peak_v = 0.7796, vce_q3_peak_v = 0.773, idd_avg = -7.9214e-06, error_pct = 0, vce_max_v = 1.2673, idd_ua = 7.9214
      - startup, npn_vce
      -  
    * - ss_cold_high
@@ -125,17 +125,17 @@ The figures come from the schematic. They were printed by ``signoff sim crossing
      -  
    * - ss_cold_high
      - loop
-     - vbg_op_v = 1.0077, pm_deg = 114.24, unity_khz = 2734, loop_dc_db = 102.52, ictat_pm_deg = 84.92, ictat_unity_khz = 1594.9, ictat_loop_dc_db = 120.87
+     - vbg_op_v = 1.0077, pm_deg = 114.6, unity_khz = 2479.8, loop_dc_db = 102.52, ictat_pm_deg = 84.92, ictat_unity_khz = 1594.9, ictat_loop_dc_db = 120.87
      - phase_margin, ictat_phase_margin
      -  
    * - ss_cold_high
      - system
-     - vbg_v = 1.0077, vbg_pin_side_v = 1.0077, vdda_settled = 3.6, held_high = 8.6849e-07..0.026331, clear_ok = 1
+     - vbg_v = 1.0077, vbg_pin_side_v = 1.0077, vdda_settled = 3.6, held_high = 8.6849e-07..0.0050772, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - ff_hot_low
      - startup
-     - vbg_final = 0.99271, vbg_high = 0.99271, vbg_low = 0.99271, vce_q1_peak_v = 0.57259, vce_q2_peak_v = 0.49553, vce_q13_peak_v = 0.6974, vce_a1_peak_v = 0.5055, vce_a2_peak_v = 0.50753, vce_a3_peak_v = 0.50753, vce_b1_peak_v = 0.71418, vce_b2_peak_v = 0.63811, vce_b3_peak_v = 0.55949, vce_q3_peak_v = 0.525, idd_avg = -1.4361e-05, error_pct = 0, vce_max_v = 0.71418, idd_ua = 14.361
+     - vbg_final = 0.99271, vbg_high = 0.99271, vbg_low = 0.99271, vce_q1_peak_v = 0.57252, vce_q2_peak_v = 0.49534, vce_q13_peak_v = 0.69723, vce_a1_peak_v = 0.50549, vce_a2_peak_v = 0.50748, vce_a3_peak_v = 0.50748, vce_b1_peak_v = 0.71849, vce_b2_peak_v = 0.64216, vce_b3_peak_v = 0.55746, vce_q3_peak_v = 0.52497, idd_avg = -1.4361e-05, error_pct = 0, vce_max_v = 0.71849, idd_ua = 14.361
      - startup, npn_vce
      -  
    * - ff_hot_low
@@ -145,17 +145,17 @@ The figures come from the schematic. They were printed by ``signoff sim crossing
      -  
    * - ff_hot_low
      - loop
-     - vbg_op_v = 0.9927, pm_deg = 108.49, unity_khz = 4154, loop_dc_db = 93.18, ictat_pm_deg = 84.02, ictat_unity_khz = 2119, ictat_loop_dc_db = 112.76
+     - vbg_op_v = 0.9927, pm_deg = 109.83, unity_khz = 3753.9, loop_dc_db = 93.18, ictat_pm_deg = 84.02, ictat_unity_khz = 2119.1, ictat_loop_dc_db = 112.76
      - phase_margin, ictat_phase_margin
      -  
    * - ff_hot_low
      - system
-     - vbg_v = 0.9926, vbg_pin_side_v = 0.99267, vdda_settled = 2.7, held_high = 1.8321e-06..0.040328, clear_ok = 1
+     - vbg_v = 0.9926, vbg_pin_side_v = 0.99267, vdda_settled = 2.7, held_high = 1.8321e-06..0.0053329, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - ss_cold_bcs
      - startup
-     - vbg_final = 0.99657, vbg_high = 0.99657, vbg_low = 0.99657, vce_q1_peak_v = 0.79595, vce_q2_peak_v = 0.74638, vce_q13_peak_v = 1.1618, vce_a1_peak_v = 0.75543, vce_a2_peak_v = 0.7757, vce_a3_peak_v = 0.77577, vce_b1_peak_v = 0.92841, vce_b2_peak_v = 0.886, vce_b3_peak_v = 0.77107, vce_q3_peak_v = 0.7615, idd_avg = -9.4674e-06, error_pct = 0, vce_max_v = 1.1618, idd_ua = 9.4674
+     - vbg_final = 0.99657, vbg_high = 0.99657, vbg_low = 0.99657, vce_q1_peak_v = 0.79604, vce_q2_peak_v = 0.74556, vce_q13_peak_v = 1.1617, vce_a1_peak_v = 0.75543, vce_a2_peak_v = 0.7757, vce_a3_peak_v = 0.77577, vce_b1_peak_v = 0.99038, vce_b2_peak_v = 0.94793, vce_b3_peak_v = 0.76457, vce_q3_peak_v = 0.76149, idd_avg = -9.4674e-06, error_pct = 0, vce_max_v = 1.1617, idd_ua = 9.4674
      - startup, npn_vce
      -  
    * - ss_cold_bcs
@@ -165,17 +165,17 @@ The figures come from the schematic. They were printed by ``signoff sim crossing
      -  
    * - ss_cold_bcs
      - loop
-     - vbg_op_v = 0.99657, pm_deg = 110.52, unity_khz = 4455.2, loop_dc_db = 101.03, ictat_pm_deg = 84.75, ictat_unity_khz = 2353.2, ictat_loop_dc_db = 121.16
+     - vbg_op_v = 0.99657, pm_deg = 111.81, unity_khz = 4039.7, loop_dc_db = 101.03, ictat_pm_deg = 84.75, ictat_unity_khz = 2353.2, ictat_loop_dc_db = 121.16
      - phase_margin, ictat_phase_margin
      -  
    * - ss_cold_bcs
      - system
-     - vbg_v = 0.99649, vbg_pin_side_v = 0.99654, vdda_settled = 2.7, held_high = 7.5691e-07..0.021678, clear_ok = 1
+     - vbg_v = 0.99649, vbg_pin_side_v = 0.99654, vdda_settled = 2.7, held_high = 7.5694e-07..0.004845, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - ff_hot_wcs
      - startup
-     - vbg_final = 1.0076, vbg_high = 1.0076, vbg_low = 1.0076, vce_q1_peak_v = 0.57813, vce_q2_peak_v = 0.499, vce_q13_peak_v = 0.70412, vce_a1_peak_v = 0.51953, vce_a2_peak_v = 0.5267, vce_a3_peak_v = 0.52646, vce_b1_peak_v = 0.73206, vce_b2_peak_v = 0.65447, vce_b3_peak_v = 0.57279, vce_q3_peak_v = 0.54596, idd_avg = -1.1401e-05, error_pct = 0, vce_max_v = 0.73206, idd_ua = 11.401
+     - vbg_final = 1.0076, vbg_high = 1.0076, vbg_low = 1.0076, vce_q1_peak_v = 0.57797, vce_q2_peak_v = 0.49883, vce_q13_peak_v = 0.70396, vce_a1_peak_v = 0.51953, vce_a2_peak_v = 0.52666, vce_a3_peak_v = 0.52643, vce_b1_peak_v = 0.74809, vce_b2_peak_v = 0.67014, vce_b3_peak_v = 0.57113, vce_q3_peak_v = 0.54594, idd_avg = -1.1401e-05, error_pct = 0, vce_max_v = 0.74809, idd_ua = 11.401
      - startup, npn_vce
      -  
    * - ff_hot_wcs
@@ -185,17 +185,17 @@ The figures come from the schematic. They were printed by ``signoff sim crossing
      -  
    * - ff_hot_wcs
      - loop
-     - vbg_op_v = 1.0076, pm_deg = 112.26, unity_khz = 2571.1, loop_dc_db = 93.54, ictat_pm_deg = 83.88, ictat_unity_khz = 1426.4, ictat_loop_dc_db = 112.86
-     - phase_margin, ictat_phase_margin
+     - failed: the command of bench loop exited with 1: loop bench failed: loop_ac: Error: The operating point could not be simulated successfully. (see /work/main/build/crossings/spec/loop/ff_hot_wcs/loop_ac.log); see build/crossings/spec/loop/ff_hot_wcs/command.log
      -  
+     - phase_margin, ictat_phase_margin
    * - ff_hot_wcs
      - system
-     - vbg_v = 1.0075, vbg_pin_side_v = 1.0075, vdda_settled = 2.7, held_high = 1.8321e-06..0.040488, clear_ok = 1
+     - vbg_v = 1.0075, vbg_pin_side_v = 1.0075, vdda_settled = 2.7, held_high = 1.8321e-06..0.0059349, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - sf_cold
      - startup
-     - vbg_final = 1.0015, vbg_high = 1.0015, vbg_low = 1.0015, vce_q1_peak_v = 0.79493, vce_q2_peak_v = 0.74596, vce_q13_peak_v = 1.1604, vce_a1_peak_v = 0.75782, vce_a2_peak_v = 0.78098, vce_a3_peak_v = 0.78107, vce_b1_peak_v = 0.9754, vce_b2_peak_v = 0.93207, vce_b3_peak_v = 0.77386, vce_q3_peak_v = 0.76345, idd_avg = -8.3506e-06, error_pct = 0, vce_max_v = 1.1604, idd_ua = 8.3506
+     - vbg_final = 1.0015, vbg_high = 1.0015, vbg_low = 1.0015, vce_q1_peak_v = 0.79522, vce_q2_peak_v = 0.74531, vce_q13_peak_v = 1.1603, vce_a1_peak_v = 0.75787, vce_a2_peak_v = 0.78097, vce_a3_peak_v = 0.78106, vce_b1_peak_v = 1.0291, vce_b2_peak_v = 0.98569, vce_b3_peak_v = 0.76137, vce_q3_peak_v = 0.76341, idd_avg = -8.3506e-06, error_pct = 0, vce_max_v = 1.1603, idd_ua = 8.3506
      - startup, npn_vce
      -  
    * - sf_cold
@@ -205,17 +205,17 @@ The figures come from the schematic. They were printed by ``signoff sim crossing
      -  
    * - sf_cold
      - loop
-     - vbg_op_v = 1.0015, pm_deg = 112.37, unity_khz = 3472.9, loop_dc_db = 101.57, ictat_pm_deg = 84.79, ictat_unity_khz = 1922.5, ictat_loop_dc_db = 121.09
+     - vbg_op_v = 1.0015, pm_deg = 113.22, unity_khz = 3141.1, loop_dc_db = 101.57, ictat_pm_deg = 84.79, ictat_unity_khz = 1922.5, ictat_loop_dc_db = 121.09
      - phase_margin, ictat_phase_margin
      -  
    * - sf_cold
      - system
-     - vbg_v = 1.0015, vbg_pin_side_v = 1.0015, vdda_settled = 2.7, held_high = 7.2889e-07..0.021896, clear_ok = 1
+     - vbg_v = 1.0015, vbg_pin_side_v = 1.0015, vdda_settled = 2.7, held_high = 7.2892e-07..0.004759, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - fs_cold
      - startup
-     - vbg_final = 1.0006, vbg_high = 1.0006, vbg_low = 1.0006, vce_q1_peak_v = 0.79362, vce_q2_peak_v = 0.74444, vce_q13_peak_v = 1.0932, vce_a1_peak_v = 0.75439, vce_a2_peak_v = 0.76874, vce_a3_peak_v = 0.76895, vce_b1_peak_v = 0.97435, vce_b2_peak_v = 0.9312, vce_b3_peak_v = 0.77373, vce_q3_peak_v = 0.74454, idd_avg = -8.3171e-06, error_pct = 0, vce_max_v = 1.0932, idd_ua = 8.3171
+     - vbg_final = 1.0006, vbg_high = 1.0006, vbg_low = 1.0006, vce_q1_peak_v = 0.79385, vce_q2_peak_v = 0.74308, vce_q13_peak_v = 1.0931, vce_a1_peak_v = 0.75438, vce_a2_peak_v = 0.76873, vce_a3_peak_v = 0.76894, vce_b1_peak_v = 1.0497, vce_b2_peak_v = 1.0066, vce_b3_peak_v = 0.7645, vce_q3_peak_v = 0.74452, idd_avg = -8.3171e-06, error_pct = 0, vce_max_v = 1.0931, idd_ua = 8.3171
      - startup, npn_vce
      -  
    * - fs_cold
@@ -225,17 +225,17 @@ The figures come from the schematic. They were printed by ``signoff sim crossing
      -  
    * - fs_cold
      - loop
-     - vbg_op_v = 1.0006, pm_deg = 112.04, unity_khz = 3525.4, loop_dc_db = 101.63, ictat_pm_deg = 84.82, ictat_unity_khz = 1932.6, ictat_loop_dc_db = 121.03
+     - vbg_op_v = 1.0006, pm_deg = 112.93, unity_khz = 3178, loop_dc_db = 101.63, ictat_pm_deg = 84.82, ictat_unity_khz = 1932.6, ictat_loop_dc_db = 121.03
      - phase_margin, ictat_phase_margin
      -  
    * - fs_cold
      - system
-     - vbg_v = 1.0005, vbg_pin_side_v = 1.0006, vdda_settled = 2.7, held_high = 7.0751e-07..0.020634, clear_ok = 1
+     - vbg_v = 1.0005, vbg_pin_side_v = 1.0006, vdda_settled = 2.7, held_high = 7.0754e-07..0.0050199, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - sf_hot
      - startup
-     - vbg_final = 1.001, vbg_high = 1.001, vbg_low = 1.001, vce_q1_peak_v = 0.57825, vce_q2_peak_v = 0.50667, vce_q13_peak_v = 0.76067, vce_a1_peak_v = 0.51723, vce_a2_peak_v = 0.52703, vce_a3_peak_v = 0.52697, vce_b1_peak_v = 0.75499, vce_b2_peak_v = 0.67723, vce_b3_peak_v = 0.56572, vce_q3_peak_v = 0.55175, idd_avg = -1.2985e-05, error_pct = 0, vce_max_v = 0.76067, idd_ua = 12.985
+     - vbg_final = 1.001, vbg_high = 1.001, vbg_low = 1.001, vce_q1_peak_v = 0.57832, vce_q2_peak_v = 0.50699, vce_q13_peak_v = 0.76043, vce_a1_peak_v = 0.51724, vce_a2_peak_v = 0.52697, vce_a3_peak_v = 0.52692, vce_b1_peak_v = 0.78695, vce_b2_peak_v = 0.7094, vce_b3_peak_v = 0.56675, vce_q3_peak_v = 0.55176, idd_avg = -1.2985e-05, error_pct = 0, vce_max_v = 0.78695, idd_ua = 12.985
      - startup, npn_vce
      -  
    * - sf_hot
@@ -250,12 +250,12 @@ The figures come from the schematic. They were printed by ``signoff sim crossing
      - phase_margin, ictat_phase_margin
    * - sf_hot
      - system
-     - vbg_v = 1.0009, vbg_pin_side_v = 1.0009, vdda_settled = 3.6, held_high = 1.8073e-06..0.042512, clear_ok = 1
+     - vbg_v = 1.0009, vbg_pin_side_v = 1.0009, vdda_settled = 3.6, held_high = 1.8074e-06..0.0062176, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - fs_hot
      - startup
-     - vbg_final = 1.0001, vbg_high = 1.0001, vbg_low = 1.0001, vce_q1_peak_v = 0.57744, vce_q2_peak_v = 0.5043, vce_q13_peak_v = 0.73366, vce_a1_peak_v = 0.51896, vce_a2_peak_v = 0.52576, vce_a3_peak_v = 0.52568, vce_b1_peak_v = 0.75273, vce_b2_peak_v = 0.67517, vce_b3_peak_v = 0.5665, vce_q3_peak_v = 0.55466, idd_avg = -1.2954e-05, error_pct = 0, vce_max_v = 0.75273, idd_ua = 12.954
+     - vbg_final = 1.0001, vbg_high = 1.0001, vbg_low = 1.0001, vce_q1_peak_v = 0.57748, vce_q2_peak_v = 0.50443, vce_q13_peak_v = 0.73356, vce_a1_peak_v = 0.51894, vce_a2_peak_v = 0.52571, vce_a3_peak_v = 0.52562, vce_b1_peak_v = 0.79947, vce_b2_peak_v = 0.72201, vce_b3_peak_v = 0.56788, vce_q3_peak_v = 0.55462, idd_avg = -1.2954e-05, error_pct = 0, vce_max_v = 0.79947, idd_ua = 12.954
      - startup, npn_vce
      -  
    * - fs_hot
@@ -270,7 +270,7 @@ The figures come from the schematic. They were printed by ``signoff sim crossing
      - phase_margin, ictat_phase_margin
    * - fs_hot
      - system
-     - vbg_v = 0.99998, vbg_pin_side_v = 1, vdda_settled = 3.6, held_high = 1.49e-06..0.039975, clear_ok = 1
+     - vbg_v = 0.99998, vbg_pin_side_v = 1, vdda_settled = 3.6, held_high = 1.4901e-06..0.0062867, clear_ok = 1
      - function_corners, clear_ok
      -  
 
@@ -279,6 +279,8 @@ Misses
 
 Every row that missed or was not measured at a crossing is listed below.
 
+- ff_hot_wcs, loop: phase_margin not measured, because the run failed
+- ff_hot_wcs, loop: ictat_phase_margin not measured, because the run failed
 - sf_hot, loop: phase_margin not measured, because the run failed
 - sf_hot, loop: ictat_phase_margin not measured, because the run failed
 - fs_hot, loop: phase_margin not measured, because the run failed

@@ -16,7 +16,7 @@ The plan in hemcurve architecture was reviewed before design work began. Finding
      - The PDK gives every npn13G2 instance a 10 % sigma on IS whatever its size. With Q1 and Q2 drawn as one and eight instances, the untrimmed 3 sigma spread of VBG is about 4 %, beyond the trim reach.
      - blocks trim_range, trim_residual
      - Ratios are built from unit instances, 4 and 32 in hemcurve_core and 2 and 16 in each pair of hemcurve_stack. The trim procedure corrects its step for the error of the reading, because I_P scales both (``step_factor`` in ``hemcurve/trim.py``).
-     - Trim bench, 30 seeds at typical (trim_residual, trim_range), and the pytest case with I_P 10 % high (``tests/test_trim.py``). Both rows are pending. The 30-seed run shows an untrimmed sigma near 1 % of VBG (about 8 mV from the npn units and 3 to 6 mV from the MOS mirrors), which is more than the 0.7 % of hemcurve architecture, Budgets.
+     - Trim bench, 30 seeds at typical (trim_residual, trim_range), and the pytest case with I_P 10 % high (``tests/test_trim.py``). trim_residual is met (0.104 % at worst). trim_range stays pending: the 30-seed run spreads the untrimmed VBG by 10.7 mV (1.07 %), more than the 0.7 % of hemcurve architecture, Budgets, because the MOS mirrors add about 3 mV to the npn units' 6 to 8 mV, and mean less 3 sigma of the reach margin is -0.009 %.
    * - R2
      - At the carry from -1 to 0 four switches close and one opens, which adds three switch resistances to the step. Weak switches at slow_cold, or a bench at the corner temperature, where the PTAT step grows, push the step past 0.2 %.
      - blocks trim_step
@@ -41,7 +41,7 @@ The plan in hemcurve architecture was reviewed before design work began. Finding
      - The emitter of Q2 rises from 0.34 V at -40 C to 0.61 V at 125 C. A collector clamp that falls with temperature leaves Q2 about 44 mV from saturation at 125 C, where saturation_margin is not run.
      - costs margin
      - The clamp gate vclamp is a diode-connected NMOS on base2, one VBE above emit2, so VCE of Q1 and Q2 stays near 0.7 V at every temperature.
-     - Headroom bench at every corner (vce_q2_fast_hot, 0.4 V or more). The crossings at ss, -40 C, 3.6 V and at ff, 125 C, 2.7 V are pending until they are run.
+     - Headroom bench at every corner (vce_q2_fast_hot, 0.4 V or more, and saturation_margin_corners). The crossings at ss, -40 C, 3.6 V and at ff, 125 C, 2.7 V are run by ``make crossings`` and recorded in doc/crossings.rst.
    * - R7
      - A planted fault with Q2 as 4 units, as first planned, moves VBG to 0.931 V, outside the trim reach. The trim procedure then fails and the drift bench exits with an error, which is not a catch.
      - blocks the fault runs
@@ -61,7 +61,7 @@ The plan in hemcurve architecture was reviewed before design work began. Finding
      - The crossings vary supply and temperature against the transistor corners only. Resistor corners against transistor corners and the skewed processes sf and fs are never run.
      - costs margin
      - These cases are run outside CI with ``make crossings`` on the startup, headroom and loop benches.
-     - Pending until the crossings are run and recorded.
+     - ``make crossings`` runs startup, headroom, loop and system at eight crossings and records them in doc/crossings.rst. Its first run found Q13's cascode and the PMOS mirrors in triode at 125 C and 84 mV of margin at ss with bcs passives, all fixed in the core. At the sf and fs crossings at 125 C the small-signal benches find no operating point from the settled nodesets, which stays listed.
    * - C2
      - Drift and DC supply rejection are judged on the schematic. Wiring of the drawn core can move both.
      - costs margin
@@ -70,7 +70,7 @@ The plan in hemcurve architecture was reviewed before design work began. Finding
    * - C3
      - The LSB scales with I_P. Under mismatch a sample with high I_P can step by more than 0.2 % although the typical step passes.
      - blocks trim_step
-     - The nominal LSB is 1.714 mV (0.171 %) at typical. A project row holds step_pct to 0.2 % in every mismatch sample.
+     - The nominal LSB is 1.714 mV (0.171 %) at typical. A project row holds step_pct to 0.2 % in every mismatch sample, where the worst sample steps by 0.198 %.
      - Trim bench, 30 seeds at typical (trim_step_mismatch).
    * - C4
      - The mux bench never connected a discharged tester to vbg. The first select after power-up shares 30 pF at 0 V with vbg and was not measured.
