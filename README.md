@@ -9,7 +9,7 @@ A 1:8 npn pair (Q1 of 4 units, Q2 of 32 units with R2 in its emitter) is clamped
     VBG = VBE(Q1) + (2 R_PT + R8)/R2 * NF VT ln 8 + sum over the three pairs of NF VT ln(8 I_A / I_B) - k VBE(Q3)
     R_PT = R_trim(code) + R3 + R4,   k = R5 / (R5 + R6) = 0.044
 
-Every resistor in a ratio is rppd, so the ratios carry no resistor TC. The zero-slope voltage of the kit's npn13G2 lies near 1.0 V, so k is small. See doc/failures.rst.
+Every resistor in a ratio is rppd, so the ratios carry no resistor TC. The zero-slope voltage of the kit's npn13G2 lies near 1.0 V, so k is small (see Design failures in doc/).
 
 ## Block diagram
 
@@ -49,7 +49,7 @@ RESULTS_TABLE
 |---|---|
 | `make` | compiles the register for ngspice's d_cosim, simulates the whole circuit at typical with every bench and prints the results table |
 | `make test` | what CI runs: pytest, `signoff run signoff/hemcurve.toml`, then prints `signoff/pending` |
-| `make crossings` | startup, headroom, loop and system at the crossings of supply, temperature and passive corners, recorded in doc/crossings.rst (outside CI) |
+| `make crossings` | startup, headroom, loop and system at the crossings of supply, temperature and passive corners, recorded on the Crossing corners page in doc/ (outside CI) |
 
 The project needs the sign-off command `signoff` (installed on this machine kind, see `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN at best.
 
