@@ -1,6 +1,6 @@
 import numpy as np
 
-from hemcurve import simulate
+from hemcurve import measure, simulate
 
 # the five blocks as in the top level, with a series source between each loop's gain node and its follower gate
 BLOCKS = """xcore vdda 0 pbias pcasc pbias_c pcasc_c base2 emit2 c1a fgate g13 igate hemcurve_core
@@ -13,24 +13,6 @@ vbreakic igate g13 dc 0 ac 1
 cload vbg 0 0.1p
 rtester test 0 1g
 ctester test 0 30p"""
-
-
-def phase_margin(frequency, gain):
-    """Phase margin of a loop gain T(f) at its first unity crossing, in degrees."""
-    magnitude = np.abs(gain)
-    if magnitude[0] <= 1:
-        raise simulate.SimulationError(f"loop gain {magnitude[0]:.3g} is below 1 at {frequency[0]:g} Hz")
-    below = np.nonzero(magnitude < 1)[0]
-    if not below.size:
-        raise simulate.SimulationError("loop gain never falls below 1")
-    high = below[0]
-    low = high - 1
-    # log interpolation of the crossing
-    fraction = np.log(magnitude[low]) / (np.log(magnitude[low]) - np.log(magnitude[high]))
-    phase = np.unwrap(np.angle(gain))
-    crossing = np.exp(np.log(frequency[low]) + fraction * (np.log(frequency[high]) - np.log(frequency[low])))
-    at_crossing = phase[low] + fraction * (phase[high] - phase[low])
-    return 180 + np.degrees(at_crossing), crossing, 20 * np.log10(magnitude[0])
 
 
 def main():
@@ -52,7 +34,7 @@ def main():
         table = np.loadtxt(corner.folder / f"{name}_gain.data")
         if table.ndim != 2 or table.shape[1] != 3:
             raise simulate.SimulationError(f"{name}_gain.data is not one complex vector")
-        margin, crossing, dc_gain = phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2])
+        margin, crossing, dc_gain = measure.phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2])
         print(f"{prefix}pm_deg = {margin:.2f}")
         print(f"{prefix}unity_khz = {crossing / 1e3:.3f}")
         print(f"{prefix}loop_dc_db = {dc_gain:.2f}")

@@ -54,7 +54,7 @@ meas tran pin_vptat find v(test) at=459u
 print read_error_mv shift_iptat_mv shift_vptat_mv
 
 * waveforms for recovery and reverse vbe
-wrdata mux.data v(vbg) v(test) v(xdut.base2) v(xdut.emit2) v(xdut.xcore.e2r) v(xdut.xcore.nb)
+wrdata mux.data v(vbg) v(test) v(xdut.base2) v(xdut.emit2) v(xdut.xcore.e2r) v(xdut.xcore.nb) v(xdut.xcore.e14)
 + v(xdut.xstack.n0) v(xdut.xstack.b1) v(xdut.xstack.n1) v(xdut.xstack.b2) v(xdut.xstack.n2) v(xdut.xstack.b3)
 + v(xdut.vptat) v(xdut.xoutput.e3)
 .endc

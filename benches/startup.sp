@@ -38,6 +38,7 @@ let error_pct = 100 * worst / vbg_final
 let vce_q1 = v(xdut.xcore.c1) - v(xdut.emit2)
 let vce_q2 = v(xdut.xcore.c2) - v(xdut.xcore.e2r)
 let vce_q13 = v(xdut.xcore.c13)
+let vce_q14 = v(xdut.xcore.e14)
 let vce_a1 = v(xdut.xstack.b1) - v(xdut.xstack.n0)
 let vce_a2 = v(xdut.xstack.b2) - v(xdut.xstack.n1)
 let vce_a3 = v(xdut.xstack.b3) - v(xdut.xstack.n2)
@@ -46,7 +47,7 @@ let vce_b2 = v(xdut.base2) - v(xdut.xstack.n2)
 let vce_b3 = v(xdut.base2) - v(xdut.vptat)
 let vce_q3 = v(xdut.base2) - v(xdut.xoutput.e3)
 let vce_max_v = 0
-foreach name vce_q1 vce_q2 vce_q13 vce_a1 vce_a2 vce_a3 vce_b1 vce_b2 vce_b3 vce_q3
+foreach name vce_q1 vce_q2 vce_q13 vce_q14 vce_a1 vce_a2 vce_a3 vce_b1 vce_b2 vce_b3 vce_q3
   let peak = vecmax($name)
   echo "{$name}_peak_v = $&peak"
   let vce_max_v = vce_max_v * (vce_max_v ge peak) + peak * (peak gt vce_max_v)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan in hemcurve architecture was reviewed before design work began. Findings R1 to R9 were worked out as concrete failing cases against the plan and the PDK models, and C1 to C4 came from a second reading of the plan. A severity of "blocks" names the row that the case would fail.
+The plan in hemcurve architecture was reviewed before design work began. Findings R1 to R9 were worked out as concrete failing cases against the plan and the PDK models, and C1 to C4 came from a second reading of the plan. A severity of "blocks" names the row that the case would fail. Figures in the failing cases are the hand calculations of the review. Figures in the last column come from the schematic in signoff run signoff/hemcurve.toml, or from make crossings where that is named.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,8 @@
 Design failures
 ===============
 
+Each failure below was met in schematic simulations, with ngspice decks or signoff sim at the corner named, while the blocks were designed. The figures are from those runs.
+
 No operating point from scratch
 -------------------------------
 

@@ -125,3 +125,56 @@ def largest_step_pct(codes, vbg, *, target=None):
         float(steps[worst] / abs(target) * 100.0),
         (int(codes[worst]), int(codes[worst + 1])),
     )
+
+
+def phase_margin(frequency, gain):
+    """Phase margin of a loop gain T(f) at its first unity crossing, in degrees.
+
+    Returns the margin, the crossing frequency and the gain at the first frequency in dB."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 2:
+        raise MeasureError("frequency and gain must be one-dimensional, of equal length and at least 2 points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
+        raise MeasureError("frequency or gain holds a value that is not finite")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency must be positive and rising")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} is below 1 at {frequency[0]:g} Hz")
+    below = np.nonzero(magnitude < 1)[0]
+    if not below.size:
+        raise MeasureError("loop gain never falls below 1")
+    high = below[0]
+    low = high - 1
+    # log interpolation of the crossing
+    fraction = np.log(magnitude[low]) / (np.log(magnitude[low]) - np.log(magnitude[high]))
+    phase = np.unwrap(np.angle(gain))
+    crossing = np.exp(np.log(frequency[low]) + fraction * (np.log(frequency[high]) - np.log(frequency[low])))
+    at_crossing = phase[low] + fraction * (phase[high] - phase[low])
+    return 180 + np.degrees(at_crossing), crossing, 20 * np.log10(magnitude[0])
+
+
+def recovery_us(time, voltage, changes, window, reference, tolerance):
+    """Longest time after each change until the voltage stays within tolerance of the reference, in us.
+
+    Returns that time and the change it follows. A voltage still outside at the end of its window raises."""
+    time = _vector(time, "time")
+    voltage = _vector(voltage, "voltage")
+    _pair(time, voltage, ("time", "voltage"))
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time goes backwards")
+    if not changes:
+        raise MeasureError("no change to measure recovery from")
+    worst, after = -1.0, None
+    for start in changes:
+        inside = (time > start) & (time <= start + window)
+        if not np.any(inside) or time[inside][-1] < start + window * 0.99:
+            raise MeasureError(f"the waveform does not cover the window after {start * 1e6:g} us")
+        outside = np.nonzero(inside & (np.abs(voltage - reference) > tolerance))[0]
+        if outside.size and outside[-1] == np.nonzero(inside)[0][-1]:
+            raise MeasureError(f"not recovered within {window * 1e6:g} us of the change at {start * 1e6:g} us")
+        recovery = time[outside[-1]] - start if outside.size else 0.0
+        if recovery > worst:
+            worst, after = recovery, start
+    return worst * 1e6, after

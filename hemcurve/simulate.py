@@ -28,7 +28,8 @@ class Corner:
 
     def __init__(self, environ=None):
         environ = os.environ if environ is None else environ
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                                     "SIGNOFF_VDD_LOGIC")
                    if not environ.get(name)]
         if missing:
             raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
@@ -41,7 +42,7 @@ class Corner:
         self.name = environ.get("SIGNOFF_CORNER", "")
         self.vdd = float(environ["SIGNOFF_VDD"])
         self.temp = float(environ["SIGNOFF_TEMP"])
-        self.vdd_logic = float(environ.get("SIGNOFF_VDD_LOGIC") or 1.2)
+        self.vdd_logic = float(environ["SIGNOFF_VDD_LOGIC"])
         self.seed = environ.get("SIGNOFF_SEED", "")
 
 

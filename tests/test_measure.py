@@ -231,3 +231,36 @@ def test_step_target():
 def test_step_errors(codes, vbg, message):
     with pytest.raises(MeasureError, match=message):
         largest_step_pct(codes, vbg, target=1.0)
+
+
+def _steps(tau_first, tau_second):
+    time = np.linspace(0, 200e-6, 20001)
+    voltage = np.full_like(time, 1.0)
+    for start, tau in ((50e-6, tau_first), (150e-6, tau_second)):
+        after = time > start
+        voltage[after] = 1.0 + 0.1 * np.exp(-(time[after] - start) / tau) * (time[after] < start + 50e-6) + \
+            (voltage[after] - 1.0) * (time[after] >= start + 50e-6)
+    return time, voltage
+
+
+def test_recovery_of_known_exponentials_in_both_orders():
+    from hemcurve.measure import recovery_us
+
+    # 0.1 v decaying to within 1 mv takes tau * ln(100)
+    for first, second, worst in ((2e-6, 5e-6, 150e-6), (5e-6, 2e-6, 50e-6)):
+        time, voltage = _steps(first, second)
+        recovery, change = recovery_us(time, voltage, [50e-6, 150e-6], 45e-6, 1.0, 1e-3)
+        assert recovery == pytest.approx(5e-6 * np.log(100) * 1e6, abs=0.02)
+        assert change == worst
+
+
+def test_recovery_not_reached_or_not_covered():
+    from hemcurve.measure import recovery_us
+
+    time, voltage = _steps(20e-6, 2e-6)
+    with pytest.raises(MeasureError, match="not recovered"):
+        recovery_us(time, voltage, [50e-6], 45e-6, 1.0, 1e-3)
+    with pytest.raises(MeasureError, match="does not cover"):
+        recovery_us(time, voltage, [190e-6], 45e-6, 1.0, 1e-3)
+    with pytest.raises(MeasureError):
+        recovery_us(time[::-1], voltage, [50e-6], 45e-6, 1.0, 1e-3)

@@ -1,0 +1,56 @@
+import numpy as np
+import pytest
+
+from hemcurve import simulate
+
+
+def test_values_reads_last_printed():
+    text = "vbg_op = 1.0000e+00\nnoise line\nvbg_op = 1.0006e+00\ngain_dc = -9.4e+01 at= 1.0e+01\n"
+    assert simulate.values(text, ["vbg_op", "gain_dc"]) == {"vbg_op": 1.0006, "gain_dc": -94.0}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("other = 1\n", "no value printed"),
+    ("vbg_op = 1.0.2\n", "garbled"),
+    ("vbg_op = nan\n", "not finite"),
+])
+def test_values_refuses_missing_or_garbled(text, message):
+    with pytest.raises(simulate.SimulationError, match=message):
+        simulate.values(text, ["vbg_op"])
+
+
+def raw(path, names, rows):
+    header = "Title: t\nPlotname: Transient Analysis\nFlags: real\n"
+    header += f"No. Variables: {len(names)}\nNo. Points: {len(rows)}\nVariables:\n"
+    header += "".join(f"\t{index}\t{name}\tvoltage\n" for index, name in enumerate(names))
+    path.write_bytes(header.encode() + b"Binary:\n" + np.array(rows, dtype=np.float64).tobytes())
+
+
+def test_nodesets_from_last_point(tmp_path):
+    path = tmp_path / "settle.raw"
+    raw(path, ["time", "v(vbg)", "v(xcore.c1a)", "v(n.xcore.xmp5.nsg13_hv_pmos#bi)", "i(vdda)"],
+        [[0, 0, 0, 0, 0], [1e-6, 1.0006, 1.87, 0.1, -1e-5]])
+    lines = simulate.nodesets(path).split("\n")
+    assert lines == [".nodeset v(vbg)=1.0006", ".nodeset v(xcore.c1a)=1.87"]
+
+
+def test_raw_cut_short(tmp_path):
+    path = tmp_path / "cut.raw"
+    raw(path, ["time", "v(vbg)"], [[0, 0], [1e-6, 1.0]])
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(simulate.SimulationError, match="cut short"):
+        simulate.read_raw(path)
+
+
+def test_raw_missing_or_not_binary(tmp_path):
+    with pytest.raises(simulate.SimulationError, match="missing"):
+        simulate.read_raw(tmp_path / "none.raw")
+    (tmp_path / "text.raw").write_text("Title: t\nValues:\n0 0\n")
+    with pytest.raises(simulate.SimulationError, match="not a binary"):
+        simulate.read_raw(tmp_path / "text.raw")
+
+
+def test_corner_needs_signoff_environment(tmp_path):
+    with pytest.raises(simulate.SimulationError, match="SIGNOFF_VDD_LOGIC"):
+        simulate.Corner({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
+                         "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27"})
