@@ -3,24 +3,24 @@
 .subckt hemcurve_stack vdda vss pbias pcasc pbias_c pcasc_c base2 vptat
 
 * dense device feeds, half of i_p each
-xmpa1 xa1 pbias vdda vdda sg13_hv_pmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u ; two unit fingers, half of i_p
+xmpa1 xa1 pbias vdda vdda sg13_hv_pmos w=16u l=8u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u ; two unit fingers, half of i_p
 xmpca1 b1 pcasc xa1 vdda sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; cascode
-xmpa2 xa2 pbias vdda vdda sg13_hv_pmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u ; two unit fingers, half of i_p
+xmpa2 xa2 pbias vdda vdda sg13_hv_pmos w=16u l=8u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u ; two unit fingers, half of i_p
 xmpca2 b2 pcasc xa2 vdda sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; cascode
-xmpa3 xa3 pbias vdda vdda sg13_hv_pmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u ; two unit fingers, half of i_p
+xmpa3 xa3 pbias vdda vdda sg13_hv_pmos w=16u l=8u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u ; two unit fingers, half of i_p
 xmpca3 b3 pcasc xa3 vdda sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; cascode
 
 * pedestal feed, half of i_p
-xmpp xp pbias vdda vdda sg13_hv_pmos w=8u l=8u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u ; two unit fingers, half of i_p
+xmpp xp pbias vdda vdda sg13_hv_pmos w=16u l=8u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u ; two unit fingers, half of i_p
 xmpcp n0 pcasc xp vdda sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; cascode
 
 * sink references, one i_p and twice i_c, large for matching
-xmpr xr pbias vdda vdda sg13_hv_pmos w=16u l=8u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u ; four unit fingers, one i_p
+xmpr xr pbias vdda vdda sg13_hv_pmos w=32u l=8u ng=4 as=10.88p ad=10.88p ps=66.72u pd=66.72u ; four unit fingers, one i_p
 xmpcr np pcasc xr vdda sg13_hv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u ; cascode
-xmnrp np np vss vss sg13_hv_nmos w=80u l=2u ng=8 as=27.2p ad=27.2p ps=165.4u pd=165.4u ; eight fingers, large for matching of the sinks
-xmpq xq pbias_c vdda vdda sg13_hv_pmos w=16u l=8u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u ; four unit fingers from pbias_c, twice i_c
+xmnrp np np vss vss sg13_hv_nmos w=160u l=2u ng=8 as=54.4p ad=54.4p ps=325.4u pd=325.4u ; eight fingers, large for matching of the sinks
+xmpq xq pbias_c vdda vdda sg13_hv_pmos w=32u l=8u ng=4 as=10.88p ad=10.88p ps=66.72u pd=66.72u ; four unit fingers from pbias_c, twice i_c
 xmpcq nc pcasc_c xq vdda sg13_hv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u ; cascode
-xmnrc nc nc vss vss sg13_hv_nmos w=80u l=2u ng=8 as=27.2p ad=27.2p ps=165.4u pd=165.4u ; eight fingers, large for matching of the sinks
+xmnrc nc nc vss vss sg13_hv_nmos w=160u l=2u ng=8 as=54.4p ad=54.4p ps=325.4u pd=325.4u ; eight fingers, large for matching of the sinks
 
 * pedestal, lifts every sink out of triode
 xr8a n0 r8x vss rppd w=2u l=377u b=0 ; quarter of the 200 kohm pedestal
@@ -90,14 +90,14 @@ xqb3p base2 b3 vptat vss npn13G2 Nx=1 selft=0 ; unit, sixteen make the sparse de
 
 * sinks, next dense feed plus the sparse current
 * weak inversion keeps vdsat near 80 mv, so the sinks hold their ratio at 0.2 v
-xmns1p n1 np vss vss sg13_hv_nmos w=70u l=2u ng=7 as=23.8p ad=23.8p ps=144.8u pd=144.8u ; seven fingers, 0.875 ua: next dense feed plus the sparse current
-xmns1c n1 nc vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; one finger of i_c
-xmns2p n2 np vss vss sg13_hv_nmos w=70u l=2u ng=7 as=23.8p ad=23.8p ps=144.8u pd=144.8u ; same as mns1p
-xmns2c n2 nc vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; one finger of i_c
+xmns1p n1 np vss vss sg13_hv_nmos w=140u l=2u ng=7 as=47.6p ad=47.6p ps=284.8u pd=284.8u ; seven fingers, 0.875 ua: next dense feed plus the sparse current
+xmns1c n1 nc vss vss sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; one finger of i_c
+xmns2p n2 np vss vss sg13_hv_nmos w=140u l=2u ng=7 as=47.6p ad=47.6p ps=284.8u pd=284.8u ; same as mns1p
+xmns2c n2 nc vss vss sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; one finger of i_c
 
 * top sink also returns the r_pt current
-xmns3p vptat np vss vss sg13_hv_nmos w=190u l=2u ng=19 as=64.6p ad=64.6p ps=392.9u pd=392.9u ; nineteen fingers, returns the r_pt current
-xmns3c vptat nc vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; one finger of i_c
+xmns3p vptat np vss vss sg13_hv_nmos w=380u l=2u ng=19 as=129.2p ad=129.2p ps=772.9u pd=772.9u ; nineteen fingers, returns the r_pt current
+xmns3c vptat nc vss vss sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; one finger of i_c
 
 * estimated wire loads
 xwvptat vptat vss cparasitic c=20f ; estimated wire load

@@ -52,8 +52,8 @@ Every figure below comes from `signoff run signoff/hemcurve.toml` (the test comm
 | largest npn VCE, ramp and settled (V) | at most 1.5 | 0.98 | 1.18 | 0.76 | met |
 | clamp-loop phase margin (deg) | at least 45 | 111.5 | 114.7 | 109.7 | met |
 | saturation margin (mV) | at least 100 | 149.5 | 114.0 | 130.5 | met |
-| residual after trim, 30 seeds (%) | at most 0.25 | 0.090 worst | | | met |
-| trim reach margin, mean less 3 sigma (%) | at least 0 | -0.009 | | | missed, pending |
+| residual after trim, 30 seeds (%) | at most 0.25 | 0.135 worst | | | met |
+| trim reach margin, mean less 3 sigma (%) | at least 0 | 0.093 | | | met |
 | largest trim step (%) | at most 0.2 | 0.178 | 0.179 | 0.179 | met |
 | largest trim step, 30 seeds (%) | at most 0.2 | 0.198 worst | | | met |
 | tester reading error (mV) | at most 0.5 | 0.072 | 0.087 | 0.072 | met |
@@ -67,7 +67,7 @@ Every figure below comes from `signoff run signoff/hemcurve.toml` (the test comm
 | model against transistors (mV) | at most 1 | | | | not built, pending |
 | register bench, reset test, flow | | | | | not built, pending |
 
-The stretch rows are met at typical: drift 5.2 ppm/C (at most 12) and supply rejection 98.8 dB (at least 60). The trim reach misses because the untrimmed spread of the 30 seeds is 1.07 %, while an LSB large enough to reach would step by more than 0.2 % in the samples with the highest I_P. signoff/pending lists this row and every part not built yet. The crossings of supply, temperature, passives and skewed processes are recorded on the Crossing corners page in doc/.
+The stretch rows are met at typical: drift 5.2 ppm/C (at most 12) and supply rejection 98.8 dB (at least 60). The trim reach is met with little margin: the untrimmed spread of the 30 seeds is 1.04 %, and a larger LSB would step by more than 0.2 % in the samples with the highest I_P. signoff/pending lists every part not built yet. The crossings of supply, temperature, passives and skewed processes are recorded on the Crossing corners page in doc/.
 
 ## Use
 
