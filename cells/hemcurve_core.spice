@@ -3,13 +3,13 @@
 .subckt hemcurve_core vdda vss pbias pcasc pbias_c pcasc_c base2 emit2 c1a fgate g13 igate
 
 * i_p mirror, reference leg on q2
-xmp5 x5 pbias vdda vdda sg13_hv_pmos w=32u l=8u ng=4 as=10.88p ad=10.88p ps=66.72u pd=66.72u ; long main device for matching, about 0.8 v vsg at 1 ua
+xmp5 x5 pbias vdda vdda sg13_hv_pmos w=32u l=12u ng=4 as=10.88p ad=10.88p ps=66.72u pd=66.72u ; long main device for matching, about 0.8 v vsg at 1 ua
 xmp43 pbias pcasc x5 vdda sg13_hv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u ; cascode, short, sits in r1 drop
-xr1 pbias pcasc vss rhigh w=1u l=300u b=0 ; r1 times i_p about 0.4 v keeps mp5 saturated when hot
+xr1 pbias pcasc vss rhigh w=1u l=255u b=0 ; r1 times i_p about 0.35 v splits the vsg of mp5 between it and mp43
 xmn2c pcasc vclamp c2 vss sg13_hv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u ; q2 collector clamp, gate follows emit2
 
 * i_p mirror, q1 leg
-xmp7 x7 pbias vdda vdda sg13_hv_pmos w=32u l=8u ng=4 as=10.88p ad=10.88p ps=66.72u pd=66.72u ; same as mp5
+xmp7 x7 pbias vdda vdda sg13_hv_pmos w=32u l=12u ng=4 as=10.88p ad=10.88p ps=66.72u pd=66.72u ; same as mp5
 xmp44 c1a pcasc x7 vdda sg13_hv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u ; same as mp43
 xmn1c c1a vclamp c1 vss sg13_hv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u ; same as mn2c so vce1 equals vce2
 
@@ -18,7 +18,7 @@ xmnf vdda fgate base2 vss sg13_hv_nmos w=20u l=1u ng=1 as=8p ad=8p ps=40.8u pd=4
 xcc c1a vss cap_cmim w=20u l=20u ; dominant pole of the clamp loop, 0.6 pf
 
 * clamp bias, follows emit2 through base2
-xmp9 x9 pbias vdda vdda sg13_hv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; quarter of i_p
+xmp9 x9 pbias vdda vdda sg13_hv_pmos w=8u l=12u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; quarter of i_p
 xmp45 vclamp pcasc x9 vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode
 xmncl vclamp vclamp base2 vss sg13_hv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u ; four times denser than mn1c, collectors sit just above base2
 
@@ -69,7 +69,7 @@ xr2c r2y r2z vss rppd w=2u l=105u b=0 ; quarter of r2
 xr2d r2z emit2 vss rppd w=2u l=105u b=0 ; about 55 kohm for 1 ua at 27 c
 
 * ictat branch, loop gate brought out like the clamp's
-xmp11 x11 pbias vdda vdda sg13_hv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; quarter of i_p feeds q13
+xmp11 x11 pbias vdda vdda sg13_hv_pmos w=8u l=12u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; quarter of i_p feeds q13
 xmp46 g13 pcasc x11 vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode
 xmn13c g13 v13 c13 vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; q13 collector clamp, copies mn13d
 xq13a c13 nb vss vss npn13G2 Nx=1 selft=0 ; unit, two make q13
@@ -79,13 +79,13 @@ xr7 nb vss vss rhigh w=1u l=950u b=0 ; rhigh, its tc flattens i_c
 xcg13 g13 vss cap_cmim w=20u l=20u ; ictat loop pole, 0.6 pf
 
 * q13 clamp bias, one vbe up so the collector follows the base
-xmp13 x13 pbias vdda vdda sg13_hv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; one unit finger, a quarter of i_p
+xmp13 x13 pbias vdda vdda sg13_hv_pmos w=8u l=12u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; one unit finger, a quarter of i_p
 xmp48 v13 pcasc x13 vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode
 xmn13d v13 v13 e14 vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same size and current as mn13c
 xq14 e14 e14 vss vss npn13G2 Nx=1 selft=0 ; unit diode, about vbe of q13
 
 * i_c mirror, reference leg
-xmp12 x12 pbias_c vdda vdda sg13_hv_pmos w=16u l=8u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u ; half the i_p unit, 0.5 ua
+xmp12 x12 pbias_c vdda vdda sg13_hv_pmos w=16u l=12u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u ; half the i_p unit, 0.5 ua
 xmp47 pbias_c pcasc_c x12 vdda sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; cascode
 xr1c pbias_c pcasc_c vss rhigh w=1u l=750u b=0 ; about 0.45 v at i_c keeps mp12 saturated when hot
 

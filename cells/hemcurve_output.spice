@@ -14,7 +14,7 @@ xr6 vbg e3 vss rppd w=1u l=3360u b=0 ; divider about 0.6 ua
 xcout vbg vss cap_cmim w=26u l=26u ; 1 pf on the unbuffered output
 
 * e3 sink, one i_p
-xmpo xo pbias vdda vdda sg13_hv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; one unit finger, a quarter of i_p
+xmpo xo pbias vdda vdda sg13_hv_pmos w=8u l=12u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; one unit finger, a quarter of i_p
 xmpco no pcasc xo vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; cascode
 xmnro no no vss vss sg13_hv_nmos w=40u l=2u ng=2 as=13.6p ad=13.6p ps=81.36u pd=81.36u ; two fingers, sink reference
 xmnso e3 no vss vss sg13_hv_nmos w=160u l=2u ng=8 as=54.4p ad=54.4p ps=325.4u pd=325.4u ; eight fingers, one i_p into e3

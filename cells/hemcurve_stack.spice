@@ -3,22 +3,22 @@
 .subckt hemcurve_stack vdda vss pbias pcasc pbias_c pcasc_c base2 vptat
 
 * dense device feeds, half of i_p each
-xmpa1 xa1 pbias vdda vdda sg13_hv_pmos w=16u l=8u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u ; two unit fingers, half of i_p
+xmpa1 xa1 pbias vdda vdda sg13_hv_pmos w=16u l=12u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u ; two unit fingers, half of i_p
 xmpca1 b1 pcasc xa1 vdda sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; cascode
-xmpa2 xa2 pbias vdda vdda sg13_hv_pmos w=16u l=8u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u ; two unit fingers, half of i_p
+xmpa2 xa2 pbias vdda vdda sg13_hv_pmos w=16u l=12u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u ; two unit fingers, half of i_p
 xmpca2 b2 pcasc xa2 vdda sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; cascode
-xmpa3 xa3 pbias vdda vdda sg13_hv_pmos w=16u l=8u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u ; two unit fingers, half of i_p
+xmpa3 xa3 pbias vdda vdda sg13_hv_pmos w=16u l=12u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u ; two unit fingers, half of i_p
 xmpca3 b3 pcasc xa3 vdda sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; cascode
 
 * pedestal feed, half of i_p
-xmpp xp pbias vdda vdda sg13_hv_pmos w=16u l=8u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u ; two unit fingers, half of i_p
+xmpp xp pbias vdda vdda sg13_hv_pmos w=16u l=12u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u ; two unit fingers, half of i_p
 xmpcp n0 pcasc xp vdda sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u ; cascode
 
 * sink references, one i_p and twice i_c, large for matching
-xmpr xr pbias vdda vdda sg13_hv_pmos w=32u l=8u ng=4 as=10.88p ad=10.88p ps=66.72u pd=66.72u ; four unit fingers, one i_p
+xmpr xr pbias vdda vdda sg13_hv_pmos w=32u l=12u ng=4 as=10.88p ad=10.88p ps=66.72u pd=66.72u ; four unit fingers, one i_p
 xmpcr np pcasc xr vdda sg13_hv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u ; cascode
 xmnrp np np vss vss sg13_hv_nmos w=160u l=2u ng=8 as=54.4p ad=54.4p ps=325.4u pd=325.4u ; eight fingers, large for matching of the sinks
-xmpq xq pbias_c vdda vdda sg13_hv_pmos w=32u l=8u ng=4 as=10.88p ad=10.88p ps=66.72u pd=66.72u ; four unit fingers from pbias_c, twice i_c
+xmpq xq pbias_c vdda vdda sg13_hv_pmos w=32u l=12u ng=4 as=10.88p ad=10.88p ps=66.72u pd=66.72u ; four unit fingers from pbias_c, twice i_c
 xmpcq nc pcasc_c xq vdda sg13_hv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u ; cascode
 xmnrc nc nc vss vss sg13_hv_nmos w=160u l=2u ng=8 as=54.4p ad=54.4p ps=325.4u pd=325.4u ; eight fingers, large for matching of the sinks
 

@@ -195,7 +195,7 @@ xiptat_pass_p test iptat_off iptat vdda sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p 
 * iptat copy
 * the copy is turned off at its cascode gate rather than by a series switch, so no drain
 * node is left floating when the test mux is elsewhere.
-xcopy_main copy_mid pbias vdda vdda sg13_hv_pmos w=32u l=8u ng=4 as=10.88p ad=10.88p ps=66.72u pd=66.72u ; core i_p leg, four unit fingers
+xcopy_main copy_mid pbias vdda vdda sg13_hv_pmos w=32u l=12u ng=4 as=10.88p ad=10.88p ps=66.72u pd=66.72u ; core i_p leg, four unit fingers
 xcopy_cascode iptat copy_gate copy_mid vdda sg13_hv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u ; core cascode
 xcopy_gate_n copy_gate iptat_on pcasc vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static gate, leakage only
 xcopy_gate_p copy_gate iptat_off pcasc vdda sg13_hv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static gate, leakage only

@@ -16,7 +16,7 @@ The plan in hemcurve architecture was reviewed before design work began. Finding
      - The PDK gives every npn13G2 instance a 10 % sigma on IS whatever its size. With Q1 and Q2 drawn as one and eight instances, the untrimmed 3 sigma spread of VBG is about 4 %, beyond the trim reach.
      - blocks trim_range, trim_residual
      - Ratios are built from unit instances, 4 and 32 in hemcurve_core and 2 and 16 in each pair of hemcurve_stack. The trim procedure corrects its step for the error of the reading, because I_P scales both (``step_factor`` in ``hemcurve/trim.py``).
-     - Trim bench, 30 seeds at typical (trim_residual, trim_range), and the pytest case with I_P 10 % high (``tests/test_trim.py``). Both rows are met, with little margin. The 30-seed run spreads the untrimmed VBG by 10.4 mV (1.04 %), more than the 0.7 % of hemcurve architecture, Budgets, because the MOS mirrors add about 3 mV to the npn units' 6 to 8 mV. Mean less 3 sigma of the reach margin is 0.093 %, and the worst residual is 0.135 %.
+     - Trim bench, 30 seeds at typical (trim_residual, trim_range), and the pytest case with I_P 10 % high (``tests/test_trim.py``). Both rows are met, with little margin. The 30-seed run spreads the untrimmed VBG by about 1 %, more than the 0.7 % of hemcurve architecture, Budgets, because the MOS mirrors add to the npn units' 6 to 8 mV. Mean less 3 sigma of the reach margin is 0.105 %, and the worst residual is 0.119 %.
    * - R2
      - At the carry from -1 to 0 four switches close and one opens, which adds three switch resistances to the step. Weak switches at slow_cold, or a bench at the corner temperature, where the PTAT step grows, push the step past 0.2 %.
      - blocks trim_step

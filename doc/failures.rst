@@ -21,7 +21,7 @@ The stack sinks and their references ran in triode. PSP gives a vdsat of about 0
 Mirror ratios scaled by width
 -----------------------------
 
-Mirror ratios built by scaling W alone were 10 % off in weak inversion, because the threshold voltage depends on width. Every mirror and sink is now built from equal fingers (ng), first 4 um by 8 um for PMOS and 10 um by 2 um for NMOS, later twice as wide.
+Mirror ratios built by scaling W alone were 10 % off in weak inversion, because the threshold voltage depends on width. Every mirror and sink is now built from equal fingers (ng), now 8 um by 12 um for PMOS and 20 um by 2 um for NMOS.
 
 VCE of Q13
 ----------
@@ -46,7 +46,7 @@ Transients from power-up stopped with "timestep too small" at a few temperatures
 Untrimmed spread
 ----------------
 
-The 30-seed mismatch run at typical first showed an untrimmed sigma of 10.7 mV, with mean less 3 sigma of the reach margin at -0.009 % against a trim reach of about plus or minus 2.6 %. About 6 to 8 mV comes from the npn units, which the 4:32 and 2:16 unit counts fix, and about 3 mV each from the stack sink mirrors and the core mirrors. The sink references were enlarged from 2 to 8 fingers, and every mirror finger was then doubled in width (8 um by 8 um PMOS, 20 um by 2 um NMOS), which gives 10.4 mV and a reach margin of 0.093 %. The row is met with little to spare, and the LSB cannot grow, because the samples with the highest I_P already step by 0.198 %.
+The 30-seed mismatch run at typical first showed an untrimmed sigma of 10.7 mV, with mean less 3 sigma of the reach margin at -0.009 % against a trim reach of about plus or minus 2.6 %. About 6 to 8 mV comes from the npn units, which the 4:32 and 2:16 unit counts fix, and about 3 mV each from the stack sink mirrors and the core mirrors. The sink references were enlarged from 2 to 8 fingers, and every mirror finger was then doubled in width and the PMOS lengthened (8 um by 12 um PMOS, 20 um by 2 um NMOS), which gives a reach margin of 0.105 %. The row is met with little to spare, and the LSB cannot grow, because the samples with the highest I_P already step by 0.198 %.
 
 Phase margin of the ICTAT loop
 ------------------------------
@@ -66,4 +66,4 @@ At the crossing with sf MOS, 3.6 V and 125 C, Newton failed from the nodesets of
 Saturation at 125 C
 -------------------
 
-The first crossing run showed Q13's cascode in triode at 125 C (margin -160 mV), because its gate came from the clamp bias of Q1 and Q2 while its drain sits one VGS above Q13's base. Its gate now comes from a diode-connected NMOS on a unit npn diode (xmn13d, xq14), so the collector of Q13 follows its base. R1 and R1c were lengthened to 260 um and 750 um of rhigh, which keeps the PMOS mirrors 130 mV or more from triode at 125 C.
+The first crossing run showed Q13's cascode in triode at 125 C (margin -160 mV), because its gate came from the clamp bias of Q1 and Q2 while its drain sits one VGS above Q13's base. Its gate now comes from a diode-connected NMOS on a unit npn diode (xmn13d, xq14), so the collector of Q13 follows its base. R1 and R1c were lengthened to 255 um and 750 um of rhigh. The drop on R1 splits the VSG of each mirror main between the main and its cascode, and with wcs passives at 125 C the cascode was left with 32 mV, so the mains were also lengthened from 8 um to 12 um, which raises their VSG and gives every PMOS 100 mV or more at every crossing.
