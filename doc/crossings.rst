@@ -115,132 +115,132 @@ The figures come from the schematic. They were printed by ``signoff sim crossing
      - missed
    * - ss_cold_high
      - startup
-     - vbg_final = 1.0065, vbg_high = 1.0065, vbg_low = 1.0065, vce_q1_peak_v = 0.80323, vce_q2_peak_v = 0.75697, vce_q13_peak_v = 1.1462, vce_q14_peak_v = 0.76336, vce_a1_peak_v = 0.76321, vce_a2_peak_v = 0.78983, vce_a3_peak_v = 0.78981, vce_b1_peak_v = 1.225, vce_b2_peak_v = 1.1813, vce_b3_peak_v = 0.78425, vce_q3_peak_v = 0.77987, idd_avg = -7.9058e-06, error_pct = 0, vce_max_v = 1.225, idd_ua = 7.9058
+     - vbg_final = 1.0065, vbg_high = 1.0065, vbg_low = 1.0065, vce_q1_peak_v = 0.81467, vce_q2_peak_v = 0.75856, vce_q13_peak_v = 1.1395, vce_q14_peak_v = 0.76196, vce_a1_peak_v = 0.76363, vce_a2_peak_v = 0.78237, vce_a3_peak_v = 0.78236, vce_b1_peak_v = 1.1903, vce_b2_peak_v = 1.1466, vce_b3_peak_v = 0.80271, vce_q3_peak_v = 0.77924, idd_avg = -7.9253e-06, error_pct = 0, vce_max_v = 1.1903, idd_ua = 7.9253
      - startup, npn_vce
      -  
    * - ss_cold_high
      - headroom
-     - margin_mv = 115.04, vce_q2_v = 0.75119, vbg_settled_v = 1.0065
+     - margin_mv = 115.04, vce_q2_v = 0.75149, vbg_settled_v = 1.0065
      - saturation_margin
      -  
    * - ss_cold_high
      - loop
-     - vbg_op_v = 1.0065, pm_deg = 111.46, unity_khz = 2399.2, loop_dc_db = 102.66, ictat_pm_deg = 84.92, ictat_unity_khz = 1595, ictat_loop_dc_db = 120.97
+     - vbg_op_v = 1.0065, pm_deg = 110.12, unity_khz = 2339.4, loop_dc_db = 102.78, ictat_pm_deg = 84.91, ictat_unity_khz = 1594.8, ictat_loop_dc_db = 121.04
      - phase_margin, ictat_phase_margin
      -  
    * - ss_cold_high
      - system
-     - vbg_v = 1.0064, vbg_pin_side_v = 1.0064, vdda_settled = 3.6, held_high = 8.6849e-07..0.0049246, clear_ok = 1
+     - vbg_v = 1.0064, vbg_pin_side_v = 1.0064, vdda_settled = 3.6, held_high = 8.6849e-07..0.0047867, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - ff_hot_low
      - startup
-     - vbg_final = 0.99217, vbg_high = 0.99217, vbg_low = 0.99217, vce_q1_peak_v = 0.57163, vce_q2_peak_v = 0.49582, vce_q13_peak_v = 0.7145, vce_q14_peak_v = 0.50615, vce_a1_peak_v = 0.5066, vce_a2_peak_v = 0.50433, vce_a3_peak_v = 0.50405, vce_b1_peak_v = 0.71666, vce_b2_peak_v = 0.64055, vce_b3_peak_v = 0.55707, vce_q3_peak_v = 0.5173, idd_avg = -1.4298e-05, error_pct = 0, vce_max_v = 0.71666, idd_ua = 14.298
+     - vbg_final = 0.99217, vbg_high = 0.99217, vbg_low = 0.99217, vce_q1_peak_v = 0.57328, vce_q2_peak_v = 0.49617, vce_q13_peak_v = 0.72678, vce_q14_peak_v = 0.50526, vce_a1_peak_v = 0.50583, vce_a2_peak_v = 0.50401, vce_a3_peak_v = 0.50193, vce_b1_peak_v = 0.71578, vce_b2_peak_v = 0.63974, vce_b3_peak_v = 0.56, vce_q3_peak_v = 0.51829, idd_avg = -1.4337e-05, error_pct = 0, vce_max_v = 0.72678, idd_ua = 14.337
      - startup, npn_vce
      -  
    * - ff_hot_low
      - headroom
-     - margin_mv = 122.06, vce_q2_v = 0.49266, vbg_settled_v = 0.99217
+     - margin_mv = 114.78, vce_q2_v = 0.49272, vbg_settled_v = 0.99217
      - saturation_margin
      -  
    * - ff_hot_low
      - loop
-     - vbg_op_v = 0.99217, pm_deg = 107.26, unity_khz = 3577, loop_dc_db = 93.54, ictat_pm_deg = 84.01, ictat_unity_khz = 2119.4, ictat_loop_dc_db = 113.04
+     - vbg_op_v = 0.99217, pm_deg = 106.05, unity_khz = 3491.4, loop_dc_db = 93.56, ictat_pm_deg = 84, ictat_unity_khz = 2118.8, ictat_loop_dc_db = 113.05
      - phase_margin, ictat_phase_margin
      -  
    * - ff_hot_low
      - system
-     - vbg_v = 0.99207, vbg_pin_side_v = 0.99214, vdda_settled = 2.7, held_high = 1.8321e-06..0.0053631, clear_ok = 1
+     - vbg_v = 0.99207, vbg_pin_side_v = 0.99214, vdda_settled = 2.7, held_high = 1.8321e-06..0.0052767, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - ss_cold_bcs
      - startup
-     - vbg_final = 0.9953, vbg_high = 0.9953, vbg_low = 0.9953, vce_q1_peak_v = 0.80104, vce_q2_peak_v = 0.74647, vce_q13_peak_v = 1.1732, vce_q14_peak_v = 0.75637, vce_a1_peak_v = 0.7564, vce_a2_peak_v = 0.78381, vce_a3_peak_v = 0.78385, vce_b1_peak_v = 0.96929, vce_b2_peak_v = 0.9271, vce_b3_peak_v = 0.77123, vce_q3_peak_v = 0.77188, idd_avg = -9.4514e-06, error_pct = 0, vce_max_v = 1.1732, idd_ua = 9.4514
+     - vbg_final = 0.9953, vbg_high = 0.9953, vbg_low = 0.9953, vce_q1_peak_v = 0.80676, vce_q2_peak_v = 0.75108, vce_q13_peak_v = 1.1735, vce_q14_peak_v = 0.75381, vce_a1_peak_v = 0.75664, vce_a2_peak_v = 0.77866, vce_a3_peak_v = 0.77871, vce_b1_peak_v = 0.93979, vce_b2_peak_v = 0.89738, vce_b3_peak_v = 0.78349, vce_q3_peak_v = 0.77135, idd_avg = -9.475e-06, error_pct = 0, vce_max_v = 1.1735, idd_ua = 9.475
      - startup, npn_vce
      -  
    * - ss_cold_bcs
      - headroom
-     - margin_mv = 112.76, vce_q2_v = 0.74314, vbg_settled_v = 0.9953
+     - margin_mv = 112.76, vce_q2_v = 0.74334, vbg_settled_v = 0.9953
      - saturation_margin
      -  
    * - ss_cold_bcs
      - loop
-     - vbg_op_v = 0.9953, pm_deg = 109.76, unity_khz = 3852.4, loop_dc_db = 101.28, ictat_pm_deg = 84.75, ictat_unity_khz = 2354.9, ictat_loop_dc_db = 121.36
+     - vbg_op_v = 0.9953, pm_deg = 108.79, unity_khz = 3775.2, loop_dc_db = 101.48, ictat_pm_deg = 84.74, ictat_unity_khz = 2353.7, ictat_loop_dc_db = 121.51
      - phase_margin, ictat_phase_margin
      -  
    * - ss_cold_bcs
      - system
-     - vbg_v = 0.99522, vbg_pin_side_v = 0.99526, vdda_settled = 2.7, held_high = 7.5694e-07..0.0044453, clear_ok = 1
+     - vbg_v = 0.99522, vbg_pin_side_v = 0.99526, vdda_settled = 2.7, held_high = 7.5694e-07..0.0037134, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - ff_hot_wcs
      - startup
-     - vbg_final = 1.0071, vbg_high = 1.0071, vbg_low = 1.0071, vce_q1_peak_v = 0.57762, vce_q2_peak_v = 0.49917, vce_q13_peak_v = 0.72282, vce_q14_peak_v = 0.526, vce_a1_peak_v = 0.52088, vce_a2_peak_v = 0.52285, vce_a3_peak_v = 0.52261, vce_b1_peak_v = 0.7445, vce_b2_peak_v = 0.66675, vce_b3_peak_v = 0.57093, vce_q3_peak_v = 0.54338, idd_avg = -1.1349e-05, error_pct = 0, vce_max_v = 0.7445, idd_ua = 11.349
+     - vbg_final = 1.0071, vbg_high = 1.0071, vbg_low = 1.0071, vce_q1_peak_v = 0.58089, vce_q2_peak_v = 0.5008, vce_q13_peak_v = 0.74155, vce_q14_peak_v = 0.52686, vce_a1_peak_v = 0.52262, vce_a2_peak_v = 0.52203, vce_a3_peak_v = 0.52174, vce_b1_peak_v = 0.74163, vce_b2_peak_v = 0.66394, vce_b3_peak_v = 0.57635, vce_q3_peak_v = 0.54628, idd_avg = -1.1381e-05, error_pct = 0, vce_max_v = 0.74163, idd_ua = 11.381
      - startup, npn_vce
      -  
    * - ff_hot_wcs
      - headroom
-     - margin_mv = 31.691, vce_q2_v = 0.49504, vbg_settled_v = 1.0071
+     - margin_mv = 102.36, vce_q2_v = 0.49535, vbg_settled_v = 1.0071
+     - saturation_margin
      -  
-     - saturation_margin (margin_mv = 31.691)
    * - ff_hot_wcs
      - loop
-     - vbg_op_v = 1.0071, pm_deg = 109.1, unity_khz = 2246.1, loop_dc_db = 93.69, ictat_pm_deg = 83.87, ictat_unity_khz = 1426.5, ictat_loop_dc_db = 112.96
+     - vbg_op_v = 1.0071, pm_deg = 107.29, unity_khz = 2179.6, loop_dc_db = 93.84, ictat_pm_deg = 83.86, ictat_unity_khz = 1426.2, ictat_loop_dc_db = 113.05
      - phase_margin, ictat_phase_margin
      -  
    * - ff_hot_wcs
      - system
-     - vbg_v = 1.0069, vbg_pin_side_v = 1.007, vdda_settled = 2.7, held_high = 1.8321e-06..0.0059001, clear_ok = 1
+     - vbg_v = 1.0069, vbg_pin_side_v = 1.007, vdda_settled = 2.7, held_high = 1.8321e-06..0.0056253, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - sf_cold
      - startup
-     - vbg_final = 1.0003, vbg_high = 1.0003, vbg_low = 1.0003, vce_q1_peak_v = 0.80167, vce_q2_peak_v = 0.74606, vce_q13_peak_v = 1.1679, vce_q14_peak_v = 0.75894, vce_a1_peak_v = 0.75891, vce_a2_peak_v = 0.78908, vce_a3_peak_v = 0.78912, vce_b1_peak_v = 1.0057, vce_b2_peak_v = 0.96265, vce_b3_peak_v = 0.77065, vce_q3_peak_v = 0.77397, idd_avg = -8.3341e-06, error_pct = 0, vce_max_v = 1.1679, idd_ua = 8.3341
+     - vbg_final = 1.0003, vbg_high = 1.0003, vbg_low = 1.0003, vce_q1_peak_v = 0.80556, vce_q2_peak_v = 0.75103, vce_q13_peak_v = 1.1733, vce_q14_peak_v = 0.75761, vce_a1_peak_v = 0.75931, vce_a2_peak_v = 0.78424, vce_a3_peak_v = 0.78431, vce_b1_peak_v = 0.96872, vce_b2_peak_v = 0.92545, vce_b3_peak_v = 0.77998, vce_q3_peak_v = 0.77512, idd_avg = -8.3555e-06, error_pct = 0, vce_max_v = 1.1733, idd_ua = 8.3555
      - startup, npn_vce
      -  
    * - sf_cold
      - headroom
-     - margin_mv = 114.2, vce_q2_v = 0.74252, vbg_settled_v = 1.0003
+     - margin_mv = 114.2, vce_q2_v = 0.74284, vbg_settled_v = 1.0003
      - saturation_margin
      -  
    * - sf_cold
      - loop
-     - vbg_op_v = 1.0003, pm_deg = 110.72, unity_khz = 3017.8, loop_dc_db = 101.76, ictat_pm_deg = 84.79, ictat_unity_khz = 1923.2, ictat_loop_dc_db = 121.22
+     - vbg_op_v = 1.0003, pm_deg = 109.6, unity_khz = 2950, loop_dc_db = 101.97, ictat_pm_deg = 84.78, ictat_unity_khz = 1922.6, ictat_loop_dc_db = 121.35
      - phase_margin, ictat_phase_margin
      -  
    * - sf_cold
      - system
-     - vbg_v = 1.0002, vbg_pin_side_v = 1.0003, vdda_settled = 2.7, held_high = 7.2892e-07..0.0044055, clear_ok = 1
+     - vbg_v = 1.0002, vbg_pin_side_v = 1.0003, vdda_settled = 2.7, held_high = 7.2892e-07..0.0037281, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - fs_cold
      - startup
-     - vbg_final = 0.99948, vbg_high = 0.99948, vbg_low = 0.99948, vce_q1_peak_v = 0.79349, vce_q2_peak_v = 0.74344, vce_q13_peak_v = 1.0511, vce_q14_peak_v = 0.73774, vce_a1_peak_v = 0.75481, vce_a2_peak_v = 0.77136, vce_a3_peak_v = 0.7715, vce_b1_peak_v = 1.0294, vce_b2_peak_v = 0.9865, vce_b3_peak_v = 0.76505, vce_q3_peak_v = 0.74888, idd_avg = -8.2992e-06, error_pct = 0, vce_max_v = 1.0511, idd_ua = 8.2992
+     - vbg_final = 0.99948, vbg_high = 0.99948, vbg_low = 0.99948, vce_q1_peak_v = 0.79589, vce_q2_peak_v = 0.74515, vce_q13_peak_v = 1.0603, vce_q14_peak_v = 0.74283, vce_a1_peak_v = 0.7554, vce_a2_peak_v = 0.76692, vce_a3_peak_v = 0.76709, vce_b1_peak_v = 1.016, vce_b2_peak_v = 0.97303, vce_b3_peak_v = 0.77472, vce_q3_peak_v = 0.75573, idd_avg = -8.3205e-06, error_pct = 0, vce_max_v = 1.0603, idd_ua = 8.3205
      - startup, npn_vce
      -  
    * - fs_cold
      - headroom
-     - margin_mv = 114.08, vce_q2_v = 0.74098, vbg_settled_v = 0.99948
+     - margin_mv = 114.08, vce_q2_v = 0.74131, vbg_settled_v = 0.99948
      - saturation_margin
      -  
    * - fs_cold
      - loop
-     - vbg_op_v = 0.99948, pm_deg = 110.49, unity_khz = 3039.9, loop_dc_db = 101.82, ictat_pm_deg = 84.81, ictat_unity_khz = 1933.5, ictat_loop_dc_db = 121.17
+     - vbg_op_v = 0.99948, pm_deg = 109.36, unity_khz = 2971.3, loop_dc_db = 102, ictat_pm_deg = 84.81, ictat_unity_khz = 1932.7, ictat_loop_dc_db = 121.29
      - phase_margin, ictat_phase_margin
      -  
    * - fs_cold
      - system
-     - vbg_v = 0.9994, vbg_pin_side_v = 0.99944, vdda_settled = 2.7, held_high = 7.0754e-07..0.0047486, clear_ok = 1
+     - vbg_v = 0.9994, vbg_pin_side_v = 0.99944, vdda_settled = 2.7, held_high = 7.0754e-07..0.0045521, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - sf_hot
      - startup
-     - vbg_final = 1.0003, vbg_high = 1.0003, vbg_low = 1.0003, vce_q1_peak_v = 0.58063, vce_q2_peak_v = 0.50743, vce_q13_peak_v = 0.77358, vce_q14_peak_v = 0.52608, vce_a1_peak_v = 0.51887, vce_a2_peak_v = 0.52284, vce_a3_peak_v = 0.52277, vce_b1_peak_v = 0.78082, vce_b2_peak_v = 0.70361, vce_b3_peak_v = 0.56874, vce_q3_peak_v = 0.54234, idd_avg = -1.293e-05, error_pct = 0, vce_max_v = 0.78082, idd_ua = 12.93
+     - vbg_final = 1.0003, vbg_high = 1.0003, vbg_low = 1.0003, vce_q1_peak_v = 0.59321, vce_q2_peak_v = 0.50894, vce_q13_peak_v = 0.78575, vce_q14_peak_v = 0.52541, vce_a1_peak_v = 0.52065, vce_a2_peak_v = 0.52155, vce_a3_peak_v = 0.52146, vce_b1_peak_v = 0.77473, vce_b2_peak_v = 0.69759, vce_b3_peak_v = 0.58584, vce_q3_peak_v = 0.54381, idd_avg = -1.2965e-05, error_pct = 0, vce_max_v = 0.78575, idd_ua = 12.965
      - startup, npn_vce
      -  
    * - sf_hot
      - headroom
-     - margin_mv = 110.21, vce_q2_v = 0.50207, vbg_settled_v = 1.0003
+     - margin_mv = 142.16, vce_q2_v = 0.50221, vbg_settled_v = 1.0003
      - saturation_margin
      -  
    * - sf_hot
@@ -250,17 +250,17 @@ The figures come from the schematic. They were printed by ``signoff sim crossing
      - phase_margin, ictat_phase_margin
    * - sf_hot
      - system
-     - vbg_v = 1.0003, vbg_pin_side_v = 1.0003, vdda_settled = 3.6, held_high = 1.8074e-06..0.0061482, clear_ok = 1
+     - vbg_v = 1.0003, vbg_pin_side_v = 1.0003, vdda_settled = 3.6, held_high = 1.8074e-06..0.0059559, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - fs_hot
      - startup
-     - vbg_final = 0.99949, vbg_high = 0.99949, vbg_low = 0.99949, vce_q1_peak_v = 0.58068, vce_q2_peak_v = 0.50494, vce_q13_peak_v = 0.74704, vce_q14_peak_v = 0.52495, vce_a1_peak_v = 0.51951, vce_a2_peak_v = 0.52095, vce_a3_peak_v = 0.52085, vce_b1_peak_v = 0.79153, vce_b2_peak_v = 0.71437, vce_b3_peak_v = 0.57054, vce_q3_peak_v = 0.54197, idd_avg = -1.2898e-05, error_pct = 0, vce_max_v = 0.79154, idd_ua = 12.898
+     - vbg_final = 0.99949, vbg_high = 0.99949, vbg_low = 0.99949, vce_q1_peak_v = 0.59532, vce_q2_peak_v = 0.50747, vce_q13_peak_v = 0.76097, vce_q14_peak_v = 0.52414, vce_a1_peak_v = 0.52074, vce_a2_peak_v = 0.52002, vce_a3_peak_v = 0.51994, vce_b1_peak_v = 0.78317, vce_b2_peak_v = 0.70611, vce_b3_peak_v = 0.59324, vce_q3_peak_v = 0.54486, idd_avg = -1.2933e-05, error_pct = 0, vce_max_v = 0.78317, idd_ua = 12.933
      - startup, npn_vce
      -  
    * - fs_hot
      - headroom
-     - margin_mv = 121.6, vce_q2_v = 0.49985, vbg_settled_v = 0.99949
+     - margin_mv = 137.07, vce_q2_v = 0.49999, vbg_settled_v = 0.99949
      - saturation_margin
      -  
    * - fs_hot
@@ -270,7 +270,7 @@ The figures come from the schematic. They were printed by ``signoff sim crossing
      - phase_margin, ictat_phase_margin
    * - fs_hot
      - system
-     - vbg_v = 0.99941, vbg_pin_side_v = 0.99945, vdda_settled = 3.6, held_high = 1.4901e-06..0.006181, clear_ok = 1
+     - vbg_v = 0.99941, vbg_pin_side_v = 0.99945, vdda_settled = 3.6, held_high = 1.4901e-06..0.0059338, clear_ok = 1
      - function_corners, clear_ok
      -  
 
@@ -279,7 +279,6 @@ Misses
 
 Every row that missed or was not measured at a crossing is listed below.
 
-- ff_hot_wcs, headroom: saturation_margin (margin_mv = 31.691)
 - sf_hot, loop: phase_margin not measured, because the run failed
 - sf_hot, loop: ictat_phase_margin not measured, because the run failed
 - fs_hot, loop: phase_margin not measured, because the run failed

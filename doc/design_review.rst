@@ -61,7 +61,7 @@ The plan in hemcurve architecture was reviewed before design work began. Finding
      - The crossings vary supply and temperature against the transistor corners only. Resistor corners against transistor corners and the skewed processes sf and fs are never run.
      - costs margin
      - These cases are run outside CI with ``make crossings`` on the startup, headroom and loop benches.
-     - ``make crossings`` runs startup, headroom, loop and system at eight crossings and records them in doc/crossings.rst. Its first run found Q13's cascode and the PMOS mirrors in triode at 125 C and 84 mV of margin at ss with bcs passives, all fixed in the core. At the sf and fs crossings at 125 C the small-signal benches find no operating point from the settled nodesets, which stays listed.
+     - ``make crossings`` runs startup, headroom, loop and system at eight crossings and records them in doc/crossings.rst. Its first runs found Q13's cascode and the PMOS mirrors in triode at 125 C, 84 mV of margin at ss with bcs passives and 32 mV on a PMOS cascode at ff with wcs passives, all fixed in the core. At the sf and fs crossings at 125 C the small-signal benches find no operating point from the settled nodesets, which stays listed.
    * - C2
      - Drift and DC supply rejection are judged on the schematic. Wiring of the drawn core can move both.
      - costs margin

@@ -21,7 +21,7 @@ The stack sinks and their references ran in triode. PSP gives a vdsat of about 0
 Mirror ratios scaled by width
 -----------------------------
 
-Mirror ratios built by scaling W alone were 10 % off in weak inversion, because the threshold voltage depends on width. Every mirror and sink is now built from equal fingers (ng), now 8 um by 12 um for PMOS and 20 um by 2 um for NMOS.
+Mirror ratios built by scaling W alone were 10 % off in weak inversion, because the threshold voltage depends on width. Every mirror and sink is now built from equal fingers (ng), 8 um by 12 um for PMOS and 20 um by 2 um for NMOS.
 
 VCE of Q13
 ----------
@@ -46,7 +46,7 @@ Transients from power-up stopped with "timestep too small" at a few temperatures
 Untrimmed spread
 ----------------
 
-The 30-seed mismatch run at typical first showed an untrimmed sigma of 10.7 mV, with mean less 3 sigma of the reach margin at -0.009 % against a trim reach of about plus or minus 2.6 %. About 6 to 8 mV comes from the npn units, which the 4:32 and 2:16 unit counts fix, and about 3 mV each from the stack sink mirrors and the core mirrors. The sink references were enlarged from 2 to 8 fingers, and every mirror finger was then doubled in width and the PMOS lengthened (8 um by 12 um PMOS, 20 um by 2 um NMOS), which gives a reach margin of 0.105 %. The row is met with little to spare, and the LSB cannot grow, because the samples with the highest I_P already step by 0.198 %.
+The 30-seed mismatch run at typical first showed an untrimmed sigma of 10.7 mV, with mean less 3 sigma of the reach margin at -0.009 % against a trim reach of about plus or minus 2.6 %. About 6 to 8 mV comes from the npn units at their 4:32 and 2:16 unit counts, and about 3 mV each from the stack sink mirrors and the core mirrors. The sink references were enlarged from 2 to 8 fingers, and every mirror finger was then doubled in width and the PMOS lengthened (8 um by 12 um PMOS, 20 um by 2 um NMOS), which gives a reach margin of 0.105 %. The row is met with little to spare, and the LSB cannot grow, because the samples with the highest I_P already step by 0.198 %.
 
 Phase margin of the ICTAT loop
 ------------------------------

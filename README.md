@@ -45,29 +45,29 @@ Every figure below comes from `signoff run signoff/hemcurve.toml` (the test comm
 
 | row | limit | typical | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| drift after trim at 27 C (ppm/C) | at most 30 | 5.23 | 20.71 | 12.47 | met |
-| supply current (uA) | at most 14 | 10.39 | | | met |
-| DC supply rejection (dB) | at least 45 | 98.8 | 95.7 | 79.6 | met |
+| drift after trim at 27 C (ppm/C) | at most 30 | 2.57 | 11.41 | 15.34 | met |
+| supply current (uA) | at most 14 | 10.38 | | | met |
+| DC supply rejection (dB) | at least 45 | 99.0 | 95.6 | 75.8 | met |
 | start-up error from 50 us after the ramp (%) | at most 1 | 0 | 0 | 0 | met |
-| largest npn VCE, ramp and settled (V) | at most 1.5 | 0.98 | 1.18 | 0.76 | met |
-| clamp-loop phase margin (deg) | at least 45 | 111.5 | 114.7 | 109.7 | met |
-| saturation margin (mV) | at least 100 | 149.5 | 114.0 | 130.5 | met |
-| residual after trim, 30 seeds (%) | at most 0.25 | 0.135 worst | | | met |
-| trim reach margin, mean less 3 sigma (%) | at least 0 | 0.093 | | | met |
-| largest trim step (%) | at most 0.2 | 0.178 | 0.179 | 0.179 | met |
+| largest npn VCE, ramp and settled (V) | at most 1.5 | 0.99 | 1.19 | 0.75 | met |
+| clamp-loop phase margin (deg) | at least 45 | 107.3 | 110.2 | 106.0 | met |
+| saturation margin (mV) | at least 100 | 150.8 | 115.0 | 114.8 | met |
+| residual after trim, 30 seeds (%) | at most 0.25 | 0.119 worst | | | met |
+| trim reach margin, mean less 3 sigma (%) | at least 0 | 0.105 | | | met |
+| largest trim step (%) | at most 0.2 | 0.179 | 0.179 | 0.179 | met |
 | largest trim step, 30 seeds (%) | at most 0.2 | 0.198 worst | | | met |
 | tester reading error (mV) | at most 0.5 | 0.072 | 0.087 | 0.072 | met |
-| VBG shift, vptat selected (mV) | at most 0.5 | 0.021 | 0.020 | 0.024 | met |
+| VBG shift, vptat selected (mV) | at most 0.5 | 0.021 | 0.019 | 0.024 | met |
 | VBG shift, IPTAT selected (mV) | at most 0.5 | 0.000 | 0.000 | 0.000 | met |
-| whole circuit, VBG at the test pin (V) | 0.99 to 1.01 at typical, 0.97 to 1.03 | 1.0005 | 1.0076 | 0.9926 | met |
+| whole circuit, VBG at the test pin (V) | 0.99 to 1.01 at typical, 0.97 to 1.03 | 0.9997 | 1.0064 | 0.9920 | met |
 | ICTAT-loop phase margin (deg) | at least 45 | 84.5 | 84.9 | 84.0 | met |
 | power-on clear holds every shifter low | 1 | 1 | 1 | 1 | met |
-| reverse VBE over the mux sequence (V) | at most 0.8 | 0.14 | 0.16 | 0.08 | met |
-| VBG recovery after a select change (us) | at most 80 | 46.0 | 71.7 | 27.9 | met |
+| reverse VBE over the mux sequence (V) | at most 0.8 | 0.05 | 0.04 | 0.04 | met |
+| VBG recovery after a select change (us) | at most 80 | 45.6 | 69.9 | 27.9 | met |
 | model against transistors (mV) | at most 1 | | | | not built, pending |
 | register bench, reset test, flow | | | | | not built, pending |
 
-The stretch rows are met at typical: drift 5.2 ppm/C (at most 12) and supply rejection 98.8 dB (at least 60). The trim reach is met with little margin: the untrimmed spread of the 30 seeds is 1.04 %, and a larger LSB would step by more than 0.2 % in the samples with the highest I_P. signoff/pending lists every part not built yet. The crossings of supply, temperature, passives and skewed processes are recorded on the Crossing corners page in doc/.
+The stretch rows are met at typical: drift 2.6 ppm/C (at most 12) and supply rejection 99.0 dB (at least 60). The trim reach is met with little margin: the untrimmed spread of the 30 seeds is about 1 %, and a larger LSB would step by more than 0.2 % in the samples with the highest I_P. signoff/pending lists every part not built yet. The crossings of supply, temperature, passives and skewed processes are recorded on the Crossing corners page in doc/.
 
 ## Use
 
