@@ -91,4 +91,5 @@ The simulator is ngspice 45 with the ihp-sg13g2 kit under $PDK_ROOT, and the reg
 | hemcurve/ | trim procedure, measurements, simulation runner |
 | tests/ | pytest, with own inputs in tests/cases |
 | signoff/ | configuration, locked limits, pending list |
+| crossings/ | configuration with the crossing corners, and the script that writes their page |
 | doc/ | design review, design failures, crossings |
