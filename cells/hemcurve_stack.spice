@@ -17,16 +17,16 @@ xmpcp n0 pcasc xp vdda sg13_hv_pmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.36u pd
 * sink references, one i_p and twice i_c, large for matching
 xmpr xr pbias vdda vdda sg13_hv_pmos w=32u l=12u ng=4 as=10.88p ad=10.88p ps=66.72u pd=66.72u ; four unit fingers, one i_p
 xmpcr np pcasc xr vdda sg13_hv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u ; cascode
-xmnrp np np vss vss sg13_hv_nmos w=160u l=2u ng=8 as=54.4p ad=54.4p ps=325.4u pd=325.4u ; eight fingers, large for matching of the sinks
+xmnrp np np vss vss sg13_hv_nmos w=320u l=4u ng=8 as=108.8p ad=108.8p ps=645.44u pd=645.44u ; eight fingers of 40u by 4u, large for matching of the sinks
 xmpq xq pbias_c vdda vdda sg13_hv_pmos w=32u l=12u ng=4 as=10.88p ad=10.88p ps=66.72u pd=66.72u ; four unit fingers from pbias_c, twice i_c
 xmpcq nc pcasc_c xq vdda sg13_hv_pmos w=8u l=1u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u ; cascode
-xmnrc nc nc vss vss sg13_hv_nmos w=160u l=2u ng=8 as=54.4p ad=54.4p ps=325.4u pd=325.4u ; eight fingers, large for matching of the sinks
+xmnrc nc nc vss vss sg13_hv_nmos w=320u l=4u ng=8 as=108.8p ad=108.8p ps=645.44u pd=645.44u ; eight fingers of 40u by 4u, large for matching of the sinks
 
 * pedestal, lifts every sink out of triode
-xr8a n0 r8x vss rppd w=2u l=377u b=0 ; quarter of the 200 kohm pedestal
-xr8b r8x r8y vss rppd w=2u l=377u b=0 ; quarter of the 200 kohm pedestal
-xr8c r8y r8z vss rppd w=2u l=377u b=0 ; quarter of the 200 kohm pedestal
-xr8d r8z vss vss rppd w=2u l=377u b=0 ; quarter of the 200 kohm pedestal
+xr8a n0 r8x vss rppd w=2u l=440u b=0 ; quarter of the 230 kohm pedestal
+xr8b r8x r8y vss rppd w=2u l=440u b=0 ; quarter of the 230 kohm pedestal
+xr8c r8y r8z vss rppd w=2u l=440u b=0 ; quarter of the 230 kohm pedestal
+xr8d r8z vss vss rppd w=2u l=440u b=0 ; quarter of the 230 kohm pedestal
 
 * pair one
 xqa1a b1 b1 n0 vss npn13G2 Nx=1 selft=0 ; unit, two make the dense device
@@ -90,14 +90,14 @@ xqb3p base2 b3 vptat vss npn13G2 Nx=1 selft=0 ; unit, sixteen make the sparse de
 
 * sinks, next dense feed plus the sparse current
 * weak inversion keeps vdsat near 80 mv, so the sinks hold their ratio at 0.2 v
-xmns1p n1 np vss vss sg13_hv_nmos w=140u l=2u ng=7 as=47.6p ad=47.6p ps=284.8u pd=284.8u ; seven fingers, 0.875 ua: next dense feed plus the sparse current
-xmns1c n1 nc vss vss sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; one finger of i_c
-xmns2p n2 np vss vss sg13_hv_nmos w=140u l=2u ng=7 as=47.6p ad=47.6p ps=284.8u pd=284.8u ; same as mns1p
-xmns2c n2 nc vss vss sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; one finger of i_c
+xmns1p n1 np vss vss sg13_hv_nmos w=280u l=4u ng=7 as=95.2p ad=95.2p ps=564.76u pd=564.76u ; seven fingers, 0.875 ua: next dense feed plus the sparse current
+xmns1c n1 nc vss vss sg13_hv_nmos w=40u l=4u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; one finger of i_c
+xmns2p n2 np vss vss sg13_hv_nmos w=280u l=4u ng=7 as=95.2p ad=95.2p ps=564.76u pd=564.76u ; same as mns1p
+xmns2c n2 nc vss vss sg13_hv_nmos w=40u l=4u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; one finger of i_c
 
 * top sink also returns the r_pt current
-xmns3p vptat np vss vss sg13_hv_nmos w=380u l=2u ng=19 as=129.2p ad=129.2p ps=772.9u pd=772.9u ; nineteen fingers, returns the r_pt current
-xmns3c vptat nc vss vss sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; one finger of i_c
+xmns3p vptat np vss vss sg13_hv_nmos w=760u l=4u ng=19 as=258.4p ad=258.4p ps=1532.92u pd=1532.92u ; nineteen fingers, returns the r_pt current
+xmns3c vptat nc vss vss sg13_hv_nmos w=40u l=4u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; one finger of i_c
 
 * estimated wire loads
 xwvptat vptat vss cparasitic c=20f ; estimated wire load

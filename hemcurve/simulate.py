@@ -8,6 +8,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "hemcurve.spice"
+PORTS = ("trim0", "trim1", "trim2", "trim3", "trim4", "sel0", "sel1")
 
 # lines of an ngspice log that void a run
 _FATAL = re.compile(
@@ -136,7 +137,7 @@ def inputs(corner, codes, sels, windows, edge=5e-9):
 
     bits = [code_to_bits(code) + [sel & 1, sel >> 1 & 1] for code, sel in zip(codes, sels)]
     lines = []
-    for index, port in enumerate(["trim0", "trim1", "trim2", "trim3", "trim4", "sel0", "sel1"]):
+    for index, port in enumerate(PORTS):
         points, level = [(0, 0)], 0
         for (start, _), word in zip(windows, bits):
             new = word[index] * corner.vdd_logic
@@ -157,15 +158,20 @@ DUT = ("xdut vdda 0 vdd_logic trim0 trim1 trim2 trim3 trim4 sel0 sel1 vbg test h
        "cload vbg 0 0.1p\nrtester test 0 1g\nctester test 0 30p")
 
 
-def settled(corner, name, circuit, settle=60e-6):
+def settled(corner, name, circuit, settle=60e-6, temperature=None):
     """Settles the circuit from a supply ramp and returns nodesets of its last point and its vbg there.
 
     ngspice finds no operating point of the reference from scratch, and its transient fallback is
     switched off, so the small-signal benches start from a real power-up instead."""
-    body = [supplies(corner), circuit, ".control", f"tran 100n {settle:g}", "remzerovec", f"write {name}.raw",
+    body = [supplies(corner), circuit, ".control", *_temperature(temperature), f"tran 100n {settle:g}", "remzerovec",
+            f"write {name}.raw",
             f"meas tran vbg_settled find v(vbg) at={settle:g}", ".endc"]
     log = run(corner, name, deck(corner, f"hemcurve {name}, settled from power-up", "\n".join(body)))
     return nodesets(corner.folder / f"{name}.raw"), values(log, ["vbg_settled"])["vbg_settled"]
+
+
+def _temperature(temperature):
+    return [] if temperature is None else [f"option temp={temperature:g}"]
 
 
 def dc_supplies(corner, ac_on_vdda=False):
@@ -173,12 +179,13 @@ def dc_supplies(corner, ac_on_vdda=False):
             f"vlogic vdd_logic 0 dc {corner.vdd_logic:g}")
 
 
-def small_signal(corner, name, title, circuit, nodesets, analysis):
+def small_signal(corner, name, title, circuit, nodesets, analysis, temperature=None):
     """Runs an operating point from nodesets of a settled power-up, then the analysis around it.
 
     The transient operating point stays off: at the sf, 125 C crossing it returned a point whose
     vbg matched the settled one within 2 mV while its supply rejection was 50 dB wrong."""
-    body = [dc_supplies(corner, analysis.get("ac_on_vdda", False)), circuit, nodesets, ".control", "op",
+    body = [dc_supplies(corner, analysis.get("ac_on_vdda", False)), circuit, nodesets, ".control",
+            *_temperature(temperature), "op",
             "let vbg_op = v(vbg)", "print vbg_op", *analysis["control"], ".endc"]
     return run(corner, name, deck(corner, title, "\n".join(body)))
 
@@ -188,7 +195,16 @@ def check_operating_point(vbg_op, vbg_settled, tolerance=2e-3):
         raise SimulationError(f"operating point vbg {vbg_op:.6f} V differs from the settled {vbg_settled:.6f} V")
 
 
-CODE_ZERO = "\n".join(f"r{port} {port} 0 2k" for port in ("trim0", "trim1", "trim2", "trim3", "trim4", "sel0", "sel1"))
+def static_inputs(corner, code, sel=0):
+    """DC sources for trim[4:0] and sel[1:0] at the vdd_logic level through 2 kohm, for benches that hold one code."""
+    from hemcurve.trim import code_to_bits
+
+    bits = code_to_bits(code) + [sel & 1, sel >> 1 & 1]
+    return "\n".join(f"v{port} {port}_drive 0 dc {bit * corner.vdd_logic:g}\nr{port} {port}_drive {port} 2k"
+                     for port, bit in zip(PORTS, bits))
+
+
+CODE_ZERO = "\n".join(f"r{port} {port} 0 2k" for port in PORTS)
 
 
 def command(name, main):
