@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/hemcurve.toml
 CORNER ?= typical
 
-.PHONY: all tap test results crossings clean
+.PHONY: all tap test results crossings clean layout layout-picture drift-mismatch drift-methods mismatch-breakdown trim-extremes corner-split
 
 all: results
 
@@ -18,8 +18,9 @@ build/tap/hemcurve_tap_model.inc: build/tap/hemcurve_tap.vvp
 results: tap
 	PYTHONPATH=. python3 -m hemcurve.results $(CONFIG) $(CORNER)
 
-test: tap
+test: tap layout
 	python3 -m pytest -q tests
+	$(SIGNOFF) run signoff/hemcurve_core.toml
 	$(SIGNOFF) run $(CONFIG)
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -29,3 +30,33 @@ clean:
 
 crossings: tap
 	python3 crossings/report.py $(SIGNOFF)
+
+
+PDK_ROOT ?= /opt/pdk
+KLAYOUT ?= klayout
+KLAYOUT_RUN = scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT_RUN) $(KLAYOUT) -zz -r layout/core.py; status=$$?; rm -rf $$scratch; exit $$status
+
+layout-picture: layout
+	$(KLAYOUT_RUN) $(KLAYOUT) -zz -r layout/picture.py; status=$$?; rm -rf $$scratch; exit $$status
+
+# design studies outside CI, recorded in doc/
+drift-mismatch: tap layout
+	$(SIGNOFF) sim $(CONFIG) drift --corner typical,slow_cold,fast_hot --samples 30 --out build/studies/drift-mismatch
+
+drift-methods: tap layout
+	$(SIGNOFF) sim analysis/hemcurve.toml drift_methods --corner typical,slow_cold,fast_hot --samples 0 --out build/studies/drift-methods
+	$(SIGNOFF) sim analysis/hemcurve.toml drift_methods --corner typical --samples 10 --out build/studies/drift-methods-samples
+
+trim-extremes: tap layout
+	$(SIGNOFF) sim $(CONFIG) trim --corner slow_cold,fast_hot --samples 10 --seed 2 --out build/studies/trim-extremes
+
+corner-split: tap layout
+	$(SIGNOFF) sim analysis/hemcurve.toml drift --corner typical,slow_cold,fast_hot,mos_ss,res_wcs,hbt_wcs,vdd_low,mos_ff,res_bcs,hbt_bcs,vdd_high --samples 0 --out build/studies/corner-split
+	$(SIGNOFF) sim analysis/hemcurve.toml spread --corner typical,fast_hot,mos_ff,res_bcs,hbt_bcs,slow_cold,mos_ss,res_wcs,hbt_wcs --samples 10 --seed 2 --out build/studies/corner-spread
+
+mismatch-breakdown:
+	PYTHONPATH=. python3 analysis/breakdown.py 30
