@@ -54,13 +54,14 @@ def tracked(corner, name, code, nodesets, vbg_settled):
     return np.concatenate([cold_t[::-1], hot_t[1:]]), np.concatenate([cold_v[::-1], hot_v[1:]])
 
 
-def powered_up(corner, name, code, temperatures):
+def powered_up(corner, name, code, temperatures, trtol=1):
     """vbg settled from a fresh power-up at each temperature."""
     body = [simulate.supplies(corner), simulate.static_inputs(corner, code), simulate.DUT, ".control"]
     for index, temperature in enumerate(temperatures):
         body += [f"option temp={temperature:g}", f"tran 100n {SETTLE:g}", f"meas tran vbg_{index} find v(vbg) at={SETTLE:g}"]
     body.append(".endc")
-    log = simulate.run(corner, name, simulate.deck(corner, f"hemcurve vbg from power-up at code {code}", "\n".join(body)))
+    log = simulate.run(corner, name, simulate.deck(corner, f"hemcurve vbg from power-up at code {code}", "\n".join(body),
+                                                   trtol=trtol))
     found = simulate.values(log, [f"vbg_{index}" for index in range(len(temperatures))])
     return np.array([found[f"vbg_{index}"] for index in range(len(temperatures))])
 

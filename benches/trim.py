@@ -3,6 +3,7 @@ from hemcurve.design import CODE_MAX, CODE_MIN, TARGET_V
 
 SETTLE = 60e-6
 WINDOW = 20e-6
+DEFAULT_TRTOL = 7
 
 
 def main():
@@ -14,7 +15,8 @@ def main():
             ".control", "option temp=27", f"tran 100n {windows[-1][1]:.9g}"]
     body += [f"meas tran vbg_{index} find v(vbg) at={end - 0.2e-6:.9g}" for index, (_, end) in enumerate(windows)]
     body += [".endc"]
-    log = simulate.run(corner, "trim_codes", simulate.deck(corner, "hemcurve trim codes at 27 C", "\n".join(body)))
+    log = simulate.run(corner, "trim_codes", simulate.deck(corner, "hemcurve trim codes at 27 C", "\n".join(body),
+                                                             trtol=DEFAULT_TRTOL))
     found = simulate.values(log, [f"vbg_{index}" for index in range(len(codes))])
     vbg = [found[f"vbg_{index}"] for index in range(len(codes))]
 

@@ -67,3 +67,48 @@ Saturation at 125 C
 -------------------
 
 The first crossing run showed Q13's cascode in triode at 125 C (margin -160 mV), because its gate came from the clamp bias of Q1 and Q2 while its drain sits one VGS above Q13's base. Its gate now comes from a diode-connected NMOS on a unit npn diode (xmn13d, xq14), so the collector of Q13 follows its base. R1 and R1c were lengthened to 255 um and 750 um of rhigh. The drop on R1 splits the VSG of each mirror main between the main and its cascode, and with wcs passives at 125 C the cascode was left with 32 mV, so the mains were also lengthened from 8 um to 12 um, which raises their VSG and gives every PMOS 100 mV or more at every crossing.
+
+Operating point from nodesets under mismatch
+--------------------------------------------
+
+The drift bench first walked every sample from the settled 27 C power-up in 1 C dc steps. Without mismatch the operating point from the nodesets converges at every sign-off corner, but under mismatch it failed in 9 of the first 10 seeds at typical, even with gmin and source stepping, a longer iteration limit, KLU or rshunt. An operating point from scratch, or after a transient in the same run, landed on a false solution near 0.6 V. The dc walk is therefore used without mismatch only, with the 5 C power-up grid standing in where its operating point fails, and mismatch samples are swept by power-up on a 15 C grid.
+
+Collector leakage at 125 C
+--------------------------
+
+With Q1:Q2 first raised from 4:32 to 8:64 units, VBG rose by 1.2 mV between 100 and 125 C at typical (8.4 ppm/C against 2.6 before). The collector-substrate leakage of Q2's extra units is taken from its mirror leg, which unbalances the pair's collector currents when hot. Dummy units with their collectors on c1 balance it: with 56 of them the 8:64 core gave 2.3 ppm/C. The drawn core at 16:128 carries 112, as its two outer rings.
+
+Stack sinks lengthened
+----------------------
+
+The stack sinks and their references went from 20 um by 2 um fingers to 40 um by 4 um, to halve their threshold mismatch. The slope after trim moved by about +30 uV/C at typical, because the drain-voltage dependence of the short sinks had been part of the balance. R8 was shortened from 449 um to 440 um a segment and R5 from 154 um to 117 um, which puts VBG at 0.99999 V untrimmed with -1.3 uV/C at typical.
+
+Transient tolerance of the power-ups
+------------------------------------
+
+With ngspice's default trtol of 7, a power-up at 95 C stopped with "timestep too small" at typical, so every transient that reaches a hot temperature keeps trtol=1. The trim bench runs at 27 C only and takes the default, which gives the same figures to five digits in about 60 % of the time.
+
+Array pitch of the npn units
+----------------------------
+
+At a 7.0 um pitch the pSD rings of neighbouring npn13G2 units were 0.30 um apart, under the 0.31 um of rule pSD.b, in 100 places. The array is drawn at a 7.2 um pitch.
+
+Wire loads in the drawn schematic
+---------------------------------
+
+LVS refused the core's schematic while it still held the estimated wire loads, because cparasitic is an ideal element. They were removed from hemcurve_core once it was drawn, since the extraction brings its own.
+
+Exit code of the layout script
+------------------------------
+
+Under klayout -zz, sys.exit with a message exits 0, so a failed check in layout/core.py passed. The script prints the message and exits 1.
+
+Layout fault after the array change
+-----------------------------------
+
+The patch that leaves one Q2 emitter open applied with fuzz to the new array, at a place that had become a dummy, so nothing was removed and lvs passed. It was rebuilt against the 16 by 16 array.
+
+Clamp-loop operating point at sf, 125 C
+---------------------------------------
+
+At the sf, 3.6 V, 125 C crossing the operating point from the nodesets of the settled power-up went to NaN. The loop bench now powers up 25 C nearer room temperature and walks the temperature to the corner in 1 C dc steps when the direct operating point fails. Walking first at every corner failed at fast_hot, where the operating point at 100 C does not converge, so the direct route is tried first.

@@ -47,10 +47,13 @@ class Corner:
         self.seed = environ.get("SIGNOFF_SEED", "")
 
 
-def deck(corner, title, body):
-    """A deck on the corner's models and the cells under test, with the top level from the repository."""
+def deck(corner, title, body, trtol=1):
+    """A deck on the corner's models and the cells under test, with the top level from the repository.
+
+    trtol=1 keeps power-ups between 95 and 125 C from stopping with a timestep too small; runs at
+    27 C alone can take ngspice's default of 7, which is about a third faster."""
     return (f"{title}\n.include {corner.header}\n.include {corner.netlist}\n.include {TOP}\n"
-            f".option method=gear reltol=1e-4 trtol=1\n{body}\n.end\n")
+            f".option method=gear reltol=1e-4 trtol={trtol:g}\n{body}\n.end\n")
 
 
 def run(corner, name, text, minutes=20):

@@ -107,6 +107,6 @@ def test_every_mos_and_npn_of_the_cells_is_classified():
     found = devices.design()
     names = {mos.name for mos in found.mos}
     assert {"xictat.xmp13", "xictat.xmp48", "xcore.xmp5", "xcore.xmnf"} <= names
-    assert {npn.name for npn in found.npn} == {"q1", "q2", "q13", "q14", "a1", "a2", "a3", "b1", "b2", "b3", "q3"}
+    assert {npn.name for npn in found.npn} == {"q1", "q2", "dummies", "q13", "q14", "a1", "a2", "a3", "b1", "b2", "b3", "q3"}
     q2 = found.npn_named("q2")
     assert (q2.collector, q2.base, q2.emitter) == ("xdut.xcore.c2", "xdut.base2", "xdut.xcore.e2r")
