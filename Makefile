@@ -28,7 +28,7 @@ test: tap layout
 clean:
 	rm -rf build
 
-crossings: tap
+crossings: tap layout
 	python3 crossings/report.py $(SIGNOFF)
 
 

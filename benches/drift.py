@@ -8,6 +8,8 @@ COLD, HOT = -40, 125
 GRID = np.arange(COLD, HOT + 1, 5)
 SAMPLE_GRID = np.arange(COLD, HOT + 1, 15)
 SETTLE = 60e-6
+# each deck keeps well inside the runner's time limit when hot
+POWER_UPS_PER_DECK = 6
 
 # a dc step of 1 C moves vbg by well under 0.1 mV, so a larger step is a jump to another solution
 JUMP_V = 1e-3
@@ -55,15 +57,20 @@ def tracked(corner, name, code, nodesets, vbg_settled):
 
 
 def powered_up(corner, name, code, temperatures, trtol=1):
-    """vbg settled from a fresh power-up at each temperature."""
-    body = [simulate.supplies(corner), simulate.static_inputs(corner, code), simulate.DUT, ".control"]
-    for index, temperature in enumerate(temperatures):
-        body += [f"option temp={temperature:g}", f"tran 100n {SETTLE:g}", f"meas tran vbg_{index} find v(vbg) at={SETTLE:g}"]
-    body.append(".endc")
-    log = simulate.run(corner, name, simulate.deck(corner, f"hemcurve vbg from power-up at code {code}", "\n".join(body),
-                                                   trtol=trtol))
-    found = simulate.values(log, [f"vbg_{index}" for index in range(len(temperatures))])
-    return np.array([found[f"vbg_{index}"] for index in range(len(temperatures))])
+    """vbg settled from a fresh power-up at each temperature, a few temperatures a deck."""
+    found = []
+    for start in range(0, len(temperatures), POWER_UPS_PER_DECK):
+        chunk = temperatures[start:start + POWER_UPS_PER_DECK]
+        body = [simulate.supplies(corner), simulate.static_inputs(corner, code), simulate.DUT, ".control"]
+        for index, temperature in enumerate(chunk):
+            body += [f"option temp={temperature:g}", f"tran 100n {SETTLE:g}",
+                     f"meas tran vbg_{index} find v(vbg) at={SETTLE:g}"]
+        body.append(".endc")
+        log = simulate.run(corner, f"{name}_{start // POWER_UPS_PER_DECK}",
+                           simulate.deck(corner, f"hemcurve vbg from power-up at code {code}", "\n".join(body), trtol=trtol))
+        values = simulate.values(log, [f"vbg_{index}" for index in range(len(chunk))])
+        found += [values[f"vbg_{index}"] for index in range(len(chunk))]
+    return np.array(found)
 
 
 def curve(corner, code, nodesets, vbg_settled):

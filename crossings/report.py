@@ -16,7 +16,7 @@ INTRO = """\
 Crossing corners
 ================
 
-The three sign-off corners tie slow MOS to cold, low vdda and worst-case passives, and fast MOS to hot, high vdda and best-case passives. The crossing corners below combine the ranges of the specification in the ways those three leave out. The corners count as closed only after the start-up, headroom, loop and system benches have run once at every crossing. These runs are made outside CI, on the schematic netlists of the five cells. This page is written by crossings/report.py, which ``make crossings`` runs.
+The three sign-off corners tie slow MOS to cold, low vdda and worst-case passives, and fast MOS to hot, high vdda and best-case passives. The crossing corners below combine the ranges of the specification in the ways those three leave out. The corners count as closed only after the start-up, headroom, loop and system benches have run once at every crossing. These runs are made outside CI, on the extracted netlist of the drawn core and the schematic netlists of the other five cells. This page is written by crossings/report.py, which ``make crossings`` runs.
 
 Corners
 -------
@@ -52,7 +52,7 @@ RESULTS = """
 Results
 -------
 
-The figures come from the schematic. They were printed by ``{command}``, which ``make crossings`` runs from the root of the repository. A run that failed is listed with the message of signoff, and its rows count as missed.
+The figures come from the extracted core and the schematics of the other cells. They were printed by ``{command}``, which ``make crossings`` runs from the root of the repository. A run that failed is listed with the message of signoff, and its rows count as missed.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +111,7 @@ def main(signoff):
     corners = tomllib.loads(Path(CONFIG).read_text())["corner"]
     rows = spec_rows()
     names = [corner["name"] for corner in corners]
-    command = [signoff, "sim", CONFIG, *BENCHES, "--corner", ",".join(names), "-j", "2", "--out", OUT]
+    command = [signoff, "sim", CONFIG, *BENCHES, "--corner", ",".join(names), "-j", "6", "--out", OUT]
     done = subprocess.run(command, capture_output=True, text=True)
     output = done.stdout + done.stderr
 

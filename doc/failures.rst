@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure below was met in schematic simulations, with ngspice decks or signoff sim at the corner named, while the blocks were designed. The figures are from those runs.
+Each failure below was met while the blocks were designed and the core was drawn, in ngspice decks or signoff sim at the corner named, on the schematic or, where named, on the drawn core. The figures are from those runs.
 
 No operating point from scratch
 -------------------------------
@@ -11,7 +11,7 @@ ngspice found no operating point of the whole circuit without help. The npn subs
 False solutions in a DC temperature sweep
 -----------------------------------------
 
-A DC sweep of temperature jumped between false solutions, with vbg at 1.137 V and 0.907 V at neighbouring points. Transients at each temperature agreed with each other. Temperature sweeps are therefore run as a transient from power-up at every temperature.
+A DC sweep of temperature jumped between false solutions, with vbg at 1.137 V and 0.907 V at neighbouring points. Transients at each temperature agreed with each other. Temperature sweeps were therefore run as a transient from power-up at every temperature, until the dc walk from the settled nodes described below replaced them where it converges.
 
 Stack sinks in triode
 ---------------------
@@ -112,3 +112,8 @@ Clamp-loop operating point at sf, 125 C
 ---------------------------------------
 
 At the sf, 3.6 V, 125 C crossing the operating point from the nodesets of the settled power-up went to NaN. The loop bench now powers up 25 C nearer room temperature and walks the temperature to the corner in 1 C dc steps when the direct operating point fails. Walking first at every corner failed at fast_hot, where the operating point at 100 C does not converge, so the direct route is tried first.
+
+Floating switch gates at zero supply
+------------------------------------
+
+In the mismatch breakdown, one power-up at -40 C found no initial operating point, with a singular matrix at the gate of a ladder switch. With vdda at 0 both devices of the gate driver are off and the 0.5 pF gate cap is open, so at -40 C the gate has almost no DC path. Every deck of the sign-off and breakdown configurations now carries rshunt=1e15, which gave the same VBG as 1e14 and 1e16 within 1 uV in that sample (1e12 moved it by 59 uV).
