@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hemcurve.reading import read_log
+from hemcurve.reading import ReadingError, read_log
 
 CELLS = ["hemcurve_startup", "hemcurve_core", "hemcurve_ictat", "hemcurve_stack", "hemcurve_output", "hemcurve_trim"]
 CONFIG = "analysis/mismatch.toml"
@@ -60,9 +60,17 @@ def run(group, samples, seed):
     logs = sorted((out / "spec" / "spread").glob("typical_sample_*/command.log"))
     if len(logs) != samples:
         sys.exit(f"{group}: {len(logs)} of {samples} samples ran\n{done.stdout[-2000:]}{done.stderr[-2000:]}")
-    table = np.array([[read_log(log, [f"vbg_{name}_v"])[f"vbg_{name}_v"] for name in ("cold", "trim", "hot")]
-                      for log in logs])
-    return table
+    rows, failed = [], []
+    for log in logs:
+        try:
+            found = read_log(log, [f"vbg_{name}_v" for name in ("cold", "trim", "hot")])
+        except ReadingError as error:
+            failed.append((log.parent.name.split("_sample_")[-1], str(error)))
+            continue
+        rows.append([found[f"vbg_{name}_v"] for name in ("cold", "trim", "hot")])
+    if len(rows) < 2:
+        sys.exit(f"{group}: {len(rows)} of {samples} samples gave figures")
+    return np.array(rows), failed
 
 
 def residue(table, nominal):
@@ -75,7 +83,9 @@ def residue(table, nominal):
 def main():
     samples = int(sys.argv[1]) if len(sys.argv) > 1 else 30
     seed = int(sys.argv[2]) if len(sys.argv) > 2 else 0
-    tables = {group: run(group, samples, seed) for group in GROUPS}
+    results = {group: run(group, samples, seed) for group in GROUPS}
+    tables = {group: table for group, (table, _) in results.items()}
+    misses = [(group, sample) for group, (_, failed) in results.items() for sample, _ in failed]
     nominal = tables["all"].mean(axis=0)
     rows = []
     for group, table in tables.items():
@@ -108,6 +118,10 @@ def main():
     ]
     for group, sigma, cold, hot in rows:
         text += [f"   * - {group}", f"     - {sigma:.2f}", f"     - {cold:.3f}", f"     - {hot:.3f}"]
+    if misses:
+        text += ["", "These samples gave no figures and are left out of their group's sigma: " +
+                 ", ".join(f"sample {sample} of {group}" for group, sample in misses) +
+                 ". Their logs are under build/mismatch/runs."]
     DOC.write_text("\n".join(text) + "\n")
     print("\n".join(text))
 

@@ -116,4 +116,4 @@ At the sf, 3.6 V, 125 C crossing the operating point from the nodesets of the se
 Floating switch gates at zero supply
 ------------------------------------
 
-In the mismatch breakdown, one power-up at -40 C found no initial operating point, with a singular matrix at the gate of a ladder switch. With vdda at 0 both devices of the gate driver are off and the 0.5 pF gate cap is open, so at -40 C the gate has almost no DC path. Every deck of the sign-off and breakdown configurations now carries rshunt=1e15, which gave the same VBG as 1e14 and 1e16 within 1 uV in that sample (1e12 moved it by 59 uV).
+In the mismatch breakdown, one power-up at -40 C (sample 2 of CI's seed set, every group's mismatch on, schematic) found no initial operating point, with a singular matrix at the gate of a ladder switch. With vdda at 0 both devices of the gate driver are off and the 0.5 pF gate cap is open, so at -40 C the gate has almost no DC path. rshunt=1e15 on every node gave that sample an operating point, with the same VBG as 1e14 and 1e16 within 1 uV, but it made power-ups at fast_hot's process and supply near 10 C stall in the first 2 us of the ramp (more than 10 minutes, against 6 s without it). It was therefore dropped, and the breakdown lists the samples that give no figures.
