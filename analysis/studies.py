@@ -16,6 +16,10 @@ class StudyError(RuntimeError):
     pass
 
 
+# why a run gave no figures, by (folder, run)
+REASONS = {}
+
+
 def runs(folder, bench, target):
     """Figures of every run of a bench, by run name; a run without figures maps to None."""
     base = STUDIES / folder / "spec" / bench
@@ -28,17 +32,30 @@ def runs(folder, bench, target):
         if log.is_file():
             for line in log.read_text().split("\n"):
                 if line.startswith("sweep: "):
-                    figures["sweep"] = line[len("sweep: "):].split(",")[0]
+                    figures["sweep"] = ",".join(line[len("sweep: "):].split(",")[:2])
                 match = FIGURE.match(line.strip())
                 if match:
                     try:
                         figures[match[1]] = float(match[2])
                     except ValueError:
                         raise StudyError(f"{log}: garbled figure {line.strip()!r}") from None
-        found[run.name] = figures or None
+        if not any(isinstance(value, float) for value in figures.values()):
+            REASONS[(folder, run.name)] = _reason(log)
+            figures = None
+        found[run.name] = figures
     if not found:
         raise StudyError(f"{base} holds no runs")
     return found
+
+
+def _reason(log):
+    """The bench's own message, shortened to its cause."""
+    if not log.is_file():
+        return "no log"
+    lines = [line.strip() for line in log.read_text().split("\n") if line.strip()]
+    if not lines:
+        return "empty log"
+    return re.sub(r"\s*\(see [^)]*\)", "", lines[-1])
 
 
 def samples(found, corner):
@@ -60,8 +77,14 @@ def table(header, rows):
     return "\n".join(lines) + "\n"
 
 
-def failed(group):
-    return [name.split("_sample_")[-1] for name, figures in group.items() if figures is None]
+def failed(group, folder=None):
+    """Seeds without figures, with the reason where the folder is given."""
+    seeds = []
+    for name, figures in group.items():
+        if figures is None:
+            seed = name.split("_sample_")[-1]
+            seeds.append(f"{seed} ({REASONS.get((folder, name), 'no figures')})" if folder else seed)
+    return seeds
 
 
 def methods():
@@ -76,20 +99,18 @@ def methods():
                      f"{figures['drift_powered_ppm']:.3f}", f"{figures['drift_tracked_ppm']:.3f}"])
     coarse = runs("drift-methods-samples", "drift_methods", "drift-methods")
     changes = [figures["coarse_change_ppm"] for figures in samples(coarse, "typical").values() if figures]
-    if not changes:
-        raise StudyError("no mismatch seed of drift-methods gave figures")
-    walks = [figures for figures in samples(coarse, "typical").values() if figures and "sweep_difference_uv" in figures]
     text = table(["corner", "largest difference (uV)", "at (C)", "drift, power-up grid (ppm/C)",
                   "drift, dc walk (ppm/C)"], rows)
-    text += (f"\nOver {len(changes)} mismatch seeds at typical (``--samples 10``), the drift on the 5 C power-up grid "
-             f"less the drift on its 15 C subset ran from {min(changes):.3f} to {max(changes):.3f} ppm/C, "
-             f"against the 0.5 ppm/C allowed for the coarser grid of the mismatch samples.")
-    missing = failed(samples(coarse, "typical"))
+    if changes:
+        text += (f"\nOver {len(changes)} of {len(samples(coarse, 'typical'))} mismatch seeds at typical "
+                 f"(``--samples 10``), the drift on the 1 C dc walk less the drift on its 15 C subset, the grid of "
+                 f"the mismatch samples, ran from {min(changes):.3f} to {max(changes):.3f} ppm/C against the "
+                 f"0.5 ppm/C allowed.")
+    else:
+        text += "\nNo mismatch seed at typical gave figures."
+    missing = failed(samples(coarse, "typical"), "drift-methods-samples")
     if missing:
-        text += f" Seeds {', '.join(missing)} gave no figures."
-    if walks:
-        worst = max(figures["sweep_difference_uv"] for figures in walks)
-        text += (f" The dc walk converged in {len(walks)} of those seeds, within {worst:.2f} uV of the power-ups.")
+        text += f" Seeds without figures: {', '.join(missing)}."
     return text + "\n"
 
 
@@ -123,22 +144,22 @@ def drift_mismatch():
         slopes = [figures["slope_uv_per_c"] for figures in good.values()]
         over = [name.split("_sample_")[-1] for name, figures in good.items() if figures["drift_ppm"] > 30]
         if not drifts:
-            rows.append([corner, f"0 of {len(group)}", "", "", "", "", "", ", ".join(failed(group))])
+            rows.append([corner, f"0 of {len(group)}", "", "", "", "", "", ", ".join(failed(group, "drift-mismatch"))])
             continue
         rows.append([corner, f"{len(good)} of {len(group)}", f"{min(drifts):.2f}", f"{statistics.mean(drifts):.2f}",
                      f"{max(drifts):.2f}", f"{min(slopes):.1f} to {max(slopes):.1f}",
-                     ", ".join(over) if over else "none", ", ".join(failed(group)) or "none"])
+                     ", ".join(over) if over else "none", ", ".join(failed(group, "drift-mismatch")) or "none"])
     return table(["corner", "runs with figures", "least (ppm/C)", "mean (ppm/C)", "worst (ppm/C)", "slope (uV/C)",
                   "seeds over 30 ppm/C", "seeds without figures"], rows)
 
 
 def split():
     found = runs("corner-split", "drift", "corner-split")
-    spread = runs("corner-spread", "spread", "corner-split")
+    spreads = runs("corner-spread", "spread", "corner-split")
     rows = []
     for corner in SPLIT_CORNERS:
         figures = found.get(corner)
-        group = [figures for figures in samples(spread, corner).values() if figures]
+        group = [figures for figures in samples(spreads, corner).values() if figures]
         sigma = spread([item["vbg_trim_v"] for item in group], 1e3)[1]
         if figures is None:
             rows.append([corner, "failed", "", "", "", "", sigma])

@@ -8,8 +8,9 @@ COLD, HOT = -40, 125
 GRID = np.arange(COLD, HOT + 1, 5)
 SAMPLE_GRID = np.arange(COLD, HOT + 1, 15)
 SETTLE = 60e-6
-# each deck keeps well inside the runner's time limit when hot
-POWER_UPS_PER_DECK = 6
+# one power-up a deck: at ff and 3.6 V a few temperatures near 40 C take minutes each, and six of
+# them in one deck ran past the runner's limit; parsing costs 0.5 s
+POWER_UPS_PER_DECK = 1
 
 # a dc step of 1 C moves vbg by well under 0.1 mV, so a larger step is a jump to another solution
 JUMP_V = 1e-3
@@ -57,7 +58,7 @@ def tracked(corner, name, code, nodesets, vbg_settled):
 
 
 def powered_up(corner, name, code, temperatures, trtol=1):
-    """vbg settled from a fresh power-up at each temperature, a few temperatures a deck."""
+    """vbg settled from a fresh power-up at each temperature, POWER_UPS_PER_DECK temperatures a deck."""
     found = []
     for start in range(0, len(temperatures), POWER_UPS_PER_DECK):
         chunk = temperatures[start:start + POWER_UPS_PER_DECK]

@@ -4,6 +4,14 @@ from benches import drift
 from hemcurve import measure, simulate, trim
 
 
+def coarse_change(temperature, vbg):
+    """Drift on the given points less drift on the 15 C grid of the mismatch samples among them."""
+    coarse = np.any(np.abs(np.subtract.outer(temperature, drift.SAMPLE_GRID)) < 1e-6, axis=1)
+    if coarse.sum() != drift.SAMPLE_GRID.size:
+        raise simulate.SimulationError("the sweep does not hold every point of the 15 C grid")
+    return measure.box_drift_ppm(temperature, vbg) - measure.box_drift_ppm(temperature[coarse], vbg[coarse])
+
+
 def main():
     corner = simulate.Corner()
     nodesets, reading = drift.settle(corner, "methods_reading", 0)
@@ -11,12 +19,21 @@ def main():
     vbg_settled = reading
     if code != 0:
         nodesets, vbg_settled = drift.settle(corner, "methods_trimmed", code)
-    fresh = drift.powered_up(corner, "methods_powered", code, drift.GRID)
-    coarse = np.isin(drift.GRID, drift.SAMPLE_GRID)
-    fine_ppm = measure.box_drift_ppm(drift.GRID, fresh)
     print(f"trim_code = {code}")
-    print(f"drift_powered_ppm = {fine_ppm:.4f}")
-    print(f"coarse_change_ppm = {fine_ppm - measure.box_drift_ppm(drift.GRID[coarse], fresh[coarse]):.4f}")
+
+    # mismatch samples: the grid's effect alone, on the 1 c walk
+    if corner.seed:
+        walked = drift.tracked(corner, "methods_sweep", code, nodesets, vbg_settled)
+        if isinstance(walked, str):
+            raise simulate.SimulationError(f"dc walk: {walked}")
+        temperature, vbg = walked
+        print(f"drift_tracked_ppm = {measure.box_drift_ppm(temperature, vbg):.4f}")
+        print(f"coarse_change_ppm = {coarse_change(temperature, vbg):.4f}")
+        return
+
+    fresh = drift.powered_up(corner, "methods_powered", code, drift.GRID)
+    print(f"drift_powered_ppm = {measure.box_drift_ppm(drift.GRID, fresh):.4f}")
+    print(f"coarse_change_ppm = {coarse_change(drift.GRID, fresh):.4f}")
 
     walked = drift.tracked(corner, "methods_sweep", code, nodesets, vbg_settled)
     if isinstance(walked, str):

@@ -1,7 +1,7 @@
 Crossing corners
 ================
 
-The three sign-off corners tie slow MOS to cold, low vdda and worst-case passives, and fast MOS to hot, high vdda and best-case passives. The crossing corners below combine the ranges of the specification in the ways those three leave out. The corners count as closed only after the start-up, headroom, loop and system benches have run once at every crossing. These runs are made outside CI, on the schematic netlists of the five cells. This page is written by crossings/report.py, which ``make crossings`` runs.
+The three sign-off corners tie slow MOS to cold, low vdda and worst-case passives, and fast MOS to hot, high vdda and best-case passives. The crossing corners below combine the ranges of the specification in the ways those three leave out. The corners count as closed only after the start-up, headroom, loop and system benches have run once at every crossing. These runs are made outside CI, on the extracted netlist of the drawn core and the schematic netlists of the other five cells. This page is written by crossings/report.py, which ``make crossings`` runs.
 
 Corners
 -------
@@ -102,7 +102,7 @@ The rows below are judged at every crossing. Other printed figures are listed an
 Results
 -------
 
-The figures come from the schematic. They were printed by ``signoff sim crossings/hemcurve.toml startup headroom loop system --corner ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs,sf_cold,fs_cold,sf_hot,fs_hot -j 2 --out build/crossings``, which ``make crossings`` runs from the root of the repository. A run that failed is listed with the message of signoff, and its rows count as missed.
+The figures come from the extracted core and the schematics of the other cells. They were printed by ``signoff sim crossings/hemcurve.toml startup headroom loop system --corner ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs,sf_cold,fs_cold,sf_hot,fs_hot -j 6 --out build/crossings``, which ``make crossings`` runs from the root of the repository. A run that failed is listed with the message of signoff, and its rows count as missed.
 
 .. list-table::
    :header-rows: 1
@@ -115,171 +115,166 @@ The figures come from the schematic. They were printed by ``signoff sim crossing
      - missed
    * - ss_cold_high
      - startup
-     - vbg_final = 1.0065, vbg_high = 1.0065, vbg_low = 1.0065, vce_q1_peak_v = 0.81467, vce_q2_peak_v = 0.75856, vce_q13_peak_v = 1.1395, vce_q14_peak_v = 0.76196, vce_a1_peak_v = 0.76363, vce_a2_peak_v = 0.78237, vce_a3_peak_v = 0.78236, vce_b1_peak_v = 1.1903, vce_b2_peak_v = 1.1466, vce_b3_peak_v = 0.80271, vce_q3_peak_v = 0.77924, idd_avg = -7.9253e-06, error_pct = 0, vce_max_v = 1.1903, idd_ua = 7.9253
+     - vce_q1_peak_v = 0.7837, vce_q2_peak_v = 0.7327, vce_dummies_peak_v = 0.1415, vce_q13_peak_v = 1.1238, vce_q14_peak_v = 0.7615, vce_a1_peak_v = 0.7618, vce_b1_peak_v = 1.0712, vce_a2_peak_v = 0.7905, vce_b2_peak_v = 1.029, vce_a3_peak_v = 0.7906, vce_b3_peak_v = 0.7739, vce_q3_peak_v = 0.7636, vbg_final = 1.0062, error_pct = 0, vce_max_v = 1.1238, idd_ua = 7.9948
      - startup, npn_vce
      -  
    * - ss_cold_high
      - headroom
-     - margin_mv = 115.04, vce_q2_v = 0.75149, vbg_settled_v = 1.0065
+     - margin_mv = 139.1, vce_q2_v = 0.72322, vbg_settled_v = 1.0062
      - saturation_margin
      -  
    * - ss_cold_high
      - loop
-     - vbg_op_v = 1.0065, pm_deg = 110.12, unity_khz = 2339.4, loop_dc_db = 102.78, ictat_pm_deg = 84.91, ictat_unity_khz = 1594.8, ictat_loop_dc_db = 121.04
+     - walk_c = 0, vbg_op_v = 1.0062, pm_deg = 79.62, unity_khz = 2533.9, loop_dc_db = 101.07, ictat_pm_deg = 84.92, ictat_unity_khz = 1594, ictat_loop_dc_db = 121.04
      - phase_margin, ictat_phase_margin
      -  
    * - ss_cold_high
      - system
-     - vbg_v = 1.0064, vbg_pin_side_v = 1.0064, vdda_settled = 3.6, held_high = 8.6849e-07..0.0047867, clear_ok = 1
+     - vbg_v = 1.0062, vbg_pin_side_v = 1.0062, vdda_settled = 3.6, held_high = 8.6849e-07..0.0043265, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - ff_hot_low
      - startup
-     - vbg_final = 0.99217, vbg_high = 0.99217, vbg_low = 0.99217, vce_q1_peak_v = 0.57328, vce_q2_peak_v = 0.49617, vce_q13_peak_v = 0.72678, vce_q14_peak_v = 0.50526, vce_a1_peak_v = 0.50583, vce_a2_peak_v = 0.50401, vce_a3_peak_v = 0.50193, vce_b1_peak_v = 0.71578, vce_b2_peak_v = 0.63974, vce_b3_peak_v = 0.56, vce_q3_peak_v = 0.51829, idd_avg = -1.4337e-05, error_pct = 0, vce_max_v = 0.72678, idd_ua = 14.337
+     - vce_q1_peak_v = 0.5201, vce_q2_peak_v = 0.4447, vce_dummies_peak_v = 0.2198, vce_q13_peak_v = 0.7314, vce_q14_peak_v = 0.5064, vce_a1_peak_v = 0.5044, vce_b1_peak_v = 0.7697, vce_a2_peak_v = 0.503, vce_b2_peak_v = 0.6783, vce_a3_peak_v = 0.5029, vce_b3_peak_v = 0.5063, vce_q3_peak_v = 0.4865, vbg_final = 0.99308, error_pct = 0, vce_max_v = 0.7697, idd_ua = 14.386
      - startup, npn_vce
      -  
    * - ff_hot_low
      - headroom
-     - margin_mv = 114.78, vce_q2_v = 0.49272, vbg_settled_v = 0.99217
+     - margin_mv = 116.08, vce_q2_v = 0.44335, vbg_settled_v = 0.99308
      - saturation_margin
      -  
    * - ff_hot_low
      - loop
-     - vbg_op_v = 0.99217, pm_deg = 106.05, unity_khz = 3491.4, loop_dc_db = 93.56, ictat_pm_deg = 84, ictat_unity_khz = 2118.8, ictat_loop_dc_db = 113.05
+     - walk_c = 0, vbg_op_v = 0.99308, pm_deg = 72.66, unity_khz = 3609.1, loop_dc_db = 91.53, ictat_pm_deg = 83.98, ictat_unity_khz = 2128, ictat_loop_dc_db = 113.07
      - phase_margin, ictat_phase_margin
      -  
    * - ff_hot_low
      - system
-     - vbg_v = 0.99207, vbg_pin_side_v = 0.99214, vdda_settled = 2.7, held_high = 1.8321e-06..0.0052767, clear_ok = 1
+     - vbg_v = 0.99298, vbg_pin_side_v = 0.99305, vdda_settled = 2.7, held_high = 1.8321e-06..0.0049416, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - ss_cold_bcs
      - startup
-     - vbg_final = 0.9953, vbg_high = 0.9953, vbg_low = 0.9953, vce_q1_peak_v = 0.80676, vce_q2_peak_v = 0.75108, vce_q13_peak_v = 1.1735, vce_q14_peak_v = 0.75381, vce_a1_peak_v = 0.75664, vce_a2_peak_v = 0.77866, vce_a3_peak_v = 0.77871, vce_b1_peak_v = 0.93979, vce_b2_peak_v = 0.89738, vce_b3_peak_v = 0.78349, vce_q3_peak_v = 0.77135, idd_avg = -9.475e-06, error_pct = 0, vce_max_v = 1.1735, idd_ua = 9.475
+     - vce_q1_peak_v = 0.7714, vce_q2_peak_v = 0.7203, vce_dummies_peak_v = 0.1485, vce_q13_peak_v = 1.0627, vce_q14_peak_v = 0.7399, vce_a1_peak_v = 0.7514, vce_b1_peak_v = 0.8921, vce_a2_peak_v = 0.7685, vce_b2_peak_v = 0.8511, vce_a3_peak_v = 0.7683, vce_b3_peak_v = 0.7397, vce_q3_peak_v = 0.7437, vbg_final = 0.9951, error_pct = 0, vce_max_v = 1.0627, idd_ua = 9.5677
      - startup, npn_vce
      -  
    * - ss_cold_bcs
      - headroom
-     - margin_mv = 112.76, vce_q2_v = 0.74334, vbg_settled_v = 0.9953
+     - margin_mv = 136.84, vce_q2_v = 0.71511, vbg_settled_v = 0.9951
      - saturation_margin
      -  
    * - ss_cold_bcs
      - loop
-     - vbg_op_v = 0.9953, pm_deg = 108.79, unity_khz = 3775.2, loop_dc_db = 101.48, ictat_pm_deg = 84.74, ictat_unity_khz = 2353.7, ictat_loop_dc_db = 121.51
+     - walk_c = 0, vbg_op_v = 0.9951, pm_deg = 71.87, unity_khz = 3812.9, loop_dc_db = 100.1, ictat_pm_deg = 84.74, ictat_unity_khz = 2353, ictat_loop_dc_db = 121.51
      - phase_margin, ictat_phase_margin
      -  
    * - ss_cold_bcs
      - system
-     - vbg_v = 0.99522, vbg_pin_side_v = 0.99526, vdda_settled = 2.7, held_high = 7.5694e-07..0.0037134, clear_ok = 1
+     - vbg_v = 0.99503, vbg_pin_side_v = 0.99507, vdda_settled = 2.7, held_high = 7.5691e-07..0.0034669, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - ff_hot_wcs
      - startup
-     - vbg_final = 1.0071, vbg_high = 1.0071, vbg_low = 1.0071, vce_q1_peak_v = 0.58089, vce_q2_peak_v = 0.5008, vce_q13_peak_v = 0.74155, vce_q14_peak_v = 0.52686, vce_a1_peak_v = 0.52262, vce_a2_peak_v = 0.52203, vce_a3_peak_v = 0.52174, vce_b1_peak_v = 0.74163, vce_b2_peak_v = 0.66394, vce_b3_peak_v = 0.57635, vce_q3_peak_v = 0.54628, idd_avg = -1.1381e-05, error_pct = 0, vce_max_v = 0.74163, idd_ua = 11.381
+     - vce_q1_peak_v = 0.5285, vce_q2_peak_v = 0.4497, vce_dummies_peak_v = 0.228, vce_q13_peak_v = 0.7359, vce_q14_peak_v = 0.5262, vce_a1_peak_v = 0.519, vce_b1_peak_v = 0.7455, vce_a2_peak_v = 0.5217, vce_b2_peak_v = 0.6586, vce_a3_peak_v = 0.5215, vce_b3_peak_v = 0.5204, vce_q3_peak_v = 0.4998, vbg_final = 1.0081, error_pct = 0, vce_max_v = 0.7455, idd_ua = 11.43
      - startup, npn_vce
      -  
    * - ff_hot_wcs
      - headroom
-     - margin_mv = 102.36, vce_q2_v = 0.49535, vbg_settled_v = 1.0071
+     - margin_mv = 100.75, vce_q2_v = 0.44598, vbg_settled_v = 1.0081
      - saturation_margin
      -  
    * - ff_hot_wcs
      - loop
-     - vbg_op_v = 1.0071, pm_deg = 107.29, unity_khz = 2179.6, loop_dc_db = 93.84, ictat_pm_deg = 83.86, ictat_unity_khz = 1426.2, ictat_loop_dc_db = 113.05
+     - walk_c = 0, vbg_op_v = 1.0081, pm_deg = 79.64, unity_khz = 2412.3, loop_dc_db = 91.42, ictat_pm_deg = 83.83, ictat_unity_khz = 1433.6, ictat_loop_dc_db = 113.06
      - phase_margin, ictat_phase_margin
      -  
    * - ff_hot_wcs
      - system
-     - vbg_v = 1.0069, vbg_pin_side_v = 1.007, vdda_settled = 2.7, held_high = 1.8321e-06..0.0056253, clear_ok = 1
+     - vbg_v = 1.008, vbg_pin_side_v = 1.008, vdda_settled = 2.7, held_high = 1.8321e-06..0.0053305, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - sf_cold
      - startup
-     - vbg_final = 1.0003, vbg_high = 1.0003, vbg_low = 1.0003, vce_q1_peak_v = 0.80556, vce_q2_peak_v = 0.75103, vce_q13_peak_v = 1.1733, vce_q14_peak_v = 0.75761, vce_a1_peak_v = 0.75931, vce_a2_peak_v = 0.78424, vce_a3_peak_v = 0.78431, vce_b1_peak_v = 0.96872, vce_b2_peak_v = 0.92545, vce_b3_peak_v = 0.77998, vce_q3_peak_v = 0.77512, idd_avg = -8.3555e-06, error_pct = 0, vce_max_v = 1.1733, idd_ua = 8.3555
+     - vce_q1_peak_v = 0.7695, vce_q2_peak_v = 0.7193, vce_dummies_peak_v = 0.1375, vce_q13_peak_v = 1.0486, vce_q14_peak_v = 0.7421, vce_a1_peak_v = 0.7534, vce_b1_peak_v = 0.9239, vce_a2_peak_v = 0.7756, vce_b2_peak_v = 0.8821, vce_a3_peak_v = 0.7759, vce_b3_peak_v = 0.7389, vce_q3_peak_v = 0.7558, vbg_final = 1.0003, error_pct = 0, vce_max_v = 1.0486, idd_ua = 8.4305
      - startup, npn_vce
      -  
    * - sf_cold
      - headroom
-     - margin_mv = 114.2, vce_q2_v = 0.74284, vbg_settled_v = 1.0003
+     - margin_mv = 138.32, vce_q2_v = 0.71461, vbg_settled_v = 1.0003
      - saturation_margin
      -  
    * - sf_cold
      - loop
-     - vbg_op_v = 1.0003, pm_deg = 109.6, unity_khz = 2950, loop_dc_db = 101.97, ictat_pm_deg = 84.78, ictat_unity_khz = 1922.6, ictat_loop_dc_db = 121.35
+     - walk_c = 0, vbg_op_v = 1.0003, pm_deg = 76.04, unity_khz = 3105.7, loop_dc_db = 100.44, ictat_pm_deg = 84.79, ictat_unity_khz = 1921.8, ictat_loop_dc_db = 121.35
      - phase_margin, ictat_phase_margin
      -  
    * - sf_cold
      - system
-     - vbg_v = 1.0002, vbg_pin_side_v = 1.0003, vdda_settled = 2.7, held_high = 7.2892e-07..0.0037281, clear_ok = 1
+     - vbg_v = 1.0003, vbg_pin_side_v = 1.0003, vdda_settled = 2.7, held_high = 7.2892e-07..0.0036438, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - fs_cold
      - startup
-     - vbg_final = 0.99948, vbg_high = 0.99948, vbg_low = 0.99948, vce_q1_peak_v = 0.79589, vce_q2_peak_v = 0.74515, vce_q13_peak_v = 1.0603, vce_q14_peak_v = 0.74283, vce_a1_peak_v = 0.7554, vce_a2_peak_v = 0.76692, vce_a3_peak_v = 0.76709, vce_b1_peak_v = 1.016, vce_b2_peak_v = 0.97303, vce_b3_peak_v = 0.77472, vce_q3_peak_v = 0.75573, idd_avg = -8.3205e-06, error_pct = 0, vce_max_v = 1.0603, idd_ua = 8.3205
+     - vce_q1_peak_v = 0.7709, vce_q2_peak_v = 0.7202, vce_dummies_peak_v = 0.1455, vce_q13_peak_v = 1.063, vce_q14_peak_v = 0.7452, vce_a1_peak_v = 0.7533, vce_b1_peak_v = 0.9259, vce_a2_peak_v = 0.7758, vce_b2_peak_v = 0.8841, vce_a3_peak_v = 0.7762, vce_b3_peak_v = 0.7438, vce_q3_peak_v = 0.7463, vbg_final = 0.99997, error_pct = 0, vce_max_v = 1.063, idd_ua = 8.3863
      - startup, npn_vce
      -  
    * - fs_cold
      - headroom
-     - margin_mv = 114.08, vce_q2_v = 0.74131, vbg_settled_v = 0.99948
+     - margin_mv = 138.31, vce_q2_v = 0.71309, vbg_settled_v = 0.99997
      - saturation_margin
      -  
    * - fs_cold
      - loop
-     - vbg_op_v = 0.99948, pm_deg = 109.36, unity_khz = 2971.3, loop_dc_db = 102, ictat_pm_deg = 84.81, ictat_unity_khz = 1932.7, ictat_loop_dc_db = 121.29
+     - walk_c = 0, vbg_op_v = 0.99997, pm_deg = 76.46, unity_khz = 3122, loop_dc_db = 100.45, ictat_pm_deg = 84.81, ictat_unity_khz = 1932, ictat_loop_dc_db = 121.29
      - phase_margin, ictat_phase_margin
      -  
    * - fs_cold
      - system
-     - vbg_v = 0.9994, vbg_pin_side_v = 0.99944, vdda_settled = 2.7, held_high = 7.0754e-07..0.0045521, clear_ok = 1
+     - vbg_v = 0.99991, vbg_pin_side_v = 0.99995, vdda_settled = 2.7, held_high = 7.0751e-07..0.0034581, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - sf_hot
      - startup
-     - vbg_final = 1.0003, vbg_high = 1.0003, vbg_low = 1.0003, vce_q1_peak_v = 0.59321, vce_q2_peak_v = 0.50894, vce_q13_peak_v = 0.78575, vce_q14_peak_v = 0.52541, vce_a1_peak_v = 0.52065, vce_a2_peak_v = 0.52155, vce_a3_peak_v = 0.52146, vce_b1_peak_v = 0.77473, vce_b2_peak_v = 0.69759, vce_b3_peak_v = 0.58584, vce_q3_peak_v = 0.54381, idd_avg = -1.2965e-05, error_pct = 0, vce_max_v = 0.78575, idd_ua = 12.965
+     - vce_q1_peak_v = 0.5342, vce_q2_peak_v = 0.4568, vce_dummies_peak_v = 0.2534, vce_q13_peak_v = 0.7831, vce_q14_peak_v = 0.5262, vce_a1_peak_v = 0.5181, vce_b1_peak_v = 0.8428, vce_a2_peak_v = 0.5227, vce_b2_peak_v = 0.7481, vce_a3_peak_v = 0.5225, vce_b3_peak_v = 0.5275, vce_q3_peak_v = 0.4959, vbg_final = 1.0006, error_pct = 0, vce_max_v = 0.8428, idd_ua = 13.029
      - startup, npn_vce
      -  
    * - sf_hot
      - headroom
-     - margin_mv = 142.16, vce_q2_v = 0.50221, vbg_settled_v = 1.0003
+     - margin_mv = 142.25, vce_q2_v = 0.45283, vbg_settled_v = 1.0006
      - saturation_margin
      -  
    * - sf_hot
      - loop
-     - failed: the command of bench loop exited with 1: loop bench failed: loop_ac: Error: The operating point could not be simulated successfully. (see /work/main/build/crossings/spec/loop/sf_hot/loop_ac.log); see build/crossings/spec/loop/sf_hot/command.log
-     -  
+     - walk_c = 0, vbg_op_v = 1.0006, pm_deg = 75.91, unity_khz = 2893.2, loop_dc_db = 92.58, ictat_pm_deg = 83.78, ictat_unity_khz = 1719.5, ictat_loop_dc_db = 112.62
      - phase_margin, ictat_phase_margin
+     -  
    * - sf_hot
      - system
-     - vbg_v = 1.0003, vbg_pin_side_v = 1.0003, vdda_settled = 3.6, held_high = 1.8074e-06..0.0059559, clear_ok = 1
+     - vbg_v = 1.0005, vbg_pin_side_v = 1.0006, vdda_settled = 3.6, held_high = 1.8074e-06..0.006015, clear_ok = 1
      - function_corners, clear_ok
      -  
    * - fs_hot
      - startup
-     - vbg_final = 0.99949, vbg_high = 0.99949, vbg_low = 0.99949, vce_q1_peak_v = 0.59532, vce_q2_peak_v = 0.50747, vce_q13_peak_v = 0.76097, vce_q14_peak_v = 0.52414, vce_a1_peak_v = 0.52074, vce_a2_peak_v = 0.52002, vce_a3_peak_v = 0.51994, vce_b1_peak_v = 0.78317, vce_b2_peak_v = 0.70611, vce_b3_peak_v = 0.59324, vce_q3_peak_v = 0.54486, idd_avg = -1.2933e-05, error_pct = 0, vce_max_v = 0.78317, idd_ua = 12.933
+     - vce_q1_peak_v = 0.5326, vce_q2_peak_v = 0.4546, vce_dummies_peak_v = 0.2574, vce_q13_peak_v = 0.7504, vce_q14_peak_v = 0.5233, vce_a1_peak_v = 0.5164, vce_b1_peak_v = 0.9405, vce_a2_peak_v = 0.5193, vce_b2_peak_v = 0.8398, vce_a3_peak_v = 0.5192, vce_b3_peak_v = 0.5322, vce_q3_peak_v = 0.4932, vbg_final = 1.0002, error_pct = 0, vce_max_v = 0.9405, idd_ua = 12.988
      - startup, npn_vce
      -  
    * - fs_hot
      - headroom
-     - margin_mv = 137.07, vce_q2_v = 0.49999, vbg_settled_v = 0.99949
+     - margin_mv = 137.16, vce_q2_v = 0.45061, vbg_settled_v = 1.0002
      - saturation_margin
      -  
    * - fs_hot
      - loop
-     - failed: the command of bench loop exited with 1: loop bench failed: loop_ac: Error: The operating point could not be simulated successfully. (see /work/main/build/crossings/spec/loop/fs_hot/loop_ac.log); see build/crossings/spec/loop/fs_hot/command.log
-     -  
+     - walk_c = 0, vbg_op_v = 1.0002, pm_deg = 76.3, unity_khz = 2912.8, loop_dc_db = 92.56, ictat_pm_deg = 83.8, ictat_unity_khz = 1729.6, ictat_loop_dc_db = 112.34
      - phase_margin, ictat_phase_margin
+     -  
    * - fs_hot
      - system
-     - vbg_v = 0.99941, vbg_pin_side_v = 0.99945, vdda_settled = 3.6, held_high = 1.4901e-06..0.0059338, clear_ok = 1
+     - vbg_v = 1.0001, vbg_pin_side_v = 1.0002, vdda_settled = 3.6, held_high = 1.4901e-06..0.0057513, clear_ok = 1
      - function_corners, clear_ok
      -  
 
 Misses
 ------
 
-Every row that missed or was not measured at a crossing is listed below.
-
-- sf_hot, loop: phase_margin not measured, because the run failed
-- sf_hot, loop: ictat_phase_margin not measured, because the run failed
-- fs_hot, loop: phase_margin not measured, because the run failed
-- fs_hot, loop: ictat_phase_margin not measured, because the run failed
+Every row was met at every crossing.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan in hemcurve architecture was reviewed before design work began. Findings R1 to R9 were worked out as concrete failing cases against the plan and the PDK models, and C1 to C4 came from a second reading of the plan. A severity of "blocks" names the row that the case would fail. Figures in the failing cases are the hand calculations of the review. Figures in the last column come from the schematic in signoff run signoff/hemcurve.toml, or from make crossings where that is named.
+The plan in hemcurve architecture was reviewed before design work began. Findings R1 to R9 were worked out as concrete failing cases against the plan and the PDK models, and C1 to C4 came from a second reading of the plan. A severity of "blocks" names the row that the case would fail. Figures in the failing cases are the hand calculations of the review. Figures in the last column come from signoff run signoff/hemcurve.toml, where hemcurve_core is simulated from its extracted layout and the other five cells from their schematics, or from the run that is named.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan in hemcurve architecture was reviewed before design work began. Finding
    * - R1
      - The PDK gives every npn13G2 instance a 10 % sigma on IS whatever its size. With Q1 and Q2 drawn as one and eight instances, the untrimmed 3 sigma spread of VBG is about 4 %, beyond the trim reach.
      - blocks trim_range, trim_residual
-     - Ratios are built from unit instances, 4 and 32 in hemcurve_core and 2 and 16 in each pair of hemcurve_stack. The trim procedure corrects its step for the error of the reading, because I_P scales both (``step_factor`` in ``hemcurve/trim.py``).
-     - Trim bench, 30 seeds at typical (trim_residual, trim_range), and the pytest case with I_P 10 % high (``tests/test_trim.py``). Both rows are met, with little margin. The 30-seed run spreads the untrimmed VBG by about 1 %, more than the 0.7 % of hemcurve architecture, Budgets, because the MOS mirrors add to the npn units' 6 to 8 mV. Mean less 3 sigma of the reach margin is 0.105 %, and the worst residual is 0.119 %.
+     - Ratios are built from unit instances, 16 and 128 in hemcurve_core (4 and 32 as first planned, raised for D1) and 2 and 16 in each pair of hemcurve_stack. The trim procedure corrects its step for the error of the reading, because I_P scales both (``step_factor`` in ``hemcurve/trim.py``).
+     - Trim bench, 30 seeds at typical (trim_residual, trim_range), and the pytest case with I_P 10 % high (``tests/test_trim.py``). Both rows are met. The 30 seeds spread the untrimmed VBG by 5.38 mV (10.3 mV with the 4:32 core), mean less 3 sigma of the reach margin is 1.316 %, and the worst residual is 0.094 %.
    * - R2
      - At the carry from -1 to 0 four switches close and one opens, which adds three switch resistances to the step. Weak switches at slow_cold, or a bench at the corner temperature, where the PTAT step grows, push the step past 0.2 %.
      - blocks trim_step
@@ -46,7 +46,7 @@ The plan in hemcurve architecture was reviewed before design work began. Finding
      - A planted fault with Q2 as 4 units, as first planned, moves VBG to 0.931 V, outside the trim reach. The trim procedure then fails and the drift bench exits with an error, which is not a catch.
      - blocks the fault runs
      - Faults are chosen to fail their rows by the figure. R7 drawn as rppd still trims and gives about 65 ppm/C, and an MSB segment at half its value fails trim_yield_pct.
-     - Pending, the faults are not built yet.
+     - The R7 fault (``tests/faults/r7_rppd.patch``, E1) trims at every corner and fails drift by its figure: 51.5, 47.2 and 54.0 ppm/C at typical, slow_cold and fast_hot on the extracted core. The MSB fault waits for the model.
    * - R8
      - The model as first planned used VT*ln 8 where the PDK gives NF*VT*ln 8 (NF about 1.018) and left the base current of Q2 out of R_PT. It would run 5.9 to 10.3 mV low from -40 to 125 C against a 1 mV row.
      - blocks model_agreement
@@ -56,17 +56,17 @@ The plan in hemcurve architecture was reviewed before design work began. Finding
      - The CI time table summed to 38.5 CPU-minutes rather than about 25, and it left out several benches and the analog configuration of the core.
      - minor
      - Corrected to about 41 CPU-minutes, under 20 minutes of wall time on 8 cores (hemcurve architecture, CI time).
-     - Pending until the first full CI run records its time.
+     - The clean-clone CI run of the drawn core's landing (pytest, both sign-off configurations with the R7 and Q2 faults) took 165.7 CPU-minutes and 42 minutes of wall time on 8 cores that were shared with the design studies; an earlier run of signoff/hemcurve.toml alone, on a less loaded machine, took 131.4 CPU-minutes and 22 minutes. On 2 cores that is about 65 to 85 minutes, above the aim of about 30. The 30 trim samples (about 100 s each) and the 10 drift samples (about 250 s each, twelve power-ups) take about two thirds of it. The dc walk cut the drift bench's sweep at the three corners, but a mismatch sample still needs its power-ups, and the operating point from nodesets alone takes longer than one power-up.
    * - C1
      - The crossings vary supply and temperature against the transistor corners only. Resistor corners against transistor corners and the skewed processes sf and fs are never run.
      - costs margin
      - These cases are run outside CI with ``make crossings`` on the startup, headroom and loop benches.
-     - ``make crossings`` runs startup, headroom, loop and system at eight crossings and records them in doc/crossings.rst. Its first runs found Q13's cascode and the PMOS mirrors in triode at 125 C, 84 mV of margin at ss with bcs passives and 32 mV on a PMOS cascode at ff with wcs passives, all fixed in the core. At the sf and fs crossings at 125 C the small-signal benches find no operating point from the settled nodesets, which stays listed.
+     - ``make crossings`` runs startup, headroom, loop and system at eight crossings and records them in doc/crossings.rst. Its first runs found Q13's cascode and the PMOS mirrors in triode at 125 C, 84 mV of margin at ss with bcs passives and 32 mV on a PMOS cascode at ff with wcs passives, all fixed in the core. The loop bench now walks the temperature to the sf and fs crossings at 125 C where the direct operating point fails (D4).
    * - C2
      - Drift and DC supply rejection are judged on the schematic. Wiring of the drawn core can move both.
      - costs margin
-     - None yet, because the core has no layout. The rule is kept for the analog configuration of the drawn core.
-     - Pending until the core is drawn.
+     - The core is drawn (layout/core.py), and every bench of signoff/hemcurve.toml simulates its extracted netlist with capacitance.
+     - Drift 4.917, 12.068 and 15.663 ppm/C and DC supply rejection 100.20, 96.49 and 74.20 dB at typical, slow_cold and fast_hot on the extracted core, against 4.918, 12.061 and 15.669 ppm/C and 100.50, 96.65 and 74.19 dB with the core's schematic (``signoff sim signoff/hemcurve.toml drift psrr --schematic``). The wiring moves neither figure by more than 0.3 dB or 0.01 ppm/C.
    * - C3
      - The LSB scales with I_P. Under mismatch a sample with high I_P can step by more than 0.2 % although the typical step passes.
      - blocks trim_step
@@ -77,3 +77,63 @@ The plan in hemcurve architecture was reviewed before design work began. Finding
      - blocks mux_recovery
      - The mux bench starts with sel at 00 and the pin at 0 V, selects 01, then steps through 11, 01, 10, 01, 00, 01. reverse_vbe_max_v and recovery_us include the first step.
      - Mux bench at every corner (mux_reverse_vbe, mux_recovery).
+
+Review of the first landing and of the drawn-core plan
+------------------------------------------------------
+
+The landed schematic circuit was reviewed with runs at seeds, corners and crossings that CI does not use (D1 to D6), and the plan for the drawn core was reviewed before it was drawn (E1 to E4). E3 concerns the model and is answered with it. Figures named "extracted" simulate hemcurve_core from its extracted layout and the other five cells from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 12 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - D1
+     - The 30-seed trim run left a reach margin (mean less 3 sigma) of 0.105 % and a worst step of 0.198 %, and other seed sets passed or failed the reach row.
+     - costs margin on trim_range and trim_step_mismatch
+     - The breakdown by device group (Mismatch breakdown in doc/) was first run on an 8:64 core, with 30 seeds at typical on the schematic. Of 7.54 mV in all, the core npn gave 6.48 mV, the stack sinks and their references 2.98 mV, the stack npn 2.97 mV and the core MOS 1.02 mV. Q1:Q2 went to 16:128 units and the stack sinks and references to 40 um by 4 um fingers, which cut the two largest terms by about the square root of 2 and by 2.
+     - Trim bench, CI's 30 seeds at typical, extracted: untrimmed sigma 5.38 mV (10.3 mV before), reach margin mean less 3 sigma 1.316 % (0.105 % before), worst step 0.1881 % (0.198 % before), worst residual 0.094 %. The trim bench over 10 seeds other than CI's gave a reach margin (mean less 3 sigma) of 1.314 % at slow_cold and 0.060 % at fast_hot, with a worst step of 0.186 % (Studies page in doc/). A rerun of the breakdown on the final core was stopped for time after two groups (30 seeds, schematic): all devices 5.63 mV (29 samples, sample 2 found no initial operating point at -40 C) and the core npn 3.86 mV, against 7.54 and 6.48 mV on the 8:64 core. The Mismatch breakdown page holds the 8:64 run.
+   * - D2
+     - One trim did not restore the slope of a mismatch sample, with drift from 3.9 to 21.8 ppm/C on 20 seeds at typical.
+     - blocks drift under mismatch
+     - The breakdown gives the residue after a PTAT trim of each group. On the 8:64 core the stack sinks left 0.61 mV at -40 C and 0.97 mV at 125 C, the core MOS 0.19 and 0.37 mV, and the output MOS 0.39 mV at -40 C, against 0.24 and 0.05 mV for the core npn, so the weak-inversion offsets of the sinks were the largest non-PTAT term. Their longer fingers halve it. A project row drift_mismatch holds drift over 10 fixed seeds at typical, and ``make drift-mismatch`` runs 30 seeds at every corner.
+     - drift_mismatch, extracted: 5.26 to 15.00 ppm/C over the 10 seeds (at most 30). ``make drift-mismatch``, 30 seeds at each corner, extracted: worst 21.6 ppm/C at typical (mean 9.6) and 29.0 at fast_hot (29 of 30 seeds), but seed 16 at slow_cold gave 30.4 ppm/C, over the limit, with a slope after trim of -31.4 uV/C. The spread of the slope after trim (about -22 to +14 uV/C at typical) adds to the corner slopes of D3, so D2 stays open at the extreme corners; it is not a row of the specification's table, and it bears on the model's trim yield, which counts 30 ppm/C.
+   * - D3
+     - After one trim the corner curves were close to straight lines of opposite sign, 11.4 ppm/C at slow_cold and 15.3 at fast_hot.
+     - costs margin on drift
+     - The drift bench was run with one corner section changed at a time from typical (``make corner-split``, extracted). Against -1.32 uV/C at typical, the resistor section moves the slope after trim by +6.5 uV/C at res_bcs and -6.8 at res_wcs, the HBT section by -3.8 at hbt_wcs and +1.1 at hbt_bcs, the MOS section and the supply by under 0.5. The resistor term is the ratio of rhigh R7 to rppd R2 in I_C/I_P: rhigh moves by about 25 % between sections and rppd by about 10 %, which shifts the stack's curvature term that the PTAT trim cannot follow. It is the kit's spread of one resistor type against the other, so the typical slope was centred (-1.3 uV/C), which splits the corner slopes evenly. At slow_cold the terms add to -10.0 uV/C against -11.3 measured; at fast_hot they add to +7.2 against +12.3, so the fast sections also interact, through the larger trim code there.
+     - Drift bench, extracted: 4.92, 12.07 and 15.66 ppm/C at typical, slow_cold and fast_hot, and the split on the Studies page in doc/.
+   * - D4
+     - The clamp loop's phase margin was not measured at the sf and fs crossings at 3.6 V and 125 C.
+     - leaves stability unshown at two crossings
+     - Where the operating point from the nodesets fails, the loop bench powers up 25 C nearer room temperature and walks the temperature to the corner in 1 C dc steps. At typical the walk gives the same margin as the direct route to within 1e-7 degrees.
+     - ``make crossings``, recorded on the Crossing corners page in doc/.
+   * - D5
+     - The headroom bench probed devices by instance name, which the extracted netlist renumbers.
+     - blocks saturation_margin on the extracted core
+     - Each saturated device's VDS is read from the nets of its terminals, and its VDSAT from a shadow device of the same model and size driven from those nets (``hemcurve/margins.py``), which holds on the extracted netlist.
+     - Headroom bench, extracted: 182.8, 139.1 and 116.1 mV at typical, slow_cold and fast_hot (at least 100).
+   * - D6
+     - The headroom bench's device list missed MP13 and MP48.
+     - leaves two devices unjudged
+     - One device list (``hemcurve/devices.py``) names every mirror, cascode and npn, with every other MOS exempted by pattern and reason. The headroom, startup and mux benches take it, and pytest fails when a device of a cell is in no list.
+     - Headroom bench at every corner, ``tests/test_devices.py``.
+   * - E1
+     - The R7 fault with R7's own length drove VBG out of the trim's reach and crashed the drift bench.
+     - blocks the R7 fault
+     - The fault is an rppd of the same resistance at 27 C (w=1u, l=4969u).
+     - Its run in signoff run, extracted: it trims at code 1, -2 and 3 and fails drift at 51.5, 47.2 and 54.0 ppm/C at typical, slow_cold and fast_hot.
+   * - E2
+     - Benches probed devices by name and nets that move to hemcurve_ictat.
+     - blocks saturation_margin on the extracted core
+     - As D5. The ICTAT branch is its own cell, hemcurve_ictat, and the benches probe its nets there. One run at typical before and after the split printed the same figures in every bench (drift 2.5729 ppm/C, psrr 99.031 dB, phase margin 107.32 degrees, trim step 0.17852 %, VBG 0.99967 V).
+     - Every bench at every corner on the extracted core.
+   * - E4
+     - The untrimmed output moves by about ±0.72 % at slow_cold and fast_hot, which 5 bits at steps under 0.2 % could not cover with 3 sigma of mismatch.
+     - blocks model_trim_yield at the extreme corners
+     - The corner shift comes from the HBT section (+0.70 % at hbt_wcs, -0.54 % at hbt_bcs, extracted), and the spread no longer grows at any corner section (untrimmed sigma 4.6 to 4.7 mV over 10 seeds at each of nine split corners). With the spread of D1 cut, the reach covers the shift plus 3 sigma at both extremes, with little to spare at fast_hot.
+     - Trim bench, extracted: untrimmed VBG 1.00698 V at slow_cold and 0.99351 V at fast_hot, reach margin 2.04 and 1.93 % without mismatch. The model's yield row waits for the model.

@@ -71,7 +71,7 @@ The first crossing run showed Q13's cascode in triode at 125 C (margin -160 mV),
 Operating point from nodesets under mismatch
 --------------------------------------------
 
-The drift bench first walked every sample from the settled 27 C power-up in 1 C dc steps. Without mismatch the operating point from the nodesets converges at every sign-off corner, but under mismatch it failed in 9 of the first 10 seeds at typical, even with gmin and source stepping, a longer iteration limit, KLU or rshunt. An operating point from scratch, or after a transient in the same run, landed on a false solution near 0.6 V. The dc walk is therefore used without mismatch only, with the 5 C power-up grid standing in where its operating point fails, and mismatch samples are swept by power-up on a 15 C grid.
+The drift bench first walked every sample from the settled 27 C power-up in 1 C dc steps. Without mismatch the operating point from the nodesets converges at every sign-off corner, but under mismatch it failed in 9 of the first 10 seeds at typical, even with gmin and source stepping, a longer iteration limit, KLU or rshunt. An operating point from scratch, or after a transient in the same run, landed on a false solution near 0.6 V. The dc walk is therefore used without mismatch only, with the 5 C power-up grid standing in where its operating point fails, and mismatch samples are swept by power-up on a 15 C grid. That was the 8:64 core. On the drawn 16:128 core the walk converged in all 10 seeds of the drift_methods bench at typical, in about the time of the twelve power-ups, so the samples keep the power-ups.
 
 Collector leakage at 125 C
 --------------------------
@@ -117,3 +117,8 @@ Floating switch gates at zero supply
 ------------------------------------
 
 In the mismatch breakdown, one power-up at -40 C (sample 2 of CI's seed set, every group's mismatch on, schematic) found no initial operating point, with a singular matrix at the gate of a ladder switch. With vdda at 0 both devices of the gate driver are off and the 0.5 pF gate cap is open, so at -40 C the gate has almost no DC path. rshunt=1e15 on every node gave that sample an operating point, with the same VBG as 1e14 and 1e16 within 1 uV, but it made power-ups at fast_hot's process and supply near 10 C stall in the first 2 us of the ramp (more than 10 minutes, against 6 s without it). It was therefore dropped, and the breakdown lists the samples that give no figures.
+
+Slow power-ups at ff near 40 C
+------------------------------
+
+The power-up grid of the drift_methods bench at fast_hot ran past the runner's 20-minute limit for one deck, twice. At ff and 3.6 V a single power-up at 40 or 45 C took 4 to 6 minutes on the extracted core, against about 15 s at 20 to 35 C, with an ordinary number of time points (about 1250), so the time goes into Newton iterations and not into a longer waveform. Six such power-ups in one deck passed the limit. Every power-up now runs in a deck of its own. The same limit stopped one fast_hot seed of ``make drift-mismatch`` on a machine loaded three times over.

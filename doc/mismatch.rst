@@ -1,6 +1,7 @@
 Mismatch breakdown
 ==================
 
+This run was made on the core with Q1:Q2 as 8 and 64 unit npn.
 The untrimmed spread of VBG is split by turning the PDK's mismatch on for one device group at a time, with
 every other instance given mm_ok=0. Each group takes the same 30 fixed seeds at typical, on the schematic, with code 0.
 VBG is read after a power-up at -40, 27 and 125 C. The residue columns give the sigma of the error left at

@@ -4,27 +4,29 @@ hemcurve is a curvature-compensated 1.000 V bandgap reference for an automotive 
 
 ## Principle
 
-A 1:8 npn pair (Q1 of 4 units, Q2 of 32 units with R2 in its emitter) is clamped to equal collector currents by a self-biased folded-cascode PMOS mirror whose gain node drives a source follower onto the common base (base2). This sets I_P = NF VT ln 8 / R2. The PTAT current returns through the trim ladder, R3 and R4 into the top of a stack of three delta-VBE pairs (2 and 16 units each), which sits on an rppd pedestal R8. The pairs are fed with I_P and sunk with a mix of I_P and the flat ICTAT current I_C = VBE(Q13)/R7 (rhigh), so their ratio moves with temperature and their VT ln term cancels the curvature of VBE. The output divider R5/R6 across Q3 takes a fraction k of one VBE off base2:
+A 1:8 npn pair (Q1 of 16 units, Q2 of 128 units with R2 in its emitter, ringed by 112 dummy units) is clamped to equal collector currents by a self-biased folded-cascode PMOS mirror whose gain node drives a source follower onto the common base (base2). This sets I_P = NF VT ln 8 / R2. The PTAT current returns through the trim ladder, R3 and R4 into the top of a stack of three delta-VBE pairs (2 and 16 units each), which sits on an rppd pedestal R8. The pairs are fed with I_P and sunk with a mix of I_P and the flat ICTAT current I_C = VBE(Q13)/R7 (rhigh), so their ratio moves with temperature and their VT ln term cancels the curvature of VBE. The output divider R5/R6 across Q3 takes a fraction k of one VBE off base2:
 
     VBG = VBE(Q1) + (2 R_PT + R8)/R2 * NF VT ln 8 + sum over the three pairs of NF VT ln(8 I_A / I_B) - k VBE(Q3)
-    R_PT = R_trim(code) + R3 + R4,   k = R5 / (R5 + R6) = 0.044
+    R_PT = R_trim(code) + R3 + R4,   k = R5 / (R5 + R6) = 0.034
 
 Every resistor in a ratio is rppd, so the ratios carry no resistor TC. The zero-slope voltage of the kit's npn13G2 lies near 1.0 V, so k is small (see Design failures in doc/).
 
 ## Block diagram
 
 ```
-            vdda
-   +----------+-----------+-------------+--------------+
-   |          |           |             |              |
-startup --kick--> output  |           stack          trim ----- test
-(pulls pbias)   (Q3,R5,R6,|     (3 delta-VBE pairs,  (ladder, shifters,
-   |             R3,R4)   |      sinks, pedestal)     clear, mux, iptat)
-   |              ^  |    |        ^   |               ^  ^   |
-   |        base2 |  +vbg |  vptat |   |        emit2  |  |   +-- vdd_logic, trim[4:0], sel[1:0]
-   +---- pbias -->+-------+--------+---+---------------+  |
-                core (Q1:Q2 4:32, R2, mirrors, follower,  |
-                      clamp, ICTAT Q13/R7) ----ptap-------+
+   startup -------------------------- kick ------------------------------+
+     | pulls pbias, pbias_c low at power-up, senses base2                 |
+     v                                                                    v
+   core (drawn) --pbias, pcasc--+--> ictat --pbias_c, pcasc_c--> stack   output --> vbg
+   Q1:Q2 16:128, R2, mirrors,   |    Q13, Q14,                   3 pairs, Q3, R5, R6,
+   follower, clamp              |    R7, R1c                     sinks,   R3, R4
+     |   |                      |                                pedestal  ^  ^  |
+     |   +--base2---------------|-----------------------------------+------+  |  |
+     |                          +--pbias, pcasc--> stack, output, trim        |  | ptap
+     | emit2                                           stack --vptat--------->+  v
+     +------------------------------------------------------------------------> trim --> test
+                                          vdd_logic, trim[4:0], sel[1:0] -->  ladder, shifters,
+                                                                              clear, mux, iptat copy
 ```
 
 ## Ports
@@ -41,41 +43,52 @@ startup --kick--> output  |           stack          trim ----- test
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hemcurve.toml` (the test command, `make test`) on the schematic netlists of the five cells with estimated wire loads. No layout is drawn yet, so no figure is from an extracted layout, and none is from the model, which is not built yet. Mismatch rows take the 30 fixed seeds at typical.
+Every figure below comes from `signoff run signoff/hemcurve.toml` (the test command, `make test`). In that configuration hemcurve_core is simulated from its extracted layout (capacitance only) and the other five cells from their schematic netlists, which the source column calls "extracted core". Mismatch rows take the 30 fixed seeds at typical, drift_mismatch 10. No figure is from the model, which is not built yet.
 
-| row | limit | typical | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| drift after trim at 27 C (ppm/C) | at most 30 | 2.57 | 11.41 | 15.34 | met |
-| supply current (uA) | at most 14 | 10.38 | | | met |
-| DC supply rejection (dB) | at least 45 | 99.0 | 95.6 | 75.8 | met |
-| start-up error from 50 us after the ramp (%) | at most 1 | 0 | 0 | 0 | met |
-| largest npn VCE, ramp and settled (V) | at most 1.5 | 0.99 | 1.19 | 0.75 | met |
-| clamp-loop phase margin (deg) | at least 45 | 107.3 | 110.2 | 106.0 | met |
-| saturation margin (mV) | at least 100 | 150.8 | 115.0 | 114.8 | met |
-| residual after trim, 30 seeds (%) | at most 0.25 | 0.119 worst | | | met |
-| trim reach margin, mean less 3 sigma (%) | at least 0 | 0.105 | | | met |
-| largest trim step (%) | at most 0.2 | 0.179 | 0.179 | 0.179 | met |
-| largest trim step, 30 seeds (%) | at most 0.2 | 0.198 worst | | | met |
-| tester reading error (mV) | at most 0.5 | 0.072 | 0.087 | 0.072 | met |
-| VBG shift, vptat selected (mV) | at most 0.5 | 0.021 | 0.019 | 0.024 | met |
-| VBG shift, IPTAT selected (mV) | at most 0.5 | 0.000 | 0.000 | 0.000 | met |
-| whole circuit, VBG at the test pin (V) | 0.99 to 1.01 at typical, 0.97 to 1.03 | 0.9997 | 1.0064 | 0.9920 | met |
-| ICTAT-loop phase margin (deg) | at least 45 | 84.5 | 84.9 | 84.0 | met |
-| power-on clear holds every shifter low | 1 | 1 | 1 | 1 | met |
-| reverse VBE over the mux sequence (V) | at most 0.8 | 0.05 | 0.04 | 0.04 | met |
-| VBG recovery after a select change (us) | at most 80 | 45.6 | 69.9 | 27.9 | met |
-| model against transistors (mV) | at most 1 | | | | not built, pending |
-| register bench, reset test, flow | | | | | not built, pending |
+| row | limit | typical | slow_cold | fast_hot | source | status |
+|---|---|---|---|---|---|---|
+| drift after trim at 27 C (ppm/C) | at most 30 | 4.92 | 12.07 | 15.66 | extracted core | met |
+| drift after trim, 10 mismatch seeds (ppm/C) | at most 30 | 15.00 worst | | | extracted core | met |
+| supply current (uA) | at most 14 | 10.42 | | | extracted core | met |
+| DC supply rejection (dB) | at least 45 | 100.2 | 96.5 | 74.2 | extracted core | met |
+| start-up error from 50 us after the ramp (%) | at most 1 | 0 | 0 | 0 | extracted core | met |
+| largest npn VCE, ramp and settled (V) | at most 1.5 | 0.99 | 1.08 | 0.87 | extracted core | met |
+| clamp-loop phase margin (deg) | at least 45 | 77.4 | 79.7 | 72.5 | extracted core | met |
+| saturation margin (mV) | at least 100 | 182.8 | 139.1 | 116.1 | extracted core | met |
+| residual after trim, 30 seeds (%) | at most 0.25 | 0.094 worst | | | extracted core | met |
+| trim reach margin, mean less 3 sigma (%) | at least 0 | 1.316 | | | extracted core | met |
+| largest trim step (%) | at most 0.2 | 0.179 | 0.179 | 0.179 | extracted core | met |
+| largest trim step, 30 seeds (%) | at most 0.2 | 0.188 worst | | | extracted core | met |
+| tester reading error (mV) | at most 0.5 | 0.063 | 0.077 | 0.064 | extracted core | met |
+| VBG shift, vptat selected (mV) | at most 0.5 | 0.022 | 0.018 | 0.026 | extracted core | met |
+| VBG shift, IPTAT selected (mV) | at most 0.5 | 0.000 | 0.000 | 0.000 | extracted core | met |
+| whole circuit, VBG at the test pin (V) | 0.99 to 1.01 at typical, 0.97 to 1.03 | 0.9999 | 1.0061 | 0.9929 | extracted core | met |
+| ICTAT-loop phase margin (deg) | at least 45 | 84.5 | 84.9 | 84.0 | extracted core | met |
+| power-on clear holds every shifter low | 1 | 1 | 1 | 1 | extracted core | met |
+| reverse VBE over the mux sequence (V) | at most 0.8 | 0.02 | 0.02 | 0.00 | extracted core | met |
+| VBG recovery after a select change (us) | at most 80 | 44.6 | 67.8 | 26.5 | extracted core | met |
+| core DRC errors, LVS | 0, match | 0, match | | | drawn core | met |
+| core delta VBE over VT ln 8 | 1.00 to 1.05 | 1.023 | 1.012 | 1.040 | extracted core alone | met |
+| model against transistors (mV) | at most 1 | | | | | not built, pending |
+| model trim yield (%) | at least 99.73 | | | | | not built, pending |
+| register bench, reset test, flow | | | | | | not built, pending |
+| LU.b and wide-metal spacing, own script | | | | | | not built, pending |
 
-The stretch rows are met at typical: drift 2.6 ppm/C (at most 12) and supply rejection 99.0 dB (at least 60). The trim reach is met with little margin: the untrimmed spread of the 30 seeds is about 1 %, and a larger LSB would step by more than 0.2 % in the samples with the highest I_P. signoff/pending lists every part not built yet. The crossings of supply, temperature, passives and skewed processes are recorded on the Crossing corners page in doc/.
+The stretch rows are met at typical: drift 4.9 ppm/C (at most 12) and supply rejection 100.2 dB (at least 60). The supply current row is judged at typical; at fast_hot the start-up bench reads 14.76 uA. The planted faults are caught: R7 drawn as rppd fails drift (51.5, 47.2 and 54.0 ppm/C) and an open Q2 emitter in the layout fails LVS. signoff/pending lists every part not built yet. The crossings of supply, temperature, passives and skewed processes are recorded on the Crossing corners page in doc/, the design studies outside CI on the Studies page.
+
+The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.gds by layout/picture.py: the 16 by 16 npn array with Q1 in a symmetric ring inside two rings of dummies, the interdigitated PMOS mirrors above it, R1 and R2 beside it.
+
+![hemcurve_core layout](doc/core_layout.png)
 
 ## Use
 
 | command | what it does |
 |---|---|
 | `make` | compiles the register for ngspice's d_cosim, simulates the whole circuit at typical with every bench and prints the results table |
-| `make test` | what CI runs: pytest, `signoff run signoff/hemcurve.toml`, then prints `signoff/pending` |
+| `make test` | what CI runs: pytest, the core's layout, `signoff run` on signoff/hemcurve_core.toml and signoff/hemcurve.toml, then prints `signoff/pending` |
+| `make layout` | draws hemcurve_core into build/layout/hemcurve_core.gds; `make layout-picture` renews doc/core_layout.png |
 | `make crossings` | startup, headroom, loop and system at the crossings of supply, temperature and passive corners, recorded on the Crossing corners page in doc/ (outside CI) |
+| `make drift-mismatch`, `make trim-extremes`, `make corner-split`, `make drift-methods`, `make mismatch-breakdown` | the design studies recorded on the Studies and Mismatch breakdown pages in doc/ (outside CI) |
 
 The project needs the sign-off command `signoff` (installed on this machine kind, see `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN at best.
 
@@ -85,11 +98,13 @@ The simulator is ngspice 45 with the ihp-sg13g2 kit under $PDK_ROOT, and the reg
 
 | path | contents |
 |---|---|
-| cells/ | one subcircuit a block: hemcurve_startup, hemcurve_core, hemcurve_stack, hemcurve_output, hemcurve_trim (typed out by cells/trim_netlist.py) and the top hemcurve |
+| cells/ | one subcircuit a block: hemcurve_startup, hemcurve_core (the drawn cell), hemcurve_ictat, hemcurve_stack, hemcurve_output, hemcurve_trim (typed out by cells/trim_netlist.py) and the top hemcurve |
+| layout/ | core.py draws hemcurve_core from the kit's PCells, picture.py renders it to doc/core_layout.png |
 | rtl/hemcurve_tap.sv | test-access register |
-| benches/ | ngspice decks and the command benches (drift, trim, psrr, loop) |
-| hemcurve/ | trim procedure, measurements, simulation runner |
-| tests/ | pytest, with own inputs in tests/cases |
-| signoff/ | configuration, locked limits, pending list |
+| benches/ | command benches (drift, trim, psrr, loop, headroom, startup, mux) and the ngspice decks of the system and core benches |
+| hemcurve/ | trim procedure, device list, margins, measurements, simulation runner |
+| tests/ | pytest, with own inputs in tests/cases and the planted faults in tests/faults |
+| signoff/ | configurations of the whole circuit and of the drawn core, locked limits, pending list |
+| analysis/ | configurations and scripts of the design studies outside CI (mismatch breakdown, corner split, sweep methods) |
 | crossings/ | configuration with the crossing corners, and the script that writes their page |
-| doc/ | design review, design failures, crossings |
+| doc/ | design review, design failures, crossings, mismatch breakdown, studies, layout picture |
