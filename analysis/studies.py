@@ -93,7 +93,8 @@ def methods():
     for corner in SIGNOFF_CORNERS:
         figures = found.get(corner)
         if figures is None or "sweep_difference_uv" not in figures:
-            rows.append([corner, "failed", "", "", ""])
+            reason = REASONS.get(("drift-methods", corner)) or (figures or {}).get("sweep", "no dc walk")
+            rows.append([corner, f"no figures ({reason})", "", "", ""])
             continue
         rows.append([corner, f"{figures['sweep_difference_uv']:.2f}", f"{figures['worst_temperature_c']:g}",
                      f"{figures['drift_powered_ppm']:.3f}", f"{figures['drift_tracked_ppm']:.3f}"])

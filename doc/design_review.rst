@@ -56,12 +56,12 @@ The plan in hemcurve architecture was reviewed before design work began. Finding
      - The CI time table summed to 38.5 CPU-minutes rather than about 25, and it left out several benches and the analog configuration of the core.
      - minor
      - Corrected to about 41 CPU-minutes, under 20 minutes of wall time on 8 cores (hemcurve architecture, CI time).
-     - The clean-clone CI run of the drawn core's landing (pytest, both sign-off configurations with the R7 and Q2 faults) took 165.7 CPU-minutes and 42 minutes of wall time on 8 cores that were shared with the design studies; an earlier run of signoff/hemcurve.toml alone, on a less loaded machine, took 131.4 CPU-minutes and 22 minutes. On 2 cores that is about 65 to 85 minutes, above the aim of about 30. The 30 trim samples (about 100 s each) and the 10 drift samples (about 250 s each, twelve power-ups) take about two thirds of it. The dc walk cut the drift bench's sweep at the three corners, but a mismatch sample still needs its power-ups, and the operating point from nodesets alone takes longer than one power-up.
+     - The last clean-clone CI run of the drawn core's landing (pytest, both sign-off configurations with the R7 and Q2 faults) took 125.6 CPU-minutes and 22.3 minutes of wall time on 8 cores, three of which were also running a design study; an earlier run on a machine loaded by the studies took 165.7 CPU-minutes. On 2 cores that is about 63 minutes, above the aim of about 30. The 30 trim samples (about 100 s each) and the 10 drift samples (about 250 s each, twelve power-ups) take about two thirds of it. The dc walk cut the drift bench's sweep at the three corners, and it agrees with a fresh power-up within 0.44, 0.45 and 0.47 uV at every 5 C point of typical, slow_cold and fast_hot (Studies page in doc/), but a mismatch sample still needs its power-ups, and the operating point from nodesets alone takes longer than one power-up.
    * - C1
      - The crossings vary supply and temperature against the transistor corners only. Resistor corners against transistor corners and the skewed processes sf and fs are never run.
      - costs margin
      - These cases are run outside CI with ``make crossings`` on the startup, headroom and loop benches.
-     - ``make crossings`` runs startup, headroom, loop and system at eight crossings and records them in doc/crossings.rst. Its first runs found Q13's cascode and the PMOS mirrors in triode at 125 C, 84 mV of margin at ss with bcs passives and 32 mV on a PMOS cascode at ff with wcs passives, all fixed in the core. The loop bench now walks the temperature to the sf and fs crossings at 125 C where the direct operating point fails (D4).
+     - ``make crossings`` runs startup, headroom, loop and system at eight crossings and records them in doc/crossings.rst. Its first runs found Q13's cascode and the PMOS mirrors in triode at 125 C, 84 mV of margin at ss with bcs passives and 32 mV on a PMOS cascode at ff with wcs passives, all fixed in the core. The loop bench now walks the temperature to the sf and fs crossings at 125 C where the direct operating point fails (D4). On the extracted core every crossing meets its rows, the thinnest being 100.75 mV of saturation margin at ff_hot_wcs.
    * - C2
      - Drift and DC supply rejection are judged on the schematic. Wiring of the drawn core can move both.
      - costs margin
@@ -101,7 +101,7 @@ The landed schematic circuit was reviewed with runs at seeds, corners and crossi
      - One trim did not restore the slope of a mismatch sample, with drift from 3.9 to 21.8 ppm/C on 20 seeds at typical.
      - blocks drift under mismatch
      - The breakdown gives the residue after a PTAT trim of each group. On the 8:64 core the stack sinks left 0.61 mV at -40 C and 0.97 mV at 125 C, the core MOS 0.19 and 0.37 mV, and the output MOS 0.39 mV at -40 C, against 0.24 and 0.05 mV for the core npn, so the weak-inversion offsets of the sinks were the largest non-PTAT term. Their longer fingers halve it. A project row drift_mismatch holds drift over 10 fixed seeds at typical, and ``make drift-mismatch`` runs 30 seeds at every corner.
-     - drift_mismatch, extracted: 5.26 to 15.00 ppm/C over the 10 seeds (at most 30). ``make drift-mismatch``, 30 seeds at each corner, extracted: worst 21.6 ppm/C at typical (mean 9.6) and 29.0 at fast_hot (29 of 30 seeds), but seed 16 at slow_cold gave 30.4 ppm/C, over the limit, with a slope after trim of -31.4 uV/C. The spread of the slope after trim (about -22 to +14 uV/C at typical) adds to the corner slopes of D3, so D2 stays open at the extreme corners; it is not a row of the specification's table, and it bears on the model's trim yield, which counts 30 ppm/C.
+     - drift_mismatch, extracted: 5.26 to 15.00 ppm/C over the 10 seeds (at most 30). ``make drift-mismatch``, 30 seeds at each corner, extracted: worst 21.6 ppm/C at typical (mean 9.6) and 29.0 at fast_hot (29 of 30 seeds in the study, the thirtieth 24.5 ppm/C when run alone), but seed 16 at slow_cold gave 30.4 ppm/C, over the limit, with a slope after trim of -31.4 uV/C. The spread of the slope after trim (about -22 to +14 uV/C at typical) adds to the corner slopes of D3, so D2 stays open at the extreme corners; it is not a row of the specification's table, and it bears on the model's trim yield, which counts 30 ppm/C.
    * - D3
      - After one trim the corner curves were close to straight lines of opposite sign, 11.4 ppm/C at slow_cold and 15.3 at fast_hot.
      - costs margin on drift
@@ -111,7 +111,7 @@ The landed schematic circuit was reviewed with runs at seeds, corners and crossi
      - The clamp loop's phase margin was not measured at the sf and fs crossings at 3.6 V and 125 C.
      - leaves stability unshown at two crossings
      - Where the operating point from the nodesets fails, the loop bench powers up 25 C nearer room temperature and walks the temperature to the corner in 1 C dc steps. At typical the walk gives the same margin as the direct route to within 1e-7 degrees.
-     - ``make crossings``, recorded on the Crossing corners page in doc/.
+     - ``make crossings`` on the extracted core: 75.9 degrees at sf_hot and 76.3 at fs_hot (ICTAT loop 83.8 at both), where the operating point from the nodesets now converges directly, so the walk was not needed there. Recorded on the Crossing corners page in doc/.
    * - D5
      - The headroom bench probed devices by instance name, which the extracted netlist renumbers.
      - blocks saturation_margin on the extracted core

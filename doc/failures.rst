@@ -121,4 +121,4 @@ In the mismatch breakdown, one power-up at -40 C (sample 2 of CI's seed set, eve
 Slow power-ups at ff near 40 C
 ------------------------------
 
-The power-up grid of the drift_methods bench at fast_hot ran past the runner's 20-minute limit for one deck, twice. At ff and 3.6 V a single power-up at 40 or 45 C took 4 to 6 minutes on the extracted core, against about 15 s at 20 to 35 C, with an ordinary number of time points (about 1250), so the time goes into Newton iterations and not into a longer waveform. Six such power-ups in one deck passed the limit. Every power-up now runs in a deck of its own. The same limit stopped one fast_hot seed of ``make drift-mismatch`` on a machine loaded three times over.
+The power-up grid of the drift_methods bench at fast_hot ran past the runner's 20-minute limit for one deck, twice. At ff and 3.6 V a single power-up at 40 or 45 C took 4 to 6 minutes on the extracted core, against about 15 s at 20 to 35 C, with an ordinary number of time points (about 1250), so the time goes into Newton iterations and not into a longer waveform. Six such power-ups in one deck passed the limit. Every power-up now runs in a deck of its own. The same limit stopped seed 1 of ``make drift-mismatch`` at fast_hot on a machine loaded three times over. Run alone in its folder with the drift bench once the load had fallen, that seed gave 24.48 ppm/C in 254 s.

@@ -43,7 +43,7 @@ Every resistor in a ratio is rppd, so the ratios carry no resistor TC. The zero-
 
 ## Results
 
-Every figure below comes from `signoff run signoff/hemcurve.toml` (the test command, `make test`). In that configuration hemcurve_core is simulated from its extracted layout (capacitance only) and the other five cells from their schematic netlists, which the source column calls "extracted core". Mismatch rows take the 30 fixed seeds at typical, drift_mismatch 10. No figure is from the model, which is not built yet.
+Every figure below comes from the last clean-clone CI run (`make test`): `signoff run signoff/hemcurve.toml`, and `signoff run signoff/hemcurve_core.toml` for the two core rows. In the first configuration hemcurve_core is simulated from its extracted layout (capacitance only) and the other five cells from their schematic netlists, which the source column calls "extracted core". Mismatch rows take the 30 fixed seeds at typical, drift_mismatch 10. No figure is from the model, which is not built yet.
 
 | row | limit | typical | slow_cold | fast_hot | source | status |
 |---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ Every figure below comes from `signoff run signoff/hemcurve.toml` (the test comm
 | register bench, reset test, flow | | | | | | not built, pending |
 | LU.b and wide-metal spacing, own script | | | | | | not built, pending |
 
-The stretch rows are met at typical: drift 4.9 ppm/C (at most 12) and supply rejection 100.2 dB (at least 60). The supply current row is judged at typical; at fast_hot the start-up bench reads 14.76 uA. The planted faults are caught: R7 drawn as rppd fails drift (51.5, 47.2 and 54.0 ppm/C) and an open Q2 emitter in the layout fails LVS. signoff/pending lists every part not built yet. The crossings of supply, temperature, passives and skewed processes are recorded on the Crossing corners page in doc/, the design studies outside CI on the Studies page.
+The stretch rows are met at typical: drift 4.9 ppm/C (at most 12) and supply rejection 100.2 dB (at least 60). The supply current row is judged at typical; at fast_hot the start-up bench reads 14.76 uA. The planted faults are caught: R7 drawn as rppd fails drift (51.5, 47.2 and 54.0 ppm/C) and an open Q2 emitter in the layout fails LVS. The core's DRC runs the kit's rules without the density and antenna rules, which signoff does not run on this cell. signoff/pending lists every part not built yet. The crossings of supply, temperature, passives and skewed processes are recorded on the Crossing corners page in doc/, the design studies outside CI on the Studies page.
 
 The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.gds by layout/picture.py: the 16 by 16 npn array with Q1 in a symmetric ring inside two rings of dummies, the interdigitated PMOS mirrors above it, R1 and R2 beside it.
 
