@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from hemcurve import devices
 from hemcurve.reading import ReadingError, read_log
 
 CELLS = ["hemcurve_startup", "hemcurve_core", "hemcurve_ictat", "hemcurve_stack", "hemcurve_output", "hemcurve_trim"]
@@ -94,13 +95,12 @@ def main():
     total = rows[0][1]
     parts = sum(row[1] ** 2 for row in rows[1:]) ** 0.5
 
-    core = (Path("cells") / "hemcurve_core.spice").read_text()
-    units = [len(re.findall(rf"^x{name}[a-z]+ ", core, re.M)) for name in ("q1", "q2")]
+    units = {npn.name: npn.units for npn in devices.design().npn}
     text = [
         "Mismatch breakdown",
         "==================",
         "",
-        f"This run was made on the core with Q1:Q2 as {units[0]} and {units[1]} unit npn.",
+        f"This run was made on the core with Q1:Q2 as {units['q1']} and {units['q2']} unit npn.",
         "The untrimmed spread of VBG is split by turning the PDK's mismatch on for one device group at a time, with",
         "every other instance given mm_ok=0. Each group takes the same "
         f"{samples} fixed seeds{f' from seed {seed}' if seed else ''} at typical, on the schematic, with code 0.",

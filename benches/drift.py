@@ -8,9 +8,6 @@ COLD, HOT = -40, 125
 GRID = np.arange(COLD, HOT + 1, 5)
 SAMPLE_GRID = np.arange(COLD, HOT + 1, 15)
 SETTLE = 60e-6
-# one power-up a deck: at ff and 3.6 V a few temperatures near 40 C take minutes each, and six of
-# them in one deck ran past the runner's limit; parsing costs 0.5 s
-POWER_UPS_PER_DECK = 1
 
 # a dc step of 1 C moves vbg by well under 0.1 mV, so a larger step is a jump to another solution
 JUMP_V = 1e-3
@@ -58,19 +55,18 @@ def tracked(corner, name, code, nodesets, vbg_settled):
 
 
 def powered_up(corner, name, code, temperatures, trtol=1):
-    """vbg settled from a fresh power-up at each temperature, POWER_UPS_PER_DECK temperatures a deck."""
+    """vbg settled from a fresh power-up at each temperature.
+
+    Each power-up has a deck of its own: at ff and 3.6 V a few temperatures near 40 C take minutes
+    each, and six of them in one deck ran past the runner's limit. Parsing costs 0.5 s."""
     found = []
-    for start in range(0, len(temperatures), POWER_UPS_PER_DECK):
-        chunk = temperatures[start:start + POWER_UPS_PER_DECK]
-        body = [simulate.supplies(corner), simulate.static_inputs(corner, code), simulate.DUT, ".control"]
-        for index, temperature in enumerate(chunk):
-            body += [f"option temp={temperature:g}", f"tran 100n {SETTLE:g}",
-                     f"meas tran vbg_{index} find v(vbg) at={SETTLE:g}"]
-        body.append(".endc")
-        log = simulate.run(corner, f"{name}_{start // POWER_UPS_PER_DECK}",
+    for index, temperature in enumerate(temperatures):
+        body = [simulate.supplies(corner), simulate.static_inputs(corner, code), simulate.DUT, ".control",
+                f"option temp={temperature:g}", f"tran 100n {SETTLE:g}", f"meas tran vbg_0 find v(vbg) at={SETTLE:g}",
+                ".endc"]
+        log = simulate.run(corner, f"{name}_{index}",
                            simulate.deck(corner, f"hemcurve vbg from power-up at code {code}", "\n".join(body), trtol=trtol))
-        values = simulate.values(log, [f"vbg_{index}" for index in range(len(chunk))])
-        found += [values[f"vbg_{index}"] for index in range(len(chunk))]
+        found.append(simulate.values(log, ["vbg_0"])["vbg_0"])
     return np.array(found)
 
 
