@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/hemcurve.toml
 CORNER ?= typical
 
-.PHONY: all tap test results crossings clean layout layout-picture drift-mismatch drift-methods mismatch-breakdown trim-extremes corner-split
+.PHONY: all tap model test results crossings clean layout layout-picture drift-mismatch drift-methods mismatch-breakdown trim-extremes corner-split
 
 all: results
 
@@ -12,13 +12,20 @@ build/tap/hemcurve_tap.vvp: rtl/hemcurve_tap.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -s hemcurve_tap -o $@ $<
 
+model: build/model/hemcurve.osdi
+
+# the model runs where it is compiled, so openvaf's default target cpu is kept
+build/model/hemcurve.osdi: model/hemcurve.va
+	mkdir -p $(@D)
+	openvaf -D PHYSICAL_CONSTANTS_NIST2010 $< -o $@
+
 build/tap/hemcurve_tap_model.inc: build/tap/hemcurve_tap.vvp
 	printf '.model tap_register d_cosim simulation="ivlng" sim_args=["%s"]\n' "$(CURDIR)/$<" > $@
 
-results: tap
+results: tap model
 	PYTHONPATH=. python3 -m hemcurve.results $(CONFIG) $(CORNER)
 
-test: tap layout
+test: tap model layout
 	python3 -m pytest -q tests
 	$(SIGNOFF) run signoff/hemcurve_core.toml
 	$(SIGNOFF) run $(CONFIG)

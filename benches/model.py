@@ -1,0 +1,100 @@
+import numpy as np
+
+from hemcurve import blocks, model, simulate, trim
+from hemcurve.design import CODE_MAX
+
+# model and transistors must agree where the fit has not looked, so the second code is the
+# trimmed one, or the top code where the trim lands on code 0
+GRID = blocks.GRID
+
+
+def parameters(corner):
+    """The model card from the block runs at this corner, with each fit's largest error."""
+    units = blocks.units(corner)
+    kelvin = units["temperature"] + model.KELVIN
+    collector = units["currents"] * units["beta"] / (1 + units["beta"])
+    errors = {}
+    card, errors["npn_mv"] = model.fit_npn(units["temperature"], collector, units["vbe"])
+    found, errors["beta"] = model.fit_beta(units["temperature"], collector, units["beta"])
+    card.update(found)
+    resistance = {}
+    for name in ("r2", "r34", "r8", "r5", "r6", "r7"):
+        found, errors[name] = model.fit_resistor(units["temperature"], units["resistance"][name], name)
+        card.update(found)
+        resistance[name] = units["resistance"][name]
+
+    codes, ratio = blocks.ladder(corner)
+    found, ladder_error = model.fit_ladder(codes, ratio * card["r34"])
+    errors["ladder_ohm"] = ladder_error
+    card.update(found)
+
+    sweep = blocks.circuit_sweep(corner, "circuit_code0", 0)
+    found, errors["gain"] = model.fit_gain(sweep["temperature"], sweep["e2r"] - sweep["emit2"])
+    card.update(found)
+
+    # currents of the circuit, on the block runs' temperature grid
+    ip = (sweep["e2r"] - sweep["emit2"]) / resistance["r2"]
+    fitted_beta = _beta(card, ip / 128, sweep["temperature"])
+    ic2 = ip * fitted_beta / (1 + fitted_beta)
+    ic13 = sweep["feed13_ids"]
+    ic = sweep["nb"] / resistance["r7"] + ic13 / _beta(card, ic13 / 2, sweep["temperature"])
+    for name in model.RATIOS:
+        reference = ic if name.endswith("c") else ic2
+        found, errors[name] = model.fit_share(sweep["temperature"], sweep[f"{name}_ids"] / reference, name)
+        card.update(found)
+    for kind, device in model.GMID.items():
+        found, errors[f"gmid_{kind}"] = model.fit_gmid(sweep["temperature"], sweep[f"{device}_gm"],
+                                                       sweep[f"{device}_ids"], kind)
+        card.update(found)
+    return card, errors, sweep, blocks.sigma(corner)
+
+
+def _beta(card, collector, celsius):
+    x = np.log(collector / 100e-9)
+    y = model.NOMINAL_K / (np.asarray(celsius) + model.KELVIN) - 1
+    return np.exp(card["beta_0"] + card["beta_current"] * x + card["beta_current2"] * x * x
+                  + card["beta_temperature"] * y + card["beta_cross"] * x * y)
+
+
+def main():
+    corner = simulate.Corner()
+    compiled = model.COMPILED
+    if not compiled.is_file():
+        raise simulate.SimulationError(f"{compiled} is missing: make model compiles it")
+
+    card, errors, sweep, sigma = parameters(corner)
+    reading = float(sweep["vbg"][np.argmin(np.abs(sweep["temperature"] - blocks.TRIM_TEMPERATURE))])
+    code = trim.trim_code(reading)
+    second = code if code != 0 else CODE_MAX
+    sweeps = {0: sweep, second: blocks.circuit_sweep(corner, f"circuit_code{second}", second)}
+
+    # nominal model against the transistors
+    curves = model.run_nominal(corner, card, list(sweeps), GRID)
+    differences = {}
+    for index, (key, circuit) in enumerate(sweeps.items()):
+        differences[key] = curves[index] - np.interp(GRID, circuit["temperature"], circuit["vbg"])
+    worst = max(np.max(np.abs(difference)) for difference in differences.values())
+
+    # trim yield over the model's samples
+    samples = model.draw_samples(sigma)
+    result = model.trim_yield(corner, card, samples, GRID)
+
+    for name, value in errors.items():
+        print(f"fit_{name} = {value:.4g}")
+    for name in ("npn", "pmos", "nmos"):
+        print(f"sigma_{name} = {sigma[name]:.4g}")
+    print(f"vbg_untrimmed_v = {reading:.6f}")
+    print(f"codes_compared: 0 and {second}")
+    for key, difference in differences.items():
+        print(f"error_code{key}_cold_mv = {abs(difference[0]) * 1e3:.4f}".replace("code-", "code_minus"))
+        print(f"error_code{key}_mv = {np.max(np.abs(difference)) * 1e3:.4f}".replace("code-", "code_minus"))
+    print(f"error_mv = {worst * 1e3:.4f}")
+    print(f"model_untrimmed_sigma_mv = {result['untrimmed_sigma'] * 1e3:.4f}")
+    print(f"model_out_of_reach_pct = {result['out_of_reach_pct']:.4f}")
+    print(f"model_worst_residual_pct = {result['worst_residual_pct']:.4f}")
+    print(f"model_worst_drift_ppm = {result['worst_drift_ppm']:.3f}")
+    print(f"trim_yield_pct = {result['yield_pct']:.3f}")
+
+
+if __name__ == "__main__":
+    simulate.command("model", main)
