@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/hemcurve.toml
 CORNER ?= typical
 
-.PHONY: all tap test results crossings clean layout layout-picture drift-mismatch drift-methods mismatch-breakdown trim-extremes corner-split
+.PHONY: all tap test results crossings clean layout layout-picture rules drift-mismatch drift-methods mismatch-breakdown trim-extremes corner-split
 
 all: results
 
@@ -39,6 +39,9 @@ KLAYOUT_RUN = scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)
 layout:
 	mkdir -p build/layout
 	$(KLAYOUT_RUN) $(KLAYOUT) -zz -r layout/core.py; status=$$?; rm -rf $$scratch; exit $$status
+
+rules: layout
+	python3 layout/rules.py build/layout/hemcurve_core.gds hemcurve_core
 
 layout-picture: layout
 	$(KLAYOUT_RUN) $(KLAYOUT) -zz -r layout/picture.py; status=$$?; rm -rf $$scratch; exit $$status
