@@ -221,6 +221,17 @@ for column in range(1, SIDE, 2):
         stack(x, line.y, 1, 2)
         line.join(x)
 
+# contacted ties down four column gaps, between the rings at their least Activ space, hold every
+# collector contact of the middle rows within reach of a substrate tie (LU.b)
+GAP_TIE_W = 0.48
+for column in (1, 5, 9, 13):
+    x = (unit_x(column) + unit_x(column + 1)) / 2
+    device("ptap1", x - GAP_TIE_W / 2, unit_y(0) - 3.0, w=um(GAP_TIE_W), l=um(TOP_Y + 6.5))
+    rect(METALS[0], x - 0.1, bottom_vss.y, x + 0.1, top_vss.y)
+    for line in (top_vss, bottom_vss):
+        stack(x, line.y, 1, 2)
+        line.join(x)
+
 for (row, name), line in lines.items():
     line.join(TRUNKS[name])
     line.draw()
