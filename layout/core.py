@@ -221,8 +221,8 @@ for column in range(1, SIDE, 2):
         stack(x, line.y, 1, 2)
         line.join(x)
 
-# contacted ties down four column gaps, between the rings at their least Activ space, hold every
-# collector contact of the middle rows within reach of a substrate tie (LU.b)
+# contacted ties down four column gaps keep the collectors of the middle rows near a substrate tie
+# (LU.b), and each sits at the least Activ space from the npn rings on either side
 GAP_TIE_W = 0.48
 for column in (1, 5, 9, 13):
     x = (unit_x(column) + unit_x(column + 1)) / 2

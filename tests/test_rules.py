@@ -55,7 +55,7 @@ def test_cases_cover_every_rule(layouts):
     for metal in ("metal1", "metal2", "metal3", "metal4", "metal5", "topmetal2"):
         assert f"{metal}_wide_space_um" in broken
     assert any(figure.endswith("_very_wide_space_um") for figure in broken)
-    assert max(layouts["lu_b_beyond"][1]["lu_b_max_um"], layouts["lu_b_inside"][1]["lu_b_max_um"]) > 20.0
+    assert layouts["lu_b_beyond"][1]["lu_b_max_um"] > 20.0
     assert layouts["inside_rules"][1]["lu_b_max_um"] <= 20.0
 
 

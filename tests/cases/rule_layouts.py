@@ -140,6 +140,9 @@ def inside_rules():
         expected[f"{metal}_wide_space_um"] = space
         expected[f"{metal}_very_wide_space_um"] = 0.6
         y += 30.0
+    # two wide blocks joined by a 0.2 um bridge: the opening's cut through it is no space
+    for x1, x2, y1, y2 in ((300.0, 302.0, 0.0, 3.0), (302.0, 302.2, 0.5, 2.5), (302.2, 304.2, 0.0, 3.0)):
+        drawing.rect(METALS["metal1"], x1, y1, x2, y2)
     drawing.pair("topmetal2", 100.0, y, 6.0, 5.0, 60.0, neighbour=2.0)
     drawing.pair("topmetal2", 200.0, y, 5.0, 3.0, 60.0, neighbour=2.0)
     drawing.pair("topmetal2", 300.0, y, 6.0, 3.0, 50.0, neighbour=2.0)
