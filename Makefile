@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/hemcurve.toml
 CORNER ?= typical
 
-.PHONY: all tap test results crossings clean layout layout-picture drift-mismatch drift-methods mismatch-breakdown trim-extremes corner-split
+.PHONY: all tap test results crossings clean logic flow layout layout-picture drift-mismatch drift-methods mismatch-breakdown trim-extremes corner-split
 
 all: results
 
@@ -14,6 +14,12 @@ build/tap/hemcurve_tap.vvp: rtl/hemcurve_tap.sv
 
 build/tap/hemcurve_tap_model.inc: build/tap/hemcurve_tap.vvp
 	printf '.model tap_register d_cosim simulation="ivlng" sim_args=["%s"]\n' "$(CURDIR)/$<" > $@
+
+logic:
+	PYTHONPATH=. python3 benches/logic.py
+
+flow:
+	python3 flow/run.py
 
 results: tap
 	PYTHONPATH=. python3 -m hemcurve.results $(CONFIG) $(CORNER)
