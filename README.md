@@ -71,10 +71,14 @@ Every figure below comes from the last clean-clone CI run (`make test`): `signof
 | core delta VBE over VT ln 8 | 1.00 to 1.05 | 1.023 | 1.012 | 1.040 | extracted core alone | met |
 | model against transistors (mV) | at most 1 | | | | | not built, pending |
 | model trim yield (%) | at least 99.73 | | | | | not built, pending |
-| register bench, reset test, flow | | | | | | not built, pending |
+| register testbench, failed checks | 0 | 0 | | | RTL in Icarus | met |
+| register reset test, unknown outputs | 0 | 0 | | | RTL in Icarus | met |
+| register setup slack, slow and fast (ns) | at least 0 | 79.27 | | | routed register | met |
+| register hold slack, slow and fast (ns) | at least 0 | 0.196 | | | routed register | met |
+| router violations left | 0 | 0 | | | routed register | met |
 | LU.b and wide-metal spacing, own script | | | | | | not built, pending |
 
-The stretch rows are met at typical: drift 4.9 ppm/C (at most 12) and supply rejection 100.2 dB (at least 60). The supply current row is judged at typical; at fast_hot the start-up bench reads 14.76 uA. The planted faults are caught: R7 drawn as rppd fails drift (51.5, 47.2 and 54.0 ppm/C) and an open Q2 emitter in the layout fails LVS. The core's DRC runs the kit's rules without the density and antenna rules, which signoff does not run on this cell. signoff/pending lists every part not built yet. The crossings of supply, temperature, passives and skewed processes are recorded on the Crossing corners page in doc/, the design studies outside CI on the Studies page.
+The stretch rows are met at typical: drift 4.9 ppm/C (at most 12) and supply rejection 100.2 dB (at least 60). The supply current row is judged at typical; at fast_hot the start-up bench reads 14.76 uA. The planted faults are caught: R7 drawn as rppd fails drift (51.5, 47.2 and 54.0 ppm/C), an open Q2 emitter in the layout fails LVS, and a register whose chain also shifts during a load fails its testbench with 3 failed checks. The core's DRC runs the kit's rules without the density and antenna rules, which signoff does not run on this cell. The five register rows are not from that CI run but from `signoff sim signoff/hemcurve.toml logic` and `signoff sim signoff/hemcurve.toml flow`, and the register fault from `signoff run signoff/hemcurve.toml --only faults`. The flow times the routed register at its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a 10 MHz clock, 20 ns port delays and a 5 % derate. signoff/pending lists every part not built yet. The crossings of supply, temperature, passives and skewed processes are recorded on the Crossing corners page in doc/, the design studies outside CI on the Studies page.
 
 The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.gds by layout/picture.py: the 16 by 16 npn array with Q1 in a symmetric ring inside two rings of dummies, the interdigitated PMOS mirrors above it, R1 and R2 beside it.
 
@@ -85,6 +89,8 @@ The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.
 | command | what it does |
 |---|---|
 | `make` | compiles the register for ngspice's d_cosim, simulates the whole circuit at typical with every bench and prints the results table |
+| `make logic` | the register's testbench and reset test in Icarus, printing the failed checks and unknown outputs |
+| `make flow` | the register through the kit's OpenROAD flow into build/flow, printing the worst setup and hold slack of the slow and fast corners and the router's leftover violations |
 | `make test` | what CI runs: pytest, the core's layout, `signoff run` on signoff/hemcurve_core.toml and signoff/hemcurve.toml, then prints `signoff/pending` |
 | `make layout` | draws hemcurve_core into build/layout/hemcurve_core.gds; `make layout-picture` renews doc/core_layout.png |
 | `make crossings` | startup, headroom, loop and system at the crossings of supply, temperature and passive corners, recorded on the Crossing corners page in doc/ (outside CI) |
@@ -92,7 +98,7 @@ The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.
 
 The project needs the sign-off command `signoff` (installed on this machine kind, see `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN at best.
 
-The simulator is ngspice 45 with the ihp-sg13g2 kit under $PDK_ROOT, and the register runs in Icarus Verilog through d_cosim. The Python measurement and trim code uses numpy, scipy and pytest, all served from PyPI (requirements.txt), so nothing stands in for a package the specification names.
+The simulator is ngspice 45 with the ihp-sg13g2 kit under $PDK_ROOT, and the register runs in Icarus Verilog through d_cosim. The register is placed and routed by the OpenROAD flow under $FLOW_HOME (Yosys with its slang front end, then OpenROAD). The Python measurement and trim code uses numpy, scipy and pytest, all served from PyPI (requirements.txt), so nothing stands in for a package the specification names.
 
 ## Files
 
@@ -101,7 +107,9 @@ The simulator is ngspice 45 with the ihp-sg13g2 kit under $PDK_ROOT, and the reg
 | cells/ | one subcircuit a block: hemcurve_startup, hemcurve_core (the drawn cell), hemcurve_ictat, hemcurve_stack, hemcurve_output, hemcurve_trim (typed out by cells/trim_netlist.py) and the top hemcurve |
 | layout/ | core.py draws hemcurve_core from the kit's PCells, picture.py renders it to doc/core_layout.png |
 | rtl/hemcurve_tap.sv | test-access register |
-| benches/ | command benches (drift, trim, psrr, loop, headroom, startup, mux) and the ngspice decks of the system and core benches |
+| tb/ | the register's self-checking testbench and its reset test |
+| flow/ | the register's OpenROAD flow configuration, constraints and run script |
+| benches/ | command benches (drift, trim, psrr, loop, headroom, startup, mux, logic) and the ngspice decks of the system and core benches |
 | hemcurve/ | trim procedure, device list, margins, measurements, simulation runner |
 | tests/ | pytest, with own inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | configurations of the whole circuit and of the drawn core, locked limits, pending list |
