@@ -109,7 +109,7 @@ def read_raw(path):
         points = int(re.search(r"No. Points: (\d+)", header)[1])
     except TypeError:
         raise SimulationError(f"{path} has no variable or point count") from None
-    names = re.findall(r"^\t\d+\t(\S+)\t\S+", header, re.M)
+    names = re.findall(r"^\t\d+\t([^\t\n]+)\t\S+", header, re.M)
     complex_data = "Flags: complex" in header
     width = 16 if complex_data else 8
     if len(names) != count or len(data) - marker - 8 < count * points * width:

@@ -54,3 +54,11 @@ def test_corner_needs_signoff_environment(tmp_path):
     with pytest.raises(simulate.SimulationError, match="SIGNOFF_VDD_LOGIC"):
         simulate.Corner({"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
                          "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27"})
+
+
+def test_raw_names_with_spaces(tmp_path):
+    path = tmp_path / "noise.raw"
+    raw(path, ["frequency", "onoise_n.x.nr1_body thermal noise", "onoise_spectrum"], [[10, 1e-8, 2e-8]])
+    names, table = simulate.read_raw(path)
+    assert names == ["frequency", "onoise_n.x.nr1_body thermal noise", "onoise_spectrum"]
+    assert table[0, 2] == 2e-8
