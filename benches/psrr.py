@@ -6,7 +6,8 @@ def main():
     circuit = simulate.CODE_ZERO + "\n" + simulate.DUT
     nodesets, vbg_settled = simulate.settled(corner, "psrr_settle", circuit)
 
-    analysis = {"ac_on_vdda": True, "control": ["ac dec 10 1 10meg", "meas ac gain_dc find vdb(vbg) at=10",
+    analysis = {"ac_on_vdda": True, "control": ["ac dec 10 1 10meg", "wrdata psrr.data vdb(vbg)",
+                                                  "meas ac gain_dc find vdb(vbg) at=10",
                                                   "meas ac gain_1k find vdb(vbg) at=1k", "meas ac gain_100k find vdb(vbg) at=100k"]}
     log = simulate.small_signal(corner, "psrr_ac", "hemcurve supply rejection", circuit, nodesets, analysis)
     found = simulate.values(log, ["vbg_op", "gain_dc", "gain_1k", "gain_100k"])

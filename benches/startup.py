@@ -7,6 +7,7 @@ CURRENT_FROM = 140e-6
 
 def deck_body(corner, design):
     lines = [simulate.supplies(corner), simulate.CODE_ZERO, simulate.DUT, ".control", f"tran 20n {END:g}",
+             "wrdata startup.data v(vbg) i(vdda)",
              f"meas tran vbg_final find v(vbg) at={END:g}",
              f"meas tran vbg_high max v(vbg) from={SETTLED_FROM:g} to={END:g}",
              f"meas tran vbg_low min v(vbg) from={SETTLED_FROM:g} to={END:g}",

@@ -88,6 +88,7 @@ The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.
 | `make test` | what CI runs: pytest, the core's layout, `signoff run` on signoff/hemcurve_core.toml and signoff/hemcurve.toml, then prints `signoff/pending` |
 | `make layout` | draws hemcurve_core into build/layout/hemcurve_core.gds; `make layout-picture` renews doc/core_layout.png |
 | `make crossings` | startup, headroom, loop and system at the crossings of supply, temperature and passive corners, recorded on the Crossing corners page in doc/ (outside CI) |
+| `make datasheet` | the datasheet's runs into build/datasheet and its plots in doc/ (outside CI) |
 | `make drift-mismatch`, `make trim-extremes`, `make corner-split`, `make drift-methods`, `make mismatch-breakdown` | the design studies recorded on the Studies and Mismatch breakdown pages in doc/ (outside CI) |
 
 The project needs the sign-off command `signoff` (installed on this machine kind, see `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN at best.
@@ -101,10 +102,10 @@ The simulator is ngspice 45 with the ihp-sg13g2 kit under $PDK_ROOT, and the reg
 | cells/ | one subcircuit a block: hemcurve_startup, hemcurve_core (the drawn cell), hemcurve_ictat, hemcurve_stack, hemcurve_output, hemcurve_trim (typed out by cells/trim_netlist.py) and the top hemcurve |
 | layout/ | core.py draws hemcurve_core from the kit's PCells, picture.py renders it to doc/core_layout.png |
 | rtl/hemcurve_tap.sv | test-access register |
-| benches/ | command benches (drift, trim, psrr, loop, headroom, startup, mux) and the ngspice decks of the system and core benches |
+| benches/ | command benches (drift, trim, psrr, loop, headroom, startup, mux, noise) and the ngspice decks of the system and core benches |
 | hemcurve/ | trim procedure, device list, margins, measurements, simulation runner |
 | tests/ | pytest, with own inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | configurations of the whole circuit and of the drawn core, locked limits, pending list |
-| analysis/ | configurations and scripts of the design studies outside CI (mismatch breakdown, corner split, sweep methods) |
+| analysis/ | configurations and scripts of the design studies and the datasheet runs outside CI (mismatch breakdown, corner split, sweep methods, noise, tester load, plots) |
 | crossings/ | configuration with the crossing corners, and the script that writes their page |
-| doc/ | design review, design failures, crossings, mismatch breakdown, studies, layout picture |
+| doc/ | datasheet and its plots, design review, design failures, crossings, mismatch breakdown, studies, layout picture |
