@@ -16,6 +16,7 @@ SIZE = (5.0, 3.2)
 DPI = 100
 RAMP = 10e-6
 STARTUP_WINDOW = 60e-6
+CURRENT_MARK = 20e-6
 
 
 class DatasheetError(RuntimeError):
@@ -125,8 +126,10 @@ def main(runs):
         bottom.plot(time[shown] * 1e6, current[shown] * 1e6, label=corner)
         ramp = time <= RAMP * 1.2
         peak = int(np.argmax(current[ramp]))
+        above = time[ramp][current[ramp] > CURRENT_MARK]
         print(f"startup {corner}: peak supply current {current[ramp][peak] * 1e6:.1f} uA at "
-              f"{time[ramp][peak] * 1e6:.2f} us, vbg {vbg[np.searchsorted(time, 50e-6 + RAMP)]:.5f} V at 60 us")
+              f"{time[ramp][peak] * 1e6:.2f} us, above {CURRENT_MARK * 1e6:g} uA from {above[0] * 1e6:.2f} to "
+              f"{above[-1] * 1e6:.2f} us, vbg {vbg[np.searchsorted(time, 50e-6 + RAMP)]:.5f} V at 60 us")
     for axes, label in ((top, "vbg (V)"), (bottom, "vdda current (uA)")):
         axes.grid(True, alpha=0.3)
         axes.set_ylabel(label)
@@ -136,6 +139,13 @@ def main(runs):
     save(fig, "startup.png", "start-up from a 10 us vdda ramp")
 
     typical = run_folder(runs, "typical", "psrr", "typical")
+    line = {3.3: printed(typical, ["vbg_op_v"])["vbg_op_v"]}
+    for vdd in (2.7, 3.6):
+        line[vdd] = printed(run_folder(runs, "line", "psrr", f"typical_vdd_{vdd:g}"), ["vbg_op_v"])["vbg_op_v"]
+    spread = max(line.values()) - min(line.values())
+    print("line: " + ", ".join(f"vbg {line[vdd]:.6f} V at {vdd:g} V" for vdd in sorted(line)) +
+          f", spread {spread * 1e6:.0f} uV, {spread / 0.9 * 1e3:.3f} mV/V over 2.7 to 3.6 V")
+
     frequency, rejection = supply_rejection(typical)
     fig, axes = figure()
     axes.semilogx(frequency, rejection)

@@ -1,0 +1,512 @@
+hemcurve datasheet
+==================
+
+hemcurve is a curvature-compensated 1.000 V bandgap reference for IHP SG13G2. It runs from a 2.7 to 3.6 V analog supply on sg13_hv MOS, npn13G2, rppd, rhigh and cap_cmim, and it has no amplifier. Folded self-biased cascode mirrors clamp a 1:8 npn pair (Q1 of 16 units, Q2 of 128 units with R2 in its emitter), which sets the PTAT current I_P = NF VT ln 8 / R2. I_P flows through a 5-bit rppd trim ladder, R3 and R4 into a stack of three delta-VBE pairs, whose ratio of I_P to the nearly flat ICTAT current I_C = VBE(Q13)/R7 moves with temperature, so their VT ln term cancels the curvature of VBE. The output divider R5/R6 across Q3 takes a small fraction of one VBE off the common base.
+
+    VBG = VBE(Q1) + (2 R_PT + R8)/R2 * NF VT ln 8 + sum over the three pairs of NF VT ln(8 I_A / I_B) - k VBE(Q3)
+    R_PT = R_trim(code) + R3 + R4,   k = R5 / (R5 + R6)
+
+Every resistor in a ratio is rppd, so the ratios carry no resistor TC. The ladder sets the PTAT weight, so one trim at 27 C sets the output and its slope together. A test-access register on the 1.2 V logic supply (hemcurve_tap) loads the trim code and the select of a test mux, which can put vbg, the delta-VPTAT node or a mirrored IPTAT onto an analog test pin.
+
+The IPTAT core (hemcurve_core, 184.3 um by 182.6 um) is drawn with the PDK's device generators. The other five blocks are schematics.
+
+Block diagram
+-------------
+
+::
+
+   startup -------------------------- kick ------------------------------+
+     | pulls pbias, pbias_c low at power-up, senses base2                 |
+     v                                                                    v
+   core (drawn) --pbias, pcasc--+--> ictat --pbias_c, pcasc_c--> stack   output --> vbg
+   Q1:Q2 16:128, R2, mirrors,   |    Q13, Q14,                   3 pairs, Q3, R5, R6,
+   follower, clamp              |    R7, R1c                     sinks,   R3, R4
+     |   |                      |                                pedestal  ^  ^  |
+     |   +--base2---------------|-----------------------------------+------+  |  |
+     |                          +--pbias, pcasc--> stack, output, trim        |  | ptap
+     | emit2                                           stack --vptat--------->+  v
+     +------------------------------------------------------------------------> trim --> test
+                                          vdd_logic, trim[4:0], sel[1:0] -->  ladder, shifters,
+                                                                              clear, mux, iptat copy
+
+.. figure:: core_layout.png
+   :width: 60 %
+
+   hemcurve_core as drawn by layout/core.py, rendered by ``make layout-picture``: the 16 by 16 npn array with Q1 in a symmetric ring inside two rings of dummies, the interdigitated PMOS mirrors above it, R1 and R2 beside it.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - level
+     - use
+   * - vdda
+     - supply
+     - 2.7 to 3.6 V
+     - analog supply
+   * - vss
+     - ground
+     - 0 V
+     -
+   * - vdd_logic
+     - supply
+     - 1.08 to 1.32 V
+     - low side of the level shifters
+   * - trim0 to trim4
+     - input
+     - vdd_logic
+     - trim code, two's complement, -16 to 15, 0 is nominal
+   * - sel0, sel1
+     - input
+     - vdd_logic
+     - test mux select (see Test mode)
+   * - vbg
+     - output
+     - 1.000 V
+     - unbuffered reference output
+   * - test
+     - inout
+     - 0 to 1.1 V
+     - analog test pin, isolated when sel is 00
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+   * - vdda
+     - 2.7 to 3.6 V
+   * - vdd_logic
+     - 1.08 to 1.32 V
+   * - junction temperature
+     - -40 to 125 C
+   * - load on vbg
+     - one MOS gate of at most 0.1 pF, no DC load
+   * - vdda ramp
+     - 10 us in sign-off
+   * - tester on the test pin
+     - at least 1 GOhm and at most 30 pF
+
+On the schematic of the first landing, supply ramps from 100 ns to 10 ms and brown-outs to 0.7 V broke neither the start-up nor the npn limits (hemcurve design review, Review of the first landing). The sign-off corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, every passive and the HBT at wcs) and fast_hot (ff, 3.6 V, 125 C, all at bcs). The vdd_logic supply is 1.2, 1.08 and 1.32 V at these corners.
+
+Characteristics
+---------------
+
+Every figure below comes from a simulation in ngspice 45 with the PDK's models. "Extracted core" means that hemcurve_core was simulated from its extracted layout (capacitance only) and the other five blocks from their schematic netlists. No figure comes from the Verilog-A model yet. The run named "CI" is the last clean-clone CI run at commit db0788f (``signoff run signoff/hemcurve.toml``, and ``signoff run signoff/hemcurve_core.toml`` for the core's own rows), whose figures are also in the README's Results table. The runs named "datasheet" are the ``signoff sim`` runs of ``make datasheet``, listed under Runs below. Mismatch rows take 30 fixed seeds at typical, drift over mismatch 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 12 22 12 12
+
+   * - figure
+     - conditions
+     - limit
+     - value (typical, slow_cold, fast_hot)
+     - source
+     - run
+   * - drift after one trim at 27 C, box method, -40 to 125 C
+     - each corner
+     - at most 30 ppm/C
+     - 4.92, 12.07, 15.66 ppm/C
+     - extracted core
+     - CI, drift
+   * - drift after trim, 10 mismatch seeds
+     - typical
+     - at most 30 ppm/C
+     - 15.00 ppm/C worst
+     - extracted core
+     - CI, drift
+   * - supply current, settled
+     - typical
+     - at most 14 uA
+     - 10.42 uA
+     - extracted core
+     - CI, startup
+   * - supply current, settled
+     - fast_hot
+     -
+     - 14.76 uA
+     - extracted core
+     - CI, startup
+   * - DC supply rejection
+     - each corner, at 10 Hz
+     - at least 45 dB
+     - 100.2, 96.5, 74.2 dB
+     - extracted core
+     - CI, psrr
+   * - start-up error from 50 us after a 10 us ramp
+     - each corner
+     - at most 1 %
+     - 0, 0, 0 %
+     - extracted core
+     - CI, startup
+   * - largest npn VCE, ramp and settled
+     - each corner
+     - at most 1.5 V
+     - 0.99, 1.08, 0.87 V
+     - extracted core
+     - CI, startup
+   * - clamp-loop phase margin
+     - each corner
+     - at least 45 deg
+     - 77.4, 79.7, 72.5 deg
+     - extracted core
+     - CI, loop
+   * - ICTAT-loop phase margin
+     - each corner
+     - at least 45 deg
+     - 84.5, 84.9, 84.0 deg
+     - extracted core
+     - CI, loop
+   * - saturation margin of every mirror, cascode and npn
+     - each corner
+     - at least 100 mV
+     - 182.8, 139.1, 116.1 mV
+     - extracted core
+     - CI, headroom
+   * - residual error after trim, 30 seeds
+     - typical, 27 C
+     - at most 0.25 %
+     - 0.094 % worst
+     - extracted core
+     - CI, trim
+   * - trim reach margin, mean less 3 sigma, 30 seeds
+     - typical, 27 C
+     - at least 0 %
+     - 1.316 %
+     - extracted core
+     - CI, trim
+   * - largest step between adjacent codes
+     - each corner, 27 C
+     - at most 0.2 %
+     - 0.179, 0.179, 0.179 %
+     - extracted core
+     - CI, trim
+   * - largest step between adjacent codes, 30 seeds
+     - typical, 27 C
+     - at most 0.2 %
+     - 0.188 % worst
+     - extracted core
+     - CI, trim
+   * - tester reading error, vbg selected
+     - each corner, 1 GOhm and 30 pF
+     - at most 0.5 mV
+     - 0.063, 0.077, 0.064 mV
+     - extracted core
+     - CI, mux
+   * - shift of vbg, vptat selected
+     - each corner, 1 GOhm and 30 pF
+     - at most 0.5 mV
+     - 0.022, 0.018, 0.026 mV
+     - extracted core
+     - CI, mux
+   * - shift of vbg, IPTAT selected
+     - each corner, 1 GOhm and 30 pF
+     - at most 0.5 mV
+     - 0.000, 0.000, 0.000 mV
+     - extracted core
+     - CI, mux
+   * - largest reverse VBE over the select sequence
+     - each corner
+     - at most 0.8 V
+     - 0.02, 0.02, 0.00 V
+     - extracted core
+     - CI, mux
+   * - recovery of vbg within 1 mV after a select change
+     - each corner
+     - at most 80 us
+     - 44.6, 67.8, 26.5 us
+     - extracted core
+     - CI, mux
+   * - whole circuit, vbg at the test pin, code loaded through hemcurve_tap
+     - each corner, untrimmed
+     - 0.99 to 1.01 V at typical, 0.97 to 1.03 V
+     - 0.9999, 1.0061, 0.9929 V
+     - extracted core
+     - CI, system
+   * - power-on clear holds every shifter output low until vdd_logic is up
+     - each corner
+     - 1
+     - 1, 1, 1
+     - extracted core
+     - CI, system
+   * - core DRC errors and LVS
+     - drawn core
+     - 0, match
+     - 0, match
+     - extracted layout
+     - CI, hemcurve_core
+   * - core delta VBE over VT ln 8
+     - each corner
+     - 1.00 to 1.05
+     - 1.023, 1.012, 1.040
+     - extracted core alone
+     - CI, hemcurve_core
+   * - supply rejection at 1 kHz and 100 kHz
+     - typical
+     -
+     - 62.8 dB, 24.7 dB
+     - extracted core
+     - datasheet, psrr
+   * - DC supply rejection at 2.7 V and 3.6 V
+     - typical process, 27 C
+     -
+     - 88.8 dB, 86.5 dB
+     - extracted core
+     - datasheet, line
+   * - largest swing of vbg over the select sequence, 1 GOhm and 30 pF
+     - typical
+     -
+     - 549 mV, back within 1 mV by the recovery above
+     - extracted core
+     - datasheet, tester
+   * - shift of vbg 100 us after vptat is selected, 1 GOhm and 100 pF
+     - typical
+     -
+     - 93.4 mV
+     - extracted core
+     - datasheet, tester
+   * - line regulation, vbg at 2.7, 3.3 and 3.6 V
+     - typical process, 27 C
+     -
+     - 0.999997, 0.999988, 0.999995 V, 9 uV spread (0.01 mV/V)
+     - extracted core
+     - datasheet, line
+   * - peak supply current during the 10 us ramp
+     - typical, slow_cold
+     -
+     - 92.1 uA, 101.3 uA
+     - extracted core
+     - datasheet, startup
+   * - output noise density at 10 Hz, 1 kHz and 100 kHz
+     - typical, code 0
+     -
+     - 2468, 400, 304 nV/rtHz
+     - extracted core, .noise
+     - datasheet, noise
+   * - output noise, 0.1 to 10 Hz
+     - typical, code 0
+     -
+     - 19.1 uV rms
+     - extracted core, .noise
+     - datasheet, noise
+   * - output noise, 10 Hz to 100 kHz
+     - typical, code 0
+     -
+     - 106.6 uV rms
+     - extracted core, .noise
+     - datasheet, noise
+
+The specification's stretch rows, drift of at most 12 ppm/C and DC supply rejection of at least 60 dB at typical, are both met. The supply current row is judged at typical only, as the specification gives it, and the current at fast_hot exceeds its 14 uA.
+
+Trim
+----
+
+The output is trimmed once, at 27 C, from one reading of vbg at code 0. The code is found by the trim procedure (``trim_code`` in the hemcurve Python package) as follows.
+
+1. The reading must lie between 0.5 and 1.5 V, or the procedure refuses it as unreadable.
+2. The error is the reading less the 1.000 V target.
+3. Most of the untrimmed error comes from I_P, which also scales the LSB, so the whole error is put down to I_P. The nominal LSB of 1.714 mV is multiplied by 1 + error / 0.26 V, where 0.26 V is the change of VBG for a unit change of ln(I_P).
+4. The code is the error divided by that step, negated and rounded to the nearest integer.
+5. An exact code more than half a step beyond -16 or 15 is refused, because the trim cannot reach it. A code within half a step of either end is clipped to the end.
+
+The code is loaded as a 5-bit two's complement word on trim[4:0] (bit 0 is trim0), so code 0 is the nominal ladder, -16 is 10000 and 15 is 01111. A larger code raises vbg. The largest step between adjacent codes is 0.179 % at every corner, including the carry from -1 to 0, where four ladder switches close and one opens. The ladder switch gates move over a few microseconds to avoid disturbing vbg, and the trim bench holds each code for 20 us before it reads vbg.
+
+.. figure:: trim_codes.png
+
+   vbg at 27 C against trim code, extracted core, typical corner, from ``signoff sim signoff/hemcurve.toml trim --corner typical`` (``make datasheet``). The reading at code 0 is 0.999988 V, the procedure returns code 0, and the 32 codes run from 0.97253 to 1.02566 V, an LSB of 1.714 mV.
+
+Test-access register
+--------------------
+
+hemcurve_tap is a 7-bit shift register and a 7-bit output register on vdd_logic. Its outputs drive trim[4:0] and sel[1:0] through level shifters in hemcurve_trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - use
+   * - clk
+     - input
+     - test clock, up to 10 MHz
+   * - rst_n
+     - input
+     - asynchronous reset, active low, clears both registers
+   * - sdi
+     - input
+     - serial data, MSB first
+   * - load
+     - input
+     - low to shift, high to copy the shift register to the outputs
+   * - sdo
+     - output
+     - MSB of the shift register, for chaining and read-back
+   * - trim[4:0]
+     - output
+     - trim code
+   * - sel[1:0]
+     - output
+     - test mux select
+
+The word is {sel[1:0], trim[4:0]}, shifted in MSB first. With load low, every rising edge of clk shifts sdi into the shift register. With load high, the next rising edge copies the shift register to the output register, so the analog side never sees a partial code. Reset clears both registers, which is code 0 with the mux off. rst_n must be held low while vdd_logic ramps. A power-on clear on the vdda side holds all seven level-shifter outputs low until vdd_logic passes about 0.9 V, so the analog side sees code 0 and the mux off before the logic supply is up.
+
+Test mode
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - sel[1:0]
+     - test pin
+   * - 00
+     - isolated
+   * - 01
+     - vbg through the transmission-gate mux
+   * - 10
+     - vptat, the top of the delta-VBE stack
+   * - 11
+     - a switched copy of I_P into an on-chip rppd load to vss, about 0.5 V and PTAT
+
+The tester must load the pin with at least 1 GOhm and at most 30 pF. Into that load the reading of vbg lies within 0.5 mV of the unloaded output, and selecting vptat or IPTAT moves vbg by under 0.5 mV once settled. Every select change shares charge between the tester capacitance and vbg, which holds only 1 pF. Over the select sequence of the mux bench vbg swings by up to 549 mV from its settled value and is back within 1 mV in at most 67.8 us, so vbg must be read, and the output used, no sooner than 80 us after a change. A larger tester capacitance must not be used, because vbg then recovers too slowly. With 100 pF, vbg is still 93.4 mV off 100 us after vptat is selected.
+
+Start-up
+--------
+
+The start-up block pulls the mirror gates low and injects current into the output branch until base2 rises, then draws no current. From a 10 us vdda ramp vbg is within 1 % of its final value 50 us after the ramp at every corner, and no npn sees more than 1.5 V collector-emitter on the way.
+
+While the supply ramps, the start-up block and the mirrors charge their gates and the vdda current peaks well above its settled value. On the extracted core the current exceeds 20 uA between 4.4 and 8.4 us into the ramp at typical and between 5.4 and 9.7 us at slow_cold, with peaks of 92.1 and 101.3 uA. The settled current is 10.4 uA at typical and 7.5 uA at slow_cold. Faster ramps draw more. The hemcurve design review (Review of the first landing) gives 480 uA on a 100 ns ramp at ss, 3.6 V and -40 C, on the schematic of the first landing, and that case has not been rerun on the present core.
+
+.. figure:: startup.png
+
+   vbg and the vdda current over the 10 us vdda ramp (dashed line at its end), extracted core, from ``signoff sim signoff/hemcurve.toml startup --corner typical,slow_cold`` (``make datasheet``).
+
+Supply rejection
+----------------
+
+.. figure:: supply_rejection.png
+
+   Supply rejection of vbg, vdda to vbg, from an AC run around the settled operating point at code 0, extracted core, from ``signoff sim signoff/hemcurve.toml psrr --corner typical`` (``make datasheet``).
+
+The rejection falls by about 20 dB a decade from 10 Hz to its minimum near 300 kHz. The output is unbuffered, with 1 pF of cap_cmim on vbg, so the rejection is under 45 dB above about 10 kHz, and supply ripple there must be filtered where the application needs it.
+
+Noise
+-----
+
+The noise figures come from ngspice's .noise analysis around the operating point of a settled power-up, at code 0 with the test pin isolated and the 0.1 pF gate load on vbg. ngspice has no periodic noise analysis and its devices are silent in transient, so .noise is the only source. The PDK's poly resistors do make noise in .noise. Before the main run the noise bench checks one rppd and one rhigh against their thermal noise 4kTR, and they give 1.000 and 1.002 of it.
+
+The densities and the two rms bands are listed under Characteristics. The rms figures are ngspice's own integrals of each band. The shares below are the band integrals of each device's output spectrum, which add up to the total within 1 %. Devices of the extracted core are named after the schematic devices that they were extracted from, matched by model and nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - role
+     - share, 0.1 to 10 Hz
+     - share, 10 Hz to 100 kHz
+   * - xcore.xmp5
+     - core mirror main, Q2 side
+     - 33.3 %
+     - 16.9 %
+   * - xstack.xmnrp
+     - stack sink reference, I_P
+     - 16.7 %
+     - 15.1 %
+   * - xcore.xmp7
+     - core mirror main, Q1 side
+     - 14.0 %
+     - 7.4 %
+   * - xstack.xmpr
+     - feed of the sink reference
+     - 12.5 %
+     - 7.2 %
+   * - xstack.xmpa1
+     - feed of the first pair
+     - 9.5 %
+     - 5.4 %
+   * - xstack.xmpp
+     - pedestal feed
+     - 6.2 %
+     - under 5 %
+   * - xcore.xr2a to xr2d
+     - R2, four rppd segments
+     - under 1.4 %
+     - 20.1 %
+   * - xcore.xq1
+     - Q1, 16 units
+     - under 1.4 %
+     - 7.0 %
+   * - xcore.xq2
+     - Q2, 128 units
+     - under 1.4 %
+     - 5.0 %
+
+Below a few hundred Hz the flicker noise of the PMOS mirror mains and of the stack's sink reference dominates. Above it the floor, 300 to 400 nV/rtHz, comes mostly from the thermal noise of R2, the core mirror mains and the core pair.
+
+.. figure:: noise_density.png
+
+   Output noise density of vbg from .noise at code 0, extracted core, from ``signoff sim analysis/datasheet.toml noise --corner typical`` (``make datasheet``).
+
+Drift
+-----
+
+.. figure:: vbg_temperature.png
+
+   vbg from -40 to 125 C after one trim at 27 C with the trim procedure, extracted core, at the three sign-off corners, from ``signoff sim signoff/hemcurve.toml drift --corner typical,slow_cold,fast_hot`` (``make datasheet``). The procedure returns codes 0, -4 and 4, and the boxes are 0.811, 1.991 and 2.586 mV.
+
+Model
+-----
+
+The Verilog-A model of the reference, compiled with OpenVAF, takes its parameters from block runs at each corner and gives the trim yield over many samples, labelled as the model's. It is not in the sign-off runs yet, so both of its rows are pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - conditions
+     - limit
+     - value
+     - source
+     - run
+   * - model against transistors, vbg from -40 to 125 C
+     - each corner
+     - at most 1 mV
+     - pending
+     - model
+     - pending
+   * - model trim yield
+     - each corner
+     - at least 99.73 %
+     - pending
+     - model
+     - pending
+
+Runs
+----
+
+``make datasheet`` runs the following into build/datasheet and then draws the plots of this page with analysis/datasheet.py, which also prints the figures it reads from the waveforms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - command
+   * - drift
+     - ``signoff sim signoff/hemcurve.toml drift --corner typical,slow_cold,fast_hot --samples 0``
+   * - startup
+     - ``signoff sim signoff/hemcurve.toml startup --corner typical,slow_cold --samples 0``
+   * - psrr, trim
+     - ``signoff sim signoff/hemcurve.toml psrr trim --corner typical --samples 0``
+   * - line
+     - ``signoff sim signoff/hemcurve.toml psrr --corner typical --at vdd=2.7,3.6``
+   * - noise
+     - ``signoff sim analysis/datasheet.toml noise --corner typical``
+   * - tester
+     - ``signoff sim analysis/datasheet.toml tester --corner typical``
