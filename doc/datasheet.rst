@@ -3,6 +3,8 @@ hemcurve datasheet
 
 hemcurve is a curvature-compensated 1.000 V bandgap reference for IHP SG13G2. It runs from a 2.7 to 3.6 V analog supply on sg13_hv MOS, npn13G2, rppd, rhigh and cap_cmim, and it has no amplifier. Folded self-biased cascode mirrors clamp a 1:8 npn pair (Q1 of 16 units, Q2 of 128 units with R2 in its emitter), which sets the PTAT current I_P = NF VT ln 8 / R2. I_P flows through a 5-bit rppd trim ladder, R3 and R4 into a stack of three delta-VBE pairs, whose ratio of I_P to the nearly flat ICTAT current I_C = VBE(Q13)/R7 moves with temperature, so their VT ln term cancels the curvature of VBE. The output divider R5/R6 across Q3 takes a small fraction of one VBE off the common base.
 
+::
+
     VBG = VBE(Q1) + (2 R_PT + R8)/R2 * NF VT ln 8 + sum over the three pairs of NF VT ln(8 I_A / I_B) - k VBE(Q3)
     R_PT = R_trim(code) + R3 + R4,   k = R5 / (R5 + R6)
 
