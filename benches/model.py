@@ -1,6 +1,6 @@
 import numpy as np
 
-from hemcurve import blocks, model, simulate, trim
+from hemcurve import blocks, devices, model, simulate, trim
 from hemcurve.design import CODE_MAX
 
 # model and transistors must agree where the fit has not looked, so the second code is the
@@ -66,7 +66,7 @@ def main():
     reading = float(sweep["vbg"][np.argmin(np.abs(sweep["temperature"] - blocks.TRIM_TEMPERATURE))])
     code = trim.trim_code(reading)
     second = code if code != 0 else CODE_MAX
-    sweeps = {0: sweep, second: blocks.circuit_sweep(corner, f"circuit_code{second}", second)}
+    sweeps = {0: sweep, second: blocks.circuit_sweep(corner, "circuit_second_code", second)}
 
     # nominal model against the transistors
     curves = model.run_nominal(corner, card, list(sweeps), GRID)
@@ -76,7 +76,8 @@ def main():
     worst = max(np.max(np.abs(difference)) for difference in differences.values())
 
     # trim yield over the model's samples
-    samples = model.draw_samples(sigma)
+    unit_areas = {kind: w * l for kind, (_, w, l, _) in blocks.MOS_UNITS.items()}
+    samples = model.draw_samples(sigma, model.mirror_areas(devices.read_cells()), unit_areas)
     result = model.trim_yield(corner, card, samples, GRID)
 
     for name, value in errors.items():
@@ -84,10 +85,10 @@ def main():
     for name in ("npn", "pmos", "nmos"):
         print(f"sigma_{name} = {sigma[name]:.4g}")
     print(f"vbg_untrimmed_v = {reading:.6f}")
-    print(f"codes_compared: 0 and {second}")
-    for key, difference in differences.items():
-        print(f"error_code{key}_cold_mv = {abs(difference[0]) * 1e3:.4f}".replace("code-", "code_minus"))
-        print(f"error_code{key}_mv = {np.max(np.abs(difference)) * 1e3:.4f}".replace("code-", "code_minus"))
+    print(f"second_code = {second}")
+    for label, difference in zip(("code0", "second_code"), differences.values()):
+        print(f"error_{label}_cold_mv = {abs(difference[0]) * 1e3:.4f}")
+        print(f"error_{label}_mv = {np.max(np.abs(difference)) * 1e3:.4f}")
     print(f"error_mv = {worst * 1e3:.4f}")
     print(f"model_untrimmed_sigma_mv = {result['untrimmed_sigma'] * 1e3:.4f}")
     print(f"model_out_of_reach_pct = {result['out_of_reach_pct']:.4f}")

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -20,14 +21,40 @@ RATIOS = ("feed1", "feed2", "feed3", "pedestal", "sink1p", "sink2p", "sink3p", "
           "sink_e3", "feed13")
 GMID = {"p": "feed1", "n": "sink1p", "pc": "reference_c", "nc": "sink1c"}
 
-# mirror devices: fingers and the unit whose sigma they take
+# mirror devices of the model: cell, instance and kind; each takes the kit's sigma of its kind's unit
+# scaled by the square root of the unit's area over its own
 MIRRORS = {
-    "mp5": (4, "pmos"), "mp7": (4, "pmos"), "feed1": (2, "pmos"), "feed2": (2, "pmos"), "feed3": (2, "pmos"),
-    "pedestal": (2, "pmos"), "mpr": (4, "pmos"), "mnrp": (8, "nmos"), "sink1p": (7, "nmos"), "sink2p": (7, "nmos"),
-    "sink3p": (19, "nmos"), "mp12": (2, "pmos"), "mpq": (4, "pmos"), "mnrc": (8, "nmos"), "sink1c": (1, "nmos"),
-    "sink2c": (1, "nmos"), "sink3c": (1, "nmos"), "mpo": (1, "pmos"), "mnro": (2, "nmos"), "mnso": (8, "nmos"),
-    "mp11": (1, "pmos"),
+    "mp5": ("hemcurve_core", "xmp5", "pmos"), "mp7": ("hemcurve_core", "xmp7", "pmos"),
+    "feed1": ("hemcurve_stack", "xmpa1", "pmos"), "feed2": ("hemcurve_stack", "xmpa2", "pmos"),
+    "feed3": ("hemcurve_stack", "xmpa3", "pmos"), "pedestal": ("hemcurve_stack", "xmpp", "pmos"),
+    "mpr": ("hemcurve_stack", "xmpr", "pmos"), "mnrp": ("hemcurve_stack", "xmnrp", "nmos"),
+    "sink1p": ("hemcurve_stack", "xmns1p", "nmos"), "sink2p": ("hemcurve_stack", "xmns2p", "nmos"),
+    "sink3p": ("hemcurve_stack", "xmns3p", "nmos"), "mp12": ("hemcurve_ictat", "xmp12", "pmos"),
+    "mpq": ("hemcurve_stack", "xmpq", "pmos"), "mnrc": ("hemcurve_stack", "xmnrc", "nmos"),
+    "sink1c": ("hemcurve_stack", "xmns1c", "nmos"), "sink2c": ("hemcurve_stack", "xmns2c", "nmos"),
+    "sink3c": ("hemcurve_stack", "xmns3c", "nmos"), "mpo": ("hemcurve_output", "xmpo", "pmos"),
+    "mnro": ("hemcurve_output", "xmnro", "nmos"), "mnso": ("hemcurve_output", "xmnso", "nmos"),
+    "mp11": ("hemcurve_ictat", "xmp11", "pmos"),
 }
+_SIZE = re.compile(r"\b([wl])=([0-9.]+)u\b")
+
+
+def mirror_areas(subcircuits):
+    """Gate area of each mirror device in um2, from the cells' netlists."""
+    areas = {}
+    for device, (cell, instance, _) in MIRRORS.items():
+        if cell not in subcircuits:
+            raise ModelError(f"no cell {cell} for {device}")
+        element = next((item for item in subcircuits[cell].elements if item.name == instance), None)
+        if element is None:
+            raise ModelError(f"{cell} has no {instance}")
+        sizes = dict(_SIZE.findall(element.parameters))
+        if set(sizes) != {"w", "l"}:
+            raise ModelError(f"{cell} {instance} gives no w and l in um: {element.parameters!r}")
+        areas[device] = float(sizes["w"]) * float(sizes["l"])
+    return areas
+
+
 # npn groups and their unit counts
 GROUPS = {"q1": 16, "q2": 128, "dense1": 2, "dense2": 2, "dense3": 2, "sparse1": 16, "sparse2": 16, "sparse3": 16,
           "q3": 2, "q13": 2}
@@ -203,11 +230,11 @@ def card(parameters, name="hemcurve_card"):
                                                        sorted(parameters.items()))
 
 
-def draw_samples(sigma, count=SAMPLES, seed=SAMPLE_SEED):
+def draw_samples(sigma, areas, unit_areas, count=SAMPLES, seed=SAMPLE_SEED):
     """Instance parameters of mismatch samples: unit npn areas, mirror threshold offsets, resistor errors.
 
-    sigma holds the kit's sigma of one unit npn's area, of one pmos and one nmos finger's threshold,
-    and of each resistor piece and ladder unit, from the model's own sample run."""
+    sigma holds the kit's sigma of one unit npn's area, of the threshold of one pmos and one nmos unit
+    (of gate area unit_areas), and of each resistor piece and ladder unit, from the model's own sample run."""
     for key in ("npn", "pmos", "nmos", "segment", *(piece for piece, _ in RESISTOR_PIECES.values())):
         if key not in sigma or not np.isfinite(sigma[key]) or sigma[key] < 0:
             raise ModelError(f"no usable sigma for {key}")
@@ -215,8 +242,11 @@ def draw_samples(sigma, count=SAMPLES, seed=SAMPLE_SEED):
     samples = {}
     for group, units in GROUPS.items():
         samples[f"area_{group}"] = generator.normal(1.0, sigma["npn"], (count, units)).mean(axis=1)
-    for device, (fingers, kind) in MIRRORS.items():
-        samples[f"vt_{device}"] = generator.normal(0.0, sigma[kind] / math.sqrt(fingers), count)
+    for device, (_, _, kind) in MIRRORS.items():
+        if not areas.get(device, 0) > 0:
+            raise ModelError(f"no gate area for {device}")
+        samples[f"vt_{device}"] = generator.normal(0.0, sigma[kind] * math.sqrt(unit_areas[kind] / areas[device]),
+                                                   count)
     for resistor, (piece, pieces) in RESISTOR_PIECES.items():
         samples[f"error_{resistor}"] = generator.normal(0.0, sigma[piece] / math.sqrt(pieces), count)
     for bit, units in enumerate(SEGMENT_UNITS):

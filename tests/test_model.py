@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from hemcurve import blocks, model
+from hemcurve import blocks, devices, model
 
 CELSIUS = np.arange(-40, 126, 5.0)
 CURRENTS = np.array([5e-9, 20e-9, 100e-9, 500e-9])
@@ -146,15 +146,30 @@ SIGMA = {"npn": 0.1, "pmos": 0.00047, "nmos": 0.00055, "segment": 0.0045, "r2": 
          "r8": 0.0005, "r5": 0.0017, "r6": 0.0003, "r7": 0.0017}
 
 
+UNIT_AREAS = {"pmos": 96.0, "nmos": 160.0}
+
+
+def test_mirror_areas_come_from_the_cells():
+    areas = model.mirror_areas(devices.read_cells())
+    assert set(areas) == set(model.MIRRORS)
+    assert areas["mp5"] == 32 * 12
+    with pytest.raises(model.ModelError, match="no cell"):
+        model.mirror_areas({})
+
+
 def test_samples_are_fixed_by_their_seed_and_carry_the_sigmas():
-    first = model.draw_samples(SIGMA, count=4000)
-    second = model.draw_samples(SIGMA, count=4000)
+    areas = {device: 4 * 96.0 if kind == "pmos" else 19 * 160.0 for device, (_, _, kind) in model.MIRRORS.items()}
+    first = model.draw_samples(SIGMA, areas, UNIT_AREAS, count=4000)
+    second = model.draw_samples(SIGMA, areas, UNIT_AREAS, count=4000)
     assert all(np.array_equal(first[key], second[key]) for key in first)
     assert math.isclose(np.std(first["area_q2"]), 0.1 / math.sqrt(128), rel_tol=0.05)
     assert math.isclose(np.std(first["vt_sink3p"]), 0.00055 / math.sqrt(19), rel_tol=0.05)
+    assert math.isclose(np.std(first["vt_mp5"]), 0.00047 / 2, rel_tol=0.05)
     assert math.isclose(np.std(first["error_segment4"]), 0.0045 / 4, rel_tol=0.05)
     with pytest.raises(model.ModelError, match="sigma for pmos"):
-        model.draw_samples({key: value for key, value in SIGMA.items() if key != "pmos"}, count=10)
+        model.draw_samples({key: value for key, value in SIGMA.items() if key != "pmos"}, areas, UNIT_AREAS, count=10)
+    with pytest.raises(model.ModelError, match="no gate area"):
+        model.draw_samples(SIGMA, {}, UNIT_AREAS, count=10)
 
 
 def test_judge_counts_residual_drift_and_reach():
