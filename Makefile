@@ -80,13 +80,14 @@ mismatch-breakdown:
 # datasheet runs and plots, outside CI
 DATASHEET_RUNS := build/datasheet
 
-datasheet-runs: tap layout
+datasheet-runs: tap model layout
 	$(SIGNOFF) sim $(CONFIG) drift --corner typical,slow_cold,fast_hot --samples 0 -j 2 --out $(DATASHEET_RUNS)/drift
 	$(SIGNOFF) sim $(CONFIG) startup --corner typical,slow_cold --samples 0 -j 2 --out $(DATASHEET_RUNS)/startup
 	$(SIGNOFF) sim $(CONFIG) psrr trim --corner typical --samples 0 -j 2 --out $(DATASHEET_RUNS)/typical
 	$(SIGNOFF) sim $(CONFIG) psrr --corner typical --at vdd=2.7,3.6 -j 2 --out $(DATASHEET_RUNS)/line
 	$(SIGNOFF) sim analysis/datasheet.toml noise --corner typical --out $(DATASHEET_RUNS)/noise
 	$(SIGNOFF) sim analysis/datasheet.toml tester --corner typical --out $(DATASHEET_RUNS)/tester
+	$(SIGNOFF) sim $(CONFIG) model --corner typical,slow_cold,fast_hot --samples 0 -j 2 --out $(DATASHEET_RUNS)/model
 
 datasheet: datasheet-runs
 	PYTHONPATH=. python3 analysis/datasheet.py $(DATASHEET_RUNS)

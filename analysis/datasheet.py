@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 from matplotlib.figure import Figure
 
-from hemcurve import simulate
+from hemcurve import blocks, simulate
 from hemcurve.design import CODE_MAX, CODE_MIN
 from hemcurve.reading import ReadingError, WrdataError, parse_log, read_log, read_wrdata
 
@@ -172,6 +172,24 @@ def main(runs):
     print(f"trim typical: reading {reading:.6f} V, code {found['trim_code']:+.0f}, codes {vbg[0]:.5f} to "
           f"{vbg[-1]:.5f} V, lsb {found['lsb_mv']:.4f} mV")
     save(fig, "trim_codes.png", "VBG against trim code at 27 C")
+
+    fig, axes = figure()
+    for corner in CORNERS:
+        folder = run_folder(runs, "model", "model", corner)
+        found = printed(folder, ["second_code", "error_mv"])
+        _, curves = simulate.read_raw(folder / "model_nominal_sweep.raw")
+        temperature = curves[:, 0].real
+        for index, (name, label) in enumerate((("circuit_code0", "code 0"),
+                                                ("circuit_second_code", f"code {found['second_code']:+.0f}"))):
+            circuit = blocks.read_sweep(folder, name)
+            if circuit["temperature"].size != temperature.size:
+                raise DatasheetError(f"{folder}: the model and {name} are on different grids")
+            difference = (curves[:, 1 + index].real - circuit["vbg"]) * 1e3
+            axes.plot(temperature, difference, linestyle="-" if index == 0 else "--", label=f"{corner}, {label}")
+        print(f"model {corner}: largest difference {found['error_mv']:.4f} mV, second code {found['second_code']:+.0f}")
+    axes.set(xlabel="temperature (C)", ylabel="model less transistors (mV)", xlim=(-40, 125))
+    axes.legend(fontsize=7, ncol=2)
+    save(fig, "model_agreement.png", "Verilog-A model against the transistors")
 
 
 if __name__ == "__main__":

@@ -101,7 +101,7 @@ On the schematic of the first landing, supply ramps from 100 ns to 10 ms and bro
 Characteristics
 ---------------
 
-Every figure below comes from a simulation in ngspice 45 with the PDK's models. "Extracted core" means that hemcurve_core was simulated from its extracted layout (capacitance only) and the other five blocks from their schematic netlists. No figure comes from the Verilog-A model yet. The run named "CI" is the last clean-clone CI run at commit db0788f (``signoff run signoff/hemcurve.toml``, and ``signoff run signoff/hemcurve_core.toml`` for the core's own rows), whose figures are also in the README's Results table. The runs named "datasheet" are the ``signoff sim`` runs of ``make datasheet``, listed under Runs below. Mismatch rows take 30 fixed seeds at typical, drift over mismatch 10.
+Every figure below comes from a simulation in ngspice 45 with the PDK's models. "Extracted core" means that hemcurve_core was simulated from its extracted layout (capacitance only) and the other five blocks from their schematic netlists. Only the figures of the Model section come from the Verilog-A model. The run named "CI" is the last full sign-off run (``make test``: ``signoff run signoff/hemcurve.toml``, and ``signoff run signoff/hemcurve_core.toml`` for the core's own rows), whose figures are also in the README's Results table. The runs named "datasheet" are the ``signoff sim`` runs of ``make datasheet``, listed under Runs below. Mismatch rows take 30 fixed seeds at typical, drift over mismatch 10.
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +158,7 @@ Every figure below comes from a simulation in ngspice 45 with the PDK's models. 
    * - clamp-loop phase margin
      - each corner
      - at least 45 deg
-     - 77.4, 79.7, 72.5 deg
+     - 77.3, 79.6, 72.4 deg
      - extracted core
      - CI, loop
    * - ICTAT-loop phase margin
@@ -466,7 +466,7 @@ Drift
 Model
 -----
 
-The Verilog-A model of the reference, compiled with OpenVAF, takes its parameters from block runs at each corner and gives the trim yield over many samples, labelled as the model's. It is not in the sign-off runs yet, so both of its rows are pending.
+The Verilog-A model of the reference (model/hemcurve.va, compiled with OpenVAF) takes its parameters at each corner from block runs on the extracted core: a unit npn and each resistor over temperature, the ladder at every code, and the core's delta VBE and the mirror currents of the whole circuit over temperature. It is compared with the transistors from -40 to 125 C at code 0 and at a second code, and it gives the trim yield over 10,000 mismatch samples, each trimmed by the trim procedure from its own 27 C reading. The yield is the model's, not a transistor figure. The Verilog-A model page in doc/ gives its equation, parameters and fits.
 
 .. list-table::
    :header-rows: 1
@@ -474,21 +474,23 @@ The Verilog-A model of the reference, compiled with OpenVAF, takes its parameter
    * - figure
      - conditions
      - limit
-     - value
+     - value (typical, slow_cold, fast_hot)
      - source
      - run
    * - model against transistors, vbg from -40 to 125 C
-     - each corner
+     - each corner, code 0 and a second code
      - at most 1 mV
-     - pending
-     - model
-     - pending
-   * - model trim yield
-     - each corner
+     - 0.111, 0.107, 0.149 mV
+     - model and extracted core
+     - CI, model
+   * - model trim yield, within 0.25 % at 27 C and 30 ppm/C
+     - each corner, 10,000 samples
      - at least 99.73 %
-     - pending
+     - 100.00, 99.83, 98.32 %, unmet at fast_hot
      - model
-     - pending
+     - CI, model
+
+At fast_hot about 1.7 % of the model's samples drift more than 30 ppm/C after trim or fall outside the trim's reach. The mirrors' threshold offsets leave a slope after the trim, which adds to the corner's own slope (Design failures in doc/).
 
 Runs
 ----

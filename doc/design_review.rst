@@ -46,12 +46,12 @@ The plan in hemcurve architecture was reviewed before design work began. Finding
      - A planted fault with Q2 as 4 units, as first planned, moves VBG to 0.931 V, outside the trim reach. The trim procedure then fails and the drift bench exits with an error, which is not a catch.
      - blocks the fault runs
      - Faults are chosen to fail their rows by the figure. R7 drawn as rppd still trims and gives about 65 ppm/C, and an MSB segment at half its value fails trim_yield_pct.
-     - The R7 fault (``tests/faults/r7_rppd.patch``, E1) trims at every corner and fails drift by its figure: 51.5, 47.2 and 54.0 ppm/C at typical, slow_cold and fast_hot on the extracted core. The MSB fault waits for the model.
+     - The R7 fault (``tests/faults/r7_rppd.patch``, E1) trims at every corner and fails drift by its figure: 51.5, 47.2 and 54.0 ppm/C at typical, slow_cold and fast_hot on the extracted core. The MSB fault (``tests/faults/msb_half.patch``, rebuilt by cells/trim_netlist.py) lowers the untrimmed output by 8 LSB, and the model's trim yield falls to 95.06, 89.15 and 65.89 % (100.00, 99.83 and 98.32 % without it). The model still agrees with the faulty transistors within 0.155 mV, because it reads the ladder. signoff counts no catch while the yield row is open at fast_hot, so the fault is listed in signoff/pending.
    * - R8
      - The model as first planned used VT*ln 8 where the PDK gives NF*VT*ln 8 (NF about 1.018) and left the base current of Q2 out of R_PT. It would run 5.9 to 10.3 mV low from -40 to 125 C against a 1 mV row.
      - blocks model_agreement
      - NF is fitted from the core run and used on every VT*ln term. The base current of Q2, with beta(T), is added to the R_PT current.
-     - Pending, the model is not built yet.
+     - Model bench, from the core run at each corner: delta VBE of the core over VT ln 8 fitted as 1.0232 at 27 C, rising by 1.71e-4 a kelvin, at every corner. The unit npn's fit gives NF 1.0234 at 27 C with TNF 1.78e-4, which rises by 1.82e-4 a kelvin. The model agrees with the transistors within 0.111, 0.107 and 0.149 mV at typical, slow_cold and fast_hot on the extracted core (at most 1).
    * - R9
      - The CI time table summed to 38.5 CPU-minutes rather than about 25, and it left out several benches and the analog configuration of the core.
      - minor
@@ -81,7 +81,7 @@ The plan in hemcurve architecture was reviewed before design work began. Finding
 Review of the first landing and of the drawn-core plan
 ------------------------------------------------------
 
-The landed schematic circuit was reviewed with runs at seeds, corners and crossings that CI does not use (D1 to D6), and the plan for the drawn core was reviewed before it was drawn (E1 to E4). E3 concerns the model and is answered with it. Figures named "extracted" simulate hemcurve_core from its extracted layout and the other five cells from their schematics.
+The landed schematic circuit was reviewed with runs at seeds, corners and crossings that CI does not use (D1 to D6), and the plan for the drawn core was reviewed before it was drawn (E1 to E4). Figures named "extracted" simulate hemcurve_core from its extracted layout and the other five cells from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -132,8 +132,13 @@ The landed schematic circuit was reviewed with runs at seeds, corners and crossi
      - blocks saturation_margin on the extracted core
      - As D5. The ICTAT branch is its own cell, hemcurve_ictat, and the benches probe its nets there. One run at typical before and after the split printed the same figures in every bench (drift 2.5729 ppm/C, psrr 99.031 dB, phase margin 107.32 degrees, trim step 0.17852 %, VBG 0.99967 V).
      - Every bench at every corner on the extracted core.
+   * - E3
+     - The plan's equation was not the circuit: R_PT carries 2 I_P, the pedestal R8 adds about 198 mV, the stack's ratio is 32 I_P/(3 I_P + 2 I_C), and Q3 carries I_P less its divider's current, so a model that biased Q3 at a fixed share of I_P was 2.1 mV off at -40 C.
+     - blocks model_agreement and the model's trim yield
+     - The model (model/hemcurve.va) takes the circuit's equation. R_PT carries both emitter currents, the pedestal carries its feed and the first dense emitter, the stack is solved from the top with each mirror's ratio to I_P (or I_C) measured in the whole circuit over temperature, and Q3 is solved by bisection at the e3 sink less the divider current. The ladder's segments come from the whole circuit stepped through all 32 codes. Agreement is checked from -40 C, where Q3's current is smallest, at code 0 and at a second code.
+     - Model bench at every corner, extracted: the largest difference lies at -40 C, 0.111, 0.107 and 0.149 mV at typical, slow_cold and fast_hot, and 0.108, 0.107 and 0.148 mV at codes 15, -4 and 4. pytest fits known curves (tests/test_model.py).
    * - E4
      - The untrimmed output moves by about ±0.72 % at slow_cold and fast_hot, which 5 bits at steps under 0.2 % could not cover with 3 sigma of mismatch.
      - blocks model_trim_yield at the extreme corners
      - The corner shift comes from the HBT section (+0.70 % at hbt_wcs, -0.54 % at hbt_bcs, extracted), and the spread no longer grows at any corner section (untrimmed sigma 4.6 to 4.7 mV over 10 seeds at each of nine split corners). With the spread of D1 cut, the reach covers the shift plus 3 sigma at both extremes, with little to spare at fast_hot.
-     - Trim bench, extracted: untrimmed VBG 1.00698 V at slow_cold and 0.99351 V at fast_hot, reach margin 2.04 and 1.93 % without mismatch. The model's yield row waits for the model.
+     - Trim bench, extracted: untrimmed VBG 1.00698 V at slow_cold and 0.99351 V at fast_hot, reach margin 2.04 and 1.93 % without mismatch. The model's trim yield over 10,000 samples is 100.00, 99.83 and 98.32 % at typical, slow_cold and fast_hot, with 0.10 % of the samples out of reach at fast_hot and none elsewhere. The reach now holds, but at fast_hot drift after trim fails 1.6 % of the samples, so the row stays open there (Design failures in doc/).

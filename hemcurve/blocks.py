@@ -155,9 +155,14 @@ def circuit_sweep(corner, name, code):
                                 nodesets, {"control": control}, temperature=TRIM_TEMPERATURE)
     simulate.check_operating_point(simulate.values(log, ["vbg_op"])["vbg_op"], vbg_settled, 20e-6)
 
+    return read_sweep(corner.folder, name)
+
+
+def read_sweep(folder, name):
+    """The saved sweep of circuit_sweep from its two data files, on the block runs' 5 C grid."""
     columns = len(NODES) + 2 * len(DEVICES) + 1
-    hot = _table(corner.folder / f"{name}_hot.data", columns)
-    cold = _table(corner.folder / f"{name}_cold.data", columns)
+    hot = _table(folder / f"{name}_hot.data", columns)
+    cold = _table(folder / f"{name}_cold.data", columns)
     table = np.concatenate([cold[::-1], hot[1:]])
     _grid(table[:, 0], f"{name} sweep", np.arange(COLD, HOT + 1, 1))
     jump = np.max(np.abs(np.diff(table[:, 1])))

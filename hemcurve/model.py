@@ -278,14 +278,14 @@ def judge(reading, vbg_27, temperature, vbg, codes):
     return 100.0 * passed / len(reading), worst_residual, worst_drift
 
 
-def _deck(title, parameters, instances, grid, compiled=None):
+def _deck(name, parameters, instances, grid, compiled=None):
     compiled = COMPILED if compiled is None else compiled
-    lines = [title, ".control", f"pre_osdi {compiled}", ".endc", card(parameters)]
+    lines = [f"hemcurve model, {name}", ".control", f"pre_osdi {compiled}", ".endc", card(parameters)]
     for index, values in enumerate(instances):
         lines.append(f"n{index} v{index} 0 hemcurve_card " + " ".join(
             f"{key}={value}" if key == "code" else f"{key}={value:.9g}" for key, value in values.items()))
-    lines += [".control", "set num_threads=1", f"option temp={TRIM_CELSIUS}", "op", "write model_op.raw",
-              f"dc temp {grid[0]:g} {grid[-1]:g} {grid[1] - grid[0]:g}", "write model_sweep.raw", ".endc", ".end"]
+    lines += [".control", "set num_threads=1", f"option temp={TRIM_CELSIUS}", "op", f"write {name}_op.raw",
+              f"dc temp {grid[0]:g} {grid[-1]:g} {grid[1] - grid[0]:g}", f"write {name}_sweep.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -295,10 +295,10 @@ TRIM_CELSIUS = 27
 def _run(corner, name, parameters, instances, grid):
     from hemcurve import simulate
 
-    simulate.run(corner, name, _deck(f"hemcurve model, {name}", parameters, instances, grid))
+    simulate.run(corner, name, _deck(name, parameters, instances, grid))
     count = len(instances)
     tables = []
-    for raw in ("model_op.raw", "model_sweep.raw"):
+    for raw in (f"{name}_op.raw", f"{name}_sweep.raw"):
         names, table = simulate.read_raw(corner.folder / raw)
         index = {label.lower(): column for column, label in enumerate(names)}
         try:
@@ -307,7 +307,7 @@ def _run(corner, name, parameters, instances, grid):
             raise ModelError(f"{raw} has no {missing}") from None
         if not np.all(np.isfinite(tables[-1])):
             raise ModelError(f"{raw} holds a value that is not finite")
-    names, table = simulate.read_raw(corner.folder / "model_sweep.raw")
+    names, table = simulate.read_raw(corner.folder / f"{name}_sweep.raw")
     temperature = table[:, 0].real
     if temperature.size != len(grid) or np.max(np.abs(temperature - grid)) > 1e-6:
         raise ModelError(f"the model's sweep does not run over {grid[0]} to {grid[-1]} C")

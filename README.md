@@ -43,7 +43,7 @@ Every resistor in a ratio is rppd, so the ratios carry no resistor TC. The zero-
 
 ## Results
 
-Every figure below comes from the last clean-clone CI run (`make test`): `signoff run signoff/hemcurve.toml`, and `signoff run signoff/hemcurve_core.toml` for the two core rows. In the first configuration hemcurve_core is simulated from its extracted layout (capacitance only) and the other five cells from their schematic netlists, which the source column calls "extracted core". Mismatch rows take the 30 fixed seeds at typical, drift_mismatch 10. No figure is from the model, which is not built yet.
+Every figure below comes from the last full sign-off run (`make test`): `signoff run signoff/hemcurve.toml`, and `signoff run signoff/hemcurve_core.toml` for the two core rows. In the first configuration hemcurve_core is simulated from its extracted layout (capacitance only) and the other five cells from their schematic netlists, which the source column calls "extracted core". Mismatch rows take the 30 fixed seeds at typical, drift_mismatch 10. The model rows come from the Verilog-A model with parameters fitted to block runs on the extracted core at each corner, and the trim yield is the model's, over 10,000 samples.
 
 | row | limit | typical | slow_cold | fast_hot | source | status |
 |---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ Every figure below comes from the last clean-clone CI run (`make test`): `signof
 | DC supply rejection (dB) | at least 45 | 100.2 | 96.5 | 74.2 | extracted core | met |
 | start-up error from 50 us after the ramp (%) | at most 1 | 0 | 0 | 0 | extracted core | met |
 | largest npn VCE, ramp and settled (V) | at most 1.5 | 0.99 | 1.08 | 0.87 | extracted core | met |
-| clamp-loop phase margin (deg) | at least 45 | 77.4 | 79.7 | 72.5 | extracted core | met |
+| clamp-loop phase margin (deg) | at least 45 | 77.3 | 79.6 | 72.4 | extracted core | met |
 | saturation margin (mV) | at least 100 | 182.8 | 139.1 | 116.1 | extracted core | met |
 | residual after trim, 30 seeds (%) | at most 0.25 | 0.094 worst | | | extracted core | met |
 | trim reach margin, mean less 3 sigma (%) | at least 0 | 1.316 | | | extracted core | met |
@@ -69,16 +69,17 @@ Every figure below comes from the last clean-clone CI run (`make test`): `signof
 | VBG recovery after a select change (us) | at most 80 | 44.6 | 67.8 | 26.5 | extracted core | met |
 | core DRC errors, LVS | 0, match | 0, match | | | drawn core | met |
 | core delta VBE over VT ln 8 | 1.00 to 1.05 | 1.023 | 1.012 | 1.040 | extracted core alone | met |
-| model against transistors (mV) | at most 1 | | | | | not built, pending |
-| model trim yield (%) | at least 99.73 | | | | | not built, pending |
+| model against transistors, -40 to 125 C (mV) | at most 1 | 0.111 | 0.107 | 0.149 | model and extracted core | met |
+| model trim yield, 10,000 samples (%) | at least 99.73 | 100.00 | 99.83 | 98.32 | model | unmet at fast_hot, pending |
+| LU.b, farthest N+ from a substrate tie (um) | at most 20 | 14.30 | | | drawn core, own script | met |
+| wide-metal spacing violations | 0 | 0 | | | drawn core, own script | met |
 | register testbench, failed checks | 0 | 0 | | | RTL in Icarus | met |
 | register reset test, unknown outputs | 0 | 0 | | | RTL in Icarus | met |
 | register setup slack, slow and fast (ns) | at least 0 | 79.27 | | | routed register | met |
 | register hold slack, slow and fast (ns) | at least 0 | 0.196 | | | routed register | met |
 | router violations left | 0 | 0 | | | routed register | met |
-| LU.b and wide-metal spacing, own script | | | | | | not built, pending |
 
-The stretch rows are met at typical: drift 4.9 ppm/C (at most 12) and supply rejection 100.2 dB (at least 60). The supply current row is judged at typical; at fast_hot the start-up bench reads 14.76 uA. The planted faults are caught: R7 drawn as rppd fails drift (51.5, 47.2 and 54.0 ppm/C), an open Q2 emitter in the layout fails LVS, and a register whose chain also shifts during a load fails its testbench with 3 failed checks. The core's DRC runs the kit's rules without the density and antenna rules, which signoff does not run on this cell. The five register rows are not from that CI run but from `signoff sim signoff/hemcurve.toml logic` and `signoff sim signoff/hemcurve.toml flow`, and the register fault from `signoff run signoff/hemcurve.toml --only faults`. The flow times the routed register at its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a 10 MHz clock, 20 ns port delays and a 5 % derate. signoff/pending lists every part not built yet. The crossings of supply, temperature, passives and skewed processes are recorded on the Crossing corners page in doc/, the design studies outside CI on the Studies page.
+The stretch rows are met at typical: drift 4.9 ppm/C (at most 12) and supply rejection 100.2 dB (at least 60). The supply current row is judged at typical; at fast_hot the start-up bench reads 14.76 uA. The model's trim yield misses its project row at fast_hot, where the slope left after trim by the mirrors' threshold offsets adds to the corner's own slope of about +12 uV/C; the two changes tried are on the Design failures page in doc/, and the row stays in signoff/pending at 98.32 %. The model is on its own page in doc/. Three planted faults are caught: R7 drawn as rppd fails drift (51.5, 47.2 and 54.0 ppm/C), an open Q2 emitter in the layout fails LVS, and a register whose chain also shifts during a load fails its testbench with 3 failed checks. The fourth, an MSB segment at half its value, drives the model's trim yield to 95.06, 89.15 and 65.89 %, but signoff counts no catch while that row is open at fast_hot, so it stands in signoff/pending as well. The core's DRC runs the kit's rules without the density and antenna rules, which signoff does not run on this cell. The kit's LU.b rule counts uncontacted p+ rings as ties, so the project's own script, which counts contacted ties only, added four tie strips in the array's column gaps. The flow times the routed register at its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a 10 MHz clock, 20 ns port delays and a 5 % derate. signoff/pending lists every part not built yet. The crossings of supply, temperature, passives and skewed processes are recorded on the Crossing corners page in doc/, the design studies outside CI on the Studies page.
 
 The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.gds by layout/picture.py: the 16 by 16 npn array with Q1 in a symmetric ring inside two rings of dummies, the interdigitated PMOS mirrors above it, R1 and R2 beside it.
 
@@ -89,9 +90,11 @@ The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.
 | command | what it does |
 |---|---|
 | `make` | compiles the register for ngspice's d_cosim, simulates the whole circuit at typical with every bench and prints the results table |
+| `make model` | compiles model/hemcurve.va with OpenVAF into build/model/hemcurve.osdi, which the model bench loads |
+| `make rules` | measures LU.b and the wide-metal spacing on the drawn core with layout/rules.py |
 | `make logic` | the register's testbench and reset test in Icarus, printing the failed checks and unknown outputs |
 | `make flow` | the register through the kit's OpenROAD flow into build/flow, printing the worst setup and hold slack of the slow and fast corners and the router's leftover violations |
-| `make test` | what CI runs: pytest, the core's layout, `signoff run` on signoff/hemcurve_core.toml and signoff/hemcurve.toml, then prints `signoff/pending` |
+| `make test` | what CI runs: pytest, the model, the core's layout, `signoff run` on signoff/hemcurve_core.toml and signoff/hemcurve.toml, then prints `signoff/pending` |
 | `make layout` | draws hemcurve_core into build/layout/hemcurve_core.gds; `make layout-picture` renews doc/core_layout.png |
 | `make crossings` | startup, headroom, loop and system at the crossings of supply, temperature and passive corners, recorded on the Crossing corners page in doc/ (outside CI) |
 | `make datasheet` | the datasheet's runs into build/datasheet and its plots in doc/ (outside CI) |
@@ -99,21 +102,22 @@ The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.
 
 The project needs the sign-off command `signoff` (installed on this machine kind, see `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN at best.
 
-The simulator is ngspice 45 with the ihp-sg13g2 kit under $PDK_ROOT, and the register runs in Icarus Verilog through d_cosim. The register is placed and routed by the OpenROAD flow under $FLOW_HOME (Yosys with its slang front end, then OpenROAD). The Python measurement and trim code uses numpy, scipy and pytest, all served from PyPI (requirements.txt), so nothing stands in for a package the specification names.
+The simulator is ngspice 45 with the ihp-sg13g2 kit under $PDK_ROOT, and the register runs in Icarus Verilog through d_cosim. The Verilog-A model is compiled by OpenVAF. The register is placed and routed by the OpenROAD flow under $FLOW_HOME (Yosys with its slang front end, then OpenROAD). The Python measurement, trim and model-fitting code uses numpy, scipy and pytest, the rule script the klayout module and the datasheet's plots matplotlib, all served from PyPI (requirements.txt), so nothing stands in for a package the specification names.
 
 ## Files
 
 | path | contents |
 |---|---|
 | cells/ | one subcircuit a block: hemcurve_startup, hemcurve_core (the drawn cell), hemcurve_ictat, hemcurve_stack, hemcurve_output, hemcurve_trim (typed out by cells/trim_netlist.py) and the top hemcurve |
-| layout/ | core.py draws hemcurve_core from the kit's PCells, picture.py renders it to doc/core_layout.png |
+| layout/ | core.py draws hemcurve_core from the kit's PCells, picture.py renders it to doc/core_layout.png, rules.py measures LU.b and the wide-metal spacing |
+| model/hemcurve.va | Verilog-A model of the reference |
 | rtl/hemcurve_tap.sv | test-access register |
 | tb/ | the register's self-checking testbench and its reset test |
 | flow/ | the register's OpenROAD flow configuration, constraints and run script |
-| benches/ | command benches (drift, trim, psrr, loop, headroom, startup, mux, logic, model) and the ngspice decks of the system and core benches; noise and tester benches for the datasheet under analysis/ |
-| hemcurve/ | trim procedure, device list, margins, measurements, simulation runner |
+| benches/ | command benches (drift, trim, psrr, loop, headroom, startup, mux, model, logic) and the ngspice decks of the system and core benches; the noise and tester benches of the datasheet are under analysis/ |
+| hemcurve/ | trim procedure, device list, margins, measurements, simulation runner, the model's block runs and fits |
 | tests/ | pytest, with own inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | configurations of the whole circuit and of the drawn core, locked limits, pending list |
 | analysis/ | configurations and scripts of the design studies and the datasheet runs outside CI (mismatch breakdown, corner split, sweep methods, noise, tester load, plots) |
 | crossings/ | configuration with the crossing corners, and the script that writes their page |
-| doc/ | datasheet and its plots, design review, design failures, crossings, mismatch breakdown, studies, layout picture |
+| doc/ | datasheet and its plots, Verilog-A model, design review, design failures, crossings, mismatch breakdown, studies, layout picture |
