@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/hemcurve.toml
 CORNER ?= typical
 
-.PHONY: all tap model test results crossings clean logic flow layout layout-picture rules drift-mismatch drift-methods mismatch-breakdown trim-extremes corner-split datasheet datasheet-runs
+.PHONY: all tap model test results crossings clean logic flow layout layout-picture rules drift-mismatch drift-methods mismatch-breakdown model-breakdown trim-extremes corner-split datasheet datasheet-runs
 
 all: results
 
@@ -73,6 +73,10 @@ trim-extremes: tap layout
 corner-split: tap layout
 	$(SIGNOFF) sim analysis/hemcurve.toml drift --corner typical,slow_cold,fast_hot,mos_ss,res_wcs,hbt_wcs,vdd_low,mos_ff,res_bcs,hbt_bcs,vdd_high --samples 0 --out build/studies/corner-split
 	$(SIGNOFF) sim analysis/hemcurve.toml spread --corner typical,fast_hot,mos_ff,res_bcs,hbt_bcs,slow_cold,mos_ss,res_wcs,hbt_wcs --samples 10 --seed 2 --out build/studies/corner-spread
+
+model-breakdown: tap model layout
+	-$(SIGNOFF) sim $(CONFIG) model --corner fast_hot --samples 0 --out build/studies/model
+	PYTHONPATH=. python3 analysis/model_breakdown.py build/studies/model/spec/model/fast_hot 3000
 
 mismatch-breakdown:
 	PYTHONPATH=. python3 analysis/breakdown.py 30

@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 
 from hemcurve import blocks, devices, model, simulate, trim
@@ -77,7 +79,12 @@ def main():
 
     # trim yield over the model's samples
     unit_areas = {kind: w * l for kind, (_, w, l, _) in blocks.MOS_UNITS.items()}
-    samples = model.draw_samples(sigma, model.mirror_areas(devices.read_cells()), unit_areas)
+    areas = model.mirror_areas(devices.read_cells())
+    samples = model.draw_samples(sigma, areas, unit_areas)
+
+    # the card and sigmas as fitted, for the breakdown study outside CI
+    record = {"card": card, "sigma": sigma, "areas": areas, "unit_areas": unit_areas}
+    (corner.folder / "model_card.json").write_text(json.dumps(record, indent=1, default=float))
     result = model.trim_yield(corner, card, samples, GRID)
 
     for name, value in errors.items():

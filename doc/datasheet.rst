@@ -492,6 +492,10 @@ The Verilog-A model of the reference (model/hemcurve.va, compiled with OpenVAF) 
 
 At fast_hot about 1.7 % of the model's samples drift more than 30 ppm/C after trim or fall outside the trim's reach. The mirrors' threshold offsets leave a slope after the trim, which adds to the corner's own slope (Design failures in doc/).
 
+.. figure:: model_agreement.png
+
+   The model's vbg less the transistors' from -40 to 125 C, without mismatch, at code 0 and at the second code of each corner, model against the extracted core, from ``signoff sim signoff/hemcurve.toml model --corner typical,slow_cold,fast_hot`` (``make datasheet``).
+
 Runs
 ----
 
@@ -514,3 +518,5 @@ Runs
      - ``signoff sim analysis/datasheet.toml noise --corner typical``
    * - tester
      - ``signoff sim analysis/datasheet.toml tester --corner typical``
+   * - model
+     - ``signoff sim signoff/hemcurve.toml model --corner typical,slow_cold,fast_hot --samples 0``

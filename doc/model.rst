@@ -101,4 +101,8 @@ From the model bench in the last full sign-off run (``signoff run signoff/hemcur
      - 99.83
      - 98.32
 
+.. figure:: model_agreement.png
+
+   The model's vbg less the transistors' without mismatch, at code 0 and at the second code, from ``make datasheet``.
+
 The largest difference lies at -40 C at every corner, where Q3's current is smallest. The unit npn fit is worst at 5 nA and 125 C, below the currents that the circuit uses there. The model's untrimmed sigma of 6.1 mV compares with 5.38 mV from the transistors' 30 fixed seeds at typical, whose sigma is itself uncertain by about 13 %. The yield misses its row at fast_hot (Design failures in doc/).

@@ -292,7 +292,7 @@ def _deck(name, parameters, instances, grid, compiled=None):
 TRIM_CELSIUS = 27
 
 
-def _run(corner, name, parameters, instances, grid):
+def simulate_instances(corner, name, parameters, instances, grid):
     from hemcurve import simulate
 
     simulate.run(corner, name, _deck(name, parameters, instances, grid))
@@ -316,7 +316,7 @@ def _run(corner, name, parameters, instances, grid):
 
 def run_nominal(corner, parameters, codes, grid):
     """vbg of the model without mismatch over temperature at each code."""
-    _, curves = _run(corner, "model_nominal", parameters, [{"code": int(code)} for code in codes], grid)
+    _, curves = simulate_instances(corner, "model_nominal", parameters, [{"code": int(code)} for code in codes], grid)
     return curves
 
 
@@ -327,7 +327,7 @@ def trim_yield(corner, parameters, samples, grid):
     names = sorted(samples)
     count = len(samples[names[0]])
     instances = [{"code": 0, **{name: samples[name][index] for name in names}} for index in range(count)]
-    reading, _ = _run(corner, "model_samples_untrimmed", parameters, instances, grid)
+    reading, _ = simulate_instances(corner, "model_samples_untrimmed", parameters, instances, grid)
 
     codes = []
     for value in reading:
@@ -337,7 +337,7 @@ def trim_yield(corner, parameters, samples, grid):
             codes.append(None)
     for instance, code in zip(instances, codes):
         instance["code"] = 0 if code is None else code
-    vbg_27, vbg = _run(corner, "model_samples_trimmed", parameters, instances, grid)
+    vbg_27, vbg = simulate_instances(corner, "model_samples_trimmed", parameters, instances, grid)
     yield_pct, worst_residual, worst_drift = judge(reading, vbg_27, grid, vbg, codes)
     return {"yield_pct": yield_pct, "worst_residual_pct": worst_residual, "worst_drift_ppm": worst_drift,
             "untrimmed_sigma": float(np.std(reading, ddof=1)),

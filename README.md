@@ -99,6 +99,7 @@ The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.
 | `make crossings` | startup, headroom, loop and system at the crossings of supply, temperature and passive corners, recorded on the Crossing corners page in doc/ (outside CI) |
 | `make datasheet` | the datasheet's runs into build/datasheet and its plots in doc/ (outside CI) |
 | `make drift-mismatch`, `make trim-extremes`, `make corner-split`, `make drift-methods`, `make mismatch-breakdown` | the design studies recorded on the Studies and Mismatch breakdown pages in doc/ (outside CI) |
+| `make model-breakdown` | the model's trim yield at fast_hot with one group of its mismatch at a time, recorded on the Design failures page in doc/ (outside CI) |
 
 The project needs the sign-off command `signoff` (installed on this machine kind, see `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN at best.
 
