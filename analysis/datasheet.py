@@ -177,14 +177,17 @@ def main(runs):
     for corner in CORNERS:
         folder = run_folder(runs, "model", "model", corner)
         found = printed(folder, ["second_code", "error_mv"])
-        _, curves = simulate.read_raw(folder / "model_nominal_sweep.raw")
+        names, curves = simulate.read_raw(folder / "model_nominal_sweep.raw")
+        columns = {name.lower(): index for index, name in enumerate(names)}
+        if "v(v0)" not in columns or "v(v1)" not in columns:
+            raise DatasheetError(f"{folder}: the model's sweep holds no v(v0) and v(v1)")
         temperature = curves[:, 0].real
         for index, (name, label) in enumerate((("circuit_code0", "code 0"),
                                                 ("circuit_second_code", f"code {found['second_code']:+.0f}"))):
             circuit = blocks.read_sweep(folder, name)
             if circuit["temperature"].size != temperature.size:
                 raise DatasheetError(f"{folder}: the model and {name} are on different grids")
-            difference = (curves[:, 1 + index].real - circuit["vbg"]) * 1e3
+            difference = (curves[:, columns[f"v(v{index})"]].real - circuit["vbg"]) * 1e3
             axes.plot(temperature, difference, linestyle="-" if index == 0 else "--", label=f"{corner}, {label}")
         print(f"model {corner}: largest difference {found['error_mv']:.4f} mV, second code {found['second_code']:+.0f}")
     axes.set(xlabel="temperature (C)", ylabel="model less transistors (mV)", xlim=(-40, 125))
