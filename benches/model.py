@@ -5,15 +5,12 @@ import numpy as np
 from hemcurve import blocks, devices, model, simulate, trim
 from hemcurve.design import CODE_MAX
 
-# model and transistors must agree where the fit has not looked, so the second code is the
-# trimmed one, or the top code where the trim lands on code 0
 GRID = blocks.GRID
 
 
 def parameters(corner):
     """The model card from the block runs at this corner, with each fit's largest error."""
     units = blocks.units(corner)
-    kelvin = units["temperature"] + model.KELVIN
     collector = units["currents"] * units["beta"] / (1 + units["beta"])
     errors = {}
     card, errors["npn_mv"] = model.fit_npn(units["temperature"], collector, units["vbe"])
@@ -66,6 +63,9 @@ def main():
 
     card, errors, sweep, sigma = parameters(corner)
     reading = float(sweep["vbg"][np.argmin(np.abs(sweep["temperature"] - blocks.TRIM_TEMPERATURE))])
+
+    # the model must also agree at a code that no fit has seen: the trimmed one, or the top code
+    # where the trim lands on code 0
     code = trim.trim_code(reading)
     second = code if code != 0 else CODE_MAX
     sweeps = {0: sweep, second: blocks.circuit_sweep(corner, "circuit_second_code", second)}
