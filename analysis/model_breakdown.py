@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hemcurve import blocks, model, trim
+from hemcurve import blocks, model
 
 GROUPS = {
     "all": lambda key: True,
@@ -35,24 +35,6 @@ class Folder:
         self.folder = path
 
 
-def trimmed(corner, card, samples, count):
-    """Reading at code 0, the trim procedure, then the sweep at each sample's code."""
-    instances = [{"code": 0, **{key: samples[key][index] for key in samples}} for index in range(count)]
-    reading, _ = model.simulate_instances(corner, "breakdown_untrimmed", card, instances, blocks.GRID)
-    codes = []
-    for value in reading:
-        try:
-            codes.append(trim.trim_code(float(value)))
-        except trim.TrimRangeError:
-            codes.append(None)
-    for instance, code in zip(instances, codes):
-        instance["code"] = 0 if code is None else code
-    vbg_27, vbg = model.simulate_instances(corner, "breakdown_trimmed", card, instances, blocks.GRID)
-    slope = np.polyfit(blocks.GRID, vbg.T, 1)[0] * 1e6
-    yield_pct, _, _ = model.judge(reading, vbg_27, blocks.GRID, vbg, codes)
-    return reading, slope, yield_pct
-
-
 def main(run, count):
     run = Path(run)
     try:
@@ -68,16 +50,17 @@ def main(run, count):
     for name, keep in GROUPS.items():
         samples = {key: values if keep(key) else np.full(count, 1.0 if key.startswith("area_") else 0.0)
                    for key, values in full.items()}
-        reading, slope, yield_pct = trimmed(corner, record["card"], samples, count)
-        print(f"{name:12s} {np.std(reading, ddof=1) * 1e3:13.2f} mV {slope.mean():7.2f} uV/C {slope.std(ddof=1):7.2f} uV/C "
-              f"{yield_pct:6.2f} %")
+        result = model.trim_yield(corner, record["card"], samples, blocks.GRID)
+        slope = result["slope"] * 1e6
+        print(f"{name:12s} {result['untrimmed_sigma'] * 1e3:13.2f} mV {slope.mean():7.2f} uV/C "
+              f"{slope.std(ddof=1):7.2f} uV/C {result['yield_pct']:6.2f} %")
 
     print()
     for name, (groups, factor) in SCALED.items():
         samples = {key: values * factor if any(GROUPS[group](key) for group in groups) else values
                    for key, values in full.items()}
-        _, slope, yield_pct = trimmed(corner, record["card"], samples, count)
-        print(f"{name}: slope sigma {slope.std(ddof=1):.2f} uV/C, yield {yield_pct:.2f} %")
+        result = model.trim_yield(corner, record["card"], samples, blocks.GRID)
+        print(f"{name}: slope sigma {result['slope'].std(ddof=1) * 1e6:.2f} uV/C, yield {result['yield_pct']:.2f} %")
 
 
 if __name__ == "__main__":

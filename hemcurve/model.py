@@ -340,5 +340,5 @@ def trim_yield(corner, parameters, samples, grid):
     vbg_27, vbg = simulate_instances(corner, "model_samples_trimmed", parameters, instances, grid)
     yield_pct, worst_residual, worst_drift = judge(reading, vbg_27, grid, vbg, codes)
     return {"yield_pct": yield_pct, "worst_residual_pct": worst_residual, "worst_drift_ppm": worst_drift,
-            "untrimmed_sigma": float(np.std(reading, ddof=1)),
+            "untrimmed_sigma": float(np.std(reading, ddof=1)), "slope": np.polyfit(grid, vbg.T, 1)[0],
             "out_of_reach_pct": 100.0 * sum(code is None for code in codes) / count}
