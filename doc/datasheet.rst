@@ -34,7 +34,7 @@ Block diagram
 .. figure:: core_layout.png
    :width: 60 %
 
-   hemcurve_core as drawn by layout/core.py, rendered by ``make layout-picture``: the 16 by 16 npn array with Q1 in a symmetric ring inside two rings of dummies, the interdigitated PMOS mirrors above it, R1 and R2 beside it.
+   hemcurve_core as drawn by layout/core.py, rendered by ``make layout-picture``: the 16 by 16 npn array with Q1 in a symmetric ring inside two rings of dummies and contacted substrate ties in four of its column gaps, the interdigitated PMOS mirrors above it, R1 and R2 beside it.
 
 Ports
 -----

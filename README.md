@@ -81,7 +81,7 @@ Every figure below comes from the last full sign-off run (`make test`): `signoff
 
 The stretch rows are met at typical: drift 4.9 ppm/C (at most 12) and supply rejection 100.2 dB (at least 60). The supply current row is judged at typical; at fast_hot the start-up bench reads 14.76 uA. The model's trim yield misses its project row at fast_hot, where the slope left after trim by the mirrors' threshold offsets adds to the corner's own slope of about +12 uV/C; the two changes tried are on the Design failures page in doc/, and the row stays in signoff/pending at 98.32 %. The model is on its own page in doc/. Three planted faults are caught: R7 drawn as rppd fails drift (51.5, 47.2 and 54.0 ppm/C), an open Q2 emitter in the layout fails LVS, and a register whose chain also shifts during a load fails its testbench with 3 failed checks. The fourth, an MSB segment at half its value, drives the model's trim yield to 95.06, 89.15 and 65.89 %, but signoff counts no catch while that row is open at fast_hot, so it stands in signoff/pending as well. The core's DRC runs the kit's rules without the density and antenna rules, which signoff does not run on this cell. The kit's LU.b rule counts uncontacted p+ rings as ties, so the project's own script, which counts contacted ties only, added four tie strips in the array's column gaps. The flow times the routed register at its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a 10 MHz clock, 20 ns port delays and a 5 % derate. signoff/pending lists every part not built yet. The crossings of supply, temperature, passives and skewed processes are recorded on the Crossing corners page in doc/, the design studies outside CI on the Studies page.
 
-The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.gds by layout/picture.py: the 16 by 16 npn array with Q1 in a symmetric ring inside two rings of dummies, the interdigitated PMOS mirrors above it, R1 and R2 beside it.
+The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.gds by layout/picture.py: the 16 by 16 npn array with Q1 in a symmetric ring inside two rings of dummies and contacted substrate ties in four of its column gaps, the interdigitated PMOS mirrors above it, R1 and R2 beside it.
 
 ![hemcurve_core layout](doc/core_layout.png)
 
