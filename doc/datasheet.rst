@@ -101,7 +101,7 @@ On the schematic of the first landing, supply ramps from 100 ns to 10 ms and bro
 Characteristics
 ---------------
 
-Every figure below comes from a simulation in ngspice 45 with the PDK's models. "Extracted core" means that hemcurve_core was simulated from its extracted layout (capacitance only) and the other five blocks from their schematic netlists. Only the figures of the Model section come from the Verilog-A model. The run named "CI" is the last full sign-off run (``make test``: ``signoff run signoff/hemcurve.toml``, and ``signoff run signoff/hemcurve_core.toml`` for the core's own rows), whose figures are also in the README's Results table. The runs named "datasheet" are the ``signoff sim`` runs of ``make datasheet``, listed under Runs below. Mismatch rows take 30 fixed seeds at typical, drift over mismatch 10.
+Every figure below comes from a simulation in ngspice 45 with the PDK's models. "Extracted core" means that hemcurve_core was simulated from its extracted layout (capacitance only) and the other five blocks from their schematic netlists. Only the figures of the Model section come from the Verilog-A model. The run named "CI" is the last clean-clone CI run (``.ci/run``, which calls ``make test``: ``signoff run signoff/hemcurve.toml``, and ``signoff run signoff/hemcurve_core.toml`` for the core's own rows), whose figures are also in the README's Results table. The runs named "datasheet" are the ``signoff sim`` runs of ``make datasheet``, listed under Runs below. Mismatch rows take 30 fixed seeds at typical, drift over mismatch 10.
 
 .. list-table::
    :header-rows: 1

@@ -126,6 +126,6 @@ The power-up grid of the drift_methods bench at fast_hot ran past the runner's 2
 Model trim yield at fast_hot
 ----------------------------
 
-The model's trim yield at fast_hot is 98.32 % in the full sign-off run (``make test``), under the 99.73 % of its project row, with 99.83 % at slow_cold and 100 % at typical. The samples that fail drift more than 30 ppm/C after trim, and 0.1 % of them are out of the trim's reach. Turning on one group of the model's mismatch at a time (``make model-breakdown``, 3,000 samples at fast_hot) puts the spread of the slope after trim at 8.2 uV/C in all (yield 98.07 % on these samples), 6.8 of it from the mirror thresholds (core mirror 4.3, stack sinks 4.3, stack feeds 3.4) and 3.4 from the npn units, on a mean slope of +12.5 uV/C. A threshold offset in a mirror whose gm/id falls as 1/T gives a nearly constant error, which a PTAT trim turns into slope. In the same study, halving the sigma of the sinks and the stack feeds gives 99.50 %, dividing every mirror's sigma by the square root of 2 gives 99.67 %, and halving it, the drawn core's mirror included, gives 99.80 %.
+The model's trim yield at fast_hot is 98.32 % in the clean-clone CI run, under the 99.73 % of its project row, with 99.83 % at slow_cold and 100 % at typical. The samples that fail drift more than 30 ppm/C after trim, and 0.1 % of them are out of the trim's reach. Turning on one group of the model's mismatch at a time (``make model-breakdown``, 3,000 samples at fast_hot) puts the spread of the slope after trim at 8.2 uV/C in all (yield 98.07 % on these samples), 6.8 of it from the mirror thresholds (core mirror 4.3, stack sinks 4.3, stack feeds 3.4) and 3.4 from the npn units, on a mean slope of +12.5 uV/C. A threshold offset in a mirror whose gm/id falls as 1/T gives a nearly constant error, which a PTAT trim turns into slope. In the same study, halving the sigma of the sinks and the stack feeds gives 99.50 %, dividing every mirror's sigma by the square root of 2 gives 99.67 %, and halving it, the drawn core's mirror included, gives 99.80 %.
 
 Two changes were tried on the transistors. With the stack feeds and the stack sinks at four times their gate area (W and L both doubled), the whole circuit settled at a false state with vbg at 2.23 V at typical and MP7, MP44, MP9 and MP45 in triode. With the sinks alone at four times their area, the start-up failed: vbg was 127 % off 50 us after the ramp at typical, and a stack npn reached 2.4 V VCE during the ramp at fast_hot. The sink references and sinks then hold about 25 pF on np, which I_P charges in about 12 us, so the stack is fed before it is sunk. Neither change was kept. The row stays open at its best figure, and it needs mirrors of about four times the area, the core's included, with a start-up that charges them.

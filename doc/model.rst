@@ -58,7 +58,7 @@ Each sample is read at code 0 and 27 C, trimmed by the product's procedure (``he
 Results
 -------
 
-From the model bench in the last full sign-off run (``signoff run signoff/hemcurve.toml``), with the block runs on the extracted core. The second code is the one that the circuit's own reading trims to, or the top code where that is code 0, so the model is also compared at a code that no fit has seen.
+From the model bench in the last clean-clone CI run (``signoff run signoff/hemcurve.toml``), with the block runs on the extracted core. The second code is the one that the circuit's own reading trims to, or the top code where that is code 0, so the model is also compared at a code that no fit has seen.
 
 .. list-table::
    :header-rows: 1

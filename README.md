@@ -43,7 +43,7 @@ Every resistor in a ratio is rppd, so the ratios carry no resistor TC. The zero-
 
 ## Results
 
-Every figure below comes from the last full sign-off run (`make test`): `signoff run signoff/hemcurve.toml`, and `signoff run signoff/hemcurve_core.toml` for the two core rows. In the first configuration hemcurve_core is simulated from its extracted layout (capacitance only) and the other five cells from their schematic netlists, which the source column calls "extracted core". Mismatch rows take the 30 fixed seeds at typical, drift_mismatch 10. The model rows come from the Verilog-A model with parameters fitted to block runs on the extracted core at each corner, and the trim yield is the model's, over 10,000 samples.
+Every figure below comes from the last clean-clone CI run (`.ci/run`, which calls `make test`): `signoff run signoff/hemcurve.toml`, and `signoff run signoff/hemcurve_core.toml` for the two core rows. In the first configuration hemcurve_core is simulated from its extracted layout (capacitance only) and the other five cells from their schematic netlists, which the source column calls "extracted core". Mismatch rows take the 30 fixed seeds at typical, drift_mismatch 10. The model rows come from the Verilog-A model with parameters fitted to block runs on the extracted core at each corner, and the trim yield is the model's, over 10,000 samples.
 
 | row | limit | typical | slow_cold | fast_hot | source | status |
 |---|---|---|---|---|---|---|
