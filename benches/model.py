@@ -33,10 +33,10 @@ def parameters(corner):
 
     # currents of the circuit, on the block runs' temperature grid
     ip = (sweep["e2r"] - sweep["emit2"]) / resistance["r2"]
-    fitted_beta = _beta(card, ip / 128, sweep["temperature"])
+    fitted_beta = model.unit_beta(card, ip / 128, sweep["temperature"])
     ic2 = ip * fitted_beta / (1 + fitted_beta)
     ic13 = sweep["feed13_ids"]
-    ic = sweep["nb"] / resistance["r7"] + ic13 / _beta(card, ic13 / 2, sweep["temperature"])
+    ic = sweep["nb"] / resistance["r7"] + ic13 / model.unit_beta(card, ic13 / 2, sweep["temperature"])
     for name in model.RATIOS:
         reference = ic if name.endswith("c") else ic2
         found, errors[name] = model.fit_share(sweep["temperature"], sweep[f"{name}_ids"] / reference, name)
@@ -46,13 +46,6 @@ def parameters(corner):
                                                        sweep[f"{device}_ids"], kind)
         card.update(found)
     return card, errors, sweep, blocks.sigma(corner)
-
-
-def _beta(card, collector, celsius):
-    x = np.log(collector / 100e-9)
-    y = model.NOMINAL_K / (np.asarray(celsius) + model.KELVIN) - 1
-    return np.exp(card["beta_0"] + card["beta_current"] * x + card["beta_current2"] * x * x
-                  + card["beta_temperature"] * y + card["beta_cross"] * x * y)
 
 
 def main():

@@ -3,7 +3,7 @@ import re
 import numpy as np
 
 from hemcurve import simulate
-from hemcurve.reading import read_wrdata
+from hemcurve.reading import WrdataError, read_wrdata
 
 COLD, HOT, STEP = -40, 125, 5
 GRID = np.arange(COLD, HOT + 1, STEP)
@@ -91,7 +91,7 @@ def units_deck(corner):
     vectors = [f"v(bu{index})" for index in range(len(UNIT_CURRENTS))]
     vectors += [f"i(vcu{index})" for index in range(len(UNIT_CURRENTS))]
     vectors += [f"i(v{name})" for name in RESISTORS]
-    lines += [".control", f"dc temp {COLD} {HOT} {STEP}", "set wr_singlescale", "set numdgt=12",
+    lines += [".control", f"dc temp {COLD} {HOT} {STEP}", "set numdgt=12",
               f"wrdata units.data {' '.join(vectors)}", ".endc"]
     text = (f"hemcurve model, unit npn and resistors over temperature\n.include {corner.header}\n"
             ".option method=gear reltol=1e-6\n" + "\n".join(lines) + "\n.end\n")
@@ -114,24 +114,15 @@ def units(corner):
 
 
 def _table(path, columns):
-    """A wrdata table written with wr_singlescale: one scale column, then the vectors."""
+    """A wrdata file as one table: the shared scale, then each vector."""
     try:
-        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise BlockError(f"cannot read {path}: {error}") from None
-    if not rows:
-        raise BlockError(f"{path} is empty")
-    if rows[0] and not re.match(r"[-+0-9.]", rows[0][0]):
-        rows = rows[1:]
-    try:
-        table = np.array([[float(value) for value in row] for row in rows])
-    except ValueError:
-        raise BlockError(f"{path} holds a garbled value") from None
-    if table.ndim != 2 or table.shape[1] != columns:
-        raise BlockError(f"{path} has {table.shape[-1] if table.ndim == 2 else 'ragged'} columns, expected {columns}")
-    if not np.all(np.isfinite(table)):
-        raise BlockError(f"{path} holds a value that is not finite")
-    return table
+        pairs = read_wrdata(path, vectors=columns - 1)
+    except WrdataError as error:
+        raise BlockError(str(error)) from None
+    scale = pairs[0][0]
+    if any(not np.array_equal(x, scale) for x, _ in pairs):
+        raise BlockError(f"{path}: the vectors do not share one scale")
+    return np.column_stack([scale] + [y for _, y in pairs])
 
 
 def _grid(temperature, name, grid=GRID):
@@ -148,7 +139,7 @@ def circuit_sweep(corner, name, code):
     vectors = " ".join([f"v({node})" for node in NODES.values()] + [probe(device, "ids") for device in DEVICES]
                        + [probe(device, "gm") for device in DEVICES])
     control = ["save all " + " ".join(probe(device, quantity) for device in DEVICES for quantity in ("ids", "gm")),
-               "set wr_singlescale", "set numdgt=12",
+               "set numdgt=12",
                f"dc temp {TRIM_TEMPERATURE} {HOT} 1", f"wrdata {name}_hot.data {vectors}",
                f"dc temp {TRIM_TEMPERATURE} {COLD} -1", f"wrdata {name}_cold.data {vectors}"]
     log = simulate.small_signal(corner, f"{name}_sweep", f"hemcurve model, whole circuit at code {code}", circuit,

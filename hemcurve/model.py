@@ -114,6 +114,14 @@ def fit_npn(celsius, collector, vbe):
     return dict(zip(names, fit.x)), float(np.max(np.abs(fit.fun)))
 
 
+def unit_beta(parameters, collector, celsius):
+    """beta of one unit npn at a collector current, as the model computes it."""
+    x = np.log(np.asarray(collector, dtype=float) / 100e-9)
+    y = NOMINAL_K / (np.asarray(celsius, dtype=float) + KELVIN) - 1
+    return np.exp(parameters["beta_0"] + parameters["beta_current"] * x + parameters["beta_current2"] * x * x
+                  + parameters["beta_temperature"] * y + parameters["beta_cross"] * x * y)
+
+
 def fit_beta(celsius, collector, beta):
     """ln beta = b0 + b1 x + b2 x^2 + b3 y + b4 x y, x = ln(ic / 100 nA), y = 300.15 K / t - 1."""
     celsius, collector, beta = (np.asarray(array, dtype=float) for array in (celsius, collector, beta))
@@ -124,9 +132,9 @@ def fit_beta(celsius, collector, beta):
     y = np.broadcast_to((NOMINAL_K / (celsius[:, None] + KELVIN) - 1), x.shape)
     matrix = np.column_stack([np.ones(x.size), x.ravel(), x.ravel() ** 2, y.ravel(), (x * y).ravel()])
     values = np.linalg.lstsq(matrix, np.log(beta).ravel(), rcond=None)[0]
-    error = float(np.max(np.abs(np.exp(matrix @ values) / beta.ravel() - 1)))
-    names = ("beta_0", "beta_current", "beta_current2", "beta_temperature", "beta_cross")
-    return dict(zip(names, values)), error
+    found = dict(zip(("beta_0", "beta_current", "beta_current2", "beta_temperature", "beta_cross"), values))
+    error = float(np.max(np.abs(unit_beta(found, collector, celsius[:, None]) / beta - 1)))
+    return found, error
 
 
 def fit_polynomial(celsius, values, degree, name):

@@ -196,20 +196,25 @@ def test_judge_counts_residual_drift_and_reach():
 
 # block runs
 def test_a_missing_or_garbled_block_run_fails(tmp_path):
-    with pytest.raises(blocks.BlockError, match="cannot read"):
+    with pytest.raises(blocks.BlockError, match="not found"):
         blocks._table(tmp_path / "units.data", 3)
     (tmp_path / "empty.data").write_text("")
-    with pytest.raises(blocks.BlockError, match="empty"):
+    with pytest.raises(blocks.BlockError, match="no data"):
         blocks._table(tmp_path / "empty.data", 3)
-    (tmp_path / "garbled.data").write_text("-40 0.6 1e-7\n-35 0.5x 1e-7\n")
-    with pytest.raises(blocks.BlockError, match="garbled"):
+    (tmp_path / "garbled.data").write_text("-40 0.6 -40 1e-7\n-35 0.5x -35 1e-7\n")
+    with pytest.raises(blocks.BlockError, match="unreadable"):
         blocks._table(tmp_path / "garbled.data", 3)
     (tmp_path / "short.data").write_text("-40 0.6\n-35 0.5\n")
-    with pytest.raises(blocks.BlockError, match="columns"):
+    with pytest.raises(blocks.BlockError, match="expected 2"):
         blocks._table(tmp_path / "short.data", 3)
-    (tmp_path / "nan.data").write_text("-40 0.6 nan\n")
-    with pytest.raises(blocks.BlockError, match="not finite"):
+    (tmp_path / "nan.data").write_text("-40 0.6 -40 nan\n")
+    with pytest.raises(blocks.BlockError, match="unreadable"):
         blocks._table(tmp_path / "nan.data", 3)
+    (tmp_path / "scales.data").write_text("-40 0.6 -35 1e-7\n")
+    with pytest.raises(blocks.BlockError, match="one scale"):
+        blocks._table(tmp_path / "scales.data", 3)
+    (tmp_path / "good.data").write_text("-40 0.6 -40 1e-7\n-35 0.5 -35 2e-7\n")
+    assert blocks._table(tmp_path / "good.data", 3).tolist() == [[-40, 0.6, 1e-7], [-35, 0.5, 2e-7]]
 
 
 def test_a_block_run_off_its_grid_fails():
