@@ -56,7 +56,7 @@ The plan in hemcurve architecture was reviewed before design work began. Finding
      - The CI time table summed to 38.5 CPU-minutes rather than about 25, and it left out several benches and the analog configuration of the core.
      - minor
      - Corrected to about 41 CPU-minutes, under 20 minutes of wall time on 8 cores (hemcurve architecture, CI time).
-     - The last clean-clone CI run of the drawn core's landing (pytest, both sign-off configurations with the R7 and Q2 faults) took 127.9 CPU-minutes and 19.9 minutes of wall time on 8 otherwise idle cores. With the model, its MSB fault, the register's bench, flow and fault and the rule script, the clean-clone run took 168.6 CPU-minutes of user time and 31.9 minutes of wall time on 8 cores, of which the spec group took 20 minutes and the faults 11 (the MSB fault reruns the model bench at three corners, one after another). On 2 cores that is about 85 minutes, against the aim of about 30. The 30 trim samples (about 100 s each) and the 10 drift samples (about 250 s each, twelve power-ups) take about half of it, and the model bench about 5 CPU-minutes a corner, mostly its two sweeps of the whole circuit. The dc walk cut the drift bench's sweep at the three corners, and it agrees with a fresh power-up within 0.44, 0.45 and 0.47 uV at every 5 C point of typical, slow_cold and fast_hot (Studies page in doc/), but a mismatch sample still needs its power-ups, and the operating point from nodesets alone takes longer than one power-up.
+     - The last clean-clone CI run of the drawn core's landing (pytest, both sign-off configurations with the R7 and Q2 faults) took 127.9 CPU-minutes and 19.9 minutes of wall time on 8 otherwise idle cores. With the model, its MSB fault, the register's bench, flow and fault and the rule script, the last clean-clone run took 160.9 CPU-minutes of user time and 29.2 minutes of wall time on 8 cores, of which the spec group took 19 minutes and the faults 10 (the MSB fault reruns the model bench at three corners, one after another). On 2 cores that is about 80 minutes, against the aim of about 30. The 30 trim samples (about 100 s each) and the 10 drift samples (about 250 s each, twelve power-ups) take about half of it, and the model bench about 5 CPU-minutes a corner, mostly its two sweeps of the whole circuit. The dc walk cut the drift bench's sweep at the three corners, and it agrees with a fresh power-up within 0.44, 0.45 and 0.47 uV at every 5 C point of typical, slow_cold and fast_hot (Studies page in doc/), but a mismatch sample still needs its power-ups, and the operating point from nodesets alone takes longer than one power-up.
    * - C1
      - The crossings vary supply and temperature against the transistor corners only. Resistor corners against transistor corners and the skewed processes sf and fs are never run.
      - costs margin

@@ -128,4 +128,29 @@ Model trim yield at fast_hot
 
 The model's trim yield at fast_hot is 98.32 % in the clean-clone CI run, under the 99.73 % of its project row, with 99.83 % at slow_cold and 100 % at typical. The samples that fail drift more than 30 ppm/C after trim, and 0.1 % of them are out of the trim's reach. Turning on one group of the model's mismatch at a time (``make model-breakdown``, 3,000 samples at fast_hot) puts the spread of the slope after trim at 8.2 uV/C in all (yield 98.07 % on these samples), 6.8 of it from the mirror thresholds (core mirror 4.3, stack sinks 4.3, stack feeds 3.4) and 3.4 from the npn units, on a mean slope of +12.5 uV/C. A threshold offset in a mirror whose gm/id falls as 1/T gives a nearly constant error, which a PTAT trim turns into slope. In the same study, halving the sigma of the sinks and the stack feeds gives 99.50 %, dividing every mirror's sigma by the square root of 2 gives 99.67 %, and halving it, the drawn core's mirror included, gives 99.80 %.
 
-Two changes were tried on the transistors. With the stack feeds and the stack sinks at four times their gate area (W and L both doubled), the whole circuit settled at a false state with vbg at 2.23 V at typical and MP7, MP44, MP9 and MP45 in triode. With the sinks alone at four times their area, the start-up failed: vbg was 127 % off 50 us after the ramp at typical, and a stack npn reached 2.4 V VCE during the ramp at fast_hot. The sink references and sinks then hold about 25 pF on np, which I_P charges in about 12 us, so the stack is fed before it is sunk. Neither change was kept. The row stays open at its best figure, and it needs mirrors of about four times the area, the core's included, with a start-up that charges them.
+Two changes were tried on the transistors, each with ``signoff sim`` of the startup and headroom benches at typical, slow_cold and fast_hot on the extracted core. With the stack feeds and the stack sinks at four times their gate area (W and L both doubled), the whole circuit settled at a false state with vbg at 2.23 V at typical and MP7, MP44, MP9 and MP45 in triode. With the sinks alone at four times their area, the start-up failed: vbg was 127 % off 50 us after the ramp at typical, and a stack npn reached 2.4 V VCE during the ramp at fast_hot. The sink references and sinks then hold about 25 pF on np, which I_P charges in about 12 us, so the stack is fed before it is sunk. Neither change was kept. The row stays open at its best figure, and it needs mirrors of about four times the area, the core's included, with a start-up that charges them.
+
+Unit npn with a fixed emission coefficient
+------------------------------------------
+
+The first fit of a unit npn's VBE took IS, EG, XTI and one NF, and missed the kit's npn13G2 by up to 1.46 mV between 5 nA and 500 nA from -40 to 125 C (typical, model bench's unit run). The slope of VBE against ln IC grows faster than VT, because the kit's VBIC card has an emission coefficient that rises with temperature (TNF). The fit now takes NF(T) = NF (1 + TNF (T - 300.15 K)) with the kit's IS form (EA, XIS), and the largest error is 0.43 mV, at 5 nA and 125 C, below the currents that the circuit uses there.
+
+Mirror ratios at 125 C
+----------------------
+
+With each mirror ratio fitted as a cubic in temperature, the model ran 0.50 mV low at 125 C at typical against the transistors, and at most 0.19 mV at lower temperatures. Every PMOS copy's ratio to Q2's collector current rises by the same 0.8 % from 110 to 125 C, so the term is a leakage into the reference (the collector junctions of Q2's units) rather than in the copies. Each ratio now has a leakage term that grows e-fold every 12 K up to 125 C, which cuts the fit error of the ratios from 0.21 % to under 0.002 % and the model's largest difference at typical to 0.11 mV.
+
+Ladder segments and switches
+----------------------------
+
+The first ladder fit took a resistance for each segment and for each switch, ten values from the 32 codes, and returned a segment of 3060 ohm where 850 ohm was drawn (pytest, a ladder of known values). Only the sum of the switch resistances and the difference between a segment and its switch are set by the codes, so the fit now takes the ladder with every segment shorted and what each segment adds.
+
+LU.b on the drawn core
+----------------------
+
+The project's rule script, which counts contacted p+ ties only, measured 59.0 um from the collector contact of an npn in the array's middle rows to the nearest tie, against 20 um, while the kit's DRC deck passed the core because it counts the uncontacted pSD ring of each npn as a tie. Four contacted ptap strips, 0.48 um wide, now run down the array's column gaps at x = plus and minus 14.4 and 43.2 um, tied to vss at the top and bottom lines. The farthest N+ point is now 14.3 um from a tie, and DRC, LVS and the core's delta VBE row still pass.
+
+Register floorplan and hold buffers
+-----------------------------------
+
+A core narrower than the platform's TopMetal power straps stopped the flow with PDN-0185, so the register's core is 72 um by 56.7 um. A hold slack margin of 0.3 ns added 22 hold buffers to a register of 45 cells; at 0.1 ns none are added and the hold slack at the fast corner is 0.196 ns.
