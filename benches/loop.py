@@ -4,16 +4,18 @@ import numpy as np
 
 from hemcurve import measure, simulate
 
-# the six blocks as in the top level, with a series source between each loop's gain node and its follower gate
+# the seven blocks as in the top level, with a series source between each loop's gain node and its follower gate
 BLOCKS = """xcore vdda 0 pbias pcasc base2 emit2 c1a fgate hemcurve_core
 xictat vdda 0 pbias pcasc pbias_c pcasc_c g13 igate hemcurve_ictat
 xstack vdda 0 pbias pcasc pbias_c pcasc_c base2 vptat hemcurve_stack
 xoutput vdda 0 pbias pcasc base2 ptap vptat vbg kick hemcurve_output
 xstartup vdda 0 pbias pbias_c base2 kick hemcurve_startup
 xtrim vdda 0 vdd_logic trim0 trim1 trim2 trim3 trim4 sel0 sel1 pbias pcasc emit2 ptap vptat vbg test hemcurve_trim
+xbuffer vdda 0 pbias pcasc vbg vref hemcurve_buffer
 vbreak fgate c1a dc 0 ac 1
 vbreakic igate g13 dc 0 ac 1
 cload vbg 0 0.1p
+cvref vref 0 50p
 rtester test 0 1g
 ctester test 0 30p"""
 

@@ -12,10 +12,12 @@ vlogic vdd_logic 0 pwl(0 0 100u 0 110u {vdd_logic})
 
 .include tap_cosim.inc
 
-xdut vdda 0 vdd_logic tap_trim0 tap_trim1 tap_trim2 tap_trim3 tap_trim4 tap_sel0 tap_sel1 vbg test hemcurve
+xdut vdda 0 vdd_logic tap_trim0 tap_trim1 tap_trim2 tap_trim3 tap_trim4 tap_sel0 tap_sel1 vbg vref test hemcurve
 
-* next stage and tester
+* next stages, vref at full load, and tester
 cload vbg 0 0.1p
+cvref vref 0 50p
+rvref vref 0 60k
 rtester test 0 1g
 ctester test 0 30p
 
@@ -25,6 +27,7 @@ tran 50n 300u
 * reading at the test pin
 meas tran vbg_v find v(test) at=300u
 meas tran vbg_pin_side_v find v(vbg) at=300u
+meas tran vref_v find v(vref) at=300u
 
 * every shifter output held low from the end of the vdda ramp until vdd_logic is up
 meas tran vdda_settled find v(vdda) at=20u

@@ -7,7 +7,7 @@ from hemcurve import simulate
 ROOT = Path(__file__).resolve().parent.parent
 CELL_FOLDER = ROOT / "cells"
 TOP_CELL = "hemcurve"
-CELLS = ("hemcurve_startup", "hemcurve_core", "hemcurve_ictat", "hemcurve_stack", "hemcurve_output", "hemcurve_trim")
+CELLS = ("hemcurve_startup", "hemcurve_core", "hemcurve_ictat", "hemcurve_stack", "hemcurve_output", "hemcurve_trim", "hemcurve_buffer")
 MOS_MODEL = r"sg13_(lv|hv)_[np]mos"
 NPN_MODEL = r"npn13g2[lv]?"
 
@@ -32,6 +32,13 @@ SATURATED = {
         "xmns1p", "xmns1c", "xmns2p", "xmns2c", "xmns3p", "xmns3c",
     ),
     "hemcurve_output": ("xmpo", "xmpco", "xmnro", "xmnso"),
+    "hemcurve_buffer": (
+        "xmpt1", "xmpct1", "xmpt2", "xmpct2", "xmi1", "xmi2",
+        "xmns1a", "xmns1b", "xmns2a", "xmns2b", "xmnc1", "xmnc2",
+        "xmpl1", "xmpcl1", "xmpl2", "xmpcl2",
+        "xmpo", "xmnoa", "xmnob", "xmnoc",
+        "xmpb", "xmpcb", "xmncb", "xmnb",
+    ),
 }
 
 # mos left out, each pattern with its reason
@@ -51,6 +58,9 @@ EXEMPT = {
         (r"x(vbg|vptat|iptat)_(nand_[pn][ab]|on_[pn])", "select decode"),
         (r"x(vbg|vptat|iptat)_pass_[pn]", "test mux pass devices"),
         (r"xcopy_(main|cascode|gate_[np]|off)", "iptat copy, off unless the mux selects it"),
+    ),
+    "hemcurve_buffer": (
+        (r"xm(ph|nh|phi|nhi|pu|nd)", "start-up hold, off or in triode once the sinks are up"),
     ),
 }
 

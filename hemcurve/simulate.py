@@ -157,8 +157,8 @@ def supplies(corner, ramp=10e-6):
             f"vlogic vdd_logic 0 pwl(0 0 {ramp:g} {corner.vdd_logic:g})")
 
 
-DUT = ("xdut vdda 0 vdd_logic trim0 trim1 trim2 trim3 trim4 sel0 sel1 vbg test hemcurve\n"
-       "cload vbg 0 0.1p\nrtester test 0 1g\nctester test 0 30p")
+DUT = ("xdut vdda 0 vdd_logic trim0 trim1 trim2 trim3 trim4 sel0 sel1 vbg vref test hemcurve\n"
+       "cload vbg 0 0.1p\ncvref vref 0 50p\nrtester test 0 1g\nctester test 0 30p")
 
 
 def settled(corner, name, circuit, settle=60e-6, temperature=None):

@@ -1,0 +1,70 @@
+* hemcurve_buffer
+
+.subckt hemcurve_buffer vdda vss pbias pcasc vbg vref
+
+* divider, 0.6 vbg from five equal units
+xrda vbg da vss rppd w=0.5u l=1540u b=0 ; unit, 0.8 mohm, two above the tap
+xrdb da tap vss rppd w=0.5u l=1540u b=0 ; unit
+xrdc tap db vss rppd w=0.5u l=1540u b=0 ; unit, three below the tap
+xrdd db dc vss rppd w=0.5u l=1540u b=0 ; unit
+xrde dc vss vss rppd w=0.5u l=1540u b=0 ; unit
+xctap tap vss cap_cmim w=58u l=58u ; 5 pf against the tap's 0.96 mohm, pole near 33 khz
+
+* tail, two quarter-i_p units
+xmpt1 xt1 pbias vdda vdda sg13_hv_pmos w=8u l=12u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; core unit, a quarter of i_p
+xmpct1 tail pcasc xt1 vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; core cascode unit
+xmpt2 xt2 pbias vdda vdda sg13_hv_pmos w=8u l=12u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; core unit
+xmpct2 tail pcasc xt2 vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; core cascode unit
+
+* input pair, vref on the left
+xmi1 fold1 vref tail tail sg13_hv_pmos w=20u l=10u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; large area for offset, weak inversion
+xmi2 fold2 tap tail tail sg13_hv_pmos w=20u l=10u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; same as mi1
+
+* folding sinks, half the tail plus one load each
+xmns1a fold1 nbias vss vss sg13_hv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; nmos unit, long for offset
+xmns1b fold1 nbias vss vss sg13_hv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; nmos unit
+xmns2a fold2 nbias vss vss sg13_hv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; nmos unit
+xmns2b fold2 nbias vss vss sg13_hv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; nmos unit
+xmnc1 mirror ncasc fold1 vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; folding cascode
+xmnc2 out1 ncasc fold2 vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; folding cascode
+
+* cascode mirror load, gates on the left branch
+xmpl1 xl1 mirror vdda vdda sg13_hv_pmos w=8u l=24u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; long for offset, its drain held by pcasc
+xmpcl1 mirror pcasc xl1 vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; core cascode unit
+xmpl2 xl2 mirror vdda vdda sg13_hv_pmos w=8u l=24u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; same as mpl1
+xmpcl2 out1 pcasc xl2 vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; core cascode unit
+
+* output stage
+xmpo vref out1 vdda vdda sg13_hv_pmos w=40u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u ; sources the 10 ua load in weak to moderate inversion
+xmnoa vref nbias vss vss sg13_hv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; nmos unit, three make the 0.75 ua sink
+xmnob vref nbias vss vss sg13_hv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; nmos unit
+xmnoc vref nbias vss vss sg13_hv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; nmos unit
+
+* miller compensation
+xrz out1 zero vss rppd w=1u l=770u b=0 ; nulling resistor, 200 kohm, zero near the no-load output pole
+xcc zero vref cap_cmim w=100u l=100u ; 15 pf, 60 deg at 50 pf and no load
+xcup vdda out1 cap_cmim w=20u l=20u ; 0.6 pf, out1 follows vdda during a ramp
+
+* nmos bias, self-biased cascode from one quarter of i_p
+xmpb xb pbias vdda vdda sg13_hv_pmos w=8u l=12u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; core unit
+xmpcb ncasc pcasc xb vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; core cascode unit
+xrb ncasc nbias vss rhigh w=1u l=735u b=0 ; 1 mohm, 0.25 v across the sinks, falls as i_p rises
+xmncb nbias ncasc xnb vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same as the folding cascodes
+xmnb xnb nbias vss vss sg13_hv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; nmos unit
+
+* hold, output off and vref low until the sinks are up
+xmph hold pbias vdda vdda sg13_hv_pmos w=2u l=12u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about a sixteenth of i_p, strong during the kick
+xchold vdda hold cap_cmim w=12u l=12u ; 0.2 pf, hold follows vdda from the start of the ramp
+xmnh hold nbias vss vss sg13_hv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; nmos unit, wins once nbias is up
+xmphi release hold vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inverter
+xmnhi release hold vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inverter
+xmpe edge edge vdda vdda sg13_hv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; diode, holds out1 at the output's threshold, strong enough to follow a ramp
+xmpu out1 release edge vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; switch, diode side so that edge never floats
+xmnd vref hold vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; holds vref low against the kick
+
+* estimated wire loads
+xwtap tap vss cparasitic c=10f ; estimated wire load
+xwout1 out1 vss cparasitic c=10f ; estimated wire load
+xwvref vref vss cparasitic c=30f ; estimated wire load
+
+.ends hemcurve_buffer
