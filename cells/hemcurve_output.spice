@@ -9,7 +9,7 @@ xr4 r34 vptat vss rppd w=2u l=5u b=0 ; small, the ladder carries most of r_pt
 * vbe multiplier, vbg = base2 - k vbe3
 xq3a base2 base2 e3 vss npn13G2 Nx=1 selft=0 ; unit, two make q3
 xq3b base2 base2 e3 vss npn13G2 Nx=1 selft=0 ; unit, two make q3
-xr5 base2 vbg vss rppd w=1u l=117u b=0 ; k about 0.034, zero slope lands at 1.000 v
+xr5 base2 vbg vss rppd w=1u l=96u b=0 ; k about 0.028, zero slope of the loaded vbg at 1.000 v
 xr6 vbg e3 vss rppd w=1u l=3360u b=0 ; divider about 0.6 ua
 xcout vbg vss cap_cmim w=26u l=26u ; 1 pf on the unbuffered output
 
