@@ -1,10 +1,13 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/hemcurve.toml
 CORNER ?= typical
+BENCHES := system startup headroom psrr loop mux trim drift model
 
-.PHONY: all tap model test results crossings clean logic flow layout layout-picture rules drift-mismatch drift-methods mismatch-breakdown model-breakdown trim-extremes corner-split datasheet datasheet-runs
+.PHONY: all tap model test crossings clean logic flow layout layout-picture rules drift-mismatch drift-methods mismatch-breakdown model-breakdown trim-extremes corner-split datasheet datasheet-runs
 
-all: results
+# mismatch rows are left to make test, which runs their 30 trim and 10 drift samples
+all: tap model layout
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0
 
 tap: build/tap/hemcurve_tap_model.inc
 
@@ -27,9 +30,6 @@ logic:
 
 flow:
 	python3 flow/run.py
-
-results: tap model
-	PYTHONPATH=. python3 -m hemcurve.results $(CONFIG) $(CORNER)
 
 test: tap model layout
 	python3 -m pytest -q tests

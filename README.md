@@ -89,17 +89,19 @@ The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.
 
 | command | what it does |
 |---|---|
-| `make` | compiles the register for ngspice's d_cosim, simulates the whole circuit at typical with every bench and prints the results table |
+| `make` | builds the register for ngspice's d_cosim, the Verilog-A model and the core's layout, then runs `signoff sim` on signoff/hemcurve.toml with the system, startup, headroom, psrr, loop, mux, trim, drift and model benches at typical without mismatch samples (another corner with `make CORNER=slow_cold`), about 15 minutes on 3 cores (run of 2026-12-26) |
 | `make model` | compiles model/hemcurve.va with OpenVAF into build/model/hemcurve.osdi, which the model bench loads |
 | `make rules` | measures LU.b and the wide-metal spacing on the drawn core with layout/rules.py |
 | `make logic` | the register's testbench and reset test in Icarus, printing the failed checks and unknown outputs |
 | `make flow` | the register through the kit's OpenROAD flow into build/flow, printing the worst setup and hold slack of the slow and fast corners and the router's leftover violations |
-| `make test` | what CI runs: pytest, the model, the core's layout, `signoff run` on signoff/hemcurve_core.toml and signoff/hemcurve.toml, then prints `signoff/pending` |
+| `make test` | what CI runs after `make`: pytest, the model, the core's layout, `signoff run` on signoff/hemcurve_core.toml and signoff/hemcurve.toml, then prints `signoff/pending` |
 | `make layout` | draws hemcurve_core into build/layout/hemcurve_core.gds; `make layout-picture` renews doc/core_layout.png |
 | `make crossings` | startup, headroom, loop and system at the crossings of supply, temperature and passive corners, recorded on the Crossing corners page in doc/ (outside CI) |
 | `make datasheet` | the datasheet's runs into build/datasheet and its plots in doc/ (outside CI) |
 | `make drift-mismatch`, `make trim-extremes`, `make corner-split`, `make drift-methods`, `make mismatch-breakdown` | the design studies recorded on the Studies and Mismatch breakdown pages in doc/ (outside CI) |
 | `make model-breakdown` | the model's trim yield at fast_hot with one group of its mismatch at a time, recorded on the Design failures page in doc/ (outside CI) |
+
+`make` prints the figures of each bench, a line for each row it judges and the closing line of `signoff sim`, which is not a sign-off, and it fails when a row is missed or not measured. Every row is judged at that one corner, including the rows that the specification gives at slow_cold or fast_hot. The rules, logic and flow benches have no corner and are left to their own targets, and the mismatch rows to `make test`. `signoff sim` does not read signoff/pending, so a pending row of these benches fails `make` as well, as the buffered output's two vref rows do until hemcurve_buffer is built.
 
 The project needs the sign-off command `signoff` (installed on this machine kind, see `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN at best.
 
