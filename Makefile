@@ -1,11 +1,11 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/hemcurve.toml
 CORNER ?= typical
-BENCHES := system startup headroom psrr loop mux trim drift model
+BENCHES := system startup headroom psrr loop buffer mux trim drift
 
 .PHONY: all tap model test crossings clean logic flow layout layout-picture rules drift-mismatch drift-methods mismatch-breakdown model-breakdown trim-extremes corner-split datasheet datasheet-runs
 
-# mismatch rows are left to make test, which runs their 30 trim and 10 drift samples
+# the mismatch rows and the model bench, the longest at one corner, are left to make test
 all: tap model layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0
 

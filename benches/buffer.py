@@ -13,20 +13,13 @@ CAPACITANCES_PF = (10, 50)
 # below the dominant pole, which the miller capacitor puts under 1 mhz
 FIRST_STAGE_HZ = 1e-6
 
-# the top level with the buffer's amplifier input taken out to a port, driven from vref through a series source
-BLOCKS = f"""xcore vdda 0 pbias pcasc base2 emit2 clamp clamp hemcurve_core
-xictat vdda 0 pbias pcasc pbias_c pcasc_c ictat ictat hemcurve_ictat
-xstack vdda 0 pbias pcasc pbias_c pcasc_c base2 vptat hemcurve_stack
-xoutput vdda 0 pbias pcasc base2 ptap vptat vbg kick hemcurve_output
-xstartup vdda 0 pbias pbias_c base2 kick hemcurve_startup
-xtrim vdda 0 vdd_logic trim0 trim1 trim2 trim3 trim4 sel0 sel1 pbias pcasc emit2 ptap vptat vbg test hemcurve_trim
-xbuffer vdda 0 pbias pcasc vbg vref sense {OPEN_CELL}
+# bias and input of the buffer, taken from the settled whole circuit
+BIAS = {"pbias": "xdut.pbias", "pcasc": "xdut.pcasc", "vbg": "vbg"}
+
+BUFFER = f"""xbuffer vdda 0 pbias pcasc vbg vref sense {OPEN_CELL}
 vbreak sense vref dc 0 ac 1
-cload vbg 0 0.1p
 cvref vref 0 {CAPACITANCES_PF[-1]}p
-rload vref 0 1t
-rtester test 0 1g
-ctester test 0 30p"""
+rload vref 0 1t"""
 
 
 def open_cell(netlist):
@@ -66,15 +59,29 @@ def controls():
     return lines
 
 
+def settled_bias(nodesets):
+    """Sources that hold pbias, pcasc and vbg where the settled circuit left them, and nodesets of the buffer."""
+    voltages = dict(re.findall(r"^\.nodeset v\(([^)]+)\)=(\S+)$", nodesets, re.M))
+    missing = [node for node in (*BIAS.values(), "vref") if node not in voltages]
+    if missing:
+        raise simulate.SimulationError(f"the settled circuit holds no {', '.join(missing)}")
+    sources = [f"v{port} {port} 0 dc {voltages[node]}" for port, node in BIAS.items()]
+    inner = [f".nodeset v({node[len('xdut.'):]})={value}" for node, value in voltages.items()
+             if node.startswith("xdut.xbuffer.")]
+    return "\n".join(sources + inner + [f".nodeset v(vref)={voltages['vref']}"])
+
+
 def main():
     corner = simulate.Corner()
-    circuit = "\n".join([open_cell(corner.netlist.read_text()), simulate.CODE_ZERO, BLOCKS])
-    nodesets, vbg_settled = simulate.settled(corner, "buffer_settle", circuit)
-    log = simulate.small_signal(corner, "buffer_ac", "hemcurve vref buffer, loop broken at its input", circuit,
-                                nodesets, {"control": controls()})
+    nodesets, vbg_settled = simulate.settled(corner, "buffer_settle", simulate.CODE_ZERO + "\n" + simulate.DUT)
+
+    # the loop alone, so every operating point is the buffer's own
+    body = [f"vdda vdda 0 dc {corner.vdd:g}", open_cell(corner.netlist.read_text()), BUFFER, settled_bias(nodesets),
+            ".control", "op", *controls(), ".endc"]
+    log = simulate.run(corner, "buffer_ac", simulate.deck(corner, "hemcurve vref buffer, loop broken at its input",
+                                                          "\n".join(body)))
     first = [f"first_{part}_{load}" for load in LOADS_UA for part in ("db", "deg")]
-    found = simulate.values(log, ["vbg_op", "vref_no_load", "vref_full_load", *first])
-    simulate.check_operating_point(found["vbg_op"], vbg_settled)
+    found = simulate.values(log, ["vref_no_load", "vref_full_load", *first])
 
     for load in LOADS_UA:
         if abs(found[f"first_deg_{load}"]) > 5:
@@ -93,7 +100,7 @@ def main():
             print(f"unity_{name}_khz = {crossings[name] / 1e3:.3f}")
 
     worst = min(margins, key=margins.get)
-    print(f"vbg_op_v = {found['vbg_op']:.6f}")
+    print(f"vbg_op_v = {vbg_settled:.6f}")
     print(f"vref_op_v = {found['vref_no_load']:.6f}")
     print(f"worst load: {worst}")
     print(f"pm_deg = {margins[worst]:.2f}")

@@ -16,10 +16,10 @@ def deck_body(corner, design):
              f"meas tran vref_high max v(vref) from={SETTLED_FROM:g} to={END:g}",
              f"meas tran vref_low min v(vref) from={SETTLED_FROM:g} to={END:g}",
              f"meas tran vbg_ramp_end find v(vbg) at={RAMP:g}",
-             f"meas tran vsg_ramp_end find v(vdda,xdut.pbias) at={RAMP:g}",
-             f"meas tran vsg_final find v(vdda,xdut.pbias) at={END:g}",
+             f"meas tran pbias_ramp_end find v(xdut.pbias) at={RAMP:g}",
+             f"meas tran pbias_final find v(xdut.pbias) at={END:g}",
              f"meas tran idd_avg avg i(vdda) from={CURRENT_FROM:g} to={END:g}",
-             "print vbg_final vbg_high vbg_low vref_final vref_high vref_low vbg_ramp_end vsg_ramp_end vsg_final idd_avg"]
+             "print vbg_final vbg_high vbg_low vref_final vref_high vref_low vbg_ramp_end pbias_ramp_end pbias_final idd_avg"]
 
     # every npn, ramp and settled
     for npn in design.npn:
@@ -35,7 +35,7 @@ def main():
     log = simulate.run(corner, "startup", simulate.deck(corner, "hemcurve start-up from a 10 us supply ramp",
                                                         deck_body(corner, design)))
     names = ["vbg_final", "vbg_high", "vbg_low", "vref_final", "vref_high", "vref_low", "vbg_ramp_end",
-             "vsg_ramp_end", "vsg_final", "idd_avg", *(f"vce_{npn.name}_peak" for npn in design.npn)]
+             "pbias_ramp_end", "pbias_final", "idd_avg", *(f"vce_{npn.name}_peak" for npn in design.npn)]
     found = simulate.values(log, names)
 
     peaks = {npn.name: found[f"vce_{npn.name}_peak"] for npn in design.npn}
@@ -46,7 +46,7 @@ def main():
     print(f"vbg_final = {found['vbg_final']:.6f}")
     print(f"error_pct = {margins.settling_error_pct(found['vbg_final'], found['vbg_high'], found['vbg_low']):.5f}")
     print(f"vbg_ramp_end_v = {found['vbg_ramp_end']:.6f}")
-    print(f"vsg_ramp_end_mv = {(found['vsg_ramp_end'] - found['vsg_final']) * 1e3:.3f}")
+    print(f"pbias_ramp_end_mv = {(found['pbias_ramp_end'] - found['pbias_final']) * 1e3:.3f}")
     print(f"vref_final = {found['vref_final']:.6f}")
     print(f"vref_error_pct = {margins.settling_error_pct(found['vref_final'], found['vref_high'], found['vref_low']):.5f}")
     print(f"vce_max_v = {vce_max:.4f}")

@@ -6,8 +6,9 @@ from pathlib import Path
 
 CONFIG = "crossings/hemcurve.toml"
 LIMIT_FILES = ["signoff/hemcurve.limits.toml", "signoff/hemcurve.toml"]
-BENCHES = ["startup", "headroom", "loop", "system"]
-ROWS = ["startup", "npn_vce", "saturation_margin", "phase_margin", "ictat_phase_margin", "function_corners", "clear_ok"]
+BENCHES = ["startup", "headroom", "loop", "buffer", "system"]
+ROWS = ["startup", "npn_vce", "saturation_margin", "phase_margin", "ictat_phase_margin", "function_corners", "clear_ok",
+        "vref_startup", "buffer_phase_margin", "function_vref_corners"]
 OUT = "build/crossings"
 DOC = Path("doc/crossings.rst")
 FIGURE = re.compile(r"^(\w+)=(\S+)$")
@@ -16,7 +17,7 @@ INTRO = """\
 Crossing corners
 ================
 
-The three sign-off corners tie slow MOS to cold, low vdda and worst-case passives, and fast MOS to hot, high vdda and best-case passives. The crossing corners below combine the ranges of the specification in the ways those three leave out. The corners count as closed only after the start-up, headroom, loop and system benches have run once at every crossing. These runs are made outside CI, on the extracted netlist of the drawn core and the schematic netlists of the other five cells. This page is written by crossings/report.py, which ``make crossings`` runs.
+The three sign-off corners tie slow MOS to cold, low vdda and worst-case passives, and fast MOS to hot, high vdda and best-case passives. The crossing corners below combine the ranges of the specification in the ways those three leave out. The corners count as closed only after the start-up, headroom, loop, buffer and system benches have run once at every crossing. These runs are made outside CI, on the extracted netlist of the drawn core and the schematic netlists of the other six cells. This page is written by crossings/report.py, which ``make crossings`` runs.
 
 Corners
 -------

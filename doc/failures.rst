@@ -154,3 +154,25 @@ Register floorplan and hold buffers
 -----------------------------------
 
 A core narrower than the platform's TopMetal power straps stopped the flow with PDN-0185, so the register's core is 72 um by 56.7 um. A hold slack margin of 0.3 ns added 22 hold buffers to a register of 45 cells; at 0.1 ns none are added and the hold slack at the fast corner is 0.196 ns.
+
+vref above vdda less a threshold at power-up
+--------------------------------------------
+
+The first buffer had plain Miller compensation (the capacitor from out1 through its nulling resistor to vref) and no hold. During the 10 us ramp out1 stayed tied to vref through the 25 pF capacitor while vdda rose, so the output PMOS turned fully on and vref followed vdda less a threshold to 2.4 V. It was still at 1.40 V 150 us after the ramp, because only the 0.75 uA sink discharges 50 pF (ngspice power-up at typical, schematic). A larger capacitor from vdda to out1 does not help: out1 must track the ramp through the Miller capacitor, about 8 uA at 0.33 V/us, against a first stage of 0.5 uA.
+
+Overshoot and limit cycle with cascode compensation
+---------------------------------------------------
+
+Returning the compensation capacitor to the right folding node (cascode compensation) let vref slew without dragging out1, but at the kick the tail current flooded fold2 before nbias was up and pushed vref to 2.7 V. With a hold that pulled out1 to vdda and vref to vss until nbias was up, vref overshot to 1.27 V on release and then cycled around 0.58 V for over 100 us. The broken loop showed why: at 0.25 uA the folding cascode's transconductance and the 25 pF capacitor put a pole near 45 kHz, which left the loop gain flat just under 0 dB from 30 to 300 kHz and a gain margin near 1 dB (standalone buffer deck at typical, ideal bias).
+
+The buffer went back to Miller compensation with a nulling resistor (15 pF and 200 kohm), which gives 66 to 73 degrees at the three corners. The hold now pulls out1 only to the output PMOS's threshold, through a diode-connected PMOS that follows the ramp, and holds vref at vss until the folding sinks' bias is up. On release the first stage only has to slew the capacitor through vref's own 0.6 V, at 33 mV/us, and vref settles within 1 % 22 to 38 us after the ramp at the three corners without overshoot.
+
+No operating point with the hold's switch on the out1 side
+----------------------------------------------------------
+
+With the hold's switch between vdda and the diode, the diode's source node floated once the switch opened. Newton failed from the nodesets of the settled power-up at typical, and gmin and source stepping ran for 7 minutes before giving up. The switch now sits between out1 and the diode, so the diode keeps its node one threshold below vdda, and the operating point converges at once.
+
+No operating point at 10 uA from a current source
+-------------------------------------------------
+
+The buffer bench first drew the 10 uA load with a current source. From the nodesets of the no-load point, Newton failed, and source stepping drove vref to -0.32 V. The load is now a 60 kohm resistor to vss, which draws 10 uA at 0.6 V and has a solution at every level.

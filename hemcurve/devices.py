@@ -60,7 +60,7 @@ EXEMPT = {
         (r"xcopy_(main|cascode|gate_[np]|off)", "iptat copy, off unless the mux selects it"),
     ),
     "hemcurve_buffer": (
-        (r"xm(ph|nh|phi|nhi|pu|nd)", "start-up hold, off or in triode once the sinks are up"),
+        (r"xm(ph|nh|phi|nhi|pu|pe|nd)", "start-up hold, off or in triode once the sinks are up"),
     ),
 }
 
