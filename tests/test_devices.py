@@ -4,7 +4,7 @@ from hemcurve import devices
 from hemcurve.devices import DeviceError
 
 TOP = """* top
-.subckt hemcurve vdda vss vdd_logic trim0 trim1 trim2 trim3 trim4 sel0 sel1 vbg test
+.subckt hemcurve vdda vss vdd_logic trim0 trim1 trim2 trim3 trim4 sel0 sel1 vbg vref test
 xa vdda vss bias vbg cell_a
 .ends hemcurve
 """
