@@ -28,11 +28,9 @@ xmns2b fold2 nbias vss vss sg13_hv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.6
 xmnc1 mirror ncasc fold1 vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; folding cascode
 xmnc2 out1 ncasc fold2 vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; folding cascode
 
-* cascode mirror load, gates on the left branch
-xmpl1 xl1 mirror vdda vdda sg13_hv_pmos w=8u l=24u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; long for offset, its drain held by pcasc
-xmpcl1 mirror pcasc xl1 vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; core cascode unit
-xmpl2 xl2 mirror vdda vdda sg13_hv_pmos w=8u l=24u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; same as mpl1
-xmpcl2 out1 pcasc xl2 vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; core cascode unit
+* mirror load, no cascode so that out1 can rise to the output's threshold at fast_hot
+xmpl1 mirror mirror vdda vdda sg13_hv_pmos w=8u l=24u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; long for offset and output resistance
+xmpl2 out1 mirror vdda vdda sg13_hv_pmos w=8u l=24u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; same as mpl1
 
 * output stage
 xmpo vref out1 vdda vdda sg13_hv_pmos w=40u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u ; sources the 10 ua load in weak to moderate inversion

@@ -35,7 +35,7 @@ SATURATED = {
     "hemcurve_buffer": (
         "xmpt1", "xmpct1", "xmpt2", "xmpct2", "xmi1", "xmi2",
         "xmns1a", "xmns1b", "xmns2a", "xmns2b", "xmnc1", "xmnc2",
-        "xmpl1", "xmpcl1", "xmpl2", "xmpcl2",
+        "xmpl1", "xmpl2",
         "xmpo", "xmnoa", "xmnob", "xmnoc",
         "xmpb", "xmpcb", "xmncb", "xmnb",
     ),
