@@ -46,7 +46,7 @@ def load_resistance(load_ua):
 
 def controls():
     """Load regulation from two closed-loop points, then the first stage near dc and the broken loop at every load."""
-    lines = ["let vref_no_load = v(vref)", "print vref_no_load", f"alter rload = {load_resistance(LOADS_UA[-1])}",
+    lines = ["let vref_no_load = v(vref)", "let tap_no_load = v(xbuffer.tap)", "print vref_no_load tap_no_load", f"alter rload = {load_resistance(LOADS_UA[-1])}",
              "op", "let vref_full_load = v(vref)", "print vref_full_load"]
     for load in LOADS_UA:
         lines += [f"alter rload = {load_resistance(load)}", f"ac lin 1 {FIRST_STAGE_HZ:g} {FIRST_STAGE_HZ:g}",
@@ -81,7 +81,7 @@ def main():
     log = simulate.run(corner, "buffer_ac", simulate.deck(corner, "hemcurve vref buffer, loop broken at its input",
                                                           "\n".join(body)))
     first = [f"first_{part}_{load}" for load in LOADS_UA for part in ("db", "deg")]
-    found = simulate.values(log, ["vref_no_load", "vref_full_load", *first])
+    found = simulate.values(log, ["vref_no_load", "tap_no_load", "vref_full_load", *first])
 
     for load in LOADS_UA:
         if abs(found[f"first_deg_{load}"]) > 5:
@@ -107,6 +107,7 @@ def main():
     print(f"unity_khz = {crossings[worst] / 1e3:.3f}")
     print(f"first_stage_db = {min(found[f'first_db_{load}'] for load in LOADS_UA):.2f}")
     print(f"load_regulation_mv = {(found['vref_no_load'] - found['vref_full_load']) * 1e3:.4f}")
+    print(f"offset_mv = {(found['vref_no_load'] - found['tap_no_load']) * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -142,3 +142,48 @@ The landed schematic circuit was reviewed with runs at seeds, corners and crossi
      - blocks model_trim_yield at the extreme corners
      - The corner shift comes from the HBT section (+0.70 % at hbt_wcs, -0.54 % at hbt_bcs, extracted), and the spread no longer grows at any corner section (untrimmed sigma 4.6 to 4.7 mV over 10 seeds at each of nine split corners). With the spread of D1 cut, the reach covers the shift plus 3 sigma at both extremes, with little to spare at fast_hot.
      - Trim bench, extracted: untrimmed VBG 1.00698 V at slow_cold and 0.99351 V at fast_hot, reach margin 2.04 and 1.93 % without mismatch. The model's trim yield over 10,000 samples is 100.00, 99.83 and 98.32 % at typical, slow_cold and fast_hot, with 0.10 % of the samples out of reach at fast_hot and none elsewhere. The reach now holds, but at fast_hot drift after trim fails 1.6 % of the samples, so the row stays open there (Design failures in doc/).
+
+Review of the buffered-output plan and of the first command
+-----------------------------------------------------------
+
+The plan of the buffered output and of the slope after trim was reviewed before the buffer was designed (B1 to B5), and the README's first command was tried from a fresh clone (G8). Figures named "sim" come from ``signoff sim signoff/hemcurve.toml`` at the named corners, runs of 2026-12-26, with hemcurve_core extracted and the other six cells from their schematics. Figures named "CI" come from the clean-clone CI run recorded on the Studies page in doc/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 12 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - B1
+     - A PMOS pair on a simple NMOS mirror cannot drive a PMOS output, because its output never rises above the pair's sources, about 1.35 V, while the output PMOS needs its gate about one VSG below vdda.
+     - blocks function_vref_typical and function_vref_corners
+     - The first stage is a PMOS-input folded cascode with NMOS folding sinks and cascodes, and it drives a PMOS common-source output with a 0.75 uA NMOS sink. The plan's cascoded PMOS mirror load left no room for out1 at fast_hot, where the output PMOS needs only 0.47 V of VSG, and the load's cascode went into triode (-29 mV of saturation margin, sim at fast_hot). The load is a simple mirror of 8 um by 24 um devices, whose own output resistance gives the first stage 57 dB at fast_hot.
+     - System bench at every corner (function_vref_typical, function_vref_corners); startup bench (supply_current); headroom bench, the buffer's devices in the device list (saturation_margin_corners).
+   * - B2
+     - The divider takes 0.25 uA through vbg's 29.5 kohm source resistance and pulls vbg down by 0.74 %, a fixed share that scales the zero-slope voltage, so a trim to 1.000 V adds PTAT.
+     - blocks drift at fast_hot, costs the stretch row
+     - R5 went from 117 um to 96 um (k from about 0.034 to 0.028). The drift bench at typical, sim, gave a slope after trim of +22.6 uV/C (code 4, drift 25.9 ppm/C) with the divider and the old R5, and -2.2 uV/C (code 1, drift 4.60 ppm/C) after the change, against -1.3 uV/C before the buffer.
+     - Drift bench at every corner with vbg loaded by the divider (drift, vref_drift).
+   * - B3
+     - Only the first stage's own gain divides the output PMOS's gate swing over the load range, so a weak first stage misses the 0.5 mV load regulation.
+     - fails buffer_load_regulation
+     - The folded cascode's first stage is held to at least 47 dB at every corner by a project row.
+     - Buffer bench at every corner (buffer_first_stage, buffer_load_regulation). Sim: 69.4, 79.5 and 57.4 dB, and 0.050, 0.017 and 0.217 mV at typical, slow_cold and fast_hot.
+   * - B4
+     - An offset sigma of 1 mV uses the whole 0.5 % residual budget of vref at 3 sigma.
+     - risks vref_residual_mismatch
+     - The input pair is 20 um by 10 um, the folding sinks two 4 um by 40 um units a side and the load mirror 8 um by 24 um, all in weak to moderate inversion.
+     - Trim bench, 30 seeds at typical (vref_residual_mismatch, and buffer_offset_mismatch on the sigma of vref less the divider's tap).
+   * - B5
+     - The stack sinks stand on R8's drop and take at most about 30 mV of degeneration, so the slope budget of the mirrors must come mostly from area.
+     - blocks saturation_margin at slow_cold, or else the slope budget
+     - Not built yet. It belongs to the work on the slope after trim, which stays open with model_trim_yield in signoff/pending.
+     - Not run.
+   * - G8
+     - ``make`` in a fresh clone built no layout, printed every row as not measured and exited 0, because a script re-parsed signoff's printout and dropped its exit status.
+     - blocks the main command on a fresh machine
+     - ``make`` builds the register, the model and the layout and runs ``signoff sim`` at typical directly, so its rows, closing line and exit status reach the user, and a missed or unmeasured row fails it. The script is gone.
+     - ``.ci/run`` runs ``make`` in the clean clone before ``make test``.

@@ -1,15 +1,17 @@
 # hemcurve
 
-hemcurve is a curvature-compensated 1.000 V bandgap reference for an automotive sensor interface on IHP SG13G2. It needs no amplifier, runs from 2.7 to 3.6 V on sg13_hv devices with npn13G2, rppd, rhigh and cap_cmim, draws about 10 uA, and is trimmed once at 27 C by a 5-bit code that sets its PTAT weight. A test-access register on the 1.2 V logic supply loads the code and a test-mux select.
+hemcurve is a curvature-compensated 1.000 V bandgap reference for an automotive sensor interface on IHP SG13G2. Its core needs no amplifier, runs from 2.7 to 3.6 V on sg13_hv devices with npn13G2, rppd, rhigh and cap_cmim, and is trimmed once at 27 C by a 5-bit code that sets its PTAT weight. A buffer gives a second output, vref = 0.6 vbg, that drives up to 10 uA and 50 pF. The IP draws about 12.8 uA at typical. A test-access register on the 1.2 V logic supply loads the code and a test-mux select.
 
 ## Principle
 
 A 1:8 npn pair (Q1 of 16 units, Q2 of 128 units with R2 in its emitter, ringed by 112 dummy units) is clamped to equal collector currents by a self-biased folded-cascode PMOS mirror whose gain node drives a source follower onto the common base (base2). This sets I_P = NF VT ln 8 / R2. The PTAT current returns through the trim ladder, R3 and R4 into the top of a stack of three delta-VBE pairs (2 and 16 units each), which sits on an rppd pedestal R8. The pairs are fed with I_P and sunk with a mix of I_P and the flat ICTAT current I_C = VBE(Q13)/R7 (rhigh), so their ratio moves with temperature and their VT ln term cancels the curvature of VBE. The output divider R5/R6 across Q3 takes a fraction k of one VBE off base2:
 
     VBG = VBE(Q1) + (2 R_PT + R8)/R2 * NF VT ln 8 + sum over the three pairs of NF VT ln(8 I_A / I_B) - k VBE(Q3)
-    R_PT = R_trim(code) + R3 + R4,   k = R5 / (R5 + R6) = 0.034
+    R_PT = R_trim(code) + R3 + R4,   k = R5 / (R5 + R6) = 0.028
 
 Every resistor in a ratio is rppd, so the ratios carry no resistor TC. The zero-slope voltage of the kit's npn13G2 lies near 1.0 V, so k is small (see Design failures in doc/).
+
+The buffer divides vbg by an rppd divider of five 0.8 Mohm units, tapped at 3/5, with 5 pF of cap_cmim on the tap. The divider draws 0.25 uA through vbg's 29.5 kohm source resistance, a fixed share of vbg at every temperature, so k is centred for the loaded vbg. A unity-gain two-stage amplifier follows the tap: a PMOS-input folded cascode with NMOS folding sinks and a PMOS mirror load, then a PMOS common-source output with a 0.75 uA NMOS sink, Miller compensated by 15 pF with a 200 kohm nulling resistor. Its bias currents are cascoded copies of I_P. Until the folding sinks' bias is up, a hold keeps the output PMOS's gate at its threshold and vref at vss, so vref rises from below at the first stage's slew rate and never overshoots.
 
 ## Block diagram
 
@@ -27,6 +29,9 @@ Every resistor in a ratio is rppd, so the ratios carry no resistor TC. The zero-
      +------------------------------------------------------------------------> trim --> test
                                           vdd_logic, trim[4:0], sel[1:0] -->  ladder, shifters,
                                                                               clear, mux, iptat copy
+   core --pbias, pcasc--> buffer <-- vbg
+                          divider 3/5, tap filter, folded cascode,
+                          PMOS output, Miller compensation, hold ----------------------> vref
 ```
 
 ## Ports
@@ -39,6 +44,7 @@ Every resistor in a ratio is rppd, so the ratios carry no resistor TC. The zero-
 | trim0..trim4 | in | vdd_logic | two's-complement code, 0 is nominal, -16 to +15 |
 | sel0, sel1 | in | vdd_logic | 00 off, 01 vbg, 10 vptat, 11 IPTAT |
 | vbg | out | 1.000 V | unbuffered, for a MOS gate of at most 0.1 pF |
+| vref | out | 0.600 V | buffered, 0 to 10 uA DC into vss and 10 to 50 pF |
 | test | inout | 0 to 1.1 V | analog test pin, isolated when sel is 00 |
 
 ## Results
@@ -89,7 +95,7 @@ The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.
 
 | command | what it does |
 |---|---|
-| `make` | builds the register for ngspice's d_cosim, the Verilog-A model and the core's layout, then runs `signoff sim` on signoff/hemcurve.toml with the system, startup, headroom, psrr, loop, mux, trim, drift and model benches at typical without mismatch samples (another corner with `make CORNER=slow_cold`), about 15 minutes on 3 cores (run of 2026-12-26) |
+| `make` | builds the register for ngspice's d_cosim, the Verilog-A model and the core's layout, then runs `signoff sim` on signoff/hemcurve.toml with the system, startup, headroom, psrr, loop, buffer, mux, trim and drift benches at typical without mismatch samples (another corner with `make CORNER=slow_cold`) |
 | `make model` | compiles model/hemcurve.va with OpenVAF into build/model/hemcurve.osdi, which the model bench loads |
 | `make rules` | measures LU.b and the wide-metal spacing on the drawn core with layout/rules.py |
 | `make logic` | the register's testbench and reset test in Icarus, printing the failed checks and unknown outputs |
@@ -101,7 +107,7 @@ The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.
 | `make drift-mismatch`, `make trim-extremes`, `make corner-split`, `make drift-methods`, `make mismatch-breakdown` | the design studies recorded on the Studies and Mismatch breakdown pages in doc/ (outside CI) |
 | `make model-breakdown` | the model's trim yield at fast_hot with one group of its mismatch at a time, recorded on the Design failures page in doc/ (outside CI) |
 
-`make` prints the figures of each bench, a line for each row it judges and the closing line of `signoff sim`, which is not a sign-off, and it fails when a row is missed or not measured. Every row is judged at that one corner, including the rows that the specification gives at slow_cold or fast_hot. The rules, logic and flow benches have no corner and are left to their own targets, and the mismatch rows to `make test`. `signoff sim` does not read signoff/pending, so a pending row of these benches fails `make` as well, as the buffered output's two vref rows do until hemcurve_buffer is built.
+`make` prints the figures of each bench, a line for each row it judges and the closing line of `signoff sim`, which is not a sign-off, and it fails when a row is missed or not measured. Every row is judged at that one corner, including the rows that the specification gives at slow_cold or fast_hot. The rules, logic and flow benches have no corner and are left to their own targets, and the model bench, the longest run at one corner, and the mismatch rows to `make test`. `signoff sim` does not read signoff/pending, so a pending row of these benches would fail `make` as well.
 
 The project needs the sign-off command `signoff` (installed on this machine kind, see `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is SIGNOFF OPEN at best.
 
@@ -111,13 +117,13 @@ The simulator is ngspice 45 with the ihp-sg13g2 kit under $PDK_ROOT, and the reg
 
 | path | contents |
 |---|---|
-| cells/ | one subcircuit a block: hemcurve_startup, hemcurve_core (the drawn cell), hemcurve_ictat, hemcurve_stack, hemcurve_output, hemcurve_trim (typed out by cells/trim_netlist.py) and the top hemcurve |
+| cells/ | one subcircuit a block: hemcurve_startup, hemcurve_core (the drawn cell), hemcurve_ictat, hemcurve_stack, hemcurve_output, hemcurve_trim (typed out by cells/trim_netlist.py), hemcurve_buffer and the top hemcurve |
 | layout/ | core.py draws hemcurve_core from the kit's PCells, picture.py renders it to doc/core_layout.png, rules.py measures LU.b and the wide-metal spacing |
 | model/hemcurve.va | Verilog-A model of the reference |
 | rtl/hemcurve_tap.sv | test-access register |
 | tb/ | the register's self-checking testbench and its reset test |
 | flow/ | the register's OpenROAD flow configuration, constraints and run script |
-| benches/ | command benches (drift, trim, psrr, loop, headroom, startup, mux, model, logic) and the ngspice decks of the system and core benches; the noise and tester benches of the datasheet are under analysis/ |
+| benches/ | command benches (drift, trim, psrr, loop, buffer, headroom, startup, mux, model, logic) and the ngspice decks of the system and core benches; the noise and tester benches of the datasheet are under analysis/ |
 | hemcurve/ | trim procedure, device list, margins, measurements, simulation runner, the model's block runs and fits |
 | tests/ | pytest, with own inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | configurations of the whole circuit and of the drawn core, locked limits, pending list |
