@@ -34,9 +34,9 @@ xmnc2 out1 ncasc fold2 vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68
 
 * mirror load, no cascode so that out1 can rise to the output's threshold at fast_hot
 xmpl1 mirror mirror sl1 vdda sg13_hv_pmos w=8u l=24u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; long for offset and output resistance
-xrl1 vdda sl1 vss rhigh w=1u l=294u b=0 ; 0.1 v, as on the sinks
+xrl1 vdda sl1 vss rhigh w=1u l=147u b=0 ; 0.05 v, half the sinks' to keep out1's room at fast_hot
 xmpl2 out1 mirror sl2 vdda sg13_hv_pmos w=8u l=24u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; same as mpl1
-xrl2 vdda sl2 vss rhigh w=1u l=294u b=0 ; same as rl1
+xrl2 vdda sl2 vss rhigh w=1u l=147u b=0 ; same as rl1
 
 * output stage
 xmpo vref out1 vdda vdda sg13_hv_pmos w=40u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u ; sources the 10 ua load in weak to moderate inversion
