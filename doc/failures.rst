@@ -176,3 +176,13 @@ No operating point at 10 uA from a current source
 -------------------------------------------------
 
 The buffer bench first drew the 10 uA load with a current source. From the nodesets of the no-load point, Newton failed, and source stepping drove vref to -0.32 V. The load is now a 60 kohm resistor to vss, which draws 10 uA at 0.6 V and has a solution at every level.
+
+Cascoded load in triode at fast_hot
+-----------------------------------
+
+With a cascoded PMOS mirror as the first stage's load, the headroom bench at fast_hot gave -29.4 mV of saturation margin on the cascode at out1 (signoff sim headroom, schematic buffer). At ff and 125 C the output PMOS needs only 0.47 V of VSG at 0.75 uA, so out1 sits 3.13 V above vss at 3.6 V, higher than the load cascode's source. The load is now a simple mirror of 8 um by 24 um devices, and the thinnest buffer device at fast_hot is the sink bias at 113.9 mV.
+
+Buffer offset over mismatch
+---------------------------
+
+Ten mismatch samples of the buffer bench at typical gave an offset sigma (vref less the divider's tap) of 0.84 mV, over the 0.8 mV budget, and 100 seeds of the buffer alone on ideal bias gave 0.68 mV. Doubling the length of one group at a time over the same 100 seeds put the folding sinks first, then the input pair, then the load mirror. Making the sinks and the load larger slowed the circuit down. Four times the area on the sinks put about 9 pF on nbias, which charges at a quarter of I_P, so the hold released after 45 us and vref settled 135 us after the ramp at slow_cold. Four times the area on the load put its mirror pole near 130 kHz, which cut the phase margin at fast_hot to 52 degrees and gave an overshoot to 0.66 V at slow_cold. The input pair went to 40 um by 20 um, which loads only the tap and vref, and every NMOS unit of the buffer got 0.1 V of rhigh degeneration, which halves the sinks' share without adding capacitance to nbias. The same 100 seeds now give 0.47 mV.
