@@ -17,7 +17,7 @@ def parameters(corner):
     found, errors["beta"] = model.fit_beta(units["temperature"], collector, units["beta"])
     card.update(found)
     resistance = {}
-    for name in ("r2", "r34", "r8", "r5", "r6", "r7"):
+    for name in model.RESISTOR_PIECES:
         found, errors[name] = model.fit_resistor(units["temperature"], units["resistance"][name], name)
         card.update(found)
         resistance[name] = units["resistance"][name]
@@ -26,6 +26,7 @@ def parameters(corner):
     found, ladder_error = model.fit_ladder(codes, ratio * card["r34"])
     errors["ladder_ohm"] = ladder_error
     card.update(found)
+    card["divider_units"], card["tap_units"] = blocks.divider_units()
 
     sweep = blocks.circuit_sweep(corner, "circuit_code0", 0)
     found, errors["gain"] = model.fit_gain(sweep["temperature"], sweep["e2r"] - sweep["emit2"])
@@ -64,11 +65,13 @@ def main():
     sweeps = {0: sweep, second: blocks.circuit_sweep(corner, "circuit_second_code", second)}
 
     # nominal model against the transistors
-    curves = model.run_nominal(corner, card, list(sweeps), GRID)
-    differences = {}
+    curves, buffered = model.run_nominal(corner, card, list(sweeps), GRID)
+    differences, buffered_differences = {}, {}
     for index, (key, circuit) in enumerate(sweeps.items()):
         differences[key] = curves[index] - np.interp(GRID, circuit["temperature"], circuit["vbg"])
+        buffered_differences[key] = buffered[index] - np.interp(GRID, circuit["temperature"], circuit["vref"])
     worst = max(np.max(np.abs(difference)) for difference in differences.values())
+    worst_buffered = max(np.max(np.abs(difference)) for difference in buffered_differences.values())
 
     # trim yield over the model's samples
     unit_areas = {kind: w * l for kind, (_, w, l, _) in blocks.MOS_UNITS.items()}
@@ -90,6 +93,8 @@ def main():
         print(f"error_{label}_cold_mv = {abs(difference[0]) * 1e3:.4f}")
         print(f"error_{label}_mv = {np.max(np.abs(difference)) * 1e3:.4f}")
     print(f"error_mv = {worst * 1e3:.4f}")
+    print(f"vref_ratio = {card['tap_units'] / card['divider_units']:.4f}")
+    print(f"vref_error_mv = {worst_buffered * 1e3:.4f}")
     print(f"model_untrimmed_sigma_mv = {result['untrimmed_sigma'] * 1e3:.4f}")
     print(f"model_out_of_reach_pct = {result['out_of_reach_pct']:.4f}")
     print(f"model_worst_residual_pct = {result['worst_residual_pct']:.4f}")

@@ -2,7 +2,7 @@ import re
 
 import numpy as np
 
-from hemcurve import simulate
+from hemcurve import devices, simulate
 from hemcurve.reading import WrdataError, read_wrdata
 
 COLD, HOT, STEP = -40, 125, 5
@@ -12,17 +12,19 @@ TRIM_TEMPERATURE = 27
 # unit npn currents, from a stack sparse unit at cold to a stack dense unit
 UNIT_CURRENTS = (5e-9, 10e-9, 20e-9, 50e-9, 100e-9, 200e-9, 500e-9)
 
-# resistor geometries of the circuit, one instance each
+# each resistor of the circuit, its cell and its pieces in series, all of one geometry
 RESISTORS = {
-    "r2": ("rppd", 2, 105, 4),
-    "r34": ("rppd", 2, 5, 2),
-    "r8": ("rppd", 2, 440, 4),
-    "r5": ("rppd", 1, 117, 1),
-    "r6": ("rppd", 1, 3360, 1),
-    "r7": ("rhigh", 1, 950, 1),
-    "segment": ("rppd", 2, 6.3, 1),
+    "r2": ("hemcurve_core", ("xr2a", "xr2b", "xr2c", "xr2d")),
+    "r34": ("hemcurve_output", ("xr3", "xr4")),
+    "r8": ("hemcurve_stack", ("xr8a", "xr8b", "xr8c", "xr8d")),
+    "r5": ("hemcurve_output", ("xr5",)),
+    "r6": ("hemcurve_output", ("xr6",)),
+    "r7": ("hemcurve_ictat", ("xr7",)),
+    "rd": ("hemcurve_buffer", ("xrda", "xrdb", "xrdc", "xrdd", "xrde")),
+    "segment": ("hemcurve_trim", ("xr0_0",)),
 }
 RESISTOR_VOLTS = 0.1
+_SIZE = re.compile(r"\b([wl])=([0-9.]+)u\b")
 
 # mismatch sample run: instances of each kind, mos at a quarter of i_p
 MISMATCH_COUNT = 400
@@ -45,6 +47,7 @@ NODES = {
     "n2": "xdut.xstack.n2",
     "e3": "xdut.xoutput.e3",
     "nb": "xdut.xictat.nb",
+    "vref": "vref",
 }
 
 # mirror devices of the schematic blocks whose currents set the stack's ratios
@@ -78,6 +81,50 @@ def _geometry(w, l):
     return f"w={w:g}u l={l:g}u"
 
 
+def resistor_geometries(subcircuits=None):
+    """Model, width and length in um of one piece of each resistor, and its pieces, from the cells' netlists."""
+    subcircuits = devices.read_cells() if subcircuits is None else subcircuits
+    found = {}
+    for name, (cell, pieces) in RESISTORS.items():
+        if cell not in subcircuits:
+            raise BlockError(f"no cell {cell} for {name}")
+        elements = {element.name: element for element in subcircuits[cell].elements}
+        shapes = set()
+        for piece in pieces:
+            if piece not in elements:
+                raise BlockError(f"{cell} has no {piece}")
+            sizes = dict(_SIZE.findall(elements[piece].parameters))
+            if set(sizes) != {"w", "l"}:
+                raise BlockError(f"{cell} {piece} gives no w and l in um: {elements[piece].parameters!r}")
+            shapes.add((elements[piece].model, float(sizes["w"]), float(sizes["l"])))
+        if len(shapes) != 1:
+            raise BlockError(f"the pieces of {name} in {cell} differ: {sorted(shapes)}")
+        found[name] = (*shapes.pop(), len(pieces))
+    return found
+
+
+def divider_units(subcircuits=None):
+    """The units of the buffer's divider, and those below its tap, walked from vbg to vss."""
+    subcircuits = devices.read_cells() if subcircuits is None else subcircuits
+    cell, pieces = RESISTORS["rd"]
+    if cell not in subcircuits:
+        raise BlockError(f"no cell {cell} for the divider")
+    left = [element for element in subcircuits[cell].elements if element.name in pieces]
+    net, walked, above = "vbg", 0, None
+    while net != "vss":
+        piece = next((element for element in left if element.nets[0] == net), None)
+        if piece is None:
+            raise BlockError(f"{cell}: the divider breaks at {net}")
+        left.remove(piece)
+        walked += 1
+        net = piece.nets[1]
+        if net == "tap":
+            above = walked
+    if left or above is None:
+        raise BlockError(f"{cell}: the divider is not one chain from vbg through tap to vss")
+    return walked, walked - above
+
+
 def units_deck(corner):
     """A unit npn at each current and one resistor of each geometry, swept over temperature."""
     lines = []
@@ -85,12 +132,13 @@ def units_deck(corner):
         lines += [f"iu{index} 0 bu{index} dc {current:g}",
                   f"vcu{index} bu{index} cu{index} dc 0",
                   f"xqu{index} cu{index} bu{index} 0 0 npn13G2 Nx=1 selft=0"]
-    for name, (model, w, l, _) in RESISTORS.items():
+    resistors = resistor_geometries()
+    for name, (model, w, l, _) in resistors.items():
         lines += [f"v{name} t{name} 0 dc {RESISTOR_VOLTS:g}",
                   f"x{name} t{name} 0 0 {model} {_geometry(w, l)} b=0"]
     vectors = [f"v(bu{index})" for index in range(len(UNIT_CURRENTS))]
     vectors += [f"i(vcu{index})" for index in range(len(UNIT_CURRENTS))]
-    vectors += [f"i(v{name})" for name in RESISTORS]
+    vectors += [f"i(v{name})" for name in resistors]
     lines += [".control", f"dc temp {COLD} {HOT} {STEP}", "set numdgt=12",
               f"wrdata units.data {' '.join(vectors)}", ".endc"]
     text = (f"hemcurve model, unit npn and resistors over temperature\n.include {corner.header}\n"
@@ -100,6 +148,7 @@ def units_deck(corner):
 
 def units(corner):
     text, vectors = units_deck(corner)
+    resistors = resistor_geometries()
     simulate.run(corner, "model_units", text)
     table = _table(corner.folder / "units.data", len(vectors) + 1)
     temperature = table[:, 0]
@@ -108,7 +157,7 @@ def units(corner):
     vbe = table[:, 1:1 + count]
     collector = table[:, 1 + count:1 + 2 * count]
     resistance = {name: RESISTOR_VOLTS / -table[:, 1 + 2 * count + index] * series
-                  for index, (name, (*_, series)) in enumerate(RESISTORS.items())}
+                  for index, (name, (*_, series)) in enumerate(resistors.items())}
     return {"temperature": temperature, "currents": np.array(UNIT_CURRENTS), "vbe": vbe,
             "beta": collector / (np.array(UNIT_CURRENTS) - collector), "resistance": resistance}
 
@@ -185,6 +234,7 @@ def mismatch_header(corner):
 def sigma(corner):
     """The kit's sigma of one unit npn's area, one mirror finger's threshold and each resistor piece,
     from MISMATCH_COUNT instances of each, every one its own draw."""
+    resistors = resistor_geometries()
     lines = [f"vbase base 0 dc {SIGMA_VBE:g}", f"vsupply supply 0 dc {corner.vdd:g}"]
     for index in range(MISMATCH_COUNT):
         lines += [f"vc{index} base c{index} dc 0", f"xq{index} c{index} base 0 0 npn13G2 Nx=1 selft=0",
@@ -192,7 +242,7 @@ def sigma(corner):
                   f"xp{index} p{index} p{index} supply supply sg13_hv_pmos {PMOS_UNIT}",
                   f"in{index} supply n{index} dc {MOS_UNITS['nmos'][3]:g}",
                   f"xn{index} n{index} n{index} 0 0 sg13_hv_nmos {NMOS_UNIT}"]
-        for name, (model, w, l, _) in RESISTORS.items():
+        for name, (model, w, l, _) in resistors.items():
             lines += [f"i{name}{index} 0 {name}{index} dc {SIGMA_CURRENT:g}",
                       f"x{name}{index} {name}{index} 0 0 {model} {_geometry(w, l)} b=0"]
     lines += [".control", "option temp=27", "op", "write sigma.raw", ".endc"]
@@ -212,7 +262,7 @@ def sigma(corner):
     result = {"npn": np.std(collector, ddof=1) / np.mean(collector),
               "pmos": np.std(corner.vdd - column("v(p{})"), ddof=1),
               "nmos": np.std(column("v(n{})"), ddof=1)}
-    for name in RESISTORS:
+    for name in resistors:
         volts = column(f"v({name}{{}})")
         result[name] = np.std(volts, ddof=1) / np.mean(volts)
     if not all(np.isfinite(value) and value > 0 for value in result.values()):

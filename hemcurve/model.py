@@ -60,7 +60,7 @@ GROUPS = {"q1": 16, "q2": 128, "dense1": 2, "dense2": 2, "dense3": 2, "sparse1":
           "q3": 2, "q13": 2}
 # resistors: the geometry whose sigma they take, and how many such pieces in series
 RESISTOR_PIECES = {"r2": ("r2", 4), "r34": ("r34", 2), "r8": ("r8", 4), "r5": ("r5", 1), "r6": ("r6", 1),
-                   "r7": ("r7", 1)}
+                   "r7": ("r7", 1), "rd": ("rd", 5)}
 SEGMENT_UNITS = (1, 2, 4, 8, 16)
 
 SAMPLES = 10_000
@@ -290,7 +290,7 @@ def _deck(name, parameters, instances, grid, compiled=None):
     compiled = COMPILED if compiled is None else compiled
     lines = [f"hemcurve model, {name}", ".control", f"pre_osdi {compiled}", ".endc", card(parameters)]
     for index, values in enumerate(instances):
-        lines.append(f"n{index} v{index} 0 hemcurve_card " + " ".join(
+        lines.append(f"n{index} v{index} vref{index} 0 hemcurve_card " + " ".join(
             f"{key}={value}" if key == "code" else f"{key}={value:.9g}" for key, value in values.items()))
     lines += [".control", "set num_threads=1", f"option temp={TRIM_CELSIUS}", "op", f"write {name}_op.raw",
               f"dc temp {grid[0]:g} {grid[-1]:g} {grid[1] - grid[0]:g}", f"write {name}_sweep.raw", ".endc", ".end"]
@@ -300,32 +300,39 @@ def _deck(name, parameters, instances, grid, compiled=None):
 TRIM_CELSIUS = 27
 
 
+def _columns(folder, raw, node, count):
+    from hemcurve import simulate
+
+    names, table = simulate.read_raw(folder / raw)
+    index = {label.lower(): column for column, label in enumerate(names)}
+    try:
+        found = table[:, [index[f"v({node}{instance})"] for instance in range(count)]].T
+    except KeyError as missing:
+        raise ModelError(f"{raw} has no {missing}") from None
+    if not np.all(np.isfinite(found)):
+        raise ModelError(f"{raw} holds a value that is not finite")
+    return found
+
+
 def simulate_instances(corner, name, parameters, instances, grid):
+    """vbg of each instance at 27 C and over the grid."""
     from hemcurve import simulate
 
     simulate.run(corner, name, _deck(name, parameters, instances, grid))
-    count = len(instances)
-    tables = []
-    for raw in (f"{name}_op.raw", f"{name}_sweep.raw"):
-        names, table = simulate.read_raw(corner.folder / raw)
-        index = {label.lower(): column for column, label in enumerate(names)}
-        try:
-            tables.append(table[:, [index[f"v(v{instance})"] for instance in range(count)]].T)
-        except KeyError as missing:
-            raise ModelError(f"{raw} has no {missing}") from None
-        if not np.all(np.isfinite(tables[-1])):
-            raise ModelError(f"{raw} holds a value that is not finite")
-    names, table = simulate.read_raw(corner.folder / f"{name}_sweep.raw")
+    _, table = simulate.read_raw(corner.folder / f"{name}_sweep.raw")
     temperature = table[:, 0].real
     if temperature.size != len(grid) or np.max(np.abs(temperature - grid)) > 1e-6:
         raise ModelError(f"the model's sweep does not run over {grid[0]} to {grid[-1]} C")
-    return tables[0][:, 0], tables[1]
+    count = len(instances)
+    return (_columns(corner.folder, f"{name}_op.raw", "v", count)[:, 0],
+            _columns(corner.folder, f"{name}_sweep.raw", "v", count))
 
 
 def run_nominal(corner, parameters, codes, grid):
-    """vbg of the model without mismatch over temperature at each code."""
-    _, curves = simulate_instances(corner, "model_nominal", parameters, [{"code": int(code)} for code in codes], grid)
-    return curves
+    """vbg and vref of the model without mismatch over temperature at each code."""
+    _, vbg = simulate_instances(corner, "model_nominal", parameters, [{"code": int(code)} for code in codes], grid)
+    vref = _columns(corner.folder, "model_nominal_sweep.raw", "vref", len(codes))
+    return vbg, vref
 
 
 def trim_yield(corner, parameters, samples, grid):

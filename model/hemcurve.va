@@ -1,10 +1,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module hemcurve_model(vbg, vss);
+module hemcurve_model(vbg, vref, vss);
 
-inout vbg, vss;
-electrical vbg, vss;
+inout vbg, vref, vss;
+electrical vbg, vref, vss;
 
 // unit npn13G2, vbic form
 parameter real ln_is = -38.95;
@@ -41,6 +41,13 @@ parameter real r6_tc2 = 0.4e-6;
 parameter real r7 = 1.44e6 from (0:inf);
 parameter real r7_tc1 = -2300e-6;
 parameter real r7_tc2 = 0.0;
+
+// buffer's divider from vbg to vss at 27 C, its units and those below the tap
+parameter real rd = 4.0e6 from (0:inf);
+parameter real rd_tc1 = 170e-6;
+parameter real rd_tc2 = 0.4e-6;
+parameter integer divider_units = 5 from [1:inf);
+parameter integer tap_units = 3 from [1:inf);
 
 // trim ladder at 27 C: its resistance with every segment shorted, and what each
 // segment adds when its switch opens (segment b holds 2^b units)
@@ -112,6 +119,7 @@ parameter real gmid_nc_a = 25, gmid_nc_b = 0;
 (* type="instance" *) parameter real error_r5 = 0 from (-1:inf);
 (* type="instance" *) parameter real error_r6 = 0 from (-1:inf);
 (* type="instance" *) parameter real error_r7 = 0 from (-1:inf);
+(* type="instance" *) parameter real error_rd = 0 from (-1:inf);
 (* type="instance" *) parameter real error_segment0 = 0 from (-1:inf);
 (* type="instance" *) parameter real error_segment1 = 0 from (-1:inf);
 (* type="instance" *) parameter real error_segment2 = 0 from (-1:inf);
@@ -120,12 +128,13 @@ parameter real gmid_nc_a = 25, gmid_nc_b = 0;
 
 real t, vt, dt, nf_t, ln_is_t;
 real gmid_p, gmid_n, gmid_pc, gmid_nc;
-real rr2, rr34, rr8, rr5, rr6, rr7, rppd_scale, rtrim;
+real rr2, rr34, rr8, rr5, rr6, rr7, rrd, rppd_scale, rtrim;
 real ratio_core, delta_vbe, ip, ic2, ic1, ie1, irpt;
 real ic13, vbe13, ic;
 real feed1, feed2, feed3, pedestal, sink1, sink2, sink3, sink_e3;
 real ie_sparse1, ie_sparse2, ie_sparse3, ie_dense1, ie_dense2, ie_dense3;
 real vptat, emit2, base2, vbe1, vbe3, low, high, ie3;
+real rsource, loading, vbg_loaded, divider_ratio;
 integer word, bit0, bit1, bit2, bit3, bit4, step;
 
 // vbe of a group of units at collector current i, summed area a
@@ -183,6 +192,7 @@ analog begin
     rr5 = r5 * (1 + r5_tc1 * dt + r5_tc2 * dt * dt) * (1 + error_r5);
     rr6 = r6 * (1 + r6_tc1 * dt + r6_tc2 * dt * dt) * (1 + error_r6);
     rr7 = r7 * (1 + r7_tc1 * dt + r7_tc2 * dt * dt) * (1 + error_r7);
+    rrd = rd * (1 + rd_tc1 * dt + rd_tc2 * dt * dt) * (1 + error_rd);
 
     // ladder, segment b in when its switch is open: bits 0 to 3 high, bit 4 low
     word = code < 0 ? code + 32 : code;
@@ -259,13 +269,18 @@ analog begin
     vbe1 = vbe(ic1, 16 * area_q1, nf_t, vt, ln_is_t);
     base2 = emit2 + vbe1;
 
-    // q3 carries the e3 sink less the divider current; bisection, because at -40 C
-    // the divider takes nearly all of the sink and a fixed-point step does not settle
+    // r5 and r6 seen from vbg with e3 held, against the buffer's divider
+    rsource = rr5 * rr6 / (rr5 + rr6);
+    loading = rrd / (rrd + rsource);
+
+    // q3 carries the e3 sink less the r6 current; bisection, because at -40 C
+    // r6 takes nearly all of the sink and a fixed-point step does not settle
     low = 0.1;
     high = 1.2;
     for (step = 0; step < 60; step = step + 1) begin
         vbe3 = (low + high) / 2;
-        ie3 = sink_e3 - vbe3 / (rr5 + rr6);
+        vbg_loaded = (base2 - rr5 / (rr5 + rr6) * vbe3) * loading;
+        ie3 = sink_e3 - (vbg_loaded - base2 + vbe3) / rr6;
         if (ie3 <= 0)
             high = vbe3;
         else if (vbe(collector(ie3, 2 * area_q3, t, beta_0, beta_current, beta_current2, beta_temperature, beta_cross),
@@ -275,7 +290,12 @@ analog begin
             high = vbe3;
     end
 
-    V(vbg, vss) <+ base2 - rr5 / (rr5 + rr6) * vbe3;
+    vbg_loaded = (base2 - rr5 / (rr5 + rr6) * vbe3) * loading;
+    V(vbg, vss) <+ vbg_loaded;
+
+    // buffered output, the divider's tap; a quotient of the two integers would be zero
+    divider_ratio = 1.0 * tap_units / divider_units;
+    V(vref, vss) <+ divider_ratio * vbg_loaded;
 end
 
 endmodule

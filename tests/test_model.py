@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -143,7 +144,7 @@ def test_ladder_fit_recovers_segments_and_switches():
 
 # samples and yield
 SIGMA = {"npn": 0.1, "pmos": 0.00047, "nmos": 0.00055, "segment": 0.0045, "r2": 0.0011, "r34": 0.005,
-         "r8": 0.0005, "r5": 0.0017, "r6": 0.0003, "r7": 0.0017}
+         "r8": 0.0005, "r5": 0.0017, "r6": 0.0003, "r7": 0.0017, "rd": 0.0004}
 
 
 UNIT_AREAS = {"pmos": 96.0, "nmos": 160.0}
@@ -195,6 +196,35 @@ def test_judge_counts_residual_drift_and_reach():
 
 
 # block runs
+def test_resistor_geometries_come_from_the_cells():
+    geometries = blocks.resistor_geometries(devices.read_cells())
+    assert set(geometries) == set(model.RESISTOR_PIECES) | {"segment"}
+    assert all(geometries[name][3] == pieces for name, (_, pieces) in model.RESISTOR_PIECES.items())
+    assert geometries["rd"][0] == "rppd" and geometries["r7"][0] == "rhigh"
+
+
+def test_unequal_resistor_pieces_are_refused():
+    cells = devices.read_cells()
+    text = re.sub(r"^(xrdc .*\bl=)[0-9.]+u", r"\g<1>1u", (devices.CELL_FOLDER / "hemcurve_buffer.spice").read_text(),
+                  flags=re.M)
+    cells["hemcurve_buffer"] = devices.parse(text)["hemcurve_buffer"]
+    with pytest.raises(blocks.BlockError, match="differ"):
+        blocks.resistor_geometries(cells)
+
+
+def test_divider_units_follow_the_tap():
+    assert blocks.divider_units(devices.read_cells()) == (5, 3)
+
+    # the tap moved up one unit, and a broken chain
+    text = (devices.CELL_FOLDER / "hemcurve_buffer.spice").read_text()
+    moved = text.replace("xrda vbg da ", "xrda vbg tap ").replace("xrdb da tap ", "xrdb tap da ").replace(
+        "xrdc tap db ", "xrdc da db ")
+    assert blocks.divider_units({"hemcurve_buffer": devices.parse(moved)["hemcurve_buffer"]}) == (5, 4)
+    broken = text.replace("xrdd db dc ", "xrdd dz dc ")
+    with pytest.raises(blocks.BlockError, match="breaks at db"):
+        blocks.divider_units({"hemcurve_buffer": devices.parse(broken)["hemcurve_buffer"]})
+
+
 def test_a_missing_or_garbled_block_run_fails(tmp_path):
     with pytest.raises(blocks.BlockError, match="not found"):
         blocks._table(tmp_path / "units.data", 3)
