@@ -175,7 +175,7 @@ The plan of the buffered output and of the slope after trim was reviewed before 
    * - B4
      - An offset sigma of 1 mV uses the whole 0.5 % residual budget of vref at 3 sigma.
      - risks vref_residual_mismatch
-     - The input pair is 20 um by 10 um, the folding sinks two 4 um by 40 um units a side and the load mirror 8 um by 24 um, all in weak to moderate inversion.
+     - The input pair is 40 um by 20 um, the folding sinks two 4 um by 40 um units a side with 0.1 V of rhigh degeneration each, and the load mirror 8 um by 24 um with 0.05 V. The first sizing (a 20 um by 10 um pair, no degeneration) gave 0.84 mV over 10 samples of the buffer bench and 0.68 mV over 100 seeds of the buffer alone on ideal bias, and this one gives 0.47 mV over the same 100 seeds (Design failures in doc/).
      - Trim bench, 30 seeds at typical (vref_residual_mismatch, and buffer_offset_mismatch on the sigma of vref less the divider's tap).
    * - B5
      - The stack sinks stand on R8's drop and take at most about 30 mV of degeneration, so the slope budget of the mirrors must come mostly from area.
