@@ -93,5 +93,6 @@ datasheet-runs: tap model layout
 	$(SIGNOFF) sim analysis/datasheet.toml tester --corner typical --out $(DATASHEET_RUNS)/tester
 	$(SIGNOFF) sim $(CONFIG) model --corner typical,slow_cold,fast_hot --samples 0 -j 2 --out $(DATASHEET_RUNS)/model
 
+# an outer PYTHONPATH is kept, so that matplotlib can come from a private install
 datasheet: datasheet-runs
-	PYTHONPATH=. python3 analysis/datasheet.py $(DATASHEET_RUNS)
+	PYTHONPATH=.$${PYTHONPATH:+:$$PYTHONPATH} python3 analysis/datasheet.py $(DATASHEET_RUNS)

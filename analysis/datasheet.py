@@ -12,11 +12,13 @@ from hemcurve.reading import ReadingError, WrdataError, parse_log, read_log, rea
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
 CORNERS = ("typical", "slow_cold", "fast_hot")
+OUTPUTS = ("vbg", "vref")
 SIZE = (5.0, 3.2)
 DPI = 100
 RAMP = 10e-6
 STARTUP_WINDOW = 60e-6
 CURRENT_MARK = 20e-6
+RELEASE_FRACTION = 0.1
 
 
 class DatasheetError(RuntimeError):
@@ -34,26 +36,34 @@ def printed(folder, names):
     return parse_log((folder / "command.log").read_text(), names)
 
 
+def walk_half(path):
+    (temperature, vbg), (temperature_vref, vref) = read_wrdata(path, vectors=2)
+    if np.any(temperature != temperature_vref):
+        raise DatasheetError(f"{path}: vbg and vref on different temperatures")
+    return temperature, vbg, vref
+
+
 def drift_curve(folder):
-    """vbg over temperature after trim, from the dc walk's data files or the power-up decks."""
+    """vbg and vref over temperature after trim, from the dc walk's data files or the power-up decks."""
     sweep = re.search(r"^sweep: (.+)$", (folder / "command.log").read_text(), re.M)
     if sweep is None:
         raise DatasheetError(f"{folder}: the drift bench printed no sweep method")
     if sweep[1].startswith("dc walk"):
-        [(hot_t, hot_v)] = read_wrdata(folder / "hot.data", vectors=1)
-        [(cold_t, cold_v)] = read_wrdata(folder / "cold.data", vectors=1)
-        return np.concatenate([cold_t[::-1], hot_t[1:]]), np.concatenate([cold_v[::-1], hot_v[1:]])
+        hot, cold = walk_half(folder / "hot.data"), walk_half(folder / "cold.data")
+        return tuple(np.concatenate([cold_part[::-1], hot_part[1:]]) for hot_part, cold_part in zip(hot, cold))
     decks = sorted(folder.glob("drift_powered_*.sp"), key=lambda path: int(path.stem.rsplit("_", 1)[1]))
     if not decks:
         raise DatasheetError(f"{folder}: neither dc walk data nor power-up decks")
-    temperatures, vbg = [], []
+    temperatures, vbg, vref = [], [], []
     for deck in decks:
         found = re.search(r"^option temp=(\S+)$", deck.read_text(), re.M)
         if found is None:
             raise DatasheetError(f"{deck} sets no temperature")
         temperatures.append(float(found[1]))
-        vbg.append(read_log(deck.with_suffix(".log"), ["vbg_0"])["vbg_0"])
-    return np.array(temperatures), np.array(vbg)
+        settled = read_log(deck.with_suffix(".log"), ["vbg_0", "vref_0"])
+        vbg.append(settled["vbg_0"])
+        vref.append(settled["vref_0"])
+    return np.array(temperatures), np.array(vbg), np.array(vref)
 
 
 def trim_curve(folder):
@@ -64,20 +74,31 @@ def trim_curve(folder):
 
 
 def startup_wave(folder):
-    (time, vbg), (time_current, current) = read_wrdata(folder / "startup.data", vectors=2)
-    if time.size != time_current.size or np.any(time != time_current):
-        raise DatasheetError(f"{folder}/startup.data: vbg and i(vdda) on different time points")
-    return time, vbg, -current
+    """Time, vbg, the current drawn from vdda and vref of the start-up transient."""
+    (time, vbg), (time_current, current), (time_vref, vref) = read_wrdata(folder / "startup.data", vectors=3)
+    for other in (time_current, time_vref):
+        if other.size != time.size or np.any(other != time):
+            raise DatasheetError(f"{folder}/startup.data: vbg, i(vdda) and vref on different time points")
+    return time, vbg, -current, vref
+
+
+def settling_time(time, wave, fraction=0.01):
+    """The last time the wave is outside the fraction of its final value."""
+    outside = np.abs(wave - wave[-1]) > fraction * abs(wave[-1])
+    return time[outside][-1] if outside.any() else time[0]
 
 
 def supply_rejection(folder):
-    [(frequency, gain)] = read_wrdata(folder / "psrr.data", vectors=1)
-    return frequency, -gain
+    """Frequency and the rejection of vbg and of vref, both from one AC run."""
+    (frequency, vbg_gain), (frequency_vref, vref_gain) = read_wrdata(folder / "psrr.data", vectors=2)
+    if frequency.size != frequency_vref.size or np.any(frequency != frequency_vref):
+        raise DatasheetError(f"{folder}/psrr.data: vbg and vref on different frequencies")
+    return frequency, -vbg_gain, -vref_gain
 
 
-def noise_spectrum(folder):
+def noise_spectrum(folder, node):
     pieces = []
-    for path in ("noise_low.raw", "noise_high.raw"):
+    for path in (f"noise_{node}_low.raw", f"noise_{node}_high.raw"):
         names, table = simulate.read_raw(folder / path)
         names = [name[2:-1] if name.startswith("v(") else name for name in names]
         if names[0] != "frequency" or "onoise_spectrum" not in names:
@@ -108,34 +129,46 @@ def main(runs):
     fig, axes = figure()
     for corner in CORNERS:
         folder = run_folder(runs, "drift", "drift", corner)
-        temperature, vbg = drift_curve(folder)
-        found = printed(folder, ["trim_code", "drift_ppm", "box_mv"])
+        temperature, vbg, vref = drift_curve(folder)
+        found = printed(folder, ["vbg_untrimmed_v", "trim_code", "drift_ppm", "box_mv", "vref_drift_ppm",
+                                 "vref_box_mv"])
         axes.plot(temperature, vbg * 1e3, label=f"{corner}, code {found['trim_code']:+.0f}")
-        print(f"drift {corner}: code {found['trim_code']:+.0f}, box {found['box_mv']:.3f} mV, "
-              f"{found['drift_ppm']:.2f} ppm/C, {temperature.size} points")
+        print(f"drift {corner}: untrimmed {found['vbg_untrimmed_v']:.6f} V, code {found['trim_code']:+.0f}, "
+              f"box {found['box_mv']:.3f} mV, {found['drift_ppm']:.2f} ppm/C, {temperature.size} points, "
+              f"vref {vref.min():.5f} to {vref.max():.5f} V, box {found['vref_box_mv']:.3f} mV, "
+              f"{found['vref_drift_ppm']:.2f} ppm/C")
     axes.set(xlabel="temperature (C)", ylabel="VBG (mV)", xlim=(-40, 125))
     axes.legend(fontsize=8)
     save(fig, "vbg_temperature.png", "VBG against temperature after trim at 27 C")
 
     fig = Figure(figsize=(SIZE[0], SIZE[1] * 1.4), dpi=DPI)
     top, bottom = fig.subplots(2, 1, sharex=True)
-    for corner in ("typical", "slow_cold"):
-        time, vbg, current = startup_wave(run_folder(runs, "startup", "startup", corner))
+    for corner, colour in zip(("typical", "slow_cold"), ("C0", "C1")):
+        folder = run_folder(runs, "startup", "startup", corner)
+        time, vbg, current, vref = startup_wave(folder)
         shown = time <= STARTUP_WINDOW
-        top.plot(time[shown] * 1e6, vbg[shown], label=corner)
-        bottom.plot(time[shown] * 1e6, current[shown] * 1e6, label=corner)
-        ramp = time <= RAMP * 1.2
-        peak = int(np.argmax(current[ramp]))
-        above = time[ramp][current[ramp] > CURRENT_MARK]
-        print(f"startup {corner}: peak supply current {current[ramp][peak] * 1e6:.1f} uA at "
-              f"{time[ramp][peak] * 1e6:.2f} us, above {CURRENT_MARK * 1e6:g} uA from {above[0] * 1e6:.2f} to "
-              f"{above[-1] * 1e6:.2f} us, vbg {vbg[np.searchsorted(time, 50e-6 + RAMP)]:.5f} V at 60 us")
-    for axes, label in ((top, "vbg (V)"), (bottom, "vdda current (uA)")):
+        top.plot(time[shown] * 1e6, vbg[shown], color=colour, label=f"vbg, {corner}")
+        top.plot(time[shown] * 1e6, vref[shown], color=colour, linestyle="--", label=f"vref, {corner}")
+        bottom.plot(time[shown] * 1e6, current[shown] * 1e6, color=colour, label=corner)
+        peak = int(np.argmax(current[shown]))
+        above = time[shown][current[shown] > CURRENT_MARK]
+        late = int(np.argmax(np.where(shown & (time > RAMP), current, -np.inf)))
+        released = time[vref < RELEASE_FRACTION * vref[-1]][-1]
+        settled = np.searchsorted(time, 50e-6 + RAMP)
+        idd = printed(folder, ["idd_ua"])["idd_ua"]
+        print(f"startup {corner}: peak supply current {current[peak] * 1e6:.1f} uA at {time[peak] * 1e6:.2f} us, "
+              f"above {CURRENT_MARK * 1e6:g} uA from {above[0] * 1e6:.2f} to {above[-1] * 1e6:.2f} us, "
+              f"after the ramp up to {current[late] * 1e6:.1f} uA at {time[late] * 1e6:.2f} us, "
+              f"vref under {RELEASE_FRACTION:.0%} of its final value until {released * 1e6:.2f} us, "
+              f"settled {idd:.2f} uA, vbg {vbg[settled]:.5f} V and vref "
+              f"{vref[settled]:.5f} V at 60 us, within 1 % from {settling_time(time, vbg) * 1e6:.1f} us (vbg) "
+              f"and {settling_time(time, vref) * 1e6:.1f} us (vref)")
+    for axes, label in ((top, "output (V)"), (bottom, "vdda current (uA)")):
         axes.grid(True, alpha=0.3)
         axes.set_ylabel(label)
         axes.axvline(RAMP * 1e6, color="grey", linewidth=0.8, linestyle="--")
     bottom.set_xlabel("time from the start of the 10 us vdda ramp (us)")
-    top.legend(fontsize=8)
+    top.legend(fontsize=7, ncol=2)
     save(fig, "startup.png", "start-up from a 10 us vdda ramp")
 
     typical = run_folder(runs, "typical", "psrr", "typical")
@@ -146,19 +179,26 @@ def main(runs):
     print("line: " + ", ".join(f"vbg {line[vdd]:.6f} V at {vdd:g} V" for vdd in sorted(line)) +
           f", spread {spread * 1e6:.0f} uV, {spread / 0.9 * 1e3:.3f} mV/V over 2.7 to 3.6 V")
 
-    frequency, rejection = supply_rejection(typical)
+    frequency, *rejections = supply_rejection(typical)
     fig, axes = figure()
-    axes.semilogx(frequency, rejection)
+    for node, rejection in zip(OUTPUTS, rejections):
+        axes.semilogx(frequency, rejection, label=node)
+        spots = ", ".join(f"{np.interp(np.log10(at), np.log10(frequency), rejection):.1f} dB at {at:g} Hz"
+                          for at in (10, 1e3, 10e3, 100e3))
+        least = int(np.argmin(rejection))
+        print(f"supply rejection of {node}: {spots}, least {rejection[least]:.1f} dB at {frequency[least]:.3g} Hz")
     axes.set(xlabel="frequency (Hz)", ylabel="supply rejection (dB)")
-    for at in (10, 1e3, 100e3):
-        print(f"supply rejection at {at:g} Hz: {np.interp(np.log10(at), np.log10(frequency), rejection):.1f} dB")
-    save(fig, "supply_rejection.png", "supply rejection of vbg")
+    axes.legend(fontsize=8)
+    save(fig, "supply_rejection.png", "supply rejection of vbg and vref")
 
-    frequency, density = noise_spectrum(run_folder(runs, "noise", "noise", "typical"))
+    folder = run_folder(runs, "noise", "noise", "typical")
     fig, axes = figure()
-    axes.loglog(frequency, density * 1e9)
+    for node in OUTPUTS:
+        frequency, density = noise_spectrum(folder, node)
+        axes.loglog(frequency, density * 1e9, label=node)
     axes.set(xlabel="frequency (Hz)", ylabel="output noise (nV/rtHz)")
-    save(fig, "noise_density.png", "output noise density of vbg")
+    axes.legend(fontsize=8)
+    save(fig, "noise_density.png", "output noise density of vbg and vref")
 
     folder = run_folder(runs, "typical", "trim", "typical")
     codes, vbg, reading = trim_curve(folder)

@@ -1,8 +1,8 @@
 from hemcurve import devices, noise, simulate
 
 POINTS_PER_DECADE = 20
-LOW_BAND = (0.1, 10)
-HIGH_BAND = (10, 100e3)
+BANDS = (("low", (0.1, 10)), ("high", (10, 100e3)))
+OUTPUTS = ("vbg", "vref")
 SPOTS = (("10", 10), ("1k", 1e3), ("100k", 100e3))
 LISTED = 8
 # per-device shares must add up to the total spectrum
@@ -60,6 +60,25 @@ def band(corner, path, low, high, total, names):
     return frequency, spectra[:, found.index("onoise_spectrum")], ranked
 
 
+def raw_name(node, band_name):
+    return f"noise_{node}_{band_name}.raw"
+
+
+def noise_control():
+    """Both bands at vbg, then both at vref, each spectrum written to its own raw file."""
+    lines = ["let vref_op = v(vref)", "print vref_op"]
+
+    # every .noise adds a spectrum plot and a total plot after op1, so the spectra are noise1, 3, 5 and 7
+    plot = 1
+    for node in OUTPUTS:
+        for band_name, (low, high) in BANDS:
+            lines += [f"noise v({node}) vdda dec {POINTS_PER_DECADE} {low:g} {high:g} 1",
+                      f"let {node}_{band_name}_rms = onoise_total", f"print {node}_{band_name}_rms",
+                      f"setplot noise{plot}", f"write {raw_name(node, band_name)}"]
+            plot += 2
+    return lines
+
+
 def main():
     corner = simulate.Corner()
     names = labels(corner)
@@ -71,30 +90,40 @@ def main():
     circuit = simulate.CODE_ZERO + "\n" + simulate.DUT
     nodesets, vbg_settled = simulate.settled(corner, "noise_settle", circuit)
 
-    # ngspice numbers the plots noise1 to noise4 in this order, after op1
-    control = [f"noise v(vbg) vdda dec {POINTS_PER_DECADE} {LOW_BAND[0]:g} {LOW_BAND[1]:g} 1",
-               "let low_rms = onoise_total", "print low_rms", "setplot noise1", "write noise_low.raw",
-               f"noise v(vbg) vdda dec {POINTS_PER_DECADE} {HIGH_BAND[0]:g} {HIGH_BAND[1]:g} 1",
-               "let high_rms = onoise_total", "print high_rms", "setplot noise3", "write noise_high.raw"]
     log = simulate.small_signal(corner, "noise", "hemcurve output noise", circuit, nodesets,
-                                {"ac_on_vdda": True, "control": control})
-    found = simulate.values(log, ["vbg_op", "low_rms", "high_rms"])
+                                {"ac_on_vdda": True, "control": noise_control()})
+    totals = [f"{node}_{band_name}_rms" for node in OUTPUTS for band_name, _ in BANDS]
+    found = simulate.values(log, ["vbg_op", "vref_op", *totals])
     simulate.check_operating_point(found["vbg_op"], vbg_settled)
 
-    _, _, low_ranked = band(corner, "noise_low.raw", *LOW_BAND, found["low_rms"], names)
-    frequency, density, high_ranked = band(corner, "noise_high.raw", *HIGH_BAND, found["high_rms"], names)
+    spectra = {}
+    for node in OUTPUTS:
+        for band_name, limits in BANDS:
+            spectra[node, band_name] = band(corner, raw_name(node, band_name), *limits,
+                                            found[f"{node}_{band_name}_rms"], names)
 
+    # vbg keeps the unprefixed names it had before vref
+    frequency, density, _ = spectra["vbg", "high"]
     print(f"vbg_op_v = {found['vbg_op']:.6f}")
     for name, at in SPOTS:
         print(f"density_{name}_nv = {noise.spot(frequency, density, at) * 1e9:.2f}")
-    print(f"rms_low_uv = {found['low_rms'] * 1e6:.3f}")
-    print(f"rms_high_uv = {found['high_rms'] * 1e6:.3f}")
+    print(f"rms_low_uv = {found['vbg_low_rms'] * 1e6:.3f}")
+    print(f"rms_high_uv = {found['vbg_high_rms'] * 1e6:.3f}")
     for model, ratio in ratios.items():
         print(f"{model}_thermal_ratio = {ratio:.4f}")
-    for title, ranked in (("0.1 to 10 Hz", low_ranked), ("10 Hz to 100 kHz", high_ranked)):
-        print(f"largest contributors, {title}:")
-        for device, share in ranked[:LISTED]:
-            print(f"  {device}: {share * 100:.1f} %")
+
+    frequency, density, _ = spectra["vref", "high"]
+    print(f"vref_op_v = {found['vref_op']:.6f}")
+    for name, at in SPOTS:
+        print(f"vref_density_{name}_nv = {noise.spot(frequency, density, at) * 1e9:.2f}")
+    print(f"vref_low_rms_uv = {found['vref_low_rms'] * 1e6:.3f}")
+    print(f"vref_high_rms_uv = {found['vref_high_rms'] * 1e6:.3f}")
+
+    for node in OUTPUTS:
+        for band_name, (low, high) in BANDS:
+            print(f"largest contributors at {node}, {low:g} to {high:g} Hz:")
+            for device, share in spectra[node, band_name][2][:LISTED]:
+                print(f"  {device}: {share * 100:.1f} %")
 
 
 if __name__ == "__main__":

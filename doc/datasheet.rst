@@ -1,7 +1,7 @@
 hemcurve datasheet
 ==================
 
-hemcurve is a curvature-compensated 1.000 V bandgap reference for IHP SG13G2. It runs from a 2.7 to 3.6 V analog supply on sg13_hv MOS, npn13G2, rppd, rhigh and cap_cmim, and it has no amplifier. Folded self-biased cascode mirrors clamp a 1:8 npn pair (Q1 of 16 units, Q2 of 128 units with R2 in its emitter), which sets the PTAT current I_P = NF VT ln 8 / R2. I_P flows through a 5-bit rppd trim ladder, R3 and R4 into a stack of three delta-VBE pairs, whose ratio of I_P to the nearly flat ICTAT current I_C = VBE(Q13)/R7 moves with temperature, so their VT ln term cancels the curvature of VBE. The output divider R5/R6 across Q3 takes a small fraction of one VBE off the common base.
+hemcurve is a curvature-compensated 1.000 V bandgap reference for IHP SG13G2 with a buffered 0.600 V second output, vref. It runs from a 2.7 to 3.6 V analog supply on sg13_hv MOS, npn13G2, rppd, rhigh and cap_cmim, and the bandgap itself has no amplifier. Folded self-biased cascode mirrors clamp a 1:8 npn pair (Q1 of 16 units, Q2 of 128 units with R2 in its emitter), which sets the PTAT current I_P = NF VT ln 8 / R2. I_P flows through a 5-bit rppd trim ladder, R3 and R4 into a stack of three delta-VBE pairs, whose ratio of I_P to the nearly flat ICTAT current I_C = VBE(Q13)/R7 moves with temperature, so their VT ln term cancels the curvature of VBE. The output divider R5/R6 across Q3 takes a small fraction of one VBE off the common base. A two-stage buffer (hemcurve_buffer) drives vref at 3/5 of vbg, taken from an rppd divider, into up to 10 uA and 50 pF.
 
 ::
 
@@ -10,7 +10,7 @@ hemcurve is a curvature-compensated 1.000 V bandgap reference for IHP SG13G2. It
 
 Every resistor in a ratio is rppd, so the ratios carry no resistor TC. The ladder sets the PTAT weight, so one trim at 27 C sets the output and its slope together. A test-access register on the 1.2 V logic supply (hemcurve_tap) loads the trim code and the select of a test mux, which can put vbg, the delta-VPTAT node or a mirrored IPTAT onto an analog test pin.
 
-The IPTAT core (hemcurve_core, 184.3 um by 182.6 um) is drawn with the PDK's device generators. The other five blocks are schematics.
+The IPTAT core (hemcurve_core, 184.3 um by 182.6 um) is drawn with the PDK's device generators. The other six blocks, the buffer among them, are schematics.
 
 Block diagram
 -------------
@@ -20,10 +20,10 @@ Block diagram
    startup -------------------------- kick ------------------------------+
      | pulls pbias, pbias_c low at power-up, senses base2                 |
      v                                                                    v
-   core (drawn) --pbias, pcasc--+--> ictat --pbias_c, pcasc_c--> stack   output --> vbg
-   Q1:Q2 16:128, R2, mirrors,   |    Q13, Q14,                   3 pairs, Q3, R5, R6,
-   follower, clamp              |    R7, R1c                     sinks,   R3, R4
-     |   |                      |                                pedestal  ^  ^  |
+   core (drawn) --pbias, pcasc--+--> ictat --pbias_c, pcasc_c--> stack   output --> vbg --> buffer --> vref
+   Q1:Q2 16:128, R2, mirrors,   |    Q13, Q14,                   3 pairs, Q3, R5, R6,       3/5 divider on vbg,
+   follower, clamp              |    R7, R1c                     sinks,   R3, R4            two stages, hold,
+     |   |                      |                                pedestal  ^  ^  |          pbias, pcasc
      |   +--base2---------------|-----------------------------------+------+  |  |
      |                          +--pbias, pcasc--> stack, output, trim        |  | ptap
      | emit2                                           stack --vptat--------->+  v
@@ -70,6 +70,10 @@ Ports
      - output
      - 1.000 V
      - unbuffered reference output
+   * - vref
+     - output
+     - 0.600 V
+     - buffered reference output
    * - test
      - inout
      - 0 to 1.1 V
@@ -91,6 +95,8 @@ Operating conditions
      - -40 to 125 C
    * - load on vbg
      - one MOS gate of at most 0.1 pF, no DC load
+   * - load on vref
+     - 0 to 10 uA DC into vss, 10 to 50 pF
    * - vdda ramp
      - 10 us in sign-off
    * - tester on the test pin
@@ -101,7 +107,7 @@ On the schematic of the first landing, supply ramps from 100 ns to 10 ms and bro
 Characteristics
 ---------------
 
-Every figure below comes from a simulation in ngspice 45 with the PDK's models. "Extracted core" means that hemcurve_core was simulated from its extracted layout (capacitance only) and the other five blocks from their schematic netlists. Only the figures of the Model section come from the Verilog-A model. The run named "CI" is the last clean-clone CI run (``.ci/run``, which calls ``make test``: ``signoff run signoff/hemcurve.toml``, and ``signoff run signoff/hemcurve_core.toml`` for the core's own rows), whose figures are also in the README's Results table. The runs named "datasheet" are the ``signoff sim`` runs of ``make datasheet``, listed under Runs below. Mismatch rows take 30 fixed seeds at typical, drift over mismatch 10.
+Every figure below comes from a simulation in ngspice 45 with the PDK's models. "Extracted core" means that hemcurve_core was simulated from its extracted layout (capacitance only) and the other six blocks from their schematic netlists. Only the figures of the Model section come from the Verilog-A model. The run named "CI" is the last clean-clone CI run (``.ci/run``, which calls ``make test``: ``signoff run signoff/hemcurve.toml``, and ``signoff run signoff/hemcurve_core.toml`` for the core's own rows), whose figures are also in the README's Results table. The CI run predates hemcurve_buffer and the re-centred R5, so its figures are of the circuit without the buffer. The runs named "datasheet" are the ``signoff sim`` runs of ``make datasheet``, listed under Runs below, on the present circuit. The runs named "signoff sim" are sign-off simulations of the buffered circuit at the three corners on 2026-12-26, with the bench named beside them. Mismatch rows take 30 fixed seeds at typical, drift over mismatch 10.
 
 .. list-table::
    :header-rows: 1
@@ -254,55 +260,55 @@ Every figure below comes from a simulation in ngspice 45 with the PDK's models. 
    * - supply rejection at 1 kHz and 100 kHz
      - typical
      -
-     - 62.8 dB, 24.7 dB
+     - 62.8 dB, 24.9 dB
      - extracted core
      - datasheet, psrr
    * - DC supply rejection at 2.7 V and 3.6 V
      - typical process, 27 C
      -
-     - 88.8 dB, 86.5 dB
+     - 88.9 dB, 86.5 dB
      - extracted core
      - datasheet, line
    * - largest swing of vbg over the select sequence, 1 GOhm and 30 pF
      - typical
      -
-     - 549 mV, back within 1 mV by the recovery above
+     - 499 mV, back within 1 mV by the recovery above
      - extracted core
      - datasheet, tester
    * - shift of vbg 100 us after vptat is selected, 1 GOhm and 100 pF
      - typical
      -
-     - 93.4 mV
+     - 90.8 mV
      - extracted core
      - datasheet, tester
    * - line regulation, vbg at 2.7, 3.3 and 3.6 V
      - typical process, 27 C
      -
-     - 0.999997, 0.999988, 0.999995 V, 9 uV spread (0.01 mV/V)
+     - 0.997478, 0.997468, 0.997476 V at code 0, 10 uV spread (0.01 mV/V)
      - extracted core
      - datasheet, line
-   * - peak supply current during the 10 us ramp
+   * - peak supply current during start-up from the 10 us ramp
      - typical, slow_cold
      -
-     - 92.1 uA, 101.3 uA
+     - 147.0 uA, 228.2 uA
      - extracted core
      - datasheet, startup
    * - output noise density at 10 Hz, 1 kHz and 100 kHz
      - typical, code 0
      -
-     - 2468, 400, 304 nV/rtHz
+     - 2454, 397, 294 nV/rtHz
      - extracted core, .noise
      - datasheet, noise
    * - output noise, 0.1 to 10 Hz
      - typical, code 0
      -
-     - 19.1 uV rms
+     - 19.0 uV rms
      - extracted core, .noise
      - datasheet, noise
    * - output noise, 10 Hz to 100 kHz
      - typical, code 0
      -
-     - 106.6 uV rms
+     - 104.6 uV rms
      - extracted core, .noise
      - datasheet, noise
 
@@ -323,7 +329,7 @@ The code is loaded as a 5-bit two's complement word on trim[4:0] (bit 0 is trim0
 
 .. figure:: trim_codes.png
 
-   vbg at 27 C against trim code, extracted core, typical corner, from ``signoff sim signoff/hemcurve.toml trim --corner typical`` (``make datasheet``). The reading at code 0 is 0.999988 V, the procedure returns code 0, and the 32 codes run from 0.97253 to 1.02566 V, an LSB of 1.714 mV.
+   vbg at 27 C against trim code, extracted core, typical corner, from ``signoff sim signoff/hemcurve.toml trim --corner typical`` (``make datasheet``). The reading at code 0 is 0.997468 V, the procedure returns code 1, and the 32 codes run from 0.97019 to 1.02298 V, an LSB of 1.703 mV.
 
 Test-access register
 --------------------
@@ -377,34 +383,34 @@ Test mode
    * - 11
      - a switched copy of I_P into an on-chip rppd load to vss, about 0.5 V and PTAT
 
-The tester must load the pin with at least 1 GOhm and at most 30 pF. Into that load the reading of vbg lies within 0.5 mV of the unloaded output, and selecting vptat or IPTAT moves vbg by under 0.5 mV once settled. Every select change shares charge between the tester capacitance and vbg, which holds only 1 pF. Over the select sequence of the mux bench vbg swings by up to 549 mV from its settled value and is back within 1 mV in at most 67.8 us, so vbg must be read, and the output used, no sooner than 80 us after a change. A larger tester capacitance must not be used, because vbg then recovers too slowly. With 100 pF, vbg is still 93.4 mV off 100 us after vptat is selected.
+The tester must load the pin with at least 1 GOhm and at most 30 pF. Into that load the reading of vbg lies within 0.5 mV of the unloaded output, and selecting vptat or IPTAT moves vbg by under 0.5 mV once settled. Every select change shares charge between the tester capacitance and vbg, which holds only 1 pF. Over the select sequence of the mux bench vbg swings by up to 499 mV from its settled value and is back within 1 mV in at most 67.8 us, so vbg must be read, and the output used, no sooner than 80 us after a change. A larger tester capacitance must not be used, because vbg then recovers too slowly. With 100 pF, vbg is still 90.8 mV off 100 us after vptat is selected.
 
 Start-up
 --------
 
 The start-up block pulls the mirror gates low and injects current into the output branch until base2 rises, then draws no current. From a 10 us vdda ramp vbg is within 1 % of its final value 50 us after the ramp at every corner, and no npn sees more than 1.5 V collector-emitter on the way.
 
-While the supply ramps, the start-up block and the mirrors charge their gates and the vdda current peaks well above its settled value. On the extracted core the current exceeds 20 uA between 4.4 and 8.4 us into the ramp at typical and between 5.4 and 9.7 us at slow_cold, with peaks of 92.1 and 101.3 uA. The settled current is 10.4 uA at typical and 7.5 uA at slow_cold. Faster ramps draw more. The hemcurve design review (Review of the first landing) gives 480 uA on a 100 ns ramp at ss, 3.6 V and -40 C, on the schematic of the first landing, and that case has not been rerun on the present core.
+While the supply ramps, the start-up block and the mirrors charge their gates and the vdda current peaks well above its settled value. On the extracted core the current peaks at 147.0 uA 4.8 us into the ramp at typical and at 228.2 uA 5.8 us into it at slow_cold. A second, smaller pulse of 61.8 and 24.2 uA follows at 12.6 and 15.6 us, when the buffer's hold releases vref. The current is above 20 uA at times from 3.2 to 13.5 us at typical and from 4.2 to 16.0 us at slow_cold. The settled current is 12.76 uA at typical and 9.18 uA at slow_cold. Faster ramps draw more. The hemcurve design review (Review of the first landing) gives 480 uA on a 100 ns ramp at ss, 3.6 V and -40 C, on the schematic of the first landing, and that case has not been rerun on the present core.
 
 .. figure:: startup.png
 
-   vbg and the vdda current over the 10 us vdda ramp (dashed line at its end), extracted core, from ``signoff sim signoff/hemcurve.toml startup --corner typical,slow_cold`` (``make datasheet``).
+   vbg, vref (dashed) and the vdda current over the 10 us vdda ramp (grey line at its end), vref with 50 pF and no DC load, extracted core, from ``signoff sim signoff/hemcurve.toml startup --corner typical,slow_cold`` (``make datasheet``).
 
 Supply rejection
 ----------------
 
 .. figure:: supply_rejection.png
 
-   Supply rejection of vbg, vdda to vbg, from an AC run around the settled operating point at code 0, extracted core, from ``signoff sim signoff/hemcurve.toml psrr --corner typical`` (``make datasheet``).
+   Supply rejection of vbg and of vref, vdda to each output, from an AC run around the settled operating point at code 0 with 50 pF on vref, extracted core, from ``signoff sim signoff/hemcurve.toml psrr --corner typical`` (``make datasheet``).
 
-The rejection falls by about 20 dB a decade from 10 Hz to its minimum near 300 kHz. The output is unbuffered, with 1 pF of cap_cmim on vbg, so the rejection is under 45 dB above about 10 kHz, and supply ripple there must be filtered where the application needs it.
+The rejection of vbg falls by about 20 dB a decade from 10 Hz to its minimum of 21.8 dB near 300 kHz. vbg is unbuffered, with 1 pF of cap_cmim on it, so the rejection is under 45 dB above about 10 kHz, and supply ripple there must be filtered where the application needs it. The rejection of vref is given under Buffered output.
 
 Noise
 -----
 
-The noise figures come from ngspice's .noise analysis around the operating point of a settled power-up, at code 0 with the test pin isolated and the 0.1 pF gate load on vbg. ngspice has no periodic noise analysis and its devices are silent in transient, so .noise is the only source. The PDK's poly resistors do make noise in .noise. Before the main run the noise bench checks one rppd and one rhigh against their thermal noise 4kTR, and they give 1.000 and 1.002 of it.
+The noise figures come from ngspice's .noise analysis around the operating point of a settled power-up, at code 0 with the test pin isolated, the 0.1 pF gate load on vbg and 50 pF without DC load on vref. ngspice has no periodic noise analysis and its devices are silent in transient, so .noise is the only source. The PDK's poly resistors do make noise in .noise. Before the main run the noise bench checks one rppd and one rhigh against their thermal noise 4kTR, and they give 1.000 and 1.002 of it.
 
-The densities and the two rms bands are listed under Characteristics. The rms figures are ngspice's own integrals of each band. The shares below are the band integrals of each device's output spectrum, which add up to the total within 1 %. Devices of the extracted core are named after the schematic devices that they were extracted from, matched by model and nets.
+The densities and the two rms bands of vbg are listed under Characteristics, those of vref under Buffered output. The rms figures are ngspice's own integrals of each band. The shares below, at vbg, are the band integrals of each device's output spectrum, which add up to the total within 1 %. Devices of the extracted core are named after the schematic devices that they were extracted from, matched by model and nets.
 
 .. list-table::
    :header-rows: 1
@@ -415,24 +421,24 @@ The densities and the two rms bands are listed under Characteristics. The rms fi
      - share, 10 Hz to 100 kHz
    * - xcore.xmp5
      - core mirror main, Q2 side
-     - 33.3 %
-     - 16.9 %
+     - 33.4 %
+     - 16.8 %
    * - xstack.xmnrp
      - stack sink reference, I_P
      - 16.7 %
-     - 15.1 %
+     - 15.4 %
    * - xcore.xmp7
      - core mirror main, Q1 side
      - 14.0 %
-     - 7.4 %
+     - 7.3 %
    * - xstack.xmpr
      - feed of the sink reference
      - 12.5 %
-     - 7.2 %
+     - 7.3 %
    * - xstack.xmpa1
      - feed of the first pair
-     - 9.5 %
-     - 5.4 %
+     - 9.4 %
+     - 5.5 %
    * - xstack.xmpp
      - pedestal feed
      - 6.2 %
@@ -440,11 +446,11 @@ The densities and the two rms bands are listed under Characteristics. The rms fi
    * - xcore.xr2a to xr2d
      - R2, four rppd segments
      - under 1.4 %
-     - 20.1 %
+     - 19.9 %
    * - xcore.xq1
      - Q1, 16 units
      - under 1.4 %
-     - 7.0 %
+     - 6.9 %
    * - xcore.xq2
      - Q2, 128 units
      - under 1.4 %
@@ -454,14 +460,174 @@ Below a few hundred Hz the flicker noise of the PMOS mirror mains and of the sta
 
 .. figure:: noise_density.png
 
-   Output noise density of vbg from .noise at code 0, extracted core, from ``signoff sim analysis/datasheet.toml noise --corner typical`` (``make datasheet``).
+   Output noise density of vbg and of vref from .noise at code 0, extracted core, from ``signoff sim analysis/datasheet.toml noise --corner typical`` (``make datasheet``).
 
 Drift
 -----
 
 .. figure:: vbg_temperature.png
 
-   vbg from -40 to 125 C after one trim at 27 C with the trim procedure, extracted core, at the three sign-off corners, from ``signoff sim signoff/hemcurve.toml drift --corner typical,slow_cold,fast_hot`` (``make datasheet``). The procedure returns codes 0, -4 and 4, and the boxes are 0.811, 1.991 and 2.586 mV.
+   vbg from -40 to 125 C after one trim at 27 C with the trim procedure, extracted core, at the three sign-off corners, from ``signoff sim signoff/hemcurve.toml drift --corner typical,slow_cold,fast_hot`` (``make datasheet``). The procedure returns codes 1, -3 and 5, and the boxes are 0.758, 1.976 and 2.441 mV.
+
+Buffered output
+---------------
+
+hemcurve_buffer drives vref at 3/5 of vbg. Its divider is five rppd units of 0.8 MOhm in series from vbg to vss, tapped after the second, and it draws 0.25 uA from vbg. 5 pF of cap_cmim on the tap makes a pole near 33 kHz with the tap's 0.96 MOhm, which filters vbg and the divider ahead of the buffer. The first stage is a folded cascode with a PMOS input pair, whose tail is half of I_P from the core's mirror, NMOS folding sinks and a PMOS cascode mirror load. A PMOS common-source stage drives vref against a 0.75 uA NMOS sink. The loop is compensated by 15 pF from out1 to vref in series with a 200 kOhm rppd nulling resistor. vref sources its DC load, so a load must draw its current into vss.
+
+The Verilog-A model gives vref as the divider's ratio, 3/5, of its own vbg. The buffer's offset and gain are not in the model, so every figure below comes from the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 12 22 12 12
+
+   * - figure
+     - conditions
+     - limit
+     - value (typical, slow_cold, fast_hot)
+     - source
+     - run
+   * - whole circuit, vref, code loaded through hemcurve_tap
+     - each corner, untrimmed
+     - 0.594 to 0.606 V at typical, 0.582 to 0.618 V
+     - 0.59847, 0.60234, 0.59384 V
+     - extracted core
+     - signoff sim, system
+   * - vref at 27 C after the one trim of vbg
+     - each corner
+     -
+     - 0.59952, 0.59958, 0.59984 V
+     - extracted core
+     - datasheet, drift
+   * - drift of vref after the trim of vbg, box method, -40 to 125 C
+     - each corner
+     - at most 30 ppm/C
+     - 4.52, 12.01, 15.59 ppm/C
+     - extracted core
+     - datasheet, drift
+   * - box of vref, -40 to 125 C
+     - each corner
+     -
+     - 0.447, 1.188, 1.543 mV
+     - extracted core
+     - datasheet, drift
+   * - residual error of vref after the trim of vbg, 30 seeds
+     - typical, 27 C
+     - at most 0.5 %
+     - not run yet
+     - extracted core
+     - CI, trim
+   * - sigma of the buffer's offset, vref less the tap, 30 seeds
+     - typical, 27 C
+     - at most 0.8 mV
+     - not run yet
+     - extracted core
+     - CI, trim
+   * - phase margin of the buffer's loop, worst of 0 and 10 uA with 10 and 50 pF
+     - each corner
+     - at least 45 deg
+     - 69.72, 72.82, 65.86 deg
+     - extracted core
+     - signoff sim, buffer
+   * - unity-gain frequency in that worst case
+     - each corner
+     -
+     - 33.5, 29.1, 38.1 kHz
+     - extracted core
+     - signoff sim, buffer
+   * - first stage, out1 against its input, below the dominant pole
+     - each corner
+     - at least 47 dB
+     - 75.4, 104.5, 59.3 dB
+     - extracted core
+     - signoff sim, buffer
+   * - load regulation, fall of vref from no load to 10 uA
+     - each corner
+     - at most 0.5 mV
+     - 0.023, 0.001, 0.156 mV
+     - extracted core
+     - signoff sim, buffer
+   * - DC supply rejection at vref
+     - typical, at 10 Hz
+     - at least 45 dB
+     - 70.9 dB
+     - extracted core
+     - datasheet, psrr
+   * - DC supply rejection at vref at 2.7 V and 3.6 V
+     - typical process, 27 C, at 10 Hz
+     -
+     - 71.7 dB, 68.0 dB
+     - extracted core
+     - datasheet, line
+   * - supply rejection at vref at 10 kHz and 100 kHz
+     - typical
+     -
+     - 11.7 dB, 6.5 dB
+     - extracted core
+     - datasheet, psrr
+   * - start-up error of vref from 50 us after a 10 us ramp
+     - each corner, 50 pF, no DC load
+     - at most 1 %
+     - 0.0026, 0.0226, 0.0021 %
+     - extracted core
+     - signoff sim, startup
+   * - supply current, settled, buffer included
+     - typical, fast_hot
+     - at most 14 uA at typical
+     - 12.76 uA, 18.12 uA
+     - extracted core
+     - signoff sim, startup
+   * - output noise density of vref at 10 Hz, 1 kHz and 100 kHz
+     - typical, code 0, 50 pF
+     -
+     - 1754, 313, 55 nV/rtHz
+     - extracted core, .noise
+     - datasheet, noise
+   * - output noise of vref, 0.1 to 10 Hz
+     - typical, code 0, 50 pF
+     -
+     - 13.5 uV rms
+     - extracted core, .noise
+     - datasheet, noise
+   * - output noise of vref, 10 Hz to 100 kHz
+     - typical, code 0, 50 pF
+     -
+     - 56.4 uV rms
+     - extracted core, .noise
+     - datasheet, noise
+
+The phase margin is taken with the loop broken at the gate of the input transistor on vref, around the bias of a settled power-up.
+
+The supply rejection of vref, drawn with that of vbg under Supply rejection, is about 30 dB below vbg's up to 10 kHz and least near the loop's unity-gain frequency. It is under 32 dB above 1 kHz and under 12 dB from 10 to 100 kHz, so supply ripple there must be filtered where the application needs it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - frequency
+     - vbg
+     - vref
+   * - 10 Hz
+     - 100.2 dB
+     - 70.9 dB
+   * - 1 kHz
+     - 62.8 dB
+     - 31.7 dB
+   * - 10 kHz
+     - 42.8 dB
+     - 11.7 dB
+   * - 100 kHz
+     - 24.9 dB
+     - 6.5 dB
+   * - least
+     - 21.8 dB near 320 kHz
+     - 2.4 dB near 40 kHz
+
+The rejection in this table is from the datasheet psrr run at typical, on the extracted core.
+
+The noise of vbg reaches vref scaled by the divider, and the buffer adds its own. From 0.1 to 10 Hz the buffer's input pair, xbuffer.xmi1 and xmi2, gives 6.9 % of the power each, and the core and stack devices of the Noise section most of the rest. From 10 Hz to 100 kHz the pair gives 6.7 and 7.1 %, the folding sinks 6.6 % each and the divider's two upper units 8.8 %. The tap's capacitor and the 50 pF on vref roll the density off above about 30 kHz, to 55 nV/rtHz at 100 kHz (datasheet, noise), as the figure under Noise shows.
+
+At power-up the hold keeps out1 at the output transistor's threshold and vref at vss against the start-up block's kick, until the bias of the folding sinks is up. vref stays under 10 % of its final value until 12.6 us at typical and 16.1 us at slow_cold, and it is within 1 % of its final value from 36.5 and 46.7 us, with 50 pF and no DC load (datasheet, startup). The start-up figure draws it with vbg.
+
+After a change of trim code vref settles more slowly than vbg. In the trim bench, which holds each code for 20 us, vref ends a step that changes one bit 0.15 to 0.31 mV away from the tap, and 9.6 mV away after the carry from -1 to 0, against 0.03 mV settled at code 0 (datasheet, trim). The trim bench's vref figures are read at that time.
 
 Model
 -----

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from benches import noise as noise_bench
 from hemcurve import devices, noise
 
 GRID = np.logspace(-1, 5, 121)
@@ -102,3 +103,12 @@ def test_extracted_devices_take_schematic_names():
 
 def test_thermal_density():
     assert noise.thermal_density(1e3, 27) == pytest.approx(4.07e-9, rel=1e-3)
+
+
+def test_noise_bench_writes_each_spectrum_plot():
+    lines = noise_bench.noise_control()
+    analyses = [line for line in lines if line.startswith("noise ")]
+    assert [line.split()[1] for line in analyses] == ["v(vbg)", "v(vbg)", "v(vref)", "v(vref)"]
+    assert [line for line in lines if line.startswith("setplot")] == [f"setplot noise{plot}" for plot in (1, 3, 5, 7)]
+    assert [line.split()[1] for line in lines if line.startswith("write")] == [
+        "noise_vbg_low.raw", "noise_vbg_high.raw", "noise_vref_low.raw", "noise_vref_high.raw"]
