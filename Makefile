@@ -83,15 +83,16 @@ mismatch-breakdown:
 
 # datasheet runs and plots, outside CI
 DATASHEET_RUNS := build/datasheet
+DATASHEET_JOBS ?= 2
 
 datasheet-runs: tap model layout
-	$(SIGNOFF) sim $(CONFIG) drift --corner typical,slow_cold,fast_hot --samples 0 -j 2 --out $(DATASHEET_RUNS)/drift
-	$(SIGNOFF) sim $(CONFIG) startup --corner typical,slow_cold --samples 0 -j 2 --out $(DATASHEET_RUNS)/startup
-	$(SIGNOFF) sim $(CONFIG) psrr trim --corner typical --samples 0 -j 2 --out $(DATASHEET_RUNS)/typical
-	$(SIGNOFF) sim $(CONFIG) psrr --corner typical --at vdd=2.7,3.6 -j 2 --out $(DATASHEET_RUNS)/line
+	$(SIGNOFF) sim $(CONFIG) drift --corner typical,slow_cold,fast_hot --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/drift
+	$(SIGNOFF) sim $(CONFIG) startup --corner typical,slow_cold --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/startup
+	$(SIGNOFF) sim $(CONFIG) psrr trim --corner typical --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/typical
+	$(SIGNOFF) sim $(CONFIG) psrr --corner typical --at vdd=2.7,3.6 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/line
 	$(SIGNOFF) sim analysis/datasheet.toml noise --corner typical --out $(DATASHEET_RUNS)/noise
 	$(SIGNOFF) sim analysis/datasheet.toml tester --corner typical --out $(DATASHEET_RUNS)/tester
-	$(SIGNOFF) sim $(CONFIG) model --corner typical,slow_cold,fast_hot --samples 0 -j 2 --out $(DATASHEET_RUNS)/model
+	$(SIGNOFF) sim $(CONFIG) model --corner typical,slow_cold,fast_hot --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/model
 
 # an outer PYTHONPATH is kept, so that matplotlib can come from a private install
 datasheet: datasheet-runs
