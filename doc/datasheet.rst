@@ -660,7 +660,7 @@ At fast_hot about 1.7 % of the model's samples drift more than 30 ppm/C after tr
 
 .. figure:: model_agreement.png
 
-   The model's vbg less the transistors' from -40 to 125 C, without mismatch, at code 0 and at the second code of each corner, model against the extracted core, from ``signoff sim signoff/hemcurve.toml model --corner typical,slow_cold,fast_hot`` (``make datasheet``).
+   The model's vbg less the transistors' from -40 to 125 C, without mismatch, at code 0 and at the second code of each corner, model against the extracted core, from ``signoff sim signoff/hemcurve.toml model --corner typical,slow_cold,fast_hot`` (``make datasheet``). The plot is of the circuit before hemcurve_buffer and the re-centred R5. On the present circuit the same run found no operating point for the whole-circuit sweep at slow_cold, and at typical and fast_hot the model differs from the transistors by up to 3.3 mV.
 
 Runs
 ----
