@@ -174,10 +174,14 @@ def main(runs):
     typical = run_folder(runs, "typical", "psrr", "typical")
     line = {3.3: printed(typical, ["vbg_op_v"])["vbg_op_v"]}
     for vdd in (2.7, 3.6):
-        line[vdd] = printed(run_folder(runs, "line", "psrr", f"typical_vdd_{vdd:g}"), ["vbg_op_v"])["vbg_op_v"]
+        try:
+            line[vdd] = printed(run_folder(runs, "line", "psrr", f"typical_vdd_{vdd:g}"), ["vbg_op_v"])["vbg_op_v"]
+        except (DatasheetError, ReadingError) as error:
+            print(f"line: not measured at {vdd:g} V ({error})")
     spread = max(line.values()) - min(line.values())
+    span = max(line) - min(line)
     print("line: " + ", ".join(f"vbg {line[vdd]:.6f} V at {vdd:g} V" for vdd in sorted(line)) +
-          f", spread {spread * 1e6:.0f} uV, {spread / 0.9 * 1e3:.3f} mV/V over 2.7 to 3.6 V")
+          f", spread {spread * 1e6:.0f} uV, {spread / span * 1e3:.3f} mV/V over {min(line):g} to {max(line):g} V")
 
     frequency, *rejections = supply_rejection(typical)
     fig, axes = figure()

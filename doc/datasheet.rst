@@ -390,7 +390,7 @@ Start-up
 
 The start-up block pulls the mirror gates low and injects current into the output branch until base2 rises, then draws no current. From a 10 us vdda ramp vbg is within 1 % of its final value 50 us after the ramp at every corner, and no npn sees more than 1.5 V collector-emitter on the way.
 
-While the supply ramps, the start-up block and the mirrors charge their gates and the vdda current peaks well above its settled value. On the extracted core the current peaks at 147.0 uA 4.8 us into the ramp at typical and at 228.2 uA 5.8 us into it at slow_cold. A second, smaller pulse of 61.8 and 24.2 uA follows at 12.6 and 15.6 us, when the buffer's hold releases vref. The current is above 20 uA at times from 3.2 to 13.5 us at typical and from 4.2 to 16.0 us at slow_cold. The settled current is 12.76 uA at typical and 9.18 uA at slow_cold. Faster ramps draw more. The hemcurve design review (Review of the first landing) gives 480 uA on a 100 ns ramp at ss, 3.6 V and -40 C, on the schematic of the first landing, and that case has not been rerun on the present core.
+While the supply ramps, the start-up block and the mirrors charge their gates and the vdda current peaks well above its settled value. On the extracted core the current peaks at 147.8 uA 4.8 us into the ramp at typical and at 228.4 uA 5.8 us into it at slow_cold. A second, smaller pulse of 45.8 and 23.5 uA follows at 14.0 and 17.4 us, when the buffer's hold releases vref. The current is above 20 uA at times from 3.2 to 15.1 us at typical and from 4.2 to 17.7 us at slow_cold. The settled current is 12.76 uA at typical and 9.17 uA at slow_cold. Faster ramps draw more. The hemcurve design review (Review of the first landing) gives 480 uA on a 100 ns ramp at ss, 3.6 V and -40 C, on the schematic of the first landing, and that case has not been rerun on the present core.
 
 .. figure:: startup.png
 
@@ -472,7 +472,7 @@ Drift
 Buffered output
 ---------------
 
-hemcurve_buffer drives vref at 3/5 of vbg. Its divider is five rppd units of 0.8 MOhm in series from vbg to vss, tapped after the second, and it draws 0.25 uA from vbg. 5 pF of cap_cmim on the tap makes a pole near 33 kHz with the tap's 0.96 MOhm, which filters vbg and the divider ahead of the buffer. The first stage is a folded cascode with a PMOS input pair, whose tail is half of I_P from the core's mirror, NMOS folding sinks and a PMOS cascode mirror load. A PMOS common-source stage drives vref against a 0.75 uA NMOS sink. The loop is compensated by 15 pF from out1 to vref in series with a 200 kOhm rppd nulling resistor. vref sources its DC load, so a load must draw its current into vss.
+hemcurve_buffer drives vref at 3/5 of vbg. Its divider is five rppd units of 0.8 MOhm in series from vbg to vss, tapped after the second, and it draws 0.25 uA from vbg. 5 pF of cap_cmim on the tap makes a pole near 33 kHz with the tap's 0.96 MOhm, which filters vbg and the divider ahead of the buffer. The first stage is a folded cascode with a PMOS input pair of 40 um by 20 um, whose tail is half of I_P from the core's mirror, NMOS folding sinks and cascodes, and a simple PMOS mirror load. Every NMOS unit of the buffer stands on 0.1 V of rhigh degeneration and the load on 0.05 V, which cuts their share of the offset. A PMOS common-source stage drives vref against a 0.75 uA NMOS sink. The loop is compensated by 15 pF from out1 to vref in series with a 200 kOhm rppd nulling resistor. vref sources its DC load, so a load must draw its current into vss.
 
 The Verilog-A model gives vref as the divider's ratio, 3/5, of its own vbg. The buffer's offset and gain are not in the model, so every figure below comes from the transistors.
 
@@ -579,19 +579,19 @@ The Verilog-A model gives vref as the divider's ratio, 3/5, of its own vbg. The 
    * - output noise density of vref at 10 Hz, 1 kHz and 100 kHz
      - typical, code 0, 50 pF
      -
-     - 1754, 313, 55 nV/rtHz
+     - 1563, 300, 50 nV/rtHz
      - extracted core, .noise
      - datasheet, noise
    * - output noise of vref, 0.1 to 10 Hz
      - typical, code 0, 50 pF
      -
-     - 13.5 uV rms
+     - 12.0 uV rms
      - extracted core, .noise
      - datasheet, noise
    * - output noise of vref, 10 Hz to 100 kHz
      - typical, code 0, 50 pF
      -
-     - 56.4 uV rms
+     - 55.7 uV rms
      - extracted core, .noise
      - datasheet, noise
 
@@ -623,11 +623,11 @@ The supply rejection of vref, drawn with that of vbg under Supply rejection, is 
 
 The rejection in this table is from the datasheet psrr run at typical, on the extracted core.
 
-The noise of vbg reaches vref scaled by the divider, and the buffer adds its own. From 0.1 to 10 Hz the buffer's input pair, xbuffer.xmi1 and xmi2, gives 6.9 % of the power each, and the core and stack devices of the Noise section most of the rest. From 10 Hz to 100 kHz the pair gives 6.7 and 7.1 %, the folding sinks 6.6 % each and the divider's two upper units 8.8 %. The tap's capacitor and the 50 pF on vref roll the density off above about 30 kHz, to 55 nV/rtHz at 100 kHz (datasheet, noise), as the figure under Noise shows.
+The noise of vbg reaches vref scaled by the divider, and the buffer adds its own. From 0.1 to 10 Hz the core and stack devices of the Noise section give most of it, and the buffer's input pair, xbuffer.xmi1 and xmi2, 2.2 % of the power each. From 10 Hz to 100 kHz the pair gives 6.9 and 8.5 %, the divider's two upper units 9.2 % and its three lower units 6.3 %, and the nulling resistor 4.2 %. The tap's capacitor and the 50 pF on vref roll the density off above about 30 kHz, to 50 nV/rtHz at 100 kHz (datasheet, noise), as the figure under Noise shows.
 
-At power-up the hold keeps out1 at the output transistor's threshold and vref at vss against the start-up block's kick, until the bias of the folding sinks is up. vref stays under 10 % of its final value until 12.6 us at typical and 16.1 us at slow_cold, and it is within 1 % of its final value from 36.5 and 46.7 us, with 50 pF and no DC load (datasheet, startup). The start-up figure draws it with vbg.
+At power-up the hold keeps out1 at the output transistor's threshold and vref at vss against the start-up block's kick, until the bias of the folding sinks is up. vref stays under 10 % of its final value until 14.4 us at typical and 19.1 us at slow_cold, and it is within 1 % of its final value from 32.6 and 46.8 us, with 50 pF and no DC load (datasheet, startup). The start-up figure draws it with vbg.
 
-After a change of trim code vref settles more slowly than vbg. In the trim bench, which holds each code for 20 us, vref ends a step that changes one bit 0.15 to 0.31 mV away from the tap, and 9.6 mV away after the carry from -1 to 0, against 0.03 mV settled at code 0 (datasheet, trim). The trim bench's vref figures are read at that time.
+After a change of trim code vref settles more slowly than vbg, through the tap filter and the buffer's loop. In the trim bench, which holds each code for 20 us, vref lags the tap by 0.15 to 0.31 mV at the end of a step that changes one bit and by 9.6 mV after the carry from -1 to 0 (datasheet run of the circuit before the last sizing of the buffer). The trim bench therefore takes the buffer's offset from its settled first window, 100 us at code 0, and gives vref at the trimmed code as vbg there times the ratio of vref to vbg in that window.
 
 Model
 -----
