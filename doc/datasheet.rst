@@ -266,7 +266,7 @@ Every figure below comes from a simulation in ngspice 45 with the PDK's models. 
    * - DC supply rejection at 2.7 V and 3.6 V
      - typical process, 27 C
      -
-     - 88.9 dB, 86.5 dB
+     - not measured at 2.7 V (no operating point from the nodesets of the settled power-up), 86.5 dB at 3.6 V
      - extracted core
      - datasheet, line
    * - largest swing of vbg over the select sequence, 1 GOhm and 30 pF
@@ -284,7 +284,7 @@ Every figure below comes from a simulation in ngspice 45 with the PDK's models. 
    * - line regulation, vbg at 2.7, 3.3 and 3.6 V
      - typical process, 27 C
      -
-     - 0.997478, 0.997468, 0.997476 V at code 0, 10 uV spread (0.01 mV/V)
+     - not measured at 2.7 V, 0.997468 and 0.997476 V at 3.3 and 3.6 V, code 0 (0.03 mV/V)
      - extracted core
      - datasheet, line
    * - peak supply current during start-up from the 10 us ramp
@@ -555,7 +555,7 @@ The Verilog-A model gives vref as the divider's ratio, 3/5, of its own vbg. The 
    * - DC supply rejection at vref at 2.7 V and 3.6 V
      - typical process, 27 C, at 10 Hz
      -
-     - 71.7 dB, 68.0 dB
+     - not measured at 2.7 V, 68.7 dB at 3.6 V
      - extracted core
      - datasheet, line
    * - supply rejection at vref at 10 kHz and 100 kHz

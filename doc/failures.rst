@@ -186,3 +186,8 @@ Buffer offset over mismatch
 ---------------------------
 
 Ten mismatch samples of the buffer bench at typical gave an offset sigma (vref less the divider's tap) of 0.84 mV, over the 0.8 mV budget, and 100 seeds of the buffer alone on ideal bias gave 0.68 mV. Enlarging one group at a time over the same 100 seeds (the input pair to four times its area, the sinks and the load to twice their length) put the folding sinks first, then the input pair, then the load mirror. Making the sinks and the load larger slowed the circuit down. Four times the area on every NMOS unit put an estimated 9 pF on nbias, which charges at a quarter of I_P, so the hold released after 45 us and vref settled 135 us after the ramp at slow_cold. Four times the area on the load put its mirror pole near 130 kHz, which cut the phase margin at fast_hot to 52 degrees and gave an overshoot to 0.66 V at slow_cold. The input pair went to 40 um by 20 um, which loads only the tap and vref, and every NMOS unit of the buffer got 0.1 V of rhigh degeneration, which halves the sinks' share without adding capacitance to nbias. The same 100 seeds now give 0.47 mV.
+
+No operating point at 2.7 V for the datasheet's line run
+--------------------------------------------------------
+
+The datasheet's line run (psrr at typical process and 27 C with vdda at 2.7 V) found no operating point from the nodesets of its settled power-up with the buffer in the circuit, so the line regulation and the supply rejection at 2.7 V are recorded as not measured. The psrr, loop and buffer benches converge at the three sign-off corners and at the five crossings with 2.7 V. The cause was not found in this landing.
