@@ -107,7 +107,7 @@ On the schematic of the first landing, supply ramps from 100 ns to 10 ms and bro
 Characteristics
 ---------------
 
-Every figure below comes from a simulation in ngspice 45 with the PDK's models. "Extracted core" means that hemcurve_core was simulated from its extracted layout (capacitance only) and the other six blocks from their schematic netlists. Only the figures of the Model section come from the Verilog-A model. The run named "CI" is the last clean-clone CI run (``.ci/run``, which calls ``make test``: ``signoff run signoff/hemcurve.toml``, and ``signoff run signoff/hemcurve_core.toml`` for the core's own rows), whose figures are also in the README's Results table. The CI run predates hemcurve_buffer and the re-centred R5, so its figures are of the circuit without the buffer. The runs named "datasheet" are the ``signoff sim`` runs of ``make datasheet``, listed under Runs below, on the present circuit. The runs named "signoff sim" are sign-off simulations of the buffered circuit at the three corners on 2026-12-26, with the bench named beside them. Mismatch rows take 30 fixed seeds at typical, drift over mismatch 10.
+Every figure below comes from a simulation in ngspice 45 with the PDK's models. "Extracted core" means that hemcurve_core was simulated from its extracted layout (capacitance only) and the other six blocks from their schematic netlists. Only the figures of the Model section come from the Verilog-A model. The run named "CI" is the last clean-clone CI run of 2026-12-26 (``.ci/run``, which calls ``make`` and then ``make test``: ``signoff run signoff/hemcurve.toml``, and ``signoff run signoff/hemcurve_core.toml`` for the core's own rows), whose figures are also in the README's Results table. The runs named "datasheet" are the ``signoff sim`` runs of ``make datasheet``, listed under Runs below, on the present circuit. Mismatch rows take 30 fixed seeds at typical, drift over mismatch 10.
 
 .. list-table::
    :header-rows: 1
@@ -122,49 +122,49 @@ Every figure below comes from a simulation in ngspice 45 with the PDK's models. 
    * - drift after one trim at 27 C, box method, -40 to 125 C
      - each corner
      - at most 30 ppm/C
-     - 4.92, 12.07, 15.66 ppm/C
+     - 4.60, 11.99, 14.80 ppm/C
      - extracted core
      - CI, drift
    * - drift after trim, 10 mismatch seeds
      - typical
      - at most 30 ppm/C
-     - 15.00 ppm/C worst
+     - 15.54 ppm/C worst
      - extracted core
      - CI, drift
    * - supply current, settled
      - typical
      - at most 14 uA
-     - 10.42 uA
+     - 12.76 uA
      - extracted core
      - CI, startup
    * - supply current, settled
      - fast_hot
      -
-     - 14.76 uA
+     - 18.12 uA
      - extracted core
      - CI, startup
    * - DC supply rejection
      - each corner, at 10 Hz
      - at least 45 dB
-     - 100.2, 96.5, 74.2 dB
+     - 100.2, 96.6, 74.3 dB
      - extracted core
      - CI, psrr
    * - start-up error from 50 us after a 10 us ramp
      - each corner
      - at most 1 %
-     - 0, 0, 0 %
+     - 0, 0.002, 0 %
      - extracted core
      - CI, startup
    * - largest npn VCE, ramp and settled
      - each corner
      - at most 1.5 V
-     - 0.99, 1.08, 0.87 V
+     - 0.99, 1.09, 0.81 V
      - extracted core
      - CI, startup
    * - clamp-loop phase margin
      - each corner
      - at least 45 deg
-     - 77.3, 79.6, 72.4 deg
+     - 78.6, 81.4, 73.6 deg
      - extracted core
      - CI, loop
    * - ICTAT-loop phase margin
@@ -176,67 +176,67 @@ Every figure below comes from a simulation in ngspice 45 with the PDK's models. 
    * - saturation margin of every mirror, cascode and npn
      - each corner
      - at least 100 mV
-     - 182.8, 139.1, 116.1 mV
+     - 157.4, 139.1, 113.9 mV
      - extracted core
      - CI, headroom
    * - residual error after trim, 30 seeds
      - typical, 27 C
      - at most 0.25 %
-     - 0.094 % worst
+     - 0.096 % worst
      - extracted core
      - CI, trim
    * - trim reach margin, mean less 3 sigma, 30 seeds
      - typical, 27 C
      - at least 0 %
-     - 1.316 %
+     - 1.234 %
      - extracted core
      - CI, trim
    * - largest step between adjacent codes
      - each corner, 27 C
      - at most 0.2 %
-     - 0.179, 0.179, 0.179 %
+     - 0.185, 0.183, 0.181 %
      - extracted core
      - CI, trim
    * - largest step between adjacent codes, 30 seeds
      - typical, 27 C
      - at most 0.2 %
-     - 0.188 % worst
+     - 0.193 % worst
      - extracted core
      - CI, trim
    * - tester reading error, vbg selected
      - each corner, 1 GOhm and 30 pF
      - at most 0.5 mV
-     - 0.063, 0.077, 0.064 mV
+     - 0.057, 0.099, 0.060 mV
      - extracted core
      - CI, mux
    * - shift of vbg, vptat selected
      - each corner, 1 GOhm and 30 pF
      - at most 0.5 mV
-     - 0.022, 0.018, 0.026 mV
+     - 0.021, 0.046, 0.026 mV
      - extracted core
      - CI, mux
    * - shift of vbg, IPTAT selected
      - each corner, 1 GOhm and 30 pF
      - at most 0.5 mV
-     - 0.000, 0.000, 0.000 mV
+     - 0.001, 0.028, 0.001 mV
      - extracted core
      - CI, mux
    * - largest reverse VBE over the select sequence
      - each corner
      - at most 0.8 V
-     - 0.02, 0.02, 0.00 V
+     - 0.01, 0.01, 0.00 V
      - extracted core
      - CI, mux
    * - recovery of vbg within 1 mV after a select change
      - each corner
      - at most 80 us
-     - 44.6, 67.8, 26.5 us
+     - 44.7, 67.7, 26.5 us
      - extracted core
      - CI, mux
    * - whole circuit, vbg at the test pin, code loaded through hemcurve_tap
      - each corner, untrimmed
      - 0.99 to 1.01 V at typical, 0.97 to 1.03 V
-     - 0.9999, 1.0061, 0.9929 V
+     - 0.9974, 1.0039, 0.9897 V
      - extracted core
      - CI, system
    * - power-on clear holds every shifter output low until vdd_logic is up
@@ -290,7 +290,7 @@ Every figure below comes from a simulation in ngspice 45 with the PDK's models. 
    * - peak supply current during start-up from the 10 us ramp
      - typical, slow_cold
      -
-     - 147.0 uA, 228.2 uA
+     - 147.8 uA, 228.4 uA
      - extracted core
      - datasheet, startup
    * - output noise density at 10 Hz, 1 kHz and 100 kHz
@@ -489,69 +489,69 @@ The Verilog-A model gives vref as the divider's ratio, 3/5, of its own vbg. The 
    * - whole circuit, vref, code loaded through hemcurve_tap
      - each corner, untrimmed
      - 0.594 to 0.606 V at typical, 0.582 to 0.618 V
-     - 0.59847, 0.60234, 0.59384 V
+     - 0.5985, 0.6023, 0.5939 V
      - extracted core
-     - signoff sim, system
+     - CI, system
    * - vref at 27 C after the one trim of vbg
      - each corner
      -
-     - 0.59952, 0.59958, 0.59984 V
+     - 0.59954, 0.59960, 0.59985 V
      - extracted core
-     - datasheet, drift
+     - CI, drift
    * - drift of vref after the trim of vbg, box method, -40 to 125 C
      - each corner
      - at most 30 ppm/C
-     - 4.52, 12.01, 15.59 ppm/C
+     - 4.63, 11.60, 15.82 ppm/C
      - extracted core
-     - datasheet, drift
+     - CI, drift
    * - box of vref, -40 to 125 C
      - each corner
      -
-     - 0.447, 1.188, 1.543 mV
+     - 0.458, 1.147, 1.566 mV
      - extracted core
-     - datasheet, drift
+     - CI, drift
    * - residual error of vref after the trim of vbg, 30 seeds
      - typical, 27 C
      - at most 0.5 %
-     - not run yet
+     - 0.247 % worst
      - extracted core
      - CI, trim
    * - sigma of the buffer's offset, vref less the tap, 30 seeds
      - typical, 27 C
      - at most 0.8 mV
-     - not run yet
+     - 0.614 mV
      - extracted core
      - CI, trim
    * - phase margin of the buffer's loop, worst of 0 and 10 uA with 10 and 50 pF
      - each corner
      - at least 45 deg
-     - 69.72, 72.82, 65.86 deg
+     - 64.8, 68.0, 60.7 deg
      - extracted core
-     - signoff sim, buffer
+     - CI, buffer
    * - unity-gain frequency in that worst case
      - each corner
      -
-     - 33.5, 29.1, 38.1 kHz
+     - 31.3, 27.2, 35.4 kHz
      - extracted core
-     - signoff sim, buffer
+     - CI, buffer
    * - first stage, out1 against its input, below the dominant pole
      - each corner
      - at least 47 dB
-     - 75.4, 104.5, 59.3 dB
+     - 73.3, 84.1, 59.6 dB
      - extracted core
-     - signoff sim, buffer
+     - CI, buffer
    * - load regulation, fall of vref from no load to 10 uA
      - each corner
      - at most 0.5 mV
-     - 0.023, 0.001, 0.156 mV
+     - 0.031, 0.010, 0.160 mV
      - extracted core
-     - signoff sim, buffer
+     - CI, buffer
    * - DC supply rejection at vref
-     - typical, at 10 Hz
+     - each corner, at 10 Hz
      - at least 45 dB
-     - 70.9 dB
+     - 71.2, 70.2, 66.9 dB
      - extracted core
-     - datasheet, psrr
+     - CI, psrr
    * - DC supply rejection at vref at 2.7 V and 3.6 V
      - typical process, 27 C, at 10 Hz
      -
@@ -561,21 +561,21 @@ The Verilog-A model gives vref as the divider's ratio, 3/5, of its own vbg. The 
    * - supply rejection at vref at 10 kHz and 100 kHz
      - typical
      -
-     - 11.7 dB, 6.5 dB
+     - 11.4 dB, 6.4 dB
      - extracted core
      - datasheet, psrr
    * - start-up error of vref from 50 us after a 10 us ramp
      - each corner, 50 pF, no DC load
      - at most 1 %
-     - 0.0026, 0.0226, 0.0021 %
+     - 0.015, 0.484, 0.005 %
      - extracted core
-     - signoff sim, startup
+     - CI, startup
    * - supply current, settled, buffer included
      - typical, fast_hot
      - at most 14 uA at typical
      - 12.76 uA, 18.12 uA
      - extracted core
-     - signoff sim, startup
+     - CI, startup
    * - output noise density of vref at 10 Hz, 1 kHz and 100 kHz
      - typical, code 0, 50 pF
      -
@@ -607,19 +607,19 @@ The supply rejection of vref, drawn with that of vbg under Supply rejection, is 
      - vref
    * - 10 Hz
      - 100.2 dB
-     - 70.9 dB
+     - 71.2 dB
    * - 1 kHz
      - 62.8 dB
      - 31.7 dB
    * - 10 kHz
-     - 42.8 dB
-     - 11.7 dB
+     - 42.7 dB
+     - 11.4 dB
    * - 100 kHz
      - 24.9 dB
-     - 6.5 dB
+     - 6.4 dB
    * - least
      - 21.8 dB near 320 kHz
-     - 2.4 dB near 40 kHz
+     - 1.5 dB near 40 kHz
 
 The rejection in this table is from the datasheet psrr run at typical, on the extracted core.
 
@@ -646,21 +646,21 @@ The Verilog-A model of the reference (model/hemcurve.va, compiled with OpenVAF) 
    * - model against transistors, vbg from -40 to 125 C
      - each corner, code 0 and a second code
      - at most 1 mV
-     - 0.111, 0.107, 0.149 mV
+     - 0.113, 0.111, 0.150 mV
      - model and extracted core
      - CI, model
    * - model trim yield, within 0.25 % at 27 C and 30 ppm/C
      - each corner, 10,000 samples
      - at least 99.73 %
-     - 100.00, 99.83, 98.32 %, unmet at fast_hot
+     - 99.99, 99.98, 95.57 %, unmet at fast_hot
      - model
      - CI, model
 
-At fast_hot about 1.7 % of the model's samples drift more than 30 ppm/C after trim or fall outside the trim's reach. The mirrors' threshold offsets leave a slope after the trim, which adds to the corner's own slope (Design failures in doc/).
+At fast_hot about 4.4 % of the model's samples drift more than 30 ppm/C after trim or fall outside the trim's reach, against 1.7 % before the divider's load entered the model. The mirrors' threshold offsets leave a slope after the trim, which adds to the corner's own slope (Design failures in doc/).
 
 .. figure:: model_agreement.png
 
-   The model's vbg less the transistors' from -40 to 125 C, without mismatch, at code 0 and at the second code of each corner, model against the extracted core, from ``signoff sim signoff/hemcurve.toml model --corner typical,slow_cold,fast_hot`` (``make datasheet``). The plot is of the circuit before hemcurve_buffer and the re-centred R5. On the present circuit the same run found no operating point for the whole-circuit sweep at slow_cold, and at typical and fast_hot the model differs from the transistors by up to 3.3 mV.
+   The model's vbg less the transistors' from -40 to 125 C, without mismatch, at code 0 and at the second code of each corner, model against the extracted core, from ``signoff sim signoff/hemcurve.toml model --corner typical,slow_cold,fast_hot`` (``make datasheet``).
 
 Runs
 ----

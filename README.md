@@ -49,34 +49,43 @@ The buffer divides vbg by an rppd divider of five 0.8 Mohm units, tapped at 3/5,
 
 ## Results
 
-Every figure below comes from the last clean-clone CI run (`.ci/run`, which calls `make test`): `signoff run signoff/hemcurve.toml`, and `signoff run signoff/hemcurve_core.toml` for the two core rows. In the first configuration hemcurve_core is simulated from its extracted layout (capacitance only) and the other five cells from their schematic netlists, which the source column calls "extracted core". Mismatch rows take the 30 fixed seeds at typical, drift_mismatch 10. The model rows come from the Verilog-A model with parameters fitted to block runs on the extracted core at each corner, and the trim yield is the model's, over 10,000 samples.
+Every figure below comes from the last clean-clone CI run of 2026-12-26 (`.ci/run`, which calls `make` and then `make test`): `signoff run signoff/hemcurve.toml`, and `signoff run signoff/hemcurve_core.toml` for the two core rows. In the first configuration hemcurve_core is simulated from its extracted layout (capacitance only) and the other six cells from their schematic netlists, which the source column calls "extracted core". Mismatch rows take the 30 fixed seeds at typical, drift_mismatch 10. The model rows come from the Verilog-A model with parameters fitted to block runs on the extracted core at each corner, and the trim yield is the model's, over 10,000 samples.
 
 | row | limit | typical | slow_cold | fast_hot | source | status |
 |---|---|---|---|---|---|---|
-| drift after trim at 27 C (ppm/C) | at most 30 | 4.92 | 12.07 | 15.66 | extracted core | met |
-| drift after trim, 10 mismatch seeds (ppm/C) | at most 30 | 15.00 worst | | | extracted core | met |
-| supply current (uA) | at most 14 | 10.42 | | | extracted core | met |
-| DC supply rejection (dB) | at least 45 | 100.2 | 96.5 | 74.2 | extracted core | met |
-| start-up error from 50 us after the ramp (%) | at most 1 | 0 | 0 | 0 | extracted core | met |
-| largest npn VCE, ramp and settled (V) | at most 1.5 | 0.99 | 1.08 | 0.87 | extracted core | met |
-| clamp-loop phase margin (deg) | at least 45 | 77.3 | 79.6 | 72.4 | extracted core | met |
-| saturation margin (mV) | at least 100 | 182.8 | 139.1 | 116.1 | extracted core | met |
-| residual after trim, 30 seeds (%) | at most 0.25 | 0.094 worst | | | extracted core | met |
-| trim reach margin, mean less 3 sigma (%) | at least 0 | 1.316 | | | extracted core | met |
-| largest trim step (%) | at most 0.2 | 0.179 | 0.179 | 0.179 | extracted core | met |
-| largest trim step, 30 seeds (%) | at most 0.2 | 0.188 worst | | | extracted core | met |
-| tester reading error (mV) | at most 0.5 | 0.063 | 0.077 | 0.064 | extracted core | met |
-| VBG shift, vptat selected (mV) | at most 0.5 | 0.022 | 0.018 | 0.026 | extracted core | met |
-| VBG shift, IPTAT selected (mV) | at most 0.5 | 0.000 | 0.000 | 0.000 | extracted core | met |
-| whole circuit, VBG at the test pin (V) | 0.99 to 1.01 at typical, 0.97 to 1.03 | 0.9999 | 1.0061 | 0.9929 | extracted core | met |
+| drift after trim at 27 C (ppm/C) | at most 30 | 4.60 | 11.99 | 14.80 | extracted core | met |
+| drift after trim, 10 mismatch seeds (ppm/C) | at most 30 | 15.54 worst | | | extracted core | met |
+| supply current, buffer included, no load on vref (uA) | at most 14 | 12.76 | | | extracted core | met |
+| DC supply rejection (dB) | at least 45 | 100.2 | 96.6 | 74.3 | extracted core | met |
+| start-up error from 50 us after the ramp (%) | at most 1 | 0 | 0.002 | 0 | extracted core | met |
+| largest npn VCE, ramp and settled (V) | at most 1.5 | 0.99 | 1.09 | 0.81 | extracted core | met |
+| clamp-loop phase margin (deg) | at least 45 | 78.6 | 81.4 | 73.6 | extracted core | met |
+| saturation margin, buffer included (mV) | at least 100 | 157.4 | 139.1 | 113.9 | extracted core | met |
+| residual after trim, 30 seeds (%) | at most 0.25 | 0.096 worst | | | extracted core | met |
+| trim reach margin, mean less 3 sigma (%) | at least 0 | 1.234 | | | extracted core | met |
+| largest trim step (%) | at most 0.2 | 0.185 | 0.183 | 0.181 | extracted core | met |
+| largest trim step, 30 seeds (%) | at most 0.2 | 0.193 worst | | | extracted core | met |
+| tester reading error (mV) | at most 0.5 | 0.057 | 0.099 | 0.060 | extracted core | met |
+| VBG shift, vptat selected (mV) | at most 0.5 | 0.021 | 0.046 | 0.026 | extracted core | met |
+| VBG shift, IPTAT selected (mV) | at most 0.5 | 0.001 | 0.028 | 0.001 | extracted core | met |
+| whole circuit, VBG at the test pin (V) | 0.99 to 1.01 at typical, 0.97 to 1.03 | 0.9974 | 1.0039 | 0.9897 | extracted core | met |
+| whole circuit, vref with 10 uA and 50 pF (V) | 0.594 to 0.606 at typical, 0.582 to 0.618 | 0.5985 | 0.6023 | 0.5939 | extracted core | met |
+| buffer phase margin, worst of 0 and 10 uA with 10 and 50 pF (deg) | at least 45 | 64.8 | 68.0 | 60.7 | extracted core | met |
+| vref drift after the vbg trim (ppm/C) | at most 30 | 4.63 | 11.60 | 15.82 | extracted core | met |
+| vref DC supply rejection (dB) | at least 45 | 71.2 | 70.2 | 66.9 | extracted core | met |
+| vref start-up error from 50 us after the ramp (%) | at most 1 | 0.015 | 0.484 | 0.005 | extracted core | met |
+| vref residual after the vbg trim, 30 seeds (%) | at most 0.5 | 0.247 worst | | | extracted core | met |
+| buffer offset sigma, 30 seeds (mV) | at most 0.8 | 0.614 | | | extracted core | met |
+| buffer first stage gain (dB) | at least 47 | 73.3 | 84.1 | 59.6 | extracted core | met |
+| vref load regulation, 0 to 10 uA (mV) | at most 0.5 | 0.031 | 0.010 | 0.160 | extracted core | met |
 | ICTAT-loop phase margin (deg) | at least 45 | 84.5 | 84.9 | 84.0 | extracted core | met |
 | power-on clear holds every shifter low | 1 | 1 | 1 | 1 | extracted core | met |
-| reverse VBE over the mux sequence (V) | at most 0.8 | 0.02 | 0.02 | 0.00 | extracted core | met |
-| VBG recovery after a select change (us) | at most 80 | 44.6 | 67.8 | 26.5 | extracted core | met |
+| reverse VBE over the mux sequence (V) | at most 0.8 | 0.01 | 0.01 | 0.00 | extracted core | met |
+| VBG recovery after a select change (us) | at most 80 | 44.7 | 67.7 | 26.5 | extracted core | met |
 | core DRC errors, LVS | 0, match | 0, match | | | drawn core | met |
 | core delta VBE over VT ln 8 | 1.00 to 1.05 | 1.023 | 1.012 | 1.040 | extracted core alone | met |
-| model against transistors, -40 to 125 C (mV) | at most 1 | 0.111 | 0.107 | 0.149 | model and extracted core | met |
-| model trim yield, 10,000 samples (%) | at least 99.73 | 100.00 | 99.83 | 98.32 | model | unmet at fast_hot, pending |
+| model against transistors, -40 to 125 C (mV) | at most 1 | 0.113 | 0.111 | 0.150 | model and extracted core | met |
+| model trim yield, 10,000 samples (%) | at least 99.73 | 99.99 | 99.98 | 95.57 | model | unmet at fast_hot, pending |
 | LU.b, farthest N+ from a substrate tie (um) | at most 20 | 14.30 | | | drawn core, own script | met |
 | wide-metal spacing violations | 0 | 0 | | | drawn core, own script | met |
 | register testbench, failed checks | 0 | 0 | | | RTL in Icarus | met |
@@ -85,7 +94,7 @@ Every figure below comes from the last clean-clone CI run (`.ci/run`, which call
 | register hold slack, slow and fast (ns) | at least 0 | 0.196 | | | routed register | met |
 | router violations left | 0 | 0 | | | routed register | met |
 
-The stretch rows are met at typical: drift 4.9 ppm/C (at most 12) and supply rejection 100.2 dB (at least 60). The supply current row is judged at typical; at fast_hot the start-up bench reads 14.76 uA. The model's trim yield misses its project row at fast_hot, where the slope left after trim by the mirrors' threshold offsets adds to the corner's own slope of about +12 uV/C; the two changes tried are on the Design failures page in doc/, and the row stays in signoff/pending at 98.32 %. The model is on its own page in doc/. Three planted faults are caught: R7 drawn as rppd fails drift (51.5, 47.2 and 54.0 ppm/C), an open Q2 emitter in the layout fails LVS, and a register whose chain also shifts during a load fails its testbench with 3 failed checks. The fourth, an MSB segment at half its value, drives the model's trim yield to 95.06, 89.15 and 65.89 %, but signoff counts no catch while that row is open at fast_hot, so it stands in signoff/pending as well. The core's DRC runs the kit's rules without the density and antenna rules, which signoff does not run on this cell. The kit's LU.b rule counts uncontacted p+ rings as ties, so the project's own script, which counts contacted ties only, added four tie strips in the array's column gaps. The flow times the routed register at its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a 10 MHz clock, 20 ns port delays and a 5 % derate. signoff/pending lists every part not built yet. The crossings of supply, temperature, passives and skewed processes are recorded on the Crossing corners page in doc/, the design studies outside CI on the Studies page.
+The stretch rows are met at typical: drift 4.6 ppm/C (at most 12) and supply rejection 100.2 dB (at least 60). The supply current row is judged at typical; at fast_hot the start-up bench reads 18.12 uA. vref's supply rejection falls to 11.4 dB at 10 kHz and 6.4 dB at 100 kHz (datasheet run at typical), so supply ripple there must be filtered where vref is used. The model's trim yield misses its project row at fast_hot, where the slope left after trim by the mirrors' threshold offsets adds to the corner's own slope of about +11 uV/C; with the divider's load in the model the yield there fell from 98.32 to 95.57 %, and the row stays in signoff/pending. The model is on its own page in doc/. Four planted faults are caught: R7 drawn as rppd fails drift, an open Q2 emitter in the layout fails LVS, a register whose chain also shifts during a load fails its testbench, and the buffer's Miller capacitor returned straight to out1 without its nulling resistor fails buffer_phase_margin (31.97 to 36.01 degrees at the three corners in its own signoff sim run). The fifth, an MSB segment at half its value, lowers the model's trim yield, but signoff counts no catch while that row is open at fast_hot, so it stands in signoff/pending as well. The core's DRC runs the kit's rules without the density and antenna rules, which signoff does not run on this cell. The kit's LU.b rule counts uncontacted p+ rings as ties, so the project's own script, which counts contacted ties only, added four tie strips in the array's column gaps. The flow times the routed register at its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a 10 MHz clock, 20 ns port delays and a 5 % derate. signoff/pending lists every part not built yet. The crossings of supply, temperature, passives and skewed processes, the buffer included, are recorded on the Crossing corners page in doc/, the design studies outside CI on the Studies page.
 
 The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.gds by layout/picture.py: the 16 by 16 npn array with Q1 in a symmetric ring inside two rings of dummies and contacted substrate ties in four of its column gaps, the interdigitated PMOS mirrors above it, R1 and R2 beside it.
 
