@@ -146,7 +146,7 @@ The landed schematic circuit was reviewed with runs at seeds, corners and crossi
 Review of the buffered-output plan and of the first command
 -----------------------------------------------------------
 
-The plan of the buffered output and of the slope after trim was reviewed before the buffer was designed (B1 to B5), and the README's first command was tried from a fresh clone (G8). Figures named "sim" come from ``signoff sim signoff/hemcurve.toml`` at the named corners, runs of 2026-12-26, with hemcurve_core extracted and the other six cells from their schematics. Figures named "CI" come from the clean-clone CI run recorded on the Studies page in doc/.
+The plan of the buffered output and of the slope after trim was reviewed before the buffer was designed (B1 to B5), and the README's first command was tried from a fresh clone (G8). Figures named "sim" come from ``signoff sim signoff/hemcurve.toml`` at the named corners, runs of 2026-12-26, with hemcurve_core extracted and the other six cells from their schematics. Figures named "CI" come from the clean-clone CI run of 2026-12-26 that the README's Results table gives.
 
 .. list-table::
    :header-rows: 1
@@ -171,12 +171,12 @@ The plan of the buffered output and of the slope after trim was reviewed before 
      - Only the first stage's own gain divides the output PMOS's gate swing over the load range, so a weak first stage misses the 0.5 mV load regulation.
      - fails buffer_load_regulation
      - The folded cascode's first stage is held to at least 47 dB at every corner by a project row.
-     - Buffer bench at every corner (buffer_first_stage, buffer_load_regulation). Sim: 69.4, 79.5 and 57.4 dB, and 0.050, 0.017 and 0.217 mV at typical, slow_cold and fast_hot.
+     - Buffer bench at every corner (buffer_first_stage, buffer_load_regulation). CI: 73.3, 84.1 and 59.6 dB, and 0.031, 0.010 and 0.160 mV at typical, slow_cold and fast_hot.
    * - B4
      - An offset sigma of 1 mV uses the whole 0.5 % residual budget of vref at 3 sigma.
      - risks vref_residual_mismatch
      - The input pair is 40 um by 20 um, the folding sinks two 4 um by 40 um units a side with 0.1 V of rhigh degeneration each, and the load mirror 8 um by 24 um with 0.05 V. The first sizing (a 20 um by 10 um pair, no degeneration) gave 0.84 mV over 10 samples of the buffer bench and 0.68 mV over 100 seeds of the buffer alone on ideal bias, and this one gives 0.47 mV over the same 100 seeds (Design failures in doc/).
-     - Trim bench, 30 seeds at typical (vref_residual_mismatch, and buffer_offset_mismatch on the sigma of vref less the divider's tap).
+     - Trim bench, 30 seeds at typical (vref_residual_mismatch, and buffer_offset_mismatch on the sigma of vref less the divider's tap). CI: offset sigma 0.614 mV, worst vref residual 0.247 %.
    * - B5
      - The stack sinks stand on R8's drop and take at most about 30 mV of degeneration, so the slope budget of the mirrors must come mostly from area.
      - blocks saturation_margin at slow_cold, or else the slope budget
