@@ -186,4 +186,4 @@ The plan of the buffered output and of the slope after trim was reviewed before 
      - ``make`` in a fresh clone built no layout, printed every row as not measured and exited 0, because a script re-parsed signoff's printout and dropped its exit status.
      - blocks the main command on a fresh machine
      - ``make`` builds the register, the model and the layout and runs ``signoff sim`` at typical directly, so its rows, closing line and exit status reach the user, and a missed or unmeasured row fails it. The script is gone.
-     - ``.ci/run`` runs ``make`` in the clean clone before ``make test``. In the clean-clone CI run of 2026-12-26 every row of ``make`` was met at typical. That run took 65.2 minutes of wall time and 376 CPU-minutes on 8 cores, over the aim of 35 minutes: ``make`` about 5 minutes, the spec group of signoff/hemcurve.toml 41.8 minutes and its faults 17.7 minutes. With the buffer in the circuit each of the 10 drift mismatch samples took 8 to 9 minutes (about 4 before), the model bench about 12 minutes a corner (about 5 before), and the MSB fault reruns the model bench at the three corners. The cause of the slower power-ups and sweeps was not found in this landing.
+     - ``.ci/run`` runs ``make`` in the clean clone before ``make test``. In the clean-clone CI run of 2026-12-26 every row of ``make`` was met at typical. That run took 65.2 minutes of wall time and 376 CPU-minutes on 8 cores, over the aim of 35 minutes: ``make`` about 5 minutes, the spec group of signoff/hemcurve.toml 41.8 minutes and its faults 17.7 minutes. With the buffer in the circuit each of the 10 drift mismatch samples took 8 to 9 minutes (about 4 before), the model bench 15 to 17 minutes a corner in that run (about 5 CPU-minutes before), and the MSB fault reruns the model bench at the three corners. The cause of the slower power-ups and sweeps was not found in this landing.
