@@ -104,7 +104,7 @@ The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.
 
 | command | what it does |
 |---|---|
-| `make` | builds the register for ngspice's d_cosim, the Verilog-A model and the core's layout, then runs `signoff sim` on signoff/hemcurve.toml with the system, startup, headroom, psrr, loop, buffer, mux, trim and drift benches at typical without mismatch samples (another corner with `make CORNER=slow_cold`) |
+| `make` | builds the register for ngspice's d_cosim, the Verilog-A model and the core's layout, then runs `signoff sim` on signoff/hemcurve.toml with the system, startup, headroom, psrr, loop, buffer, mux, trim and drift benches at typical without mismatch samples (another corner with `make CORNER=slow_cold`), about 5 minutes on 8 cores in the CI run of 2026-12-26 |
 | `make model` | compiles model/hemcurve.va with OpenVAF into build/model/hemcurve.osdi, which the model bench loads |
 | `make rules` | measures LU.b and the wide-metal spacing on the drawn core with layout/rules.py |
 | `make logic` | the register's testbench and reset test in Icarus, printing the failed checks and unknown outputs |
