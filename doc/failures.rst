@@ -165,29 +165,34 @@ Overshoot and limit cycle with cascode compensation
 
 Returning the compensation capacitor to the right folding node (cascode compensation) let vref slew without dragging out1, but at the kick the tail current flooded fold2 before nbias was up and pushed vref to 2.7 V. With a hold that pulled out1 to vdda and vref to vss until nbias was up, vref overshot to 1.27 V on release and then cycled around 0.58 V for over 100 us. The broken loop showed why: at 0.25 uA the folding cascode's transconductance and the 25 pF capacitor put a pole near 45 kHz, which left the loop gain flat just under 0 dB from 30 to 300 kHz and a gain margin near 1 dB (standalone buffer deck at typical, ideal bias).
 
-The buffer went back to Miller compensation with a nulling resistor (15 pF and 200 kohm), which gives 66 to 73 degrees at the three corners. The hold now pulls out1 only to the output PMOS's threshold, through a diode-connected PMOS that follows the ramp, and holds vref at vss until the folding sinks' bias is up. On release the first stage only has to slew the capacitor through vref's own 0.6 V, at 33 mV/us, and vref settles within 1 % 22 to 38 us after the ramp at the three corners without overshoot.
+The buffer went back to Miller compensation with a nulling resistor (15 pF and 200 kohm), which gives 64.8, 68.0 and 60.7 degrees at typical, slow_cold and fast_hot in the buffer bench of the CI run of 2026-12-26 (schematic buffer, extracted core). The hold now pulls out1 only to the output PMOS's threshold, through a diode-connected PMOS that follows the ramp, and holds vref at vss until the folding sinks' bias is up. On release the first stage only has to slew the capacitor through vref's own 0.6 V, at 33 mV/us, and the start-up bench of the same CI run gives vref's error from 50 us after the ramp as 0.015, 0.484 and 0.005 %.
 
-No operating point with the hold's switch on the out1 side
+No operating point with the hold's switch on the vdda side
 ----------------------------------------------------------
 
-With the hold's switch between vdda and the diode, the diode's source node floated once the switch opened. Newton failed from the nodesets of the settled power-up at typical, and gmin and source stepping ran for 7 minutes before giving up. The switch now sits between out1 and the diode, so the diode keeps its node one threshold below vdda, and the operating point converges at once.
+With the hold's switch between vdda and the diode, the diode's source node floated once the switch opened. In the buffer bench at typical (signoff sim, schematic buffer, extracted core) Newton failed from the nodesets of the settled power-up, and gmin and source stepping ran for 7 minutes before giving up. The switch now sits between out1 and the diode, so the diode keeps its node one threshold below vdda, and the operating point converges at once.
 
 No operating point at 10 uA from a current source
 -------------------------------------------------
 
-The buffer bench first drew the 10 uA load with a current source. From the nodesets of the no-load point, Newton failed, and source stepping drove vref to -0.32 V. The load is now a 60 kohm resistor to vss, which draws 10 uA at 0.6 V and has a solution at every level.
+The buffer bench first drew the 10 uA load with a current source. In its run at typical (signoff sim, schematic buffer, extracted core), from the nodesets of the no-load point, Newton failed, and source stepping drove vref to -0.32 V. The load is now a 60 kohm resistor to vss, which draws 10 uA at 0.6 V and has a solution at every level.
 
 Cascoded load in triode at fast_hot
 -----------------------------------
 
-With a cascoded PMOS mirror as the first stage's load, the headroom bench at fast_hot gave -29.4 mV of saturation margin on the cascode at out1 (signoff sim headroom, schematic buffer). At ff and 125 C the output PMOS needs only 0.47 V of VSG at 0.75 uA, so out1 sits 3.13 V above vss at 3.6 V, higher than the load cascode's source. The load is now a simple mirror of 8 um by 24 um devices, and the thinnest buffer device at fast_hot is the sink bias at 113.9 mV.
+With a cascoded PMOS mirror as the first stage's load, the headroom bench at fast_hot gave -29.4 mV of saturation margin on the cascode at out1 (signoff sim headroom at fast_hot, schematic buffer, extracted core). At ff and 125 C the output PMOS needs only 0.47 V of VSG at 0.75 uA, so out1 sits 3.13 V above vss at 3.6 V, higher than the load cascode's source. The load is now a simple mirror of 8 um by 24 um devices, and the thinnest buffer device at fast_hot is the sink bias at 113.9 mV.
 
 Buffer offset over mismatch
 ---------------------------
 
-Ten mismatch samples of the buffer bench at typical gave an offset sigma (vref less the divider's tap) of 0.84 mV, over the 0.8 mV budget, and 100 seeds of the buffer alone on ideal bias gave 0.68 mV. Enlarging one group at a time over the same 100 seeds (the input pair to four times its area, the sinks and the load to twice their length) put the folding sinks first, then the input pair, then the load mirror. Making the sinks and the load larger slowed the circuit down. Four times the area on every NMOS unit put an estimated 9 pF on nbias, which charges at a quarter of I_P, so the hold released after 45 us and vref settled 135 us after the ramp at slow_cold. Four times the area on the load put its mirror pole near 130 kHz, which cut the phase margin at fast_hot to 52 degrees and gave an overshoot to 0.66 V at slow_cold. The input pair went to 40 um by 20 um, which loads only the tap and vref, and every NMOS unit of the buffer got 0.1 V of rhigh degeneration, which halves the sinks' share without adding capacitance to nbias. The same 100 seeds now give 0.47 mV.
+Ten mismatch samples of the buffer bench at typical (signoff sim, schematic buffer, extracted core) gave an offset sigma (vref less the divider's tap) of 0.84 mV, over the 0.8 mV budget, and 100 seeds of the buffer alone on ideal bias (an ngspice deck of the schematic buffer at typical) gave 0.68 mV. Enlarging one group at a time over the same 100 seeds (the input pair to four times its area, the sinks and the load to twice their length) put the folding sinks first, then the input pair, then the load mirror. Making the sinks and the load larger slowed the circuit down. Four times the area on every NMOS unit put an estimated 9 pF on nbias, which charges at a quarter of I_P, so the hold released after 45 us and vref settled 135 us after the ramp at slow_cold. Four times the area on the load put its mirror pole near 130 kHz, which cut the phase margin at fast_hot to 52 degrees and gave an overshoot to 0.66 V at slow_cold. The input pair went to 40 um by 20 um, which loads only the tap and vref, and every NMOS unit of the buffer got 0.1 V of rhigh degeneration, which halves the sinks' share without adding capacitance to nbias. The same 100 seeds now give 0.47 mV, and the 30 seeds of the CI run's trim bench 0.614 mV.
 
 No operating point at 2.7 V for the datasheet's line run
 --------------------------------------------------------
 
 The datasheet's line run (psrr at typical process and 27 C with vdda at 2.7 V) found no operating point from the nodesets of its settled power-up with the buffer in the circuit, so the line regulation and the supply rejection at 2.7 V are recorded as not measured. The psrr, loop and buffer benches converge at the three sign-off corners and at the five crossings with 2.7 V. The cause was not found in this landing.
+
+vref read before it settled in the trim bench
+---------------------------------------------
+
+The trim bench first read vref and the tap at the end of each 20 us code window. In the datasheet's trim run at typical (schematic buffer, extracted core, before the buffer's last sizing) vref lagged the tap by 0.15 to 0.31 mV after a one-bit step and by 9.6 mV after the carry from -1 to 0, so the offset and residual figures measured settling, not the buffer. The bench now takes the offset from its first window, lengthened to 100 us, and vref at the trimmed code as vbg there times that window's ratio of vref to vbg.

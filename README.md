@@ -94,7 +94,7 @@ Every figure below comes from the last clean-clone CI run of 2026-12-26 (`.ci/ru
 | register hold slack, slow and fast (ns) | at least 0 | 0.196 | | | routed register | met |
 | router violations left | 0 | 0 | | | routed register | met |
 
-The stretch rows are met at typical: drift 4.6 ppm/C (at most 12) and supply rejection 100.2 dB (at least 60). The supply current row is judged at typical; at fast_hot the start-up bench reads 18.12 uA. vref's supply rejection falls to 11.4 dB at 10 kHz and 6.4 dB at 100 kHz (datasheet run at typical), so supply ripple there must be filtered where vref is used. The model's trim yield misses its project row at fast_hot, where the slope left after trim by the mirrors' threshold offsets adds to the corner's own slope of about +11 uV/C; with the divider's load in the model the yield there fell from 98.32 to 95.57 %, and the row stays in signoff/pending. The model is on its own page in doc/. Four planted faults are caught: R7 drawn as rppd fails drift, an open Q2 emitter in the layout fails LVS, a register whose chain also shifts during a load fails its testbench, and the buffer's Miller capacitor returned straight to out1 without its nulling resistor fails buffer_phase_margin (34.9, 37.0 and 32.5 degrees at typical, slow_cold and fast_hot). The fifth, an MSB segment at half its value, lowers the model's trim yield, but signoff counts no catch while that row is open at fast_hot, so it stands in signoff/pending as well. The core's DRC runs the kit's rules without the density and antenna rules, which signoff does not run on this cell. The kit's LU.b rule counts uncontacted p+ rings as ties, so the project's own script, which counts contacted ties only, added four tie strips in the array's column gaps. The flow times the routed register at its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a 10 MHz clock, 20 ns port delays and a 5 % derate. signoff/pending lists every part not built yet. The crossings of supply, temperature, passives and skewed processes, the buffer included, are recorded on the Crossing corners page in doc/, the design studies outside CI on the Studies page.
+The stretch rows are met at typical: drift 4.6 ppm/C (at most 12) and supply rejection 100.2 dB (at least 60). The supply current row is judged at typical; at fast_hot the start-up bench reads 18.12 uA. vref's supply rejection falls to 11.4 dB at 10 kHz and 6.4 dB at 100 kHz (datasheet run at typical, extracted core), so supply ripple there must be filtered where vref is used. The model's trim yield misses its project row at fast_hot, where the slope left after trim by the mirrors' threshold offsets adds to the corner's own slope of about +11 uV/C; with the divider's load in the model the yield there fell from 98.32 to 95.57 %, and the row stays in signoff/pending. The model is on its own page in doc/. Four planted faults are caught: R7 drawn as rppd fails drift, an open Q2 emitter in the layout fails LVS, a register whose chain also shifts during a load fails its testbench, and the buffer's Miller capacitor returned straight to out1 without its nulling resistor fails buffer_phase_margin (34.9, 37.0 and 32.5 degrees at typical, slow_cold and fast_hot). The fifth, an MSB segment at half its value, lowers the model's trim yield, but signoff counts no catch while that row is open at fast_hot, so it stands in signoff/pending as well. The core's DRC runs the kit's rules without the density and antenna rules, which signoff does not run on this cell. The kit's LU.b rule counts uncontacted p+ rings as ties, so the project's own script, which counts contacted ties only, added four tie strips in the array's column gaps. The flow times the routed register at its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a 10 MHz clock, 20 ns port delays and a 5 % derate. signoff/pending lists every part not built yet. The crossings of supply, temperature, passives and skewed processes, the buffer included, are recorded on the Crossing corners page in doc/, the design studies outside CI on the Studies page.
 
 The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.gds by layout/picture.py: the 16 by 16 npn array with Q1 in a symmetric ring inside two rings of dummies and contacted substrate ties in four of its column gaps, the interdigitated PMOS mirrors above it, R1 and R2 beside it.
 
