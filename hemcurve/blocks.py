@@ -125,14 +125,13 @@ def divider_units(subcircuits=None):
     return walked, walked - above
 
 
-def units_deck(corner):
+def units_deck(corner, resistors):
     """A unit npn at each current and one resistor of each geometry, swept over temperature."""
     lines = []
     for index, current in enumerate(UNIT_CURRENTS):
         lines += [f"iu{index} 0 bu{index} dc {current:g}",
                   f"vcu{index} bu{index} cu{index} dc 0",
                   f"xqu{index} cu{index} bu{index} 0 0 npn13G2 Nx=1 selft=0"]
-    resistors = resistor_geometries()
     for name, (model, w, l, _) in resistors.items():
         lines += [f"v{name} t{name} 0 dc {RESISTOR_VOLTS:g}",
                   f"x{name} t{name} 0 0 {model} {_geometry(w, l)} b=0"]
@@ -147,8 +146,8 @@ def units_deck(corner):
 
 
 def units(corner):
-    text, vectors = units_deck(corner)
     resistors = resistor_geometries()
+    text, vectors = units_deck(corner, resistors)
     simulate.run(corner, "model_units", text)
     table = _table(corner.folder / "units.data", len(vectors) + 1)
     temperature = table[:, 0]
