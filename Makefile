@@ -3,10 +3,10 @@ CONFIG := signoff/hemcurve.toml
 CORNER ?= typical
 BENCHES := system startup headroom psrr loop buffer mux trim drift
 
-.PHONY: all tap model test crossings clean logic flow layout layout-picture rules drift-mismatch drift-methods mismatch-breakdown model-breakdown trim-extremes corner-split datasheet datasheet-runs
+.PHONY: all tap model test crossings clean logic flow layout extracted layout-picture rules drift-mismatch drift-methods mismatch-breakdown model-breakdown trim-extremes corner-split datasheet datasheet-runs
 
 # the mismatch rows and the model bench, the longest at one corner, are left to make test
-all: tap model layout
+all: tap model extracted
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNER) --samples 0
 
 tap: build/tap/hemcurve_tap_model.inc
@@ -31,7 +31,7 @@ logic:
 flow:
 	python3 flow/run.py
 
-test: tap model layout
+test: tap model extracted
 	python3 -m pytest -q tests
 	$(SIGNOFF) run signoff/hemcurve_core.toml
 	$(SIGNOFF) run $(CONFIG)
@@ -41,7 +41,7 @@ test: tap model layout
 clean:
 	rm -rf build
 
-crossings: tap layout
+crossings: tap extracted
 	python3 crossings/report.py $(SIGNOFF)
 
 
@@ -53,6 +53,11 @@ layout:
 	mkdir -p build/layout
 	$(KLAYOUT_RUN) $(KLAYOUT) -zz -r layout/core.py; status=$$?; rm -rf $$scratch; exit $$status
 
+# the whole-circuit benches take the extracted core with selft=0, as the schematic cells have it
+extracted: layout
+	$(SIGNOFF) extract signoff/hemcurve_core.toml hemcurve_core
+	python3 layout/selft.py build/extracted/hemcurve_core.spice build/layout/hemcurve_core_extracted.spice
+
 rules: layout
 	python3 layout/rules.py build/layout/hemcurve_core.gds hemcurve_core
 
@@ -60,21 +65,21 @@ layout-picture: layout
 	$(KLAYOUT_RUN) $(KLAYOUT) -zz -r layout/picture.py; status=$$?; rm -rf $$scratch; exit $$status
 
 # design studies outside CI, recorded in doc/
-drift-mismatch: tap layout
+drift-mismatch: tap extracted
 	$(SIGNOFF) sim $(CONFIG) drift --corner typical,slow_cold,fast_hot --samples 30 --out build/studies/drift-mismatch
 
-drift-methods: tap layout
+drift-methods: tap extracted
 	$(SIGNOFF) sim analysis/hemcurve.toml drift_methods --corner typical,slow_cold,fast_hot --samples 0 --out build/studies/drift-methods
 	$(SIGNOFF) sim analysis/hemcurve.toml drift_methods --corner typical --samples 10 --out build/studies/drift-methods-samples
 
-trim-extremes: tap layout
+trim-extremes: tap extracted
 	$(SIGNOFF) sim $(CONFIG) trim --corner slow_cold,fast_hot --samples 10 --seed 2 --out build/studies/trim-extremes
 
-corner-split: tap layout
+corner-split: tap extracted
 	$(SIGNOFF) sim analysis/hemcurve.toml drift --corner typical,slow_cold,fast_hot,mos_ss,res_wcs,hbt_wcs,vdd_low,mos_ff,res_bcs,hbt_bcs,vdd_high --samples 0 --out build/studies/corner-split
 	$(SIGNOFF) sim analysis/hemcurve.toml spread --corner typical,fast_hot,mos_ff,res_bcs,hbt_bcs,slow_cold,mos_ss,res_wcs,hbt_wcs --samples 10 --seed 2 --out build/studies/corner-spread
 
-model-breakdown: tap model layout
+model-breakdown: tap model extracted
 	-$(SIGNOFF) sim $(CONFIG) model --corner fast_hot --samples 0 --out build/studies/model
 	PYTHONPATH=. python3 analysis/model_breakdown.py build/studies/model/spec/model/fast_hot 3000
 
@@ -85,7 +90,7 @@ mismatch-breakdown:
 DATASHEET_RUNS := build/datasheet
 DATASHEET_JOBS ?= 2
 
-datasheet-runs: tap model layout
+datasheet-runs: tap model extracted
 	$(SIGNOFF) sim $(CONFIG) drift --corner typical,slow_cold,fast_hot --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/drift
 	$(SIGNOFF) sim $(CONFIG) startup --corner typical,slow_cold --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/startup
 	$(SIGNOFF) sim $(CONFIG) psrr trim --corner typical --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/typical

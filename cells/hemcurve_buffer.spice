@@ -16,9 +16,9 @@ xmpct1 tail pcasc xt1 vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68
 xmpt2 xt2 pbias vdda vdda sg13_hv_pmos w=8u l=12u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; core unit
 xmpct2 tail pcasc xt2 vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; core cascode unit
 
-* input pair, vref on the left
-xmi1 fold1 vref tail tail sg13_hv_pmos w=40u l=20u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; large area for offset, weak inversion, its gate load is the tap filter
-xmi2 fold2 tap tail tail sg13_hv_pmos w=40u l=20u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; same as mi1
+* input pair, vref on the out1 side because the follower does not invert
+xmi1 fold2 vref tail tail sg13_hv_pmos w=20u l=10u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; weak inversion, small so that its gate charge barely kicks the tap
+xmi2 fold1 tap tail tail sg13_hv_pmos w=20u l=10u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; same as mi1
 
 * folding sinks, half the tail plus one load each
 xmns1a fold1 nbias ss1a vss sg13_hv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; nmos unit, long for offset
@@ -29,17 +29,20 @@ xmns2a fold2 nbias ss2a vss sg13_hv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.
 xrss2a ss2a vss vss rhigh w=1u l=294u b=0 ; same on every nmos unit
 xmns2b fold2 nbias ss2b vss sg13_hv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; nmos unit
 xrss2b ss2b vss vss rhigh w=1u l=294u b=0 ; same on every nmos unit
-xmnc1 mirror ncasc fold1 vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; folding cascode
+xmnc1 lowgate ncasc fold1 vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; folding cascode
 xmnc2 out1 ncasc fold2 vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; folding cascode
 
-* mirror load, no cascode so that out1 can rise to the output's threshold at fast_hot
-xmpl1 mirror mirror sl1 vdda sg13_hv_pmos w=8u l=24u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; long for offset and output resistance
-xrl1 vdda sl1 vss rhigh w=1u l=147u b=0 ; 0.05 v, half the sinks' to keep out1's room at fast_hot
-xmpl2 out1 mirror sl2 vdda sg13_hv_pmos w=8u l=24u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; same as mpl1
+* mirror load, self-biased cascode, which fits under out1 at 2.7 v
+xmpl1 dl1 mirror sl1 vdda sg13_hv_pmos w=8u l=24u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; long for offset and output resistance
+xrl1 vdda sl1 vss rhigh w=1u l=147u b=0 ; 0.05 v
+xmpcl1 mirror lowgate dl1 vdda sg13_hv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; load cascode
+xrlc mirror lowgate vss rhigh w=1u l=588u b=0 ; 0.8 mohm, about 0.2 v of drain room under the load
+xmpl2 dl2 mirror sl2 vdda sg13_hv_pmos w=8u l=24u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; same as mpl1
 xrl2 vdda sl2 vss rhigh w=1u l=147u b=0 ; same as rl1
+xmpcl2 out1 lowgate dl2 vdda sg13_hv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; same as mpcl1
 
-* output stage
-xmpo vref out1 vdda vdda sg13_hv_pmos w=40u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u ; sources the 10 ua load in weak to moderate inversion
+* follower, drain on vdda so that supply ripple reaches vref only through its output conductance
+xmnf vdda out1 vref vss sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; weak inversion up to 10 ua, vgs moves about 0.1 v
 xmnoa vref nbias soa vss sg13_hv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; nmos unit, three make the 0.75 ua sink
 xrsoa soa vss vss rhigh w=1u l=294u b=0 ; same on every nmos unit
 xmnob vref nbias sob vss sg13_hv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; nmos unit
@@ -47,10 +50,8 @@ xrsob sob vss vss rhigh w=1u l=294u b=0 ; same on every nmos unit
 xmnoc vref nbias soc vss sg13_hv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; nmos unit
 xrsoc soc vss vss rhigh w=1u l=294u b=0 ; same on every nmos unit
 
-* miller compensation
-xrz out1 zero vss rppd w=1u l=770u b=0 ; nulling resistor, 200 kohm, zero near the no-load output pole
-xcc zero vref cap_cmim w=100u l=100u ; 15 pf, 60 deg at 50 pf and no load
-xcup vdda out1 cap_cmim w=20u l=20u ; 0.6 pf, out1 follows vdda during a ramp
+* compensation, dominant pole at out1
+xcc out1 vss cap_cmim w=97u l=97u ; 14 pf, unity gain near 25 khz against the follower's pole at 50 pf and no load
 
 * nmos bias, self-biased cascode from one quarter of i_p
 xmpb xb pbias vdda vdda sg13_hv_pmos w=8u l=12u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; core unit
@@ -60,16 +61,29 @@ xmncb nbias ncasc xnb vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u
 xmnb xnb nbias sb vss sg13_hv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; nmos unit
 xrsb sb vss vss rhigh w=1u l=294u b=0 ; same on every nmos unit
 
-* hold, output off and vref low until the sinks are up
-xmph hold pbias vdda vdda sg13_hv_pmos w=2u l=12u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about a sixteenth of i_p, strong during the kick
+* hold, vref low and out1 parked at the follower's threshold until the sinks are up
+xmph hold pbias vdda vdda sg13_hv_pmos w=2u l=12u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about a sixteenth of i_p
 xchold vdda hold cap_cmim w=12u l=12u ; 0.2 pf, hold follows vdda from the start of the ramp
-xmnh hold nbias sh vss sg13_hv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; nmos unit, wins once nbias is up
-xrsh sh vss vss rhigh w=1u l=294u b=0 ; same on every nmos unit
+xmnh hold nbias vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; short, wins as nbias rises, releases by the end of the ramp
 xmphi release hold vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inverter
 xmnhi release hold vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inverter
-xmpe edge edge vdda vdda sg13_hv_pmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; diode, holds out1 at the output's threshold, strong enough to follow a ramp
-xmpu out1 release edge vdda sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; switch, diode side so that edge never floats
-xmnd vref hold vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; holds vref low against the kick
+xmnd vref hold vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; holds vref low
+xmpk park release vdda vdda sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; a few ua, enough to charge the compensation capacitor during the ramp
+xmnk park park vss vss sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; replica of the follower, parks out1 at its threshold
+xmnu out1 hold park vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; switch
+
+* slew boost, fades over about 30 us after the release and acts only while vref is well below the tap
+xmtc timer pbias vdda vdda sg13_hv_pmos w=2u l=12u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; timer charge, a sixteenth of i_p
+xct timer vss cap_cmim w=23u l=23u ; 0.8 pf
+xmtd timer hold vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; timer reset during the hold
+xmbt bt2 timer vdda vdda sg13_hv_pmos w=1u l=80u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; boost tail, fades as the timer rises, no load on pbias
+xmbs btail hold bt2 vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off during the hold
+xmha boost vref btail btail sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; takes the boost tail while vref is low
+xmhb share tap btail btail sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same as mha
+xmnsd share share vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tap side's share
+xmnsz boost share vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; takes four times the tap side's share first, so the boost is dead within about 45 mv of the tap
+xmnbd boost boost vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; takes what passes the dead zone
+xmnbm mirror boost vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; four times into the load's diode side
 
 * estimated wire loads
 xwtap tap vss cparasitic c=10f ; estimated wire load

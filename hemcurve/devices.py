@@ -35,8 +35,8 @@ SATURATED = {
     "hemcurve_buffer": (
         "xmpt1", "xmpct1", "xmpt2", "xmpct2", "xmi1", "xmi2",
         "xmns1a", "xmns1b", "xmns2a", "xmns2b", "xmnc1", "xmnc2",
-        "xmpl1", "xmpl2",
-        "xmpo", "xmnoa", "xmnob", "xmnoc",
+        "xmpl1", "xmpl2", "xmpcl1", "xmpcl2",
+        "xmnf", "xmnoa", "xmnob", "xmnoc",
         "xmpb", "xmpcb", "xmncb", "xmnb",
     ),
 }
@@ -60,7 +60,8 @@ EXEMPT = {
         (r"xcopy_(main|cascode|gate_[np]|off)", "iptat copy, off unless the mux selects it"),
     ),
     "hemcurve_buffer": (
-        (r"xm(ph|nh|phi|nhi|pu|pe|nd)", "start-up hold, off or in triode once the sinks are up"),
+        (r"xm(ph|nh|phi|nhi|nd|pk|nk|nu)", "start-up hold, off or in triode once the sinks are up"),
+        (r"xm(tc|td|bt|bs|ha|hb|nsd|nsz|nbd|nbm)", "slew boost and its timer, off once vref is up"),
     ),
 }
 
