@@ -3,8 +3,8 @@ hemcurve whole circuit, power-up and register load
 .include ../cells/hemcurve.spice
 
 .param vdd=3.3 vdd_logic=1.2
-* sel 01, code 0
-.param tap_word=32 tap_start=120u
+* sel 01 and code -1, which flips every trim bit from reset (the ladder's carry)
+.param tap_word=63 tap_start=120u
 
 * vdda first, vdd_logic held at 0 for 100 us
 vdda vdda 0 pwl(0 0 10u {vdd})
@@ -28,6 +28,14 @@ tran 50n 300u
 meas tran vbg_v find v(test) at=300u
 meas tran vbg_pin_side_v find v(vbg) at=300u
 meas tran vref_v find v(vref) at=300u
+
+* vref's error from 50 us after the code arrives, against its value at the end
+meas tran code_load_at when v(tap_trim4)=0.5 rise=1
+let code_settled_from = code_load_at + 50u
+let vref_deviation = abs(v(vref) - vref_v)
+meas tran vref_code_deviation max vref_deviation from=$&code_settled_from to=300u
+let vref_code_error_pct = 100 * vref_code_deviation / vref_v
+print vref_code_error_pct
 
 * every shifter output held low from the end of the vdda ramp until vdd_logic is up
 meas tran vdda_settled find v(vdda) at=20u

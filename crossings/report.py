@@ -8,7 +8,7 @@ CONFIG = "crossings/hemcurve.toml"
 LIMIT_FILES = ["signoff/hemcurve.limits.toml", "signoff/hemcurve.toml"]
 BENCHES = ["startup", "headroom", "loop", "buffer", "system"]
 ROWS = ["startup", "npn_vce", "saturation_margin", "phase_margin", "ictat_phase_margin", "function_corners", "clear_ok",
-        "vref_startup", "buffer_phase_margin", "function_vref_corners"]
+        "vref_startup", "buffer_phase_margin", "function_vref_corners", "vref_overshoot", "vref_code_load"]
 OUT = "build/crossings"
 DOC = Path("doc/crossings.rst")
 FIGURE = re.compile(r"^(\w+)=(\S+)$")

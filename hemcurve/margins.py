@@ -56,6 +56,19 @@ def settling_error_pct(final, high, low):
     return max(above, below) / abs(final) * 100.0
 
 
+def overshoot_pct(final, peak):
+    """Largest excursion above the final value, in % of it, from the highest value of the whole run.
+
+    The run's highest value includes its last point, so a peak below the final value is refused."""
+    final = _number(final, "final value")
+    if final == 0.0:
+        raise MarginError("final value is zero")
+    peak = _number(peak, "highest value")
+    if peak < final:
+        raise MarginError(f"highest value {peak:g} lies below the final value {final:g}")
+    return (peak - final) / abs(final) * 100.0
+
+
 def peak_after(time, waveforms, start):
     """The name and value of the largest sample of any waveform from start on."""
     time = np.asarray(time, dtype=float)

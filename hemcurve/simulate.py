@@ -51,7 +51,8 @@ def deck(corner, title, body, trtol=1):
     """A deck on the corner's models and the cells under test, with the top level from the repository.
 
     trtol=1 keeps power-ups between 95 and 125 C from stopping with a timestep too small; runs at
-    27 C alone can take ngspice's default of 7, which is about a third faster."""
+    27 C alone can take ngspice's default of 7, which is about a third faster. A power-up at slow_cold
+    with 10 uA on vref and a 100 ns step limit stopped at 7 as well."""
     return (f"{title}\n.include {corner.header}\n.include {corner.netlist}\n.include {TOP}\n"
             f".option method=gear reltol=1e-4 trtol={trtol:g}\n{body}\n.end\n")
 
@@ -159,6 +160,22 @@ def supplies(corner, ramp=10e-6):
 
 DUT = ("xdut vdda 0 vdd_logic trim0 trim1 trim2 trim3 trim4 sel0 sel1 vbg vref test hemcurve\n"
        "cload vbg 0 0.1p\ncvref vref 0 50p\nrtester test 0 1g\nctester test 0 30p")
+VREF_V = 0.6
+
+
+def load_case(load_ua, capacitance_pf):
+    return f"load{load_ua:g}_cap{capacitance_pf:g}"
+
+
+def loaded_dut(load_ua, capacitance_pf):
+    """The top level with vref's 50 pF replaced by the capacitance and a resistor that draws the load current at 0.6 V."""
+    if load_ua < 0 or capacitance_pf <= 0:
+        raise SimulationError(f"no vref load of {load_ua:g} uA and {capacitance_pf:g} pF")
+    lines = [line for line in DUT.split("\n") if not line.startswith("cvref ")]
+    lines.append(f"cvref vref 0 {capacitance_pf:g}p")
+    if load_ua:
+        lines.append(f"rvref vref 0 {VREF_V / (load_ua * 1e-6):.6g}")
+    return "\n".join(lines)
 
 
 def settled(corner, name, circuit, settle=60e-6, temperature=None):

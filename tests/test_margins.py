@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hemcurve.margins import MarginError, mos_margin, npn_margin, peak_after, settling_error_pct, worst
+from hemcurve.margins import MarginError, mos_margin, npn_margin, overshoot_pct, peak_after, settling_error_pct, worst
 
 
 def test_mos_margin_in_each_sense():
@@ -63,3 +63,21 @@ def test_peak_after_ignores_the_ramp():
 def test_peak_after_refuses_bad_waveforms(time, waveform, message):
     with pytest.raises(MarginError, match=message):
         peak_after(time, {"q1": waveform}, 5e-6)
+
+
+def test_overshoot_above_the_final_value():
+    assert overshoot_pct(0.6, 0.603) == pytest.approx(0.5)
+    assert overshoot_pct(0.6, 0.6015) == pytest.approx(0.25)
+    assert overshoot_pct(0.6, 0.6) == 0.0
+
+
+@pytest.mark.parametrize("final, peak, message", [
+    (0.603, 0.6, "below the final value"),
+    (0.0, 0.1, "zero"),
+    (0.6, None, "highest value"),
+    ("0.6.1", 0.61, "final value"),
+    (0.6, float("nan"), "highest value is nan"),
+])
+def test_overshoot_refuses_bad_values(final, peak, message):
+    with pytest.raises(MarginError, match=message):
+        overshoot_pct(final, peak)
