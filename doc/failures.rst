@@ -88,6 +88,8 @@ Transient tolerance of the power-ups
 
 With ngspice's default trtol of 7, a power-up at 95 C stopped with "timestep too small" at typical, so every transient that reaches a hot temperature keeps trtol=1. The trim bench runs at 27 C only and takes the default, which gives the same figures to five digits in about 60 % of the time.
 
+A cold power-up can stop as well. At slow_cold, with 10 uA and 50 pF on vref and a 100 ns step limit, the start-up stopped at 8.6 us in an npn of the extracted core with trtol=7 and ran with trtol=1. The start-up and headroom benches therefore keep trtol=1 at every corner. With a 20 ns step limit trtol=7 ran, but the step limit rather than the tolerance then sets the number of points, and it took about 2.3 times as long as the 100 ns step limit at trtol=1.
+
 Array pitch of the npn units
 ----------------------------
 
