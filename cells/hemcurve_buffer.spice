@@ -35,11 +35,11 @@ xmnc2 out1 ncasc fold2 vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68
 * mirror load, self-biased cascode, which fits under out1 at 2.7 v
 xmpl1 dl1 mirror sl1 vdda sg13_hv_pmos w=8u l=24u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; long for offset and output resistance
 xrl1 vdda sl1 vss rhigh w=1u l=147u b=0 ; 0.05 v
-xmpcl1 mirror lowgate dl1 vdda sg13_hv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; load cascode
-xrlc mirror lowgate vss rhigh w=1u l=588u b=0 ; 0.8 mohm, about 0.2 v of drain room under the load
+xmpcl1 mirror lowgate dl1 vdda sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; load cascode, short so that its vsg leaves the load room
+xrlc mirror lowgate vss rhigh w=1u l=956u b=0 ; 1.3 mohm, drain room under the load at 125 c, where rhigh has fallen by a fifth
 xmpl2 dl2 mirror sl2 vdda sg13_hv_pmos w=8u l=24u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; same as mpl1
 xrl2 vdda sl2 vss rhigh w=1u l=147u b=0 ; same as rl1
-xmpcl2 out1 lowgate dl2 vdda sg13_hv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; same as mpcl1
+xmpcl2 out1 lowgate dl2 vdda sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; same as mpcl1
 
 * follower, drain on vdda so that supply ripple reaches vref only through its output conductance
 xmnf vdda out1 vref vss sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; weak inversion up to 10 ua, vgs moves about 0.1 v
