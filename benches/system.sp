@@ -5,6 +5,8 @@ hemcurve whole circuit, power-up and register load
 .param vdd=3.3 vdd_logic=1.2
 * sel 01 and code -1, which flips every trim bit from reset (the ladder's carry)
 .param tap_word=63 tap_start=120u
+* vref's load, full load unless a row sets another
+.param vref_load=60k vref_cap=50p
 
 * vdda first, vdd_logic held at 0 for 100 us
 vdda vdda 0 pwl(0 0 10u {vdd})
@@ -14,15 +16,16 @@ vlogic vdd_logic 0 pwl(0 0 100u 0 110u {vdd_logic})
 
 xdut vdda 0 vdd_logic tap_trim0 tap_trim1 tap_trim2 tap_trim3 tap_trim4 tap_sel0 tap_sel1 vbg vref test hemcurve
 
-* next stages, vref at full load, and tester
+* next stages, vref's load, and tester
 cload vbg 0 0.1p
-cvref vref 0 50p
-rvref vref 0 60k
+cvref vref 0 {vref_cap}
+rvref vref 0 {vref_load}
 rtester test 0 1g
 ctester test 0 30p
 
 .control
-tran 50n 300u
+* a 1 us step limit; the register's edges are breakpoints of their own
+tran 50n 300u 0 1u
 
 * reading at the test pin
 meas tran vbg_v find v(test) at=300u
