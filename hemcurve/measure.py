@@ -178,3 +178,69 @@ def recovery_us(time, voltage, changes, window, reference, tolerance):
         if recovery > worst:
             worst, after = recovery, start
     return worst * 1e6, after
+
+
+def _waveform(time, voltage):
+    time, voltage = _pair(time, voltage, ("time", "voltage"))
+    if time.size < 2:
+        raise MeasureError(f"waveform needs 2 samples or more, got {time.size}")
+    if np.any(np.diff(time) < 0.0):
+        raise MeasureError("time goes backwards")
+    return time, voltage
+
+
+def value_at(time, voltage, at):
+    """The waveform's value at a time inside it, interpolated between samples."""
+    time, voltage = _waveform(time, voltage)
+    at = _scalar(at, "reading time")
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"no reading at {at:g} s, the waveform runs from {time[0]:g} to {time[-1]:g} s")
+    return float(np.interp(at, time, voltage))
+
+
+def settled(early, late, tolerance):
+    """The later of two readings of each node, where every node moved by the tolerance at most.
+
+    early and late map node names to readings; a node missing from either or moving further raises."""
+    tolerance = _scalar(tolerance, "tolerance")
+    if not early or set(early) != set(late):
+        raise MeasureError(f"readings of {sorted(early)} against {sorted(late)}")
+    moved = {node: _scalar(late[node], f"late reading of {node}") - _scalar(early[node], f"early reading of {node}")
+             for node in early}
+    still = [f"{node} moved {change * 1e6:+.1f} uV" for node, change in moved.items() if abs(change) > tolerance]
+    if still:
+        raise MeasureError(f"not settled: {', '.join(still)}, more than {tolerance * 1e6:g} uV")
+    return {node: float(late[node]) for node in early}
+
+
+def line_steps(time, voltage, levels, after, check):
+    """Peak error and error after a delay of each supply edge, in % of the value that the edge's level ends at.
+
+    levels holds (start, end) for each edge, the edge starting at start and its level held until end.
+    Returns the worst peak and its edge, the worst delayed error and its edge, and the largest
+    change over the check time before each edge and at the end of each level, all in %."""
+    time, voltage = _waveform(time, voltage)
+    after = _scalar(after, "delay")
+    check = _scalar(check, "check time")
+    if not levels:
+        raise MeasureError("no supply edge to measure")
+    peaks, errors, changes = [], [], []
+    for start, end in levels:
+        start, end = _scalar(start, "edge start"), _scalar(end, "level end")
+        if not 0.0 < after < end - start or not 0.0 < check < end - start:
+            raise MeasureError(f"the level from {start:g} to {end:g} s is too short for a reading {after:g} s "
+                               f"after its edge and a check {check:g} s before its end")
+        settled = value_at(time, voltage, end)
+        if settled == 0.0:
+            raise MeasureError(f"the level ending at {end:g} s settles at zero")
+        value_at(time, voltage, start - check)
+        inside = (time >= start) & (time <= end)
+        peaks.append(float(np.max(np.abs(voltage[inside] - settled))) / abs(settled) * 100.0)
+        errors.append(abs(value_at(time, voltage, start + after) - settled) / abs(settled) * 100.0)
+        before = value_at(time, voltage, start)
+        changes += [abs(before - value_at(time, voltage, start - check)) / abs(before) * 100.0,
+                    abs(settled - value_at(time, voltage, end - check)) / abs(settled) * 100.0]
+    peak_edge = int(np.argmax(peaks))
+    error_edge = int(np.argmax(errors))
+    return {"peak_pct": peaks[peak_edge], "peak_edge": peak_edge, "error_pct": errors[error_edge],
+            "error_edge": error_edge, "change_pct": max(changes)}

@@ -264,3 +264,137 @@ def test_recovery_not_reached_or_not_covered():
         recovery_us(time, voltage, [190e-6], 45e-6, 1.0, 1e-3)
     with pytest.raises(MeasureError):
         recovery_us(time[::-1], voltage, [50e-6], 45e-6, 1.0, 1e-3)
+
+
+# supply steps
+
+LEVELS = [(100e-6, 140e-6), (140e-6, 180e-6)]
+# the response starts a little after the supply edge, as a real output's does
+DELAY = 0.1
+
+
+def _line(first, second, before=0.6000, high=0.6006):
+    """Two edges, each a jump of amplitude a onto the new level, decaying with tau."""
+    time = np.linspace(0, 180e-6, 18001)
+    voltage = np.full_like(time, before)
+    for (start, end), (amplitude, tau), level in zip(LEVELS, (first, second), (high, before)):
+        inside = time > start + DELAY * 1e-6
+        voltage[inside] = level + amplitude * np.exp(-(time[inside] - start - DELAY * 1e-6) / tau)
+    return time, voltage
+
+
+def _expected(amplitude, tau, level, previous):
+    """Peak and error 20 us on in %, times in us."""
+    settled = level + amplitude * math.exp(-(40 - DELAY) / tau * 1e-6)
+    jump = level + amplitude * math.exp(-0.01 / tau * 1e-6)
+    peak = max(abs(jump - settled), abs(previous - settled)) / settled * 100
+    error = abs(level + amplitude * math.exp(-(20 - DELAY) / tau * 1e-6) - settled) / settled * 100
+    return peak, error
+
+
+def test_line_steps_known_answer():
+    from hemcurve.measure import line_steps
+
+    time, voltage = _line((0.03, 5e-6), (-0.01, 5e-6))
+    found = line_steps(time, voltage, LEVELS, 20e-6, 10e-6)
+    peak, error = _expected(0.03, 5e-6, 0.6006, 0.6)
+    assert peak == pytest.approx(4.98, abs=0.01)
+    assert error == pytest.approx(0.0916, abs=1e-4)
+    assert found["peak_pct"] == pytest.approx(peak, rel=1e-3)
+    assert found["peak_edge"] == 0
+    assert found["error_pct"] == pytest.approx(error, rel=1e-6)
+    assert found["error_edge"] == 0
+    change = 0.03 * (math.exp(-(30 - DELAY) / 5) - math.exp(-(40 - DELAY) / 5)) / 0.6006 * 100
+    assert found["change_pct"] == pytest.approx(change, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second, edges", [
+    ((0.02, 4e-6), (-0.03, 8e-6), (1, 1)),
+    ((-0.03, 8e-6), (0.02, 4e-6), (0, 0)),
+    ((0.03, 4e-6), (-0.02, 8e-6), (0, 1)),
+])
+def test_line_steps_worst_either_order(first, second, edges):
+    from hemcurve.measure import line_steps
+
+    time, voltage = _line(first, second)
+    found = line_steps(time, voltage, LEVELS, 20e-6, 10e-6)
+    expected = [_expected(*first, 0.6006, 0.6), _expected(*second, 0.6, 0.6006)]
+    assert (found["peak_edge"], found["error_edge"]) == edges
+    assert found["peak_pct"] == pytest.approx(expected[edges[0]][0], rel=1e-3)
+    assert found["error_pct"] == pytest.approx(expected[edges[1]][1], rel=1e-6)
+
+
+def test_line_steps_unsettled_level():
+    from hemcurve.measure import line_steps
+
+    time, voltage = _line((0.03, 30e-6), (0.0, 5e-6))
+    found = line_steps(time, voltage, LEVELS, 20e-6, 10e-6)
+    settled = 0.6006 + 0.03 * math.exp(-(40 - DELAY) / 30)
+    change = 0.03 * (math.exp(-(30 - DELAY) / 30) - math.exp(-(40 - DELAY) / 30)) / settled * 100
+    assert change == pytest.approx(0.51, abs=0.01)
+    assert found["change_pct"] == pytest.approx(change, rel=1e-3)
+
+
+@pytest.mark.parametrize("levels, after, check, message", [
+    ([], 20e-6, 10e-6, "no supply edge"),
+    ([(100e-6, 115e-6)], 20e-6, 10e-6, "too short"),
+    ([(100e-6, 140e-6)], 20e-6, 50e-6, "too short"),
+    ([(140e-6, 200e-6)], 20e-6, 10e-6, "no reading at 0.0002"),
+    ([(100e-6, 140e-6)], math.nan, 10e-6, "delay"),
+])
+def test_line_steps_refuses_bad_levels(levels, after, check, message):
+    from hemcurve.measure import line_steps
+
+    time, voltage = _line((0.03, 5e-6), (-0.01, 5e-6))
+    with pytest.raises(MeasureError, match=message):
+        line_steps(time, voltage, levels, after, check)
+
+
+def test_line_steps_refuses_bad_waveforms():
+    from hemcurve.measure import line_steps
+
+    time, voltage = _line((0.03, 5e-6), (-0.01, 5e-6))
+    broken = voltage.copy()
+    broken[12000] = math.nan
+    with pytest.raises(MeasureError, match="nan"):
+        line_steps(time, broken, LEVELS, 20e-6, 10e-6)
+    with pytest.raises(MeasureError, match="backwards"):
+        line_steps(time[::-1], voltage, LEVELS, 20e-6, 10e-6)
+    with pytest.raises(MeasureError, match="points"):
+        line_steps(time[:-1], voltage, LEVELS, 20e-6, 10e-6)
+
+
+def test_value_at_interpolates_inside_only():
+    from hemcurve.measure import value_at
+
+    assert value_at([0.0, 1.0, 3.0], [1.0, 2.0, 0.0], 2.0) == pytest.approx(1.0)
+    assert value_at([0.0, 1.0, 3.0], [1.0, 2.0, 0.0], 0.25) == pytest.approx(1.25)
+    with pytest.raises(MeasureError, match="no reading"):
+        value_at([0.0, 1.0, 3.0], [1.0, 2.0, 0.0], 3.5)
+
+
+# settled readings
+
+@pytest.mark.parametrize("early, late", [
+    ({"vbg": 1.000010, "vref": 0.600018}, {"vbg": 1.000012, "vref": 0.600010}),
+    ({"vbg": 1.000012, "vref": 0.600010}, {"vbg": 1.000010, "vref": 0.600018}),
+])
+def test_settled_within_tolerance(early, late):
+    from hemcurve.measure import settled
+
+    assert settled(early, late, 10e-6) == late
+
+
+@pytest.mark.parametrize("early, late, message", [
+    ({"vbg": 1.0, "vref": 0.600000}, {"vbg": 1.0, "vref": 0.600012}, r"not settled: vref moved \+12.0 uV, more than 10 uV"),
+    ({"vbg": 1.000025, "vref": 0.6}, {"vbg": 1.0, "vref": 0.600012}, r"vbg moved -25.0 uV, vref moved \+12.0 uV"),
+    ({"vbg": 1.0}, {"vbg": 1.0, "vref": 0.6}, "readings of"),
+    ({}, {}, "readings of"),
+    ({"vref": 0.6}, {"vref": math.nan}, "late reading of vref"),
+    ({"vref": "0,6"}, {"vref": 0.6}, "early reading of vref"),
+])
+def test_settled_refuses(early, late, message):
+    from hemcurve.measure import settled
+
+    with pytest.raises(MeasureError, match=message):
+        settled(early, late, 10e-6)
