@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/hemcurve.toml
 CORNER ?= typical
-BENCHES := system startup headroom psrr loop buffer mux trim drift
+BENCHES := system startup headroom psrr loop buffer line mux trim drift
 
 .PHONY: all tap model test crossings clean logic flow layout layout-picture rules drift-mismatch drift-methods mismatch-breakdown model-breakdown trim-extremes corner-split datasheet datasheet-runs
 

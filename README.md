@@ -104,7 +104,7 @@ The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.
 
 | command | what it does |
 |---|---|
-| `make` | builds the register for ngspice's d_cosim, the Verilog-A model and the core's layout, then runs `signoff sim` on signoff/hemcurve.toml with the system, startup, headroom, psrr, loop, buffer, mux, trim and drift benches at typical without mismatch samples (another corner with `make CORNER=slow_cold`), about 5 minutes on 8 cores in the CI run of 2026-12-26 |
+| `make` | builds the register for ngspice's d_cosim, the Verilog-A model and the core's layout, then runs `signoff sim` on signoff/hemcurve.toml with the system, startup, headroom, psrr, loop, buffer, line, mux, trim and drift benches at typical without mismatch samples (another corner with `make CORNER=slow_cold`), about 5 minutes on 8 cores in the CI run of 2026-12-26 |
 | `make model` | compiles model/hemcurve.va with OpenVAF into build/model/hemcurve.osdi, which the model bench loads |
 | `make rules` | measures LU.b and the wide-metal spacing on the drawn core with layout/rules.py |
 | `make logic` | the register's testbench and reset test in Icarus, printing the failed checks and unknown outputs |
@@ -132,7 +132,7 @@ The simulator is ngspice 45 with the ihp-sg13g2 kit under $PDK_ROOT, and the reg
 | rtl/hemcurve_tap.sv | test-access register |
 | tb/ | the register's self-checking testbench and its reset test |
 | flow/ | the register's OpenROAD flow configuration, constraints and run script |
-| benches/ | command benches (drift, trim, psrr, loop, buffer, headroom, startup, mux, model, logic) and the ngspice decks of the system and core benches; the noise and tester benches of the datasheet are under analysis/ |
+| benches/ | command benches (drift, trim, psrr, loop, buffer, line, headroom, startup, mux, model, logic) and the ngspice decks of the system and core benches; the noise and tester benches of the datasheet are under analysis/ |
 | hemcurve/ | trim procedure, device list, margins, measurements, simulation runner, the model's block runs and fits |
 | tests/ | pytest, with own inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | configurations of the whole circuit and of the drawn core, locked limits, pending list |
