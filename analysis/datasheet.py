@@ -60,9 +60,9 @@ def drift_curve(folder):
         if found is None:
             raise DatasheetError(f"{deck} sets no temperature")
         temperatures.append(float(found[1]))
-        settled = read_log(deck.with_suffix(".log"), ["vbg_0", "vref_0"])
-        vbg.append(settled["vbg_0"])
-        vref.append(settled["vref_0"])
+        settled = read_log(deck.with_suffix(".log"), ["vbg_settled", "vref_settled"])
+        vbg.append(settled["vbg_settled"])
+        vref.append(settled["vref_settled"])
     return np.array(temperatures), np.array(vbg), np.array(vref)
 
 

@@ -9,16 +9,39 @@ GRID = np.arange(COLD, HOT + 1, 5)
 SAMPLE_GRID = np.arange(COLD, HOT + 1, 15)
 SETTLE = 60e-6
 
+# a power-up is read twice, 10 us apart, and runs on in the same transient until vbg and vref
+# each agree within 10 uV, well inside the 30 ppm/C box (4.95 mV on vbg, 2.97 mV on vref)
+READING_GAP = 10e-6
+SETTLED_READING_V = 10e-6
+EXTENSION = 30e-6
+EXTENSIONS = 4
+# ngspice's default trtol, about a third faster, stops with a timestep too small between 95 and 125 C
+FAST_BELOW_C = 95
+
 # a dc step of 1 C moves vbg by well under 0.1 mV, so a larger step is a jump to another solution
 JUMP_V = 1e-3
 # the operating point at 27 C must be the settled power-up, not a neighbour of it
 SETTLED_V = 20e-6
 
 
-def settle(corner, name, code):
-    """Power-up at 27 C with the code on the trim inputs: nodesets of the settled circuit and its vbg."""
+def power_up(corner, name, code, temperature, with_nodesets=False):
+    """vbg and vref of a power-up at one temperature, read once settled, the extensions that took and any nodesets."""
     circuit = simulate.static_inputs(corner, code) + "\n" + simulate.DUT
-    return simulate.settled(corner, name, circuit, settle=SETTLE, temperature=TRIM_TEMPERATURE)
+    found = simulate.settled_power_up(corner, name, circuit, {"vbg": "vbg", "vref": "vref"}, SETTLED_READING_V,
+                                      temperature=temperature, first=SETTLE, gap=READING_GAP, extension=EXTENSION,
+                                      extensions=EXTENSIONS, with_nodesets=with_nodesets,
+                                      trtol=7 if temperature < FAST_BELOW_C else 1)
+    vbg, vref = found["values"]["vbg"], found["values"]["vref"]
+    step, trtol = found["settings"]
+    print(f"power-up at {temperature:g} C, code {code}: vbg {vbg:.6f} V, vref {vref:.6f} V, "
+          f"read at {found['read_at'] * 1e6:g} us, step {step * 1e9:g} ns, trtol={trtol}")
+    return (vbg, vref, found["extensions"]) + ((found["nodesets"],) if with_nodesets else ())
+
+
+def settle(corner, name, code):
+    """Power-up at 27 C with the code on the trim inputs: nodesets of the settled circuit, its vbg and the extensions."""
+    vbg, _, extensions, nodesets = power_up(corner, name, code, TRIM_TEMPERATURE, with_nodesets=True)
+    return nodesets, vbg, extensions
 
 
 def tracked(corner, name, code, nodesets, vbg_settled):
@@ -55,25 +78,18 @@ def tracked(corner, name, code, nodesets, vbg_settled):
             np.concatenate([cold_r[::-1], hot_r[1:]]))
 
 
-def powered_up(corner, name, code, temperatures, trtol=1):
-    """vbg and vref settled from a fresh power-up at each temperature.
+def powered_up(corner, name, code, temperatures):
+    """vbg and vref settled from a fresh power-up at each temperature, and the extensions taken in all.
 
     Each power-up has a deck of its own: at ff and 3.6 V a few temperatures near 40 C take minutes
     each, and six of them in one deck ran past the runner's limit. Parsing costs 0.5 s."""
-    found = []
-    for index, temperature in enumerate(temperatures):
-        body = [simulate.supplies(corner), simulate.static_inputs(corner, code), simulate.DUT, ".control",
-                f"option temp={temperature:g}", f"tran 100n {SETTLE:g}", f"meas tran vbg_0 find v(vbg) at={SETTLE:g}",
-                f"meas tran vref_0 find v(vref) at={SETTLE:g}", ".endc"]
-        log = simulate.run(corner, f"{name}_{index}",
-                           simulate.deck(corner, f"hemcurve vbg from power-up at code {code}", "\n".join(body), trtol=trtol))
-        values = simulate.values(log, ["vbg_0", "vref_0"])
-        found.append((values["vbg_0"], values["vref_0"]))
-    return tuple(np.array(found).T)
+    found = [power_up(corner, f"{name}_{index}", code, temperature) for index, temperature in enumerate(temperatures)]
+    vbg, vref, extensions = zip(*found)
+    return np.array(vbg), np.array(vref), sum(extensions)
 
 
 def curve(corner, code, nodesets, vbg_settled):
-    """vbg and vref over temperature and the method that gave it.
+    """vbg and vref over temperature, the method that gave them and the power-up extensions taken.
 
     A mismatch sample is swept by power-up on a 15 C grid, because the operating point from
     nodesets rarely converges under mismatch. Without mismatch the dc walk is tried first and
@@ -82,21 +98,24 @@ def curve(corner, code, nodesets, vbg_settled):
         return SAMPLE_GRID, *powered_up(corner, "drift_powered", code, SAMPLE_GRID), "power-up, 15 C grid"
     walked = tracked(corner, "drift_sweep", code, nodesets, vbg_settled)
     if not isinstance(walked, str):
-        return (*walked, "dc walk, 1 C steps")
+        return (*walked, 0, "dc walk, 1 C steps")
     return GRID, *powered_up(corner, "drift_powered", code, GRID), f"power-up, 5 C grid, because the dc walk found {walked}"
 
 
 def main():
     corner = simulate.Corner()
-    nodesets, reading = settle(corner, "drift_reading", 0)
+    nodesets, reading, extensions = settle(corner, "drift_reading", 0)
     code = trim.trim_code(reading)
     vbg_settled = reading
     if code != 0:
-        nodesets, vbg_settled = settle(corner, "drift_trimmed", code)
-    temperature, vbg, vref, method = curve(corner, code, nodesets, vbg_settled)
+        nodesets, vbg_settled, more = settle(corner, "drift_trimmed", code)
+        extensions += more
+    temperature, vbg, vref, more, method = curve(corner, code, nodesets, vbg_settled)
+    extensions += more
     slope = np.polyfit(temperature, vbg, 1)[0]
 
     print(f"sweep: {method}")
+    print(f"extensions = {extensions}")
     print(f"vbg_untrimmed_v = {reading:.6f}")
     print(f"trim_code = {code}")
     print(f"vbg_trimmed_27_v = {vbg_settled:.6f}")

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from hemcurve import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "hemcurve.spice"
 PORTS = ("trim0", "trim1", "trim2", "trim3", "trim4", "sel0", "sel1")
@@ -21,6 +23,10 @@ _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
 
 
 class SimulationError(RuntimeError):
+    pass
+
+
+class TimestepError(SimulationError):
     pass
 
 
@@ -72,7 +78,8 @@ def run(corner, name, text, minutes=20):
     log.write_text(output)
     fatal = [line.strip() for line in output.split("\n") if _FATAL.search(line)]
     if fatal or done.returncode:
-        raise SimulationError(f"{name}: {fatal[0] if fatal else f'exit code {done.returncode}'} (see {log})")
+        error = TimestepError if any("timestep too small" in line.lower() for line in fatal) else SimulationError
+        raise error(f"{name}: {fatal[0] if fatal else f'exit code {done.returncode}'} (see {log})")
     return output
 
 
@@ -171,6 +178,68 @@ def settled(corner, name, circuit, settle=60e-6, temperature=None):
             f"meas tran vbg_settled find v(vbg) at={settle:g}", ".endc"]
     log = run(corner, name, deck(corner, f"hemcurve {name}, settled from power-up", "\n".join(body)))
     return nodesets(corner.folder / f"{name}.raw"), values(log, ["vbg_settled"])["vbg_settled"]
+
+
+# the time step and trtol that every other transient from power-up runs with
+SAFE_STEP = 100e-9
+SAFE_TRTOL = 1
+
+
+def settled_power_up(corner, name, circuit, nodes, tolerance, temperature=None, first=60e-6, gap=10e-6,
+                     extension=30e-6, extensions=4, with_nodesets=False, trtol=1, step=1e-6):
+    """Nodes of a power-up read once settled, with the extensions that took and the time of the reading.
+
+    nodes maps a name to the node it reads. Each reading is taken twice, a gap apart, and the
+    transient pauses there and resumes by one extension while any node moved by more than the
+    tolerance, at most the given count of times. A node still moving after that raises. Returns
+    a dict of values, extensions, read_at, the settings that ran (step and trtol) and, if asked
+    for, nodesets of the last point.
+
+    The largest time step is 1 us rather than 100 ns: at 27 C at typical, -40 C at slow_cold and
+    40 and 125 C at fast_hot the readings agreed within 0.1 uV in 50 to 77 % of the time, and at
+    2 us the two readings drifted apart and took more extensions. With trtol=7 the larger step
+    stopped with a timestep too small during the ramp of one mismatch sample at -25 and -40 C,
+    so a run that stops so is repeated at 100 ns, and then with trtol=1 as well."""
+    readings = [f"meas tran {node}_{when} find v({probe}) at=$&{when}" for node, probe in nodes.items()
+                for when in ("early", "late")]
+    checks = [f"if abs({node}_late - {node}_early) le tolerance" for node in nodes]
+
+    def text(step):
+        body = [supplies(corner), circuit, ".control", *_temperature(temperature),
+                *([] if with_nodesets else [f"save {' '.join(nodes.values())}"]),
+                f"let tolerance = {tolerance:g}", f"let early = {first - gap:g}", f"let late = {first:g}",
+                "let extensions = 0", "stop when time > $&late", f"tran {step:g} {first + extensions * extension:g}",
+                "while 1", *readings, *checks, "break", *["end"] * len(checks),
+                f"if extensions ge {extensions}", "break", "end",
+                "let extensions = extensions + 1", f"let early = early + {extension:g}", f"let late = late + {extension:g}",
+                "delete all", "stop when time > $&late", "resume", "end",
+                *(f"meas tran {node}_settled find v({probe}) at=$&late" for node, probe in nodes.items()),
+                'echo "extensions = $&extensions"', 'echo "read_at = $&late"',
+                *([f"write {name}.raw"] if with_nodesets else []), ".endc"]
+        return "\n".join(body)
+
+    title = f"hemcurve {name}, read once settled from power-up"
+    attempts = list(dict.fromkeys([(step, trtol), (SAFE_STEP, trtol), (SAFE_STEP, SAFE_TRTOL)]))
+    for attempt, (step, trtol) in enumerate(attempts):
+        try:
+            log = run(corner, name, deck(corner, title, text(step), trtol=trtol))
+            break
+        except TimestepError:
+            if attempt == len(attempts) - 1:
+                raise
+    found = values(log, [f"{node}_{when}" for node in nodes for when in ("early", "late", "settled")] +
+                   ["extensions", "read_at"])
+    try:
+        measure.settled({node: found[f"{node}_early"] for node in nodes}, {node: found[f"{node}_late"] for node in nodes},
+                        tolerance)
+    except measure.MeasureError as error:
+        raise SimulationError(f"{name}, read at {found['read_at'] * 1e6:g} us after {extensions} extensions, "
+                              f"{error}") from None
+    result = {"values": {node: found[f"{node}_settled"] for node in nodes}, "extensions": int(round(found["extensions"])),
+              "read_at": found["read_at"], "settings": (step, trtol)}
+    if with_nodesets:
+        result["nodesets"] = nodesets(corner.folder / f"{name}.raw")
+    return result
 
 
 def _temperature(temperature):

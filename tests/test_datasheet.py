@@ -34,7 +34,7 @@ def test_drift_curve_from_power_ups_in_deck_order(tmp_path):
     path = folder(tmp_path, "sweep: power-up, 5 C grid, because the dc walk found a jump\n")
     for index, (temperature, vbg) in enumerate([(-40, 1.001), (-35, 1.002)] + [(30 + 5 * n, 1.0) for n in range(9)]):
         (path / f"drift_powered_{index}.sp").write_text(f"t\n.control\noption temp={temperature}\n.endc\n")
-        (path / f"drift_powered_{index}.log").write_text(f"vbg_0 = {vbg}\nvref_0 = {vbg * 0.6}\n")
+        (path / f"drift_powered_{index}.log").write_text(f"vbg_settled = {vbg}\nvref_settled = {vbg * 0.6}\n")
     temperature, vbg, vref = datasheet.drift_curve(path)
     assert list(temperature[:3]) == [-40, -35, 30] and temperature[-1] == 70
     assert vbg[0] == 1.001 and vbg[1] == 1.002

@@ -62,3 +62,97 @@ def test_raw_names_with_spaces(tmp_path):
     names, table = simulate.read_raw(path)
     assert names == ["frequency", "onoise_n.x.nr1_body thermal noise", "onoise_spectrum"]
     assert table[0, 2] == 2e-8
+
+
+class _Done:
+    def __init__(self, stdout, returncode=0):
+        self.stdout, self.stderr, self.returncode = stdout, "", returncode
+
+
+def _corner(tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    return simulate.Corner({"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                            "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27",
+                            "SIGNOFF_VDD_LOGIC": "1.2"})
+
+
+def test_timestep_too_small_has_its_own_error(tmp_path, monkeypatch):
+    corner = _corner(tmp_path)
+    monkeypatch.setattr(simulate.subprocess, "run", lambda *args, **kwargs: _Done(
+        "doAnalyses: TRAN:  Timestep too small; time = 8.3e-06, timestep = 1.25e-18\n", 1))
+    with pytest.raises(simulate.TimestepError, match="Timestep too small"):
+        simulate.run(corner, "deck", "t\n.end\n")
+    monkeypatch.setattr(simulate.subprocess, "run", lambda *args, **kwargs: _Done("Error: no such vector vbg\n", 1))
+    with pytest.raises(simulate.SimulationError) as raised:
+        simulate.run(corner, "deck", "t\n.end\n")
+    assert not isinstance(raised.value, simulate.TimestepError)
+
+
+SETTLED_LOG = """vbg_early = 1.000010e+00
+vbg_late = 1.000016e+00
+vref_early = 6.000100e-01
+vref_late = 6.000020e-01
+vbg_settled = 1.000016e+00
+vref_settled = 6.000020e-01
+extensions = 1
+read_at = 9e-05
+"""
+
+
+def _fake_runs(monkeypatch, outcomes):
+    decks = []
+
+    def run(corner, name, text, minutes=20):
+        decks.append(text)
+        outcome = outcomes[len(decks) - 1]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    monkeypatch.setattr(simulate, "run", run)
+    return decks
+
+
+def test_settled_power_up_reads_the_late_values(tmp_path, monkeypatch):
+    decks = _fake_runs(monkeypatch, [SETTLED_LOG])
+    found = simulate.settled_power_up(_corner(tmp_path), "probe", "* dut", {"vbg": "vbg", "vref": "vref"}, 10e-6,
+                                      temperature=-40, trtol=7)
+    assert found == {"values": {"vbg": 1.000016, "vref": 0.600002}, "extensions": 1, "read_at": 9e-05,
+                     "settings": (1e-6, 7)}
+    assert "tran 1e-06 0.00018" in decks[0] and "trtol=7" in decks[0] and "option temp=-40" in decks[0]
+    assert "stop when time > $&late" in decks[0] and "save vbg vref" in decks[0]
+
+
+def test_settled_power_up_steps_down_after_a_timestep_failure(tmp_path, monkeypatch):
+    failure = simulate.TimestepError("probe: Timestep too small")
+    decks = _fake_runs(monkeypatch, [failure, SETTLED_LOG])
+    found = simulate.settled_power_up(_corner(tmp_path), "probe", "* dut", {"vbg": "vbg", "vref": "vref"}, 10e-6,
+                                      trtol=7)
+    assert found["settings"] == (100e-9, 7) and found["values"]["vbg"] == 1.000016
+    assert "tran 1e-07 " in decks[1] and "trtol=7\n" in decks[1]
+
+    decks = _fake_runs(monkeypatch, [failure, failure, SETTLED_LOG])
+    found = simulate.settled_power_up(_corner(tmp_path), "probe", "* dut", {"vbg": "vbg", "vref": "vref"}, 10e-6,
+                                      trtol=7)
+    assert found["settings"] == (100e-9, 1) and "tran 1e-07 " in decks[2] and "trtol=1\n" in decks[2]
+
+    _fake_runs(monkeypatch, [failure, failure, failure])
+    with pytest.raises(simulate.TimestepError):
+        simulate.settled_power_up(_corner(tmp_path), "probe", "* dut", {"vbg": "vbg"}, 10e-6, trtol=7)
+    decks = _fake_runs(monkeypatch, [failure, failure])
+    with pytest.raises(simulate.TimestepError):
+        simulate.settled_power_up(_corner(tmp_path), "probe", "* dut", {"vbg": "vbg"}, 10e-6, trtol=1)
+    assert len(decks) == 2
+
+
+@pytest.mark.parametrize("log, message", [
+    (SETTLED_LOG.replace("vref_late = 6.000020e-01", "vref_late = 6.000250e-01"), r"vref moved \+15.0 uV"),
+    (SETTLED_LOG.replace("vbg_early = 1.000010e+00", "vbg_early = 1.000030e+00"), r"vbg moved -14.0 uV"),
+    (SETTLED_LOG.replace("extensions = 1\n", ""), "no value printed for extensions"),
+    (SETTLED_LOG.replace("vbg_settled = 1.000016e+00", "vbg_settled = nan"), "vbg_settled is not finite"),
+])
+def test_settled_power_up_refuses_unsettled_or_missing(tmp_path, monkeypatch, log, message):
+    _fake_runs(monkeypatch, [log])
+    with pytest.raises(simulate.SimulationError, match=message):
+        simulate.settled_power_up(_corner(tmp_path), "probe", "* dut", {"vbg": "vbg", "vref": "vref"}, 10e-6)
