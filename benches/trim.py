@@ -7,6 +7,14 @@ WINDOW = 20e-6
 DEFAULT_TRTOL = 7
 VREF_TARGET_V = 0.6
 
+# vref is read 5 us before the end of each window as well, and the trimmed code's two readings
+# must agree within 50 uV, under 2 % of the 0.5 % residual allowed on vref
+READING_GAP = 5e-6
+SETTLED_READING_V = 50e-6
+# a trimmed code whose window has not settled is read again from a power-up at that code
+POWER_UP_GAP = 10e-6
+EXTENSIONS = 4
+
 
 def main():
     corner = simulate.Corner()
@@ -15,21 +23,37 @@ def main():
 
     body = [simulate.supplies(corner), simulate.inputs(corner, codes, [0] * len(codes), windows), simulate.DUT,
             ".control", "option temp=27", f"tran 100n {windows[-1][1]:.9g}"]
-    body += [f"meas tran vbg_{index} find v(vbg) at={end - 0.2e-6:.9g}" for index, (_, end) in enumerate(windows)]
-    body += [f"meas tran {node}_0 find v({probe}) at={SETTLE - 0.2e-6:.9g}" for node, probe in (("vref", "vref"), ("tap", "xdut.xbuffer.tap"))]
+    for index, (_, end) in enumerate(windows):
+        body.append(f"meas tran vbg_{index} find v(vbg) at={end - 0.2e-6:.9g}")
+        body += [f"meas tran vref_{index} find v(vref) at={end - 0.2e-6:.9g}",
+                 f"meas tran vref_early_{index} find v(vref) at={end - 0.2e-6 - READING_GAP:.9g}",
+                 f"meas tran tap_{index} find v(xdut.xbuffer.tap) at={end - 0.2e-6:.9g}"]
     body += [".endc"]
     log = simulate.run(corner, "trim_codes", simulate.deck(corner, "hemcurve trim codes at 27 C", "\n".join(body),
                                                              trtol=DEFAULT_TRTOL))
-    found = simulate.values(log, [f"vbg_{index}" for index in range(len(codes))] + ["vref_0", "tap_0"])
+    found = simulate.values(log, [f"{node}_{index}" for node in ("vbg", "vref", "vref_early", "tap")
+                                  for index in range(len(codes))])
     vbg = [found[f"vbg_{index}"] for index in range(len(codes))]
-
-    # vref lags each 20 us code step through the tap filter and the buffer, so it is taken from the
-    # settled first window, as a fixed ratio of vbg
     vref_ratio = found["vref_0"] / vbg[0]
 
     reading, curve = vbg[0], dict(zip(codes[1:], vbg[1:]))
     code = trim.trim_code(reading)
     step, pair = measure.largest_step_pct(sorted(curve), [curve[key] for key in sorted(curve)])
+
+    # code 0 also holds the settled first window, which is read in place of its 20 us one
+    window = 0 if code == 0 else codes.index(code, 1)
+    change = found[f"vref_{window}"] - found[f"vref_early_{window}"]
+    try:
+        measure.settled({"vref": found[f"vref_early_{window}"]}, {"vref": found[f"vref_{window}"]}, SETTLED_READING_V)
+        vref, tap, source = found[f"vref_{window}"], found[f"tap_{window}"], f"window {window} of the code steps"
+    except measure.MeasureError as error:
+        print(f"vref at code {code}, window from {windows[window][0] * 1e6:g} to {windows[window][1] * 1e6:g} us, {error}")
+        circuit = simulate.static_inputs(corner, code) + "\n" + simulate.DUT
+        again = simulate.settled_power_up(corner, "trim_trimmed", circuit, {"vref": "vref", "tap": "xdut.xbuffer.tap"},
+                                          SETTLED_READING_V, temperature=27, first=SETTLE, gap=POWER_UP_GAP,
+                                          extension=SETTLE / 2, extensions=EXTENSIONS, trtol=DEFAULT_TRTOL)
+        vref, tap = again["values"]["vref"], again["values"]["tap"]
+        source = f"power-up at code {code}, read at {again['read_at'] * 1e6:g} us"
 
     print(f"vbg_untrimmed_v = {reading:.6f}")
     print(f"trim_code = {code}")
@@ -42,9 +66,15 @@ def main():
     print(f"worst_step_from = {pair[0]}")
     print(f"code_zero_repeat_mv = {(curve[0] - reading) * 1e3:.5f}")
     print(f"vref_ratio = {vref_ratio:.6f}")
-    print(f"vref_trimmed_v = {curve[code] * vref_ratio:.6f}")
-    print(f"vref_residual_pct = {measure.residual_pct(curve[code] * vref_ratio, target=VREF_TARGET_V):.5f}")
+    print(f"vref at the trimmed code: {source}")
+    print(f"vref_trimmed_v = {vref:.6f}")
+    print(f"vref_window_change_uv = {change * 1e6:.2f}")
+    print(f"tap_trimmed_v = {tap:.6f}")
+    print(f"vref_residual_pct = {measure.residual_pct(vref, target=VREF_TARGET_V):.5f}")
     print(f"buffer_offset_mv = {(found['vref_0'] - found['tap_0']) * 1e3:.4f}")
+    print(f"buffer_offset_trimmed_mv = {(vref - tap) * 1e3:.4f}")
+    changes = [abs(found[f"vref_{index}"] - found[f"vref_early_{index}"]) for index in range(len(codes))]
+    print(f"vref_window_change_max_uv = {max(changes) * 1e6:.2f}")
 
 
 if __name__ == "__main__":

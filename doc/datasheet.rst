@@ -627,7 +627,7 @@ The noise of vbg reaches vref scaled by the divider, and the buffer adds its own
 
 At power-up the hold keeps out1 at the output transistor's threshold and vref at vss against the start-up block's kick, until the bias of the folding sinks is up. vref stays under 10 % of its final value until 14.4 us at typical and 19.1 us at slow_cold, and it is within 1 % of its final value from 32.6 and 46.8 us, with 50 pF and no DC load (datasheet, startup). The start-up figure draws it with vbg.
 
-After a change of trim code vref settles more slowly than vbg, through the tap filter and the buffer's loop. In the trim bench, which holds each code for 20 us, vref lags the tap by 0.15 to 0.31 mV at the end of a step that changes one bit and by 9.6 mV after the carry from -1 to 0 (datasheet run of the circuit before the last sizing of the buffer). The trim bench therefore takes the buffer's offset from its settled first window, 100 us at code 0, and gives vref at the trimmed code as vbg there times the ratio of vref to vbg in that window.
+After a change of trim code vref settles more slowly than vbg, through the tap filter and the buffer's loop. In the trim bench, which holds each code for 20 us, vref lags the tap by 0.15 to 0.31 mV at the end of a step that changes one bit and by 9.6 mV after the carry from -1 to 0 (datasheet run of the circuit before the last sizing of the buffer). The trim bench therefore takes the buffer's offset from its settled first window, 100 us at code 0, and reads vref at the trimmed code at the end of its window where a second reading 5 us earlier agrees within 50 uV, or else from a power-up at that code (Design failures).
 
 Model
 -----
