@@ -6,6 +6,8 @@ SETTLE = 100e-6
 WINDOW = 20e-6
 DEFAULT_TRTOL = 7
 VREF_TARGET_V = 0.6
+# 1 us time steps moved the largest code step by 3 uV at most against 100 ns, in three quarters of the time
+STEP = 1e-6
 
 # vref is read 5 us before the end of each window as well, and the trimmed code's two readings
 # must agree within 50 uV, under 2 % of the 0.5 % residual allowed on vref
@@ -21,16 +23,24 @@ def main():
     codes = [0] + list(range(CODE_MIN, CODE_MAX + 1))
     windows = [(0.0, SETTLE)] + [(SETTLE + WINDOW * index, SETTLE + WINDOW * (index + 1)) for index in range(len(codes) - 1)]
 
-    body = [simulate.supplies(corner), simulate.inputs(corner, codes, [0] * len(codes), windows), simulate.DUT,
-            ".control", "option temp=27", f"tran 100n {windows[-1][1]:.9g}"]
+    readings = []
     for index, (_, end) in enumerate(windows):
-        body.append(f"meas tran vbg_{index} find v(vbg) at={end - 0.2e-6:.9g}")
-        body += [f"meas tran vref_{index} find v(vref) at={end - 0.2e-6:.9g}",
-                 f"meas tran vref_early_{index} find v(vref) at={end - 0.2e-6 - READING_GAP:.9g}",
-                 f"meas tran tap_{index} find v(xdut.xbuffer.tap) at={end - 0.2e-6:.9g}"]
-    body += [".endc"]
-    log = simulate.run(corner, "trim_codes", simulate.deck(corner, "hemcurve trim codes at 27 C", "\n".join(body),
-                                                             trtol=DEFAULT_TRTOL))
+        readings += [f"meas tran vbg_{index} find v(vbg) at={end - 0.2e-6:.9g}",
+                     f"meas tran vref_{index} find v(vref) at={end - 0.2e-6:.9g}",
+                     f"meas tran vref_early_{index} find v(vref) at={end - 0.2e-6 - READING_GAP:.9g}",
+                     f"meas tran tap_{index} find v(xdut.xbuffer.tap) at={end - 0.2e-6:.9g}"]
+
+    def code_steps(step):
+        body = [simulate.supplies(corner), simulate.inputs(corner, codes, [0] * len(codes), windows), simulate.DUT,
+                ".control", "option temp=27", f"tran {step:g} {windows[-1][1]:.9g}", *readings, ".endc"]
+        return simulate.run(corner, "trim_codes", simulate.deck(corner, "hemcurve trim codes at 27 C", "\n".join(body),
+                                                                  trtol=DEFAULT_TRTOL))
+
+    try:
+        log = code_steps(STEP)
+    except simulate.TimestepError as error:
+        print(f"code steps run again at {simulate.SAFE_STEP * 1e9:g} ns, after {error}")
+        log = code_steps(simulate.SAFE_STEP)
     found = simulate.values(log, [f"{node}_{index}" for node in ("vbg", "vref", "vref_early", "tap")
                                   for index in range(len(codes))])
     vbg = [found[f"vbg_{index}"] for index in range(len(codes))]
