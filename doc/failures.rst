@@ -88,6 +88,8 @@ Transient tolerance of the power-ups
 
 With ngspice's default trtol of 7, a power-up at 95 C stopped with "timestep too small" at typical, so every transient that reaches a hot temperature keeps trtol=1. The trim bench runs at 27 C only and takes the default, which gives the same figures to five digits in about 60 % of the time.
 
+The drift bench's power-ups take the default below 95 C as well, and a largest time step of 1 us in place of 100 ns. At 27 C at typical, -40 C at slow_cold and 40 and 125 C at fast_hot (extracted core, code 0, no mismatch) vbg and vref came out within 0.1 uV of the 100 ns runs in 50 to 77 % of the time. With 2 and 4 us the two readings of a power-up moved further apart and took an extension more. In CI's first mismatch sample at typical the 1 us step with trtol=7 stopped with "timestep too small" during the ramp at -40, -25 and -10 C, so a power-up that stops so is run again at 100 ns, and then at trtol=1 as well. That sample now takes 228 s of CPU against 316 s, and the same seed at slow_cold 178 s against 315 s, with the same vbg figures within 0.1 ppm/C.
+
 Array pitch of the npn units
 ----------------------------
 
@@ -196,3 +198,12 @@ vref read before it settled in the trim bench
 ---------------------------------------------
 
 The trim bench first read vref and the tap at the end of each 20 us code window. In the datasheet's trim run at typical (schematic buffer, extracted core, before the buffer's last sizing) vref lagged the tap by 0.15 to 0.31 mV after a one-bit step and by 9.6 mV after the carry from -1 to 0, so the offset and residual figures measured settling, not the buffer. The bench now takes the offset from its first window, lengthened to 100 us, and vref at the trimmed code as vbg there times that window's ratio of vref to vbg.
+
+That product was not a reading of vref at the trimmed code. The bench now reads vref at the end of every window and 5 us before it, and takes the trimmed code's reading where the two agree within 50 uV, code 0 being read in its first window. Where they do not, vref and the tap are read from a power-up at the trimmed code, which runs on 50 us at a time, at most four times, until two readings 10 us apart agree within 50 uV. At typical without mismatch, with the buffer's PMOS output stage, vref still moved by 1.66 mV in the last 5 us of the window of code 1, the trimmed code, and the power-up at code 1 read 0.599537 V, the same as the product to 1 uV.
+
+The code steps now run with a largest time step of 1 us in place of 100 ns. The largest step between codes moved by 3 uV at most (step_pct 0.18458 against 0.18467 % at typical, 0.18280 against 0.18300 % at slow_cold and 0.18038 against 0.18065 % at fast_hot), and the code steps of CI's first mismatch seed at typical took 83 s of CPU against 113 s, which pays for the power-up at the trimmed code (11 to 14 s) that the buffer's PMOS output stage needed there and at every sign-off corner.
+
+vref read in its overshoot by the drift bench
+---------------------------------------------
+
+The drift bench read each power-up of its temperature grids at 60 us. With the buffer's PMOS output stage vref was then still moving (0.86 mV from 50 to 60 us at 27 C at typical) and at slow_cold still in its overshoot, so the vref drift of CI's first mismatch seed read 22.09 ppm/C at slow_cold, where its settled readings give 5.32, and 12.17 ppm/C at typical, where they give 14.30 (the drift command outside signoff sim, on the header that signoff writes for seed 1). Every power-up of the bench is now read at 50 and 60 us, and while vbg or vref moved by more than 10 uV between the two readings the same transient runs on by 30 us (ngspice's stop and resume) and is read again 10 us apart, at most four times. A power-up still moving after that fails the bench with both readings. The bench prints the extensions taken, 14 in that sample at typical and 27 at slow_cold.
