@@ -6,13 +6,14 @@ RAMP = 10e-6
 EDGE = 1e-6
 # the power-up goes straight to 2.7 V, where the first edge starts, so no third supply change needs its own settle
 FIRST_EDGE = 100e-6
-LEVEL = 40e-6
+# vref takes about 40 us to settle within 0.1 % after an edge at slow_cold with 10 uA
+LEVEL = 60e-6
 READ_AFTER = 20e-6
 CHECK = 10e-6
 LEVELS = [(FIRST_EDGE, FIRST_EDGE + LEVEL), (FIRST_EDGE + LEVEL, FIRST_EDGE + 2 * LEVEL)]
 EDGES = ("2.7 to 3.6 V", "3.6 to 2.7 V")
-LOADS_UA = (0, 10)
-VREF_V = 0.6
+# vref loads as (uA into vss, pF)
+LOADS = ((0, 50), (0, 10), (10, 10), (10, 50))
 
 
 def supply(corner):
@@ -23,21 +24,12 @@ def supply(corner):
             f"vlogic vdd_logic 0 pwl(0 0 {RAMP:g} {corner.vdd_logic:g})")
 
 
-def case(load_ua):
-    return f"load{load_ua}"
-
-
-def load(load_ua):
-    """The dc load on vref as a resistor to vss, which draws the load current at 0.6 V."""
-    return "" if load_ua == 0 else f"\nrload vref 0 {VREF_V / (load_ua * 1e-6):g}"
-
-
-def run_case(corner, load_ua):
-    name = f"line_{case(load_ua)}"
-    body = [supply(corner), simulate.CODE_ZERO, simulate.DUT + load(load_ua), ".control", "save vbg vref",
-            f"tran 100n {LEVELS[-1][1]:g}", f"wrdata {name}.data v(vbg) v(vref)", ".endc"]
+def run_case(corner, load):
+    name = f"line_{simulate.load_case(*load)}"
+    body = [supply(corner), simulate.CODE_ZERO, simulate.loaded_dut(*load), ".control", "save vbg vref",
+            f"tran 100n {LEVELS[-1][1]:g} 0 {simulate.STEP_LIMIT:g}", f"wrdata {name}.data v(vbg) v(vref)", ".endc"]
     simulate.run(corner, name, simulate.deck(corner, f"hemcurve supply steps between {LOW_V:g} and {HIGH_V:g} V, "
-                                                     f"{load_ua} uA on vref", "\n".join(body)))
+                                                     f"{load[0]} uA and {load[1]} pF on vref", "\n".join(body)))
     [(time, vbg), (_, vref)] = read_wrdata(corner.folder / f"{name}.data", vectors=2)
     return {node: measure.line_steps(time, voltage, LEVELS, READ_AFTER, CHECK)
             for node, voltage in (("vbg", vbg), ("vref", vref))}
@@ -45,24 +37,23 @@ def run_case(corner, load_ua):
 
 def main():
     corner = simulate.Corner()
-    found = {load_ua: run_case(corner, load_ua) for load_ua in LOADS_UA}
+    found = {simulate.load_case(*load): run_case(corner, load) for load in LOADS}
 
-    for load_ua, nodes in found.items():
+    for name, nodes in found.items():
         for node, steps in nodes.items():
-            print(f"{node}_step_peak_{case(load_ua)}_pct = {steps['peak_pct']:.4f}")
-            print(f"{node}_step_error_{case(load_ua)}_pct = {steps['error_pct']:.4f}")
-            print(f"{node}_level_change_{case(load_ua)}_pct = {steps['change_pct']:.4f}")
+            print(f"{node}_step_peak_{name}_pct = {steps['peak_pct']:.4f}")
+            print(f"{node}_step_error_{name}_pct = {steps['error_pct']:.4f}")
+            print(f"{node}_level_change_{name}_pct = {steps['change_pct']:.4f}")
 
     # worst of the load cases and edges
     for node in ("vbg", "vref"):
         for figure, edge in (("peak", "peak_edge"), ("error", "error_edge")):
-            load_ua, value = margins.worst({load_ua: nodes[node][f"{figure}_pct"] for load_ua, nodes in found.items()},
-                                           largest=True)
-            print(f"{node} step {figure}: {load_ua} uA, {EDGES[found[load_ua][node][edge]]}")
+            name, value = margins.worst({name: nodes[node][f"{figure}_pct"] for name, nodes in found.items()},
+                                        largest=True)
+            print(f"{node} step {figure}: {name}, {EDGES[found[name][node][edge]]}")
             print(f"{node}_step_{figure}_pct = {value:.4f}")
-        load_ua, value = margins.worst({load_ua: nodes[node]["change_pct"] for load_ua, nodes in found.items()},
-                                       largest=True)
-        print(f"{node} level change: {load_ua} uA")
+        name, value = margins.worst({name: nodes[node]["change_pct"] for name, nodes in found.items()}, largest=True)
+        print(f"{node} level change: {name}")
         print(f"{node}_level_change_pct = {value:.4f}")
 
 

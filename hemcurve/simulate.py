@@ -197,6 +197,9 @@ def settled(corner, name, circuit, settle=60e-6, temperature=None):
     return nodesets(corner.folder / f"{name}.raw"), values(log, ["vbg_settled"])["vbg_settled"]
 
 
+# largest time step of a power-up read once settled; ngspice's default is the print step
+STEP_LIMIT = 1e-6
+
 # the time step and trtol that every other transient from power-up runs with
 SAFE_STEP = 100e-9
 SAFE_TRTOL = 1
