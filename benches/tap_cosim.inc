@@ -19,10 +19,11 @@
 .param tap_bit0 = {tap_word_checked - 2 * floor(tap_word_checked / 2)}
 
 * stimulus shapes, 0 to 1
-* icarus misses a reset that is already low at time zero, so the clock runs throughout and clocks the reset in once vdd_logic is up.
-* rst_n rises two periods before the first bit, so tap_start must be at least 2 us after vdd_logic is up.
-vtap_clk_shape tap_clk_shape 0 pulse(0 1 {tap_start + tap_period / 2 - tap_period * floor(tap_start / tap_period)}
-+ {tap_edge} {tap_edge} {tap_period / 2 - tap_edge} {tap_period})
+* icarus misses a reset that is already low at time zero, so the clock clocks the reset in. It runs from 14 periods before the first
+* bit to 12 after it, and the rest of the run takes long time steps. rst_n rises two periods before the first bit, so vdd_logic must
+* be up at least three periods before it.
+vtap_clk_shape tap_clk_shape 0 pulse(0 1 {tap_start + tap_period / 2 - tap_period * 14}
++ {tap_edge} {tap_edge} {tap_period / 2 - tap_edge} {tap_period} 26)
 vtap_rst_shape tap_rst_shape 0 pwl(0 0 {tap_start - 2 * tap_period} 0 {tap_start - 2 * tap_period + tap_edge} 1)
 vtap_sdi_shape tap_sdi_shape 0 pwl(0 0
 + {tap_start} 0 {tap_start + tap_edge} {tap_bit6}
