@@ -21,6 +21,9 @@ _FATAL = re.compile(
 )
 _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
 
+# largest time step of a power-up that is read once settled, where ngspice would take the print step
+STEP_LIMIT = 1e-6
+
 
 class SimulationError(RuntimeError):
     pass
@@ -190,15 +193,12 @@ def settled(corner, name, circuit, settle=60e-6, temperature=None):
 
     ngspice finds no operating point of the reference from scratch, and its transient fallback is
     switched off, so the small-signal benches start from a real power-up instead."""
-    body = [supplies(corner), circuit, ".control", *_temperature(temperature), f"tran 100n {settle:g}", "remzerovec",
+    body = [supplies(corner), circuit, ".control", *_temperature(temperature), f"tran 100n {settle:g} 0 {STEP_LIMIT:g}", "remzerovec",
             f"write {name}.raw",
             f"meas tran vbg_settled find v(vbg) at={settle:g}", ".endc"]
     log = run(corner, name, deck(corner, f"hemcurve {name}, settled from power-up", "\n".join(body)))
     return nodesets(corner.folder / f"{name}.raw"), values(log, ["vbg_settled"])["vbg_settled"]
 
-
-# largest time step of a power-up read once settled; ngspice's default is the print step
-STEP_LIMIT = 1e-6
 
 # the time step and trtol that every other transient from power-up runs with
 SAFE_STEP = 100e-9
@@ -206,7 +206,7 @@ SAFE_TRTOL = 1
 
 
 def settled_power_up(corner, name, circuit, nodes, tolerance, temperature=None, first=60e-6, gap=10e-6,
-                     extension=30e-6, extensions=4, with_nodesets=False, trtol=1, step=1e-6):
+                     extension=30e-6, extensions=4, with_nodesets=False, trtol=1, step=STEP_LIMIT):
     """Nodes of a power-up read once settled, with the extensions that took and the time of the reading.
 
     nodes maps a name to the node it reads. Each reading is taken twice, a gap apart, and the
