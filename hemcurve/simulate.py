@@ -182,20 +182,59 @@ def dc_supplies(corner, ac_on_vdda=False):
             f"vlogic vdd_logic 0 dc {corner.vdd_logic:g}")
 
 
+# start every operating point of the whole circuit at gmin stepping, with a step factor of 3.
+# Plain Newton never settles the core's 112 dummy npns, whose base and emitter are shorted (an
+# npn13G2 that is off swings between two states), and the default factor of 10 ends on a
+# singular matrix in the trim ladder at 2.7 V.
+OPERATING_POINT = ".option noopiter gminfactor=3"
+
+
 def small_signal(corner, name, title, circuit, nodesets, analysis, temperature=None):
     """Runs an operating point from nodesets of a settled power-up, then the analysis around it.
 
     The transient operating point stays off: at the sf, 125 C crossing it returned a point whose
-    vbg matched the settled one within 2 mV while its supply rejection was 50 dB wrong."""
-    body = [dc_supplies(corner, analysis.get("ac_on_vdda", False)), circuit, nodesets, ".control",
-            *_temperature(temperature), "op",
-            "let vbg_op = v(vbg)", "print vbg_op", *analysis["control"], ".endc"]
+    vbg matched the settled one within 2 mV while its supply rejection was 50 dB wrong. With
+    "ac_points": True every ac run keeps its own point for ac_operating_point, and the first op
+    is left out, because each ac run solves its point again anyway."""
+    ac_points = analysis.get("ac_points", False)
+    first = [] if ac_points else ["op", "let vbg_op = v(vbg)", "print vbg_op"]
+    options = OPERATING_POINT + (" keepopinfo" if ac_points else "")
+    body = [dc_supplies(corner, analysis.get("ac_on_vdda", False)), options, circuit, nodesets, ".control",
+            *_temperature(temperature), *first, *analysis["control"], ".endc"]
     return run(corner, name, deck(corner, title, "\n".join(body)))
 
 
-def check_operating_point(vbg_op, vbg_settled, tolerance=2e-3):
-    if abs(vbg_op - vbg_settled) > tolerance:
-        raise SimulationError(f"operating point vbg {vbg_op:.6f} V differs from the settled {vbg_settled:.6f} V")
+def ac_operating_point(nodes, suffix):
+    """Control lines that print the node voltages of the point the last ac run solved, as NODE_op_SUFFIX.
+
+    With keepopinfo that point is the plot just before the ac plot."""
+    names = [f"{node}_op_{suffix}" for node in nodes]
+    return (["setplot previous"] + [f"let {name} = v({node})" for name, node in zip(names, nodes)]
+            + [f"print {' '.join(names)}", "setplot next"])
+
+
+def nodeset_voltage(nodesets, node):
+    """The voltage that the nodesets give a node."""
+    found = re.search(rf"^\.nodeset v\({re.escape(node)}\)=(\S+)$", nodesets, re.M | re.I)
+    if not found:
+        raise SimulationError(f"the settled circuit holds no {node}")
+    try:
+        return float(found[1])
+    except ValueError:
+        raise SimulationError(f"garbled nodeset of {node}: {found[1]!r}") from None
+
+
+VREF_V = 0.6
+
+
+def load_resistance(load_ua):
+    """A dc load on vref as a resistor to vss, which draws the load current at 0.6 V and has a point at every level."""
+    return "1t" if load_ua == 0 else f"{VREF_V / load_ua:g}meg"
+
+
+def check_operating_point(voltage, settled, tolerance=2e-3, node="vbg"):
+    if abs(voltage - settled) > tolerance:
+        raise SimulationError(f"operating point {node} {voltage:.6f} V differs from the settled {settled:.6f} V")
 
 
 def static_inputs(corner, code, sel=0):

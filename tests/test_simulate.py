@@ -62,3 +62,24 @@ def test_raw_names_with_spaces(tmp_path):
     names, table = simulate.read_raw(path)
     assert names == ["frequency", "onoise_n.x.nr1_body thermal noise", "onoise_spectrum"]
     assert table[0, 2] == 2e-8
+
+
+def test_point_of_each_ac_run_read_from_the_plot_before():
+    lines = simulate.ac_operating_point(("vbg", "vref"), "load10_cap10")
+    assert lines == ["setplot previous", "let vbg_op_load10_cap10 = v(vbg)", "let vref_op_load10_cap10 = v(vref)",
+                     "print vbg_op_load10_cap10 vref_op_load10_cap10", "setplot next"]
+
+
+def test_nodeset_voltage():
+    nodesets = ".nodeset v(vbg)=0.9975\n.nodeset v(vref)=0.59853\n.nodeset v(xdut.xbuffer.vref2)=1"
+    assert simulate.nodeset_voltage(nodesets, "vref") == 0.59853
+    with pytest.raises(simulate.SimulationError, match="holds no tap"):
+        simulate.nodeset_voltage(nodesets, "tap")
+    with pytest.raises(simulate.SimulationError, match="garbled"):
+        simulate.nodeset_voltage(".nodeset v(vref)=0.5.9", "vref")
+
+
+def test_operating_point_check_names_its_node():
+    simulate.check_operating_point(0.5995, 0.5985, node="vref")
+    with pytest.raises(simulate.SimulationError, match="operating point vref 0.602500 V"):
+        simulate.check_operating_point(0.6025, 0.5985, node="vref")
