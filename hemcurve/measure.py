@@ -178,3 +178,102 @@ def recovery_us(time, voltage, changes, window, reference, tolerance):
         if recovery > worst:
             worst, after = recovery, start
     return worst * 1e6, after
+
+
+def _spectrum(frequency, values, name):
+    frequency, values = _pair(frequency, values, ("frequency", name))
+    if frequency.size < 2:
+        raise MeasureError(f"{name} needs 2 frequencies or more, got {frequency.size}")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency must be positive and rising")
+    return np.log10(frequency), values
+
+
+def _inside(log_frequency, at, name):
+    # a relative slack of 1e-9 lets a sweep start or stop exactly on the frequency asked for
+    if not log_frequency[0] - 1e-9 <= np.log10(at) <= log_frequency[-1] + 1e-9:
+        raise MeasureError(f"{name} {at:g} Hz is outside the sweep, {10 ** log_frequency[0]:g} to "
+                           f"{10 ** log_frequency[-1]:g} Hz")
+    return min(max(np.log10(at), log_frequency[0]), log_frequency[-1])
+
+
+def value_at(frequency, values, at):
+    """The value at one frequency, interpolated on a logarithmic frequency axis."""
+    log_frequency, values = _spectrum(frequency, values, "values")
+    at = _inside(log_frequency, _scalar(at, "frequency"), "frequency")
+    return float(np.interp(at, log_frequency, values))
+
+
+def band_minimum(frequency, values, low, high):
+    """The least value from low to high and the frequency where it falls.
+
+    Between samples the minimum is refined by a parabola in log frequency through the lowest
+    sample and its neighbours; the band's ends count as samples of their own."""
+    log_frequency, values = _spectrum(frequency, values, "values")
+    low, high = _scalar(low, "low"), _scalar(high, "high")
+    if not 0 < low < high:
+        raise MeasureError(f"band {low:g} to {high:g} Hz is empty")
+    ends = [_inside(log_frequency, edge, "band edge") for edge in (low, high)]
+    inner = (log_frequency > ends[0]) & (log_frequency < ends[1])
+    grid = np.concatenate([[ends[0]], log_frequency[inner], [ends[1]]])
+    band = np.interp(grid, log_frequency, values)
+
+    lowest = int(np.argmin(band))
+    where, least = grid[lowest], band[lowest]
+    if 0 < lowest < grid.size - 1:
+        x, y = grid[lowest - 1:lowest + 2], band[lowest - 1:lowest + 2]
+        curvature, slope, offset = np.polyfit(x, y, 2)
+        if curvature > 0:
+            vertex = -slope / (2 * curvature)
+            if x[0] <= vertex <= x[2]:
+                where, least = vertex, min(least, offset - slope ** 2 / (4 * curvature))
+    return float(least), float(10 ** where)
+
+
+def worst_case(figures, lowest=True):
+    """The case whose figure is worst (lowest by default) and that figure."""
+    if not figures:
+        raise MeasureError("no cases to pick the worst from")
+    for name, value in figures.items():
+        _scalar(value, f"figure of {name}")
+    pick = min if lowest else max
+    name = pick(figures, key=lambda key: float(figures[key]))
+    return name, float(figures[name])
+
+
+def gain_margin(frequency, gain):
+    """Gain margin of a loop gain T(f) in dB, the frequency it is read at, and whether the phase crossed.
+
+    The margin is how far |T| lies below 0 dB where the unwrapped phase crosses -180 degrees,
+    the least over every crossing. A phase that never gets there inside the sweep gives the
+    margin at the last frequency instead, a lower bound, with crossed false. A loop gain whose
+    phase does not start between 0 and -180 degrees has the wrong sign and raises."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 2:
+        raise MeasureError("frequency and gain must be one-dimensional, of equal length and at least 2 points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
+        raise MeasureError("frequency or gain holds a value that is not finite")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency must be positive and rising")
+    if np.any(gain == 0):
+        raise MeasureError("loop gain is zero at some frequency")
+
+    phase = np.degrees(np.unwrap(np.angle(gain))) + 180
+    if not -1 <= phase[0] <= 181:
+        raise MeasureError(f"loop gain starts at {phase[0] - 180:.1f} degrees, outside 0 to -180, so its sign is wrong")
+    magnitude = 20 * np.log10(np.abs(gain))
+    log_frequency = np.log10(frequency)
+    crossings = np.flatnonzero(np.sign(phase[:-1]) * np.sign(phase[1:]) <= 0)
+    crossings = [index for index in crossings if phase[index] != phase[index + 1]]
+    if not crossings:
+        return float(-magnitude[-1]), float(frequency[-1]), False
+
+    margins = []
+    for index in crossings:
+        fraction = phase[index] / (phase[index] - phase[index + 1])
+        at = log_frequency[index] + fraction * (log_frequency[index + 1] - log_frequency[index])
+        level = magnitude[index] + fraction * (magnitude[index + 1] - magnitude[index])
+        margins.append((-level, 10 ** at))
+    margin, at = min(margins)
+    return float(margin), float(at), True

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hemcurve.measure import MeasureError, phase_margin
+from hemcurve.measure import MeasureError, gain_margin, phase_margin
 
 
 def two_pole(frequency, dc_gain, first, second):
@@ -61,3 +61,52 @@ def test_gain_never_below_one():
 def test_garbled_inputs(frequency, gain):
     with pytest.raises(MeasureError):
         phase_margin(frequency, gain)
+
+
+def three_pole(frequency, dc_gain=1e4):
+    return dc_gain / ((1 + 1j * frequency / 10.0) * (1 + 1j * frequency / 1e5) * (1 + 1j * frequency / 1e6))
+
+
+def test_gain_margin_of_three_poles():
+    frequency = np.logspace(0, 9, 361)
+    margin, at, crossed = gain_margin(frequency, three_pole(frequency))
+    grid = np.logspace(4, 7, 3_000_001)
+    phase = np.degrees(np.arctan(grid / 10.0) + np.arctan(grid / 1e5) + np.arctan(grid / 1e6))
+    exact_at = grid[np.argmin(np.abs(phase - 180))]
+    assert crossed
+    assert at == pytest.approx(exact_at, rel=0.02)
+    assert margin == pytest.approx(-20 * np.log10(abs(three_pole(exact_at))), abs=0.2)
+
+
+def test_gain_margin_falls_with_gain():
+    frequency = np.logspace(0, 9, 361)
+    high, _, _ = gain_margin(frequency, three_pole(frequency, 1e4))
+    low, _, _ = gain_margin(frequency, three_pole(frequency, 2e4))
+    assert high - low == pytest.approx(20 * np.log10(2), abs=0.05)
+
+
+def test_gain_margin_of_an_inverted_loop_raises():
+    frequency = np.logspace(0, 9, 361)
+    assert gain_margin(frequency, three_pole(frequency))[0] > 10
+    with pytest.raises(MeasureError, match="sign is wrong"):
+        gain_margin(frequency, -three_pole(frequency))
+
+
+def test_gain_margin_without_a_crossing_is_a_bound_at_the_end():
+    frequency = np.logspace(0, 9, 361)
+    margin, at, crossed = gain_margin(frequency, two_pole(frequency, 1e4, 10.0, 1e6))
+    assert not crossed
+    assert at == frequency[-1]
+    assert margin == pytest.approx(-20 * np.log10(abs(two_pole(1e9, 1e4, 10.0, 1e6))), abs=1e-9)
+
+
+@pytest.mark.parametrize("frequency, gain", [
+    (np.array([1.0, 10.0, 100.0]), np.array([10.0, 1.0])),
+    (np.array([1.0, np.nan, 100.0]), np.array([10.0, 1.0, 0.1])),
+    (np.array([1.0, 100.0, 10.0]), np.array([10.0, 1.0, 0.1])),
+    (np.array([1.0, 10.0, 100.0]), np.array([10.0, 0.0, 0.1])),
+    (np.array([1.0]), np.array([10.0])),
+])
+def test_gain_margin_garbled_inputs(frequency, gain):
+    with pytest.raises(MeasureError):
+        gain_margin(frequency, gain)
