@@ -1,6 +1,7 @@
 import pytest
 
 from benches import buffer
+from hemcurve import simulate
 from hemcurve.simulate import SimulationError
 
 CELL = """* hemcurve_buffer
@@ -45,5 +46,24 @@ def test_missing_bias_is_an_error():
 
 
 def test_load_resistor_draws_the_load_at_vref():
-    assert buffer.load_resistance(0) == "1t"
-    assert buffer.load_resistance(10) == "0.06meg"
+    assert simulate.load_resistance(0) == "1t"
+    assert simulate.load_resistance(1) == "0.6meg"
+    assert simulate.load_resistance(10) == "0.06meg"
+
+
+def test_six_loads_each_with_its_loop_run():
+    names = [name for _, _, name in buffer.cases()]
+    assert names == ["load0_cap10", "load0_cap50", "load1_cap10", "load1_cap50", "load10_cap10", "load10_cap50"]
+    lines = buffer.controls()
+    assert [line for line in lines if line.startswith("wrdata")] == [f"wrdata buffer_{name}.data gain_{name}"
+                                                                     for name in names]
+    start = lines.index("alter rload = 0.6meg")
+    assert lines[start + 1].startswith("ac lin 1 1e-06")
+    assert lines[start + 6:start + 8] == ["alter cvref = 10p", buffer.LOOP_SWEEP]
+    assert "let gain_load1_cap10 = -v(vref) / v(sense)" in lines
+
+
+@pytest.mark.parametrize("phase, expected", [(0.4, True), (-3, True), (178, True), (-176.5, True), (360, True),
+                                             (90, False), (-20, False), (160, False)])
+def test_first_stage_flat_at_either_sign(phase, expected):
+    assert buffer.flat(phase) is expected
