@@ -6,6 +6,9 @@ CAPACITANCES_PF = (10, 50)
 NOMINAL = "load0_cap50"
 POINTS_PER_DECADE = 20
 LOW_HZ, HIGH_HZ = 1, 10e6
+# vref is still up to 2.9 mV into its overshoot at the end of the power-up at slow_cold, so its
+# points are held to 5 mV of it; a point of another solution lies hundreds of mV away
+VREF_TOLERANCE = 5e-3
 
 # vbg's dc reading stays at 10 hz, where the locked rows were set: its curve is still rising
 # below 10 hz (about 3 dB more at 1 hz at typical), so 1 hz would not agree with it
@@ -57,7 +60,7 @@ def main():
     points = simulate.values(log, [f"{node}_op_{name}" for _, _, name in cases() for node in ("vbg", "vref")])
     for _, _, name in cases():
         simulate.check_operating_point(points[f"vbg_op_{name}"], vbg_settled)
-        simulate.check_operating_point(points[f"vref_op_{name}"], vref_settled, node="vref")
+        simulate.check_operating_point(points[f"vref_op_{name}"], vref_settled, VREF_TOLERANCE, "vref")
 
     figures = {}
     for _, _, name in cases():

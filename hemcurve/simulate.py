@@ -182,11 +182,35 @@ def dc_supplies(corner, ac_on_vdda=False):
             f"vlogic vdd_logic 0 dc {corner.vdd_logic:g}")
 
 
-# start every operating point of the whole circuit at gmin stepping, with a step factor of 3.
-# Plain Newton never settles the core's 112 dummy npns, whose base and emitter are shorted (an
-# npn13G2 that is off swings between two states), and the default factor of 10 ends on a
-# singular matrix in the trim ladder at 2.7 V.
-OPERATING_POINT = ".option noopiter gminfactor=3"
+# every npn13G2 whose base and emitter are one net is flagged off before an operating point,
+# which sets only its starting point. ngspice starts each npn as if it conducted, and from
+# there an off npn13G2 (the core's 112 dummies) swings between two states under plain Newton
+# and never settles. Gmin stepping stays the fallback, with a factor of 3, because the default
+# of 10 ended on a singular matrix in the trim ladder at 2.7 V.
+OPERATING_POINT = ".option gminfactor=3"
+NPN = "npn13g2"
+
+
+def subcircuits(text):
+    """Bodies of the subcircuits in a netlist, by lower-case name."""
+    return {found[1].lower(): found[2] for found in
+            re.finditer(r"^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends\b", text, re.M | re.S | re.I)}
+
+
+def off_npns(circuit, cells, path=""):
+    """ngspice names of every npn13G2 under the circuit whose base and emitter are one net."""
+    found = []
+    for line in circuit.split("\n"):
+        words = line.split(";")[0].split()
+        if not words or words[0][0] not in "xX":
+            continue
+        nets = [word.lower() for word in words[1:] if "=" not in word]
+        name, cell = f"{path}{words[0].lower()}", nets.pop() if nets else ""
+        if cell == NPN and len(nets) >= 3 and nets[1] == nets[2]:
+            found.append(f"q.{name}.q{NPN}")
+        elif cell in cells:
+            found += off_npns(cells[cell], cells, name + ".")
+    return found
 
 
 def small_signal(corner, name, title, circuit, nodesets, analysis, temperature=None):
@@ -196,11 +220,13 @@ def small_signal(corner, name, title, circuit, nodesets, analysis, temperature=N
     vbg matched the settled one within 2 mV while its supply rejection was 50 dB wrong. With
     "ac_points": True every ac run keeps its own point for ac_operating_point, and the first op
     is left out, because each ac run solves its point again anyway."""
+    cells = subcircuits(corner.netlist.read_text() + "\n" + TOP.read_text())
+    off = [f"alter @{device}[off]=1" for device in off_npns(circuit, cells)]
     ac_points = analysis.get("ac_points", False)
     first = [] if ac_points else ["op", "let vbg_op = v(vbg)", "print vbg_op"]
     options = OPERATING_POINT + (" keepopinfo" if ac_points else "")
     body = [dc_supplies(corner, analysis.get("ac_on_vdda", False)), options, circuit, nodesets, ".control",
-            *_temperature(temperature), *first, *analysis["control"], ".endc"]
+            *_temperature(temperature), *off, *first, *analysis["control"], ".endc"]
     return run(corner, name, deck(corner, title, "\n".join(body)))
 
 

@@ -83,3 +83,24 @@ def test_operating_point_check_names_its_node():
     simulate.check_operating_point(0.5995, 0.5985, node="vref")
     with pytest.raises(simulate.SimulationError, match="operating point vref 0.602500 V"):
         simulate.check_operating_point(0.6025, 0.5985, node="vref")
+
+
+NETLIST = """.subckt hemcurve_core vdda vss base2 c1
+X35 c1 base2 base2 vss npn13g2 nx=1
+X286 c1 base2 emit2 vss npn13g2 nx=1
+.ends hemcurve_core
+.subckt hemcurve vdda vss vbg
+xcore vdda vss base2 c1 hemcurve_core
+xq7 a b b vss npn13G2 Nx=1 selft=0 ; dummy, its base on its emitter
+xq8 a b c vss npn13G2 Nx=1 selft=0 ; conducts
+.ends hemcurve
+"""
+
+
+def test_off_npns_found_through_the_hierarchy():
+    cells = simulate.subcircuits(NETLIST)
+    assert sorted(cells) == ["hemcurve", "hemcurve_core"]
+    found = simulate.off_npns("vdda vdda 0 dc 3.3\nxdut vdda 0 vbg hemcurve\ncload vbg 0 0.1p", cells)
+    assert found == ["q.xdut.xcore.x35.qnpn13g2", "q.xdut.xq7.qnpn13g2"]
+    assert simulate.off_npns("xcore vdda 0 base2 c1a hemcurve_core", cells) == ["q.xcore.x35.qnpn13g2"]
+    assert simulate.off_npns("xdut vdda 0 vbg unknown_cell", cells) == []
