@@ -10,8 +10,9 @@ LOW_HZ, HIGH_HZ = 1, 10e6
 # points are held to 5 mV of it; a point of another solution lies hundreds of mV away
 VREF_TOLERANCE = 5e-3
 
-# vbg's dc reading stays at 10 hz, where the locked rows were set: its curve is still rising
-# below 10 hz (about 3 dB more at 1 hz at typical), so 1 hz would not agree with it
+# vbg's dc figure stays at 10 hz, with its 1 hz reading printed beside it. Its rejection still
+# rises below 10 hz (3.4 dB more at 1 hz at typical, 1.4 dB at slow_cold), so the two readings
+# do not agree within 0.1 dB.
 VBG_POINTS = (("dc", 10), ("1hz", 1), ("1k", 1e3), ("100k", 100e3))
 
 
