@@ -271,20 +271,85 @@ def dc_supplies(corner, ac_on_vdda=False):
             f"vlogic vdd_logic 0 dc {corner.vdd_logic:g}")
 
 
+# every npn13G2 whose base and emitter are one net is flagged off before an operating point,
+# which sets only its starting point. ngspice starts each npn as if it conducted, and from
+# there an off npn13G2 (the core's 112 dummies) swings between two states under plain Newton
+# and never settles. Gmin stepping stays the fallback, with a factor of 3, because the default
+# of 10 ended on a singular matrix in the trim ladder at 2.7 V.
+OPERATING_POINT = ".option gminfactor=3"
+NPN = "npn13g2"
+
+
+def subcircuits(text):
+    """Bodies of the subcircuits in a netlist, by lower-case name."""
+    return {found[1].lower(): found[2] for found in
+            re.finditer(r"^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends\b", text, re.M | re.S | re.I)}
+
+
+def off_npns(circuit, cells, path=""):
+    """ngspice names of every npn13G2 under the circuit whose base and emitter are one net."""
+    found = []
+    for line in circuit.split("\n"):
+        words = line.split(";")[0].split()
+        if not words or words[0][0] not in "xX":
+            continue
+        nets = [word.lower() for word in words[1:] if "=" not in word]
+        name, cell = f"{path}{words[0].lower()}", nets.pop() if nets else ""
+        if cell == NPN and len(nets) >= 3 and nets[1] == nets[2]:
+            found.append(f"q.{name}.q{NPN}")
+        elif cell in cells:
+            found += off_npns(cells[cell], cells, name + ".")
+    return found
+
+
 def small_signal(corner, name, title, circuit, nodesets, analysis, temperature=None):
     """Runs an operating point from nodesets of a settled power-up, then the analysis around it.
 
     The transient operating point stays off: at the sf, 125 C crossing it returned a point whose
-    vbg matched the settled one within 2 mV while its supply rejection was 50 dB wrong."""
-    body = [dc_supplies(corner, analysis.get("ac_on_vdda", False)), circuit, nodesets, ".control",
-            *_temperature(temperature), "op",
-            "let vbg_op = v(vbg)", "print vbg_op", *analysis["control"], ".endc"]
+    vbg matched the settled one within 2 mV while its supply rejection was 50 dB wrong. With
+    "ac_points": True every ac run keeps its own point for ac_operating_point, and the first op
+    is left out, because each ac run solves its point again anyway."""
+    cells = subcircuits(corner.netlist.read_text() + "\n" + TOP.read_text())
+    off = [f"alter @{device}[off]=1" for device in off_npns(circuit, cells)]
+    ac_points = analysis.get("ac_points", False)
+    first = [] if ac_points else ["op", "let vbg_op = v(vbg)", "print vbg_op"]
+    options = OPERATING_POINT + (" keepopinfo" if ac_points else "")
+    body = [dc_supplies(corner, analysis.get("ac_on_vdda", False)), options, circuit, nodesets, ".control",
+            *_temperature(temperature), *off, *first, *analysis["control"], ".endc"]
     return run(corner, name, deck(corner, title, "\n".join(body)))
 
 
-def check_operating_point(vbg_op, vbg_settled, tolerance=2e-3):
-    if abs(vbg_op - vbg_settled) > tolerance:
-        raise SimulationError(f"operating point vbg {vbg_op:.6f} V differs from the settled {vbg_settled:.6f} V")
+def ac_operating_point(nodes, suffix):
+    """Control lines that print the node voltages of the point the last ac run solved, as NODE_op_SUFFIX.
+
+    With keepopinfo that point is the plot just before the ac plot."""
+    names = [f"{node}_op_{suffix}" for node in nodes]
+    return (["setplot previous"] + [f"let {name} = v({node})" for name, node in zip(names, nodes)]
+            + [f"print {' '.join(names)}", "setplot next"])
+
+
+def nodeset_voltage(nodesets, node):
+    """The voltage that the nodesets give a node."""
+    found = re.search(rf"^\.nodeset v\({re.escape(node)}\)=(\S+)$", nodesets, re.M | re.I)
+    if not found:
+        raise SimulationError(f"the settled circuit holds no {node}")
+    try:
+        return float(found[1])
+    except ValueError:
+        raise SimulationError(f"garbled nodeset of {node}: {found[1]!r}") from None
+
+
+VREF_V = 0.6
+
+
+def load_resistance(load_ua):
+    """A dc load on vref as a resistor to vss, which draws the load current at 0.6 V and has a point at every level."""
+    return "1t" if load_ua == 0 else f"{VREF_V / load_ua:g}meg"
+
+
+def check_operating_point(voltage, settled, tolerance=2e-3, node="vbg"):
+    if abs(voltage - settled) > tolerance:
+        raise SimulationError(f"operating point {node} {voltage:.6f} V differs from the settled {settled:.6f} V")
 
 
 def static_inputs(corner, code, sel=0):
