@@ -14,7 +14,7 @@ SETTLE = 60e-6
 READING_GAP = 10e-6
 SETTLED_READING_V = 10e-6
 EXTENSION = 30e-6
-EXTENSIONS = 4
+EXTENSIONS = 8
 # ngspice's default trtol, about a third faster, stops with a timestep too small between 95 and 125 C
 FAST_BELOW_C = 95
 
@@ -91,15 +91,15 @@ def powered_up(corner, name, code, temperatures):
 def curve(corner, code, nodesets, vbg_settled):
     """vbg and vref over temperature, the method that gave them and the power-up extensions taken.
 
-    A mismatch sample is swept by power-up on a 15 C grid, because the operating point from
-    nodesets rarely converges under mismatch. Without mismatch the dc walk is tried first and
-    the 5 C power-up grid, which it matches within 1 uV, stands in where the walk fails."""
-    if corner.seed:
-        return SAMPLE_GRID, *powered_up(corner, "drift_powered", code, SAMPLE_GRID), "power-up, 15 C grid"
+    The dc walk is tried first, for mismatch samples too, now that the off npns start off and the
+    operating point from nodesets converges. Where it fails a power-up grid stands in: 5 C without
+    mismatch, which the walk matches within 1 uV, and 15 C for a mismatch sample."""
     walked = tracked(corner, "drift_sweep", code, nodesets, vbg_settled)
     if not isinstance(walked, str):
         return (*walked, 0, "dc walk, 1 C steps")
-    return GRID, *powered_up(corner, "drift_powered", code, GRID), f"power-up, 5 C grid, because the dc walk found {walked}"
+    grid, spacing = (SAMPLE_GRID, 15) if corner.seed else (GRID, 5)
+    return (grid, *powered_up(corner, "drift_powered", code, grid),
+            f"power-up, {spacing} C grid, because the dc walk found {walked}")
 
 
 def main():

@@ -72,14 +72,14 @@ xmpk park release vdda vdda sg13_hv_pmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.
 xmnk park park vss vss sg13_hv_nmos w=20u l=2u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u ; replica of the follower, parks out1 at its threshold
 xmnu out1 hold park vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; switch
 
-* slew boost, fades over about 30 us after the release and acts only while vref is well below the tap
+* slew boost, fades after the release and acts only while vref is well below the tap
 xmtc timer pbias vdda vdda sg13_hv_pmos w=2u l=12u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; timer charge, a sixteenth of i_p
-xct timer vss cap_cmim w=23u l=23u ; 0.8 pf
+xct timer vss cap_cmim w=18u l=18u ; 0.5 pf, the boost has faded about 40 us after the release
 xmtd timer hold vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; timer reset during the hold
 xmbt bt2 timer vdda vdda sg13_hv_pmos w=1u l=80u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; boost tail, fades as the timer rises, no load on pbias
 xmbs btail hold bt2 vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off during the hold
-xmha boost vref btail btail sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; takes the boost tail while vref is low
-xmhb share tap btail btail sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same as mha
+xmha boost vref btail vdda sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; takes the boost tail while vref is low, well on vdda so that the fading tail does not pull the tap
+xmhb share tap btail vdda sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as mha
 xmnsd share share vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; tap side's share
 xmnsz boost share vss vss sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; takes four times the tap side's share first, so the boost is dead within about 45 mv of the tap
 xmnbd boost boost vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; takes what passes the dead zone
