@@ -194,7 +194,9 @@ Ten mismatch samples of the buffer bench at typical (signoff sim, schematic buff
 No operating point at 2.7 V for the datasheet's line run
 --------------------------------------------------------
 
-The datasheet's line run (psrr at typical process and 27 C with vdda at 2.7 V) found no operating point from the nodesets of its settled power-up with the buffer in the circuit, so the line regulation and the supply rejection at 2.7 V are recorded as not measured. The psrr, loop and buffer benches converge at the three sign-off corners and at the five crossings with 2.7 V. The cause was not found in this landing.
+The datasheet's line run (psrr at typical process and 27 C with vdda at 2.7 V) found no operating point from the nodesets of its settled power-up with the buffer in the circuit, so the line regulation and the supply rejection at 2.7 V are recorded as not measured. The psrr, loop and buffer benches converge at the three sign-off corners and at the five crossings with 2.7 V. The cause was not found in that landing.
+
+It was found later. Plain Newton failed even from nodesets of the exact converged solution. The core's 112 dummy npns have base and emitter on one net, so they are off, and ngspice starts every npn as if it conducted. From there an off npn13G2 swings between two states and never settles (a single npn13G2 below about 0.3 V of VBE fails alone, and the whole circuit converges in about 1 s without the dummies). At 2.7 V gmin stepping then ran into a singular matrix in the trim ladder. Every npn whose base and emitter are one net is now marked off before the operating point, which sets only its starting point, and gmin stepping stays the fallback with a step factor of 3. Plain Newton converges in 19 to 27 iterations at every corner and at 2.7 and 3.6 V.
 
 vref read before it settled in the trim bench
 ---------------------------------------------
@@ -208,4 +210,36 @@ The code steps now run with a largest time step of 1 us in place of 100 ns. The 
 vref read in its overshoot by the drift bench
 ---------------------------------------------
 
-The drift bench read each power-up of its temperature grids at 60 us. With the buffer's PMOS output stage vref was then still moving (0.86 mV from 50 to 60 us at 27 C at typical) and at slow_cold still in its overshoot, so the vref drift of CI's first mismatch seed read 22.09 ppm/C at slow_cold, where its settled readings give 5.32, and 12.17 ppm/C at typical, where they give 14.30 (the drift command outside signoff sim, on the header that signoff writes for seed 1). Every power-up of the bench is now read at 50 and 60 us, and while vbg or vref moved by more than 10 uV between the two readings the same transient runs on by 30 us (ngspice's stop and resume) and is read again 10 us apart, at most four times. A power-up still moving after that fails the bench with both readings. The bench prints the extensions taken, 14 in that sample at typical and 27 at slow_cold.
+The drift bench read each power-up of its temperature grids at 60 us. With the buffer's PMOS output stage vref was then still moving (0.86 mV from 50 to 60 us at 27 C at typical) and at slow_cold still in its overshoot, so the vref drift of CI's first mismatch seed read 22.09 ppm/C at slow_cold, where its settled readings give 5.32, and 12.17 ppm/C at typical, where they give 14.30 (the drift command outside signoff sim, on the header that signoff writes for seed 1). Every power-up of the bench is now read at 50 and 60 us, and while vbg or vref moved by more than 10 uV between the two readings the same transient runs on by 30 us (ngspice's stop and resume) and is read again 10 us apart, at most four times. A power-up still moving after that fails the bench with both readings. The bench prints the extensions taken, 14 in that sample at typical and 27 at slow_cold. With the follower output the count is eight, because the power-up at 27 C of some mismatch samples took four (signoff sim drift at typical, 3 samples). Since the off npns start off, the operating point from the settled nodesets converges under mismatch too, so mismatch samples take the dc walk in 1 C steps, as the corners do, and the 15 C power-up grid stands in only where the walk fails.
+
+Follower output: hold released late, out1 parked low
+----------------------------------------------------
+
+In the first cut of the follower output the hold's pull-down was an NMOS unit on nbias, and the park current was a sixteenth of I_P from pbias. The hold released only at 14 to 16 us at typical and 20 to 22 us at slow_cold, and the park current could not charge the 30 pF compensation capacitor, so out1 sat at 0.11 to 0.17 V instead of the follower's threshold. vref reached 0.59 V only 60 us after the start at slow_cold (ngspice power-up decks of the whole circuit with the schematic buffer and the extracted core). The pull-down is now a short 4 um by 4 um NMOS on nbias, which wins as nbias rises, and the park current comes from a 1 um by 20 um PMOS that the hold switches on, a few uA that charge the capacitor during the ramp. The hold releases by 9 us at every corner.
+
+Follower output: the tap kicked by the input pair
+-------------------------------------------------
+
+With the first design's 40 um by 20 um input pair the tail rose by about 0.6 V while vref came up, and through the tap-side device's gate capacitance, whose well is on the tail, it pushed the tap 37 mV above its settled value. vref followed and overshot by 3.8 % at typical (same decks). A well on vdda removed the push but coupled the ramp of vdda into the tap (0.635 V at 10 us). A 10 pF tap cut the overshoot to 0.44 % but was too slow, with vref 0.2 % low 60 us after the ramp at slow_cold. The pair is now 20 um by 10 um, a quarter of the area, with the 5 pF tap. vref's overshoot in the start-up bench is 0 to 0.15 % over the four loads and three corners (signoff sim startup).
+
+Follower output: the slew boost
+-------------------------------
+
+The first boost switched two pbias units by the timer. When they switched off, their drains coupled into pbias and vbg dipped by 1.6 mV at 40 us. A boost tail from a PMOS whose gate is the timer itself loads no bias line, but it gave several uA at fast_hot, and with a fixed dead zone of one NMOS unit it kept acting at balance, where a ninth of its tail was more than the dead zone. vref overshot by 9.0 % at fast_hot and 1.7 % at typical (same decks). The dead zone is now four times the tap-side device's own share, so the boost stops within about 45 mV of the tap whatever its tail current.
+
+With the boost pair's wells on its tail, the fading tail still pulled the tap through the tap-side device's gate capacitance. Tap and vref crept by 0.44 mV from 50 to 150 us at typical, while vbg moved by 16 uV, and the drift bench's power-ups at 27 C took up to four extensions. The boost pair now sits in a well on vdda at 2 um by 2 um, and the timer's capacitor is 0.5 pF, so the boost has faded about 40 us after the release. The tap moves by 57 uV over the same time, and vref's start-up error from 60 us is at most 0.053 % over the four loads and three corners (signoff sim startup).
+
+Follower output: load mirror at fast_hot
+----------------------------------------
+
+The self-biased cascode load first had 0.8 Mohm of rhigh and 8 um by 4 um cascodes. Its mirror devices had 98 mV of saturation margin at slow_cold and 29 mV at fast_hot, where rhigh is about a fifth lower (signoff sim headroom). 1.3 Mohm and 8 um by 2 um cascodes give 157 mV at fast_hot, and the buffer's thinnest device is the bias unit at 113.9 mV there.
+
+Follower output: error 20 us after a supply step
+------------------------------------------------
+
+With 20 pF of compensation (unity gain near 19 kHz at slow_cold) vref was still 0.83 % high 20 us after a 1 us step from 2.7 to 3.6 V at slow_cold. It follows vbg's own 8.9 % glitch through the tap, and the loop's time constant sets how long it lags. 14 pF puts the unity gain near 25 kHz, the line bench gives 0.68 % (signoff sim line at slow_cold), and the phase margin is 59 degrees at fast_hot.
+
+System bench at four loads
+--------------------------
+
+The code-load row must hold over vref's load range. Four parts on one register in one deck took 660 s of CPU at typical, against about 113 s for one part, so the row takes vref's load as deck parameters and signoff runs the deck at each of the four loads. Each run still took 113 s with a 1 us step limit, because the register's clock ran for the whole 300 us. The clock now runs only from 14 periods before the first bit to 12 after it, and a run takes about 33 s with the same figures (signoff sim system at typical).
