@@ -278,15 +278,24 @@ def ladder(corner):
     codes = list(range(-16, 16))
     windows = [(LADDER_SETTLE + LADDER_WINDOW * (index - 1) if index else 0.0, LADDER_SETTLE + LADDER_WINDOW * index)
                for index in range(len(codes))]
-    body = [simulate.supplies(corner), simulate.inputs(corner, codes, [0] * len(codes), windows), simulate.DUT,
-            ".control", f"option temp={TRIM_TEMPERATURE}", f"tran 100n {windows[-1][1]:.9g}",
-            "let ladder = v(xdut.emit2) - v(xdut.ptap)", "let fixed = v(xdut.ptap) - v(xdut.vptat)"]
+    readings = []
     for index, (_, end) in enumerate(windows):
-        body += [f"meas tran ladder_{index} find ladder at={end - 0.2e-6:.9g}",
-                 f"meas tran fixed_{index} find fixed at={end - 0.2e-6:.9g}"]
-    body.append(".endc")
-    log = simulate.run(corner, "model_ladder", simulate.deck(corner, "hemcurve model, trim ladder at every code",
-                                                             "\n".join(body), trtol=7))
+        readings += [f"meas tran ladder_{index} find ladder at={end - 0.2e-6:.9g}",
+                     f"meas tran fixed_{index} find fixed at={end - 0.2e-6:.9g}"]
+
+    def code_steps(step):
+        body = [simulate.supplies(corner), simulate.inputs(corner, codes, [0] * len(codes), windows), simulate.DUT,
+                ".control", f"option temp={TRIM_TEMPERATURE}", f"tran {step:g} {windows[-1][1]:.9g}",
+                "let ladder = v(xdut.emit2) - v(xdut.ptap)", "let fixed = v(xdut.ptap) - v(xdut.vptat)", *readings,
+                ".endc"]
+        return simulate.run(corner, "model_ladder", simulate.deck(corner, "hemcurve model, trim ladder at every code",
+                                                                  "\n".join(body), trtol=7))
+
+    # the trim bench's code steps take 1 us time steps too, and 100 ns where those stop
+    try:
+        log = code_steps(simulate.STEP_LIMIT)
+    except simulate.TimestepError:
+        log = code_steps(simulate.SAFE_STEP)
     found = simulate.values(log, [f"{kind}_{index}" for kind in ("ladder", "fixed") for index in range(len(codes))])
     ratio = np.array([found[f"ladder_{index}"] / found[f"fixed_{index}"] for index in range(len(codes))])
     if np.any(ratio <= 0):
