@@ -11,7 +11,7 @@ A 1:8 npn pair (Q1 of 16 units, Q2 of 128 units with R2 in its emitter, ringed b
 
 Every resistor in a ratio is rppd, so the ratios carry no resistor TC. The zero-slope voltage of the kit's npn13G2 lies near 1.0 V, so k is small (see Design failures in doc/).
 
-The buffer divides vbg by an rppd divider of five 0.8 Mohm units, tapped at 3/5, with 5 pF of cap_cmim on the tap. The divider draws 0.25 uA through vbg's 29.5 kohm source resistance, a fixed share of vbg at every temperature, so k is centred for the loaded vbg. A unity-gain two-stage amplifier follows the tap: a PMOS-input folded cascode with NMOS folding sinks and a PMOS mirror load, then a PMOS common-source output with a 0.75 uA NMOS sink, Miller compensated by 15 pF with a 200 kohm nulling resistor. Its bias currents are cascoded copies of I_P. Until the folding sinks' bias is up, a hold keeps the output PMOS's gate at its threshold and vref at vss, so vref rises from below at the first stage's slew rate and never overshoots.
+The buffer divides vbg by an rppd divider of five 0.8 Mohm units, tapped at 3/5, with 5 pF of cap_cmim on the tap. The divider draws 0.25 uA through vbg's 29.5 kohm source resistance, a fixed share of vbg at every temperature, so k is centred for the loaded vbg. A unity-gain amplifier follows the tap. Its first stage is a PMOS-input folded cascode (a 20 um by 10 um pair, NMOS folding sinks with 0.1 V of rhigh degeneration, a self-biased cascode PMOS load), and its output out1 drives the gate of an NMOS source follower whose drain is on vdda and whose source is vref, with a 0.75 uA NMOS sink. 14 pF of cap_cmim from out1 to vss sets the dominant pole, the follower's output pole is the second, and supply ripple reaches vref only through the follower's output conductance. The bias currents are cascoded copies of I_P. Until the folding sinks' bias is up, a hold keeps vref at vss and parks out1 at the follower's threshold through a switched diode-connected replica of the follower, and it releases by the end of the 10 us ramp. A slew boost then pulls extra current through the load's diode side while vref is more than about 45 mV below the tap. Its tail fades with a 0.5 pF timer after the release, so it draws no current once vref is up.
 
 ## Block diagram
 
@@ -31,7 +31,7 @@ The buffer divides vbg by an rppd divider of five 0.8 Mohm units, tapped at 3/5,
                                                                               clear, mux, iptat copy
    core --pbias, pcasc--> buffer <-- vbg
                           divider 3/5, tap filter, folded cascode,
-                          PMOS output, Miller compensation, hold ----------------------> vref
+                          NMOS follower, compensation at out1, hold, slew boost -----> vref
 ```
 
 ## Ports
@@ -111,6 +111,7 @@ The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.
 | `make flow` | the register through the kit's OpenROAD flow into build/flow, printing the worst setup and hold slack of the slow and fast corners and the router's leftover violations |
 | `make test` | what CI runs after `make`: pytest, the model, the core's layout, `signoff run` on signoff/hemcurve_core.toml and signoff/hemcurve.toml, then prints `signoff/pending` |
 | `make layout` | draws hemcurve_core into build/layout/hemcurve_core.gds; `make layout-picture` renews doc/core_layout.png |
+| `make extracted` | extracts the drawn core with `signoff extract` and writes build/layout/hemcurve_core_extracted.spice with selft=0 on its 256 npn units, as the schematic cells have it, which signoff/hemcurve.toml simulates in place of Magic's own netlist |
 | `make crossings` | startup, headroom, loop and system at the crossings of supply, temperature and passive corners, recorded on the Crossing corners page in doc/ (outside CI) |
 | `make datasheet` | the datasheet's runs into build/datasheet and its plots in doc/ (outside CI) |
 | `make drift-mismatch`, `make trim-extremes`, `make corner-split`, `make drift-methods`, `make mismatch-breakdown` | the design studies recorded on the Studies and Mismatch breakdown pages in doc/ (outside CI) |
@@ -127,7 +128,7 @@ The simulator is ngspice 45 with the ihp-sg13g2 kit under $PDK_ROOT, and the reg
 | path | contents |
 |---|---|
 | cells/ | one subcircuit a block: hemcurve_startup, hemcurve_core (the drawn cell), hemcurve_ictat, hemcurve_stack, hemcurve_output, hemcurve_trim (typed out by cells/trim_netlist.py), hemcurve_buffer and the top hemcurve |
-| layout/ | core.py draws hemcurve_core from the kit's PCells, picture.py renders it to doc/core_layout.png, rules.py measures LU.b and the wide-metal spacing |
+| layout/ | core.py draws hemcurve_core from the kit's PCells, picture.py renders it to doc/core_layout.png, rules.py measures LU.b and the wide-metal spacing, selft.py sets selft=0 on the npn units of the extracted core |
 | model/hemcurve.va | Verilog-A model of the reference |
 | rtl/hemcurve_tap.sv | test-access register |
 | tb/ | the register's self-checking testbench and its reset test |
