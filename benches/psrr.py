@@ -6,8 +6,8 @@ CAPACITANCES_PF = (10, 50)
 NOMINAL = "load0_cap50"
 POINTS_PER_DECADE = 20
 LOW_HZ, HIGH_HZ = 1, 10e6
-# vref is still up to 2.9 mV into its overshoot at the end of the power-up at slow_cold, so its
-# points are held to 5 mV of it; a point of another solution lies hundreds of mV away
+# vref can still move by a few tenths of a mV at the end of the 60 us power-up, so its points are
+# held to 5 mV of it; a point of another solution lies hundreds of mV away
 VREF_TOLERANCE = 5e-3
 
 # vbg's dc figure stays at 10 hz, with its 1 hz reading printed beside it. Its rejection still

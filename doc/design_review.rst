@@ -187,3 +187,83 @@ The plan of the buffered output and of the slope after trim was reviewed before 
      - blocks the main command on a fresh machine
      - ``make`` builds the register, the model and the layout and runs ``signoff sim`` at typical directly, so its rows, closing line and exit status reach the user, and a missed or unmeasured row fails it. The script is gone.
      - ``.ci/run`` runs ``make`` in the clean clone before ``make test``. In the clean-clone CI run of 2026-12-26 every row of ``make`` was met at typical. That run took 65.2 minutes of wall time and 376 CPU-minutes on 8 cores, over the aim of 35 minutes: ``make`` about 5 minutes, the spec group of signoff/hemcurve.toml 41.8 minutes and its faults 17.7 minutes. With the buffer in the circuit each of the 10 drift mismatch samples took 8 to 9 minutes (about 4 before), the model bench 15 to 17 minutes a corner in that run (about 5 CPU-minutes before), and the MSB fault reruns the model bench at the three corners. The cause of the slower power-ups and sweeps was not found in this landing.
+
+Review of the buffered output's landing and of the follower plan
+----------------------------------------------------------------
+
+The landed buffer was run outside CI at its load and supply extremes, at supply steps and code loads and at held-out seeds (H1 to H9), and the plan that replaced its output stage with an NMOS follower was then reviewed by hand (K1 to K4). Figures named "CI" come from the clean-clone CI run of 2026-12-26 that the README's Results table gives, with hemcurve_core extracted (selft=0 on its npn units) and the other six cells from their schematics, at typical, slow_cold and fast_hot in that order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 12 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - H1
+     - vref followed vdda above the first buffer's loop bandwidth, about 1 dB of rejection near 40 kHz, and a 2.7 to 3.6 V supply step with a 10 us edge lifted vref by 631 mV at slow_cold, because the Miller capacitor tied the output PMOS's gate to vref.
+     - fails a buffered reference in use
+     - The output is an NMOS source follower with its drain on vdda and 14 pF from its gate to vss. The 0.6 pF capacitor from vdda to out1 is gone.
+     - psrr bench at 0 and 10 uA with 10 and 50 pF (vref_supply_rejection, vref_supply_rejection_10k, vref_supply_rejection_min); line bench at the same loads (vref_line_peak, vref_line_settle). CI: @H1@
+   * - H2
+     - vref missed its 1 % start-up at slow_cold with 10 uA (1.78 %), because the hold released at 16.6 us and the first stage slewed at about 20 mV/us.
+     - fails vref_startup inside vref's load range
+     - The hold's pull-down wins as nbias rises and releases by 9 us at every corner, out1 is parked at the follower's threshold, and a slew boost that acts only while vref is more than about 45 mV below the tap lifts out1 at about 50 mV/us. The start-up bench runs the four loads and takes the worst.
+     - startup bench (vref_startup). CI: @H2@
+   * - H3
+     - The input pair's gate charge kicked the tap during the release, and vref overshot by 0.5 to 1.1 % while the README said it never did.
+     - costs the start-up margin, a false claim
+     - The pair went to 20 um by 10 um, a quarter of the area, with the 5 pF tap kept, and the boost pair sits in a well on vdda so that its fading tail does not pull the tap (Design failures in doc/). The README now gives the overshoot as measured. A row holds it to 0.5 %, the architecture's budget.
+     - startup bench, four loads (vref_overshoot). CI: @H3@
+   * - H4
+     - After a trim code load vref recovered slowly from vbg's glitch, within 1 % only 23.5 to 35.4 us after the carry from -1 to 0, and no row measured it.
+     - no row on a code load at every power-up of a trimmed part
+     - The system bench loads code -1, which flips every trim bit from reset, and a row holds vref's error from 50 us after the load to the end of the run at the four loads. The follower recovers at its sink's rate into 50 pF.
+     - system bench through the row's four loads (vref_code_load). CI: @H4@
+   * - H5
+     - vref_startup and the headroom bench ran no DC load, psrr ran only 50 pF and no load, vref's DC rejection was read at 10 Hz on a 20 dB a decade slope, and trim.vref_residual_pct was vbg at the trimmed code times the code-0 ratio.
+     - hides H1 and H2
+     - Every vref row is judged at the worst of its loads. DC rejection is read at 1 Hz. The trim bench reads vref at the trimmed code, in its window where two readings 5 us apart agree within 50 uV and from a power-up at that code where they do not.
+     - startup, headroom, psrr, buffer (0, 1 and 10 uA), line, system and trim benches. CI: @H5@
+   * - H6
+     - The drift bench read each mismatch power-up at 60 us, while vref at slow_cold was still in its overshoot, so held-out seeds read 24 to 43 ppm/C of vref drift against 4.4 to 21.0 settled.
+     - a figure that measured settling, not drift
+     - Every power-up is read twice, 10 us apart, and runs on in the same transient, at most eight times, until vbg and vref move by 10 uV or less. Mismatch samples now take the dc walk in 1 C steps, because the operating point from the settled nodesets converges under mismatch (H7).
+     - drift bench, drift_mismatch at typical in CI, ``make drift-mismatch`` at slow_cold (Studies page in doc/). CI: @H6@
+   * - H7
+     - The psrr bench found no operating point at typical and 2.7 V, and plain Newton failed at 3.3 V as well.
+     - a datasheet figure missing, fragile small-signal benches
+     - The cause was the core's 112 dummy npns, whose base and emitter are one net. ngspice starts every npn as if it conducted, and an off npn13G2 then never settles. They are marked off before every operating point, and gmin stepping stays the fallback with a step factor of 3.
+     - psrr, loop, buffer and drift at every corner, and psrr at typical with 2.7 and 3.6 V in the datasheet's runs. CI: @H7@
+   * - H8
+     - On held-out seeds at fast_hot the slope after trim has a mean of +15.7 uV/C and a sigma of 7.5 uV/C, and one sample in fifteen drifts over 30 ppm/C.
+     - fails the drift limit for about one part in twenty at fast_hot
+     - Not mended here. It belongs to the work on the slope after trim, and model_trim_yield stays in signoff/pending.
+     - model_trim_yield, ``make drift-mismatch``. CI: @H8@
+   * - H9
+     - The extraction of the drawn core dropped the schematic's selft=0, so its 256 npn units ran with self-heating and every schematic npn without it.
+     - the extracted and schematic cores were not the same model
+     - ``make extracted`` takes Magic's netlist from ``signoff extract`` and writes it again with selft=0 on every npn13G2 (layout/selft.py), and signoff/hemcurve.toml simulates that netlist through the cell's ``extracted`` key. Every npn of the whole circuit now runs without self-heating, and the kit's warning on its temperature function is gone from the logs.
+     - every bench of signoff/hemcurve.toml; tests/test_selft.py. CI: @H9@
+   * - K1
+     - With out1 held at vss, out1 must rise about 1.4 V at slow_cold before vref settles, the first 0.7 V before vref moves at all.
+     - blocks vref_startup at slow_cold
+     - The hold parks out1 at the follower's threshold through a switched diode-connected replica of the follower, fed by a few uA during the hold so that it charges the compensation capacitor.
+     - startup bench at every load, slow_cold. CI: @K1@
+   * - K2
+     - A lower first-stage transconductance for slew raises the offset over its budget, and the simple load mirror adds a systematic 0.2 to 0.35 mV.
+     - blocks buffer_offset_mismatch
+     - The transconductance stays. The slew comes from the boost, which has no static current, and the load is a self-biased cascode mirror, which fits under out1 at 2.7 V.
+     - trim bench over 30 seeds (buffer_offset_mismatch, vref_residual_mismatch). CI: @K2@
+   * - K3
+     - With 10 uA on vref in the start-up bench the supply-current row would read about 22.8 uA.
+     - blocks supply_current or hides the worst start-up
+     - vref's figures are the worst of the four loads, and the supply current comes from the no-load case alone.
+     - startup bench (supply_current, vref_startup). CI: @K3@
+   * - K4
+     - A divider stiff enough to absorb the pair's kick costs 0.6 to 1.4 uA and moves vbg, a slower tap takes too long, and a lower gm/Id doubles the kick.
+     - blocks the overshoot budget and the start-up time
+     - A smaller pair. At a quarter of the area its own offset doubles to about 0.45 mV and its kick falls by four. The tap keeps 5 pF, because 10 pF left vref 0.2 % low 60 us after the ramp at slow_cold.
+     - startup bench (vref_overshoot, vref_startup). CI: @K4@
