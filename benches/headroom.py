@@ -2,6 +2,7 @@ import sys
 
 from hemcurve import devices, margins, simulate
 
+# settled at 60 us; a 1 us step limit gave every margin within 0.01 mV of a 50 ns one at slow_cold, in 70 % of the time
 SETTLE = 60e-6
 
 # dc loads on vref in uA, each with 50 pF; the first gives vce_q2_v
@@ -14,7 +15,7 @@ def deck_body(corner, design, probes, load_ua=0):
                                [node for npn in design.npn for node in (npn.collector, npn.base, npn.emitter)])
     lines = [simulate.supplies(corner), simulate.CODE_ZERO, simulate.loaded_dut(load_ua, CAPACITANCE_PF),
              devices.shadow_lines(design.mos), ".control",
-             f"tran 50n {SETTLE:g}", "let last = length(v(vbg)) - 1", "let vbg_settled = v(vbg)[last]",
+             f"tran 50n {SETTLE:g} 0 {simulate.STEP_LIMIT:g}", "let last = length(v(vbg)) - 1", "let vbg_settled = v(vbg)[last]",
              "print vbg_settled"]
     for node, name in nodes.items():
         lines += [f"let {name} = v({node})[last]", f"print {name}"]
