@@ -8,6 +8,8 @@ CURRENT_FROM = 140e-6
 # vref loads as (uA into vss, pF); the first gives the supply current, the ramp's figures and startup.data
 LOADS = ((0, 50), (0, 10), (10, 10), (10, 50))
 MAIN = simulate.load_case(*LOADS[0])
+# the datasheet draws the full load beside the main case
+DRAWN = (MAIN, simulate.load_case(*LOADS[-1]))
 
 MEASURED = ["vbg_final", "vbg_high", "vbg_low", "vref_final", "vref_high", "vref_low", "vref_peak", "vbg_ramp_end",
             "pbias_ramp_end", "pbias_final", "idd_avg"]
@@ -92,13 +94,13 @@ def main():
     npn_names = [npn.name for npn in design.npn]
     names = MEASURED + [f"vce_{npn}_peak" for npn in npn_names]
 
-    # one power-up a load; the main case runs as startup.sp and writes startup.data for the datasheet
+    # one power-up a load; the main case runs as startup.sp and writes startup.data
     found = {}
     for load in LOADS:
         case = simulate.load_case(*load)
         run = "startup" if case == MAIN else f"startup_{case}"
         title = f"hemcurve start-up from a 10 us supply ramp, {load[0]} uA and {load[1]} pF on vref"
-        body = deck_body(corner, design, load, data=f"{run}.data" if case == MAIN else None)
+        body = deck_body(corner, design, load, data=f"{run}.data" if case in DRAWN else None)
         log = simulate.run(corner, run, simulate.deck(corner, title, body))
         found[case] = simulate.values(log, names)
 

@@ -27,6 +27,9 @@ ctester test 0 30p
 * a 1 us step limit; the register's edges are breakpoints of their own
 tran 50n 300u 0 1u
 
+* waveforms of the code load, for the datasheet
+wrdata system.data v(vbg) v(vref)
+
 * reading at the test pin
 meas tran vbg_v find v(test) at=300u
 meas tran vbg_pin_side_v find v(vbg) at=300u
