@@ -90,14 +90,16 @@ mismatch-breakdown:
 DATASHEET_RUNS := build/datasheet
 DATASHEET_JOBS ?= 2
 
+# the model's trim yield row is open at fast_hot, so a miss of the model run does not stop the plots.
+# analysis/datasheet.py fails on any figure that a run did not print.
 datasheet-runs: tap model extracted
 	$(SIGNOFF) sim $(CONFIG) drift --corner typical,slow_cold,fast_hot --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/drift
-	$(SIGNOFF) sim $(CONFIG) startup --corner typical,slow_cold --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/startup
-	$(SIGNOFF) sim $(CONFIG) psrr trim --corner typical --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/typical
-	$(SIGNOFF) sim $(CONFIG) psrr --corner typical --at vdd=2.7,3.6 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/line
+	$(SIGNOFF) sim $(CONFIG) startup psrr line buffer headroom system --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/corners
+	$(SIGNOFF) sim $(CONFIG) psrr --corner typical --at vdd=2.7,3.6 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/supply
+	$(SIGNOFF) sim $(CONFIG) trim --samples 30 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/trim
 	$(SIGNOFF) sim analysis/datasheet.toml noise --corner typical --out $(DATASHEET_RUNS)/noise
 	$(SIGNOFF) sim analysis/datasheet.toml tester --corner typical --out $(DATASHEET_RUNS)/tester
-	$(SIGNOFF) sim $(CONFIG) model --corner typical,slow_cold,fast_hot --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/model
+	-$(SIGNOFF) sim $(CONFIG) model --corner typical,slow_cold,fast_hot --samples 0 -j $(DATASHEET_JOBS) --out $(DATASHEET_RUNS)/model
 
 # an outer PYTHONPATH is kept, so that matplotlib can come from a private install
 datasheet: datasheet-runs
