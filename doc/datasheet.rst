@@ -1,7 +1,7 @@
 hemcurve datasheet
 ==================
 
-hemcurve is a curvature-compensated 1.000 V bandgap reference for IHP SG13G2 with a buffered 0.600 V second output, vref. It runs from a 2.7 to 3.6 V analog supply on sg13_hv MOS, npn13G2, rppd, rhigh and cap_cmim, and the bandgap itself has no amplifier. Folded self-biased cascode mirrors clamp a 1:8 npn pair (Q1 of 16 units, Q2 of 128 units with R2 in its emitter), which sets the PTAT current I_P = NF VT ln 8 / R2. I_P flows through a 5-bit rppd trim ladder, R3 and R4 into a stack of three delta-VBE pairs, whose ratio of I_P to the nearly flat ICTAT current I_C = VBE(Q13)/R7 moves with temperature, so their VT ln term cancels the curvature of VBE. The output divider R5/R6 across Q3 takes a small fraction of one VBE off the common base. A two-stage buffer (hemcurve_buffer) drives vref at 3/5 of vbg, taken from an rppd divider, into up to 10 uA and 50 pF.
+hemcurve is a curvature-compensated 1.000 V bandgap reference for IHP SG13G2 with a buffered 0.600 V second output, vref. It runs from a 2.7 to 3.6 V analog supply on sg13_hv MOS, npn13G2, rppd, rhigh and cap_cmim, and the bandgap itself has no amplifier. Folded self-biased cascode mirrors clamp a 1:8 npn pair (Q1 of 16 units, Q2 of 128 units with R2 in its emitter), which sets the PTAT current I_P = NF VT ln 8 / R2. I_P flows through a 5-bit rppd trim ladder, R3 and R4 into a stack of three delta-VBE pairs, whose ratio of I_P to the nearly flat ICTAT current I_C = VBE(Q13)/R7 moves with temperature, so their VT ln term cancels the curvature of VBE. The output divider R5/R6 across Q3 takes a small fraction of one VBE off the common base. A buffer (hemcurve_buffer), a folded-cascode amplifier driving an NMOS source follower, holds vref at 3/5 of vbg, taken from an rppd divider, and sources up to 10 uA into up to 50 pF.
 
 ::
 
@@ -22,8 +22,8 @@ Block diagram
      v                                                                    v
    core (drawn) --pbias, pcasc--+--> ictat --pbias_c, pcasc_c--> stack   output --> vbg --> buffer --> vref
    Q1:Q2 16:128, R2, mirrors,   |    Q13, Q14,                   3 pairs, Q3, R5, R6,       3/5 divider on vbg,
-   follower, clamp              |    R7, R1c                     sinks,   R3, R4            two stages, hold,
-     |   |                      |                                pedestal  ^  ^  |          pbias, pcasc
+   follower, clamp              |    R7, R1c                     sinks,   R3, R4            folded cascode, NMOS
+     |   |                      |                                pedestal  ^  ^  |          follower, hold, boost
      |   +--base2---------------|-----------------------------------+------+  |  |
      |                          +--pbias, pcasc--> stack, output, trim        |  | ptap
      | emit2                                           stack --vptat--------->+  v
@@ -107,7 +107,9 @@ On the schematic of the first landing, supply ramps from 100 ns to 10 ms and bro
 Characteristics
 ---------------
 
-Every figure below comes from a simulation in ngspice 45 with the PDK's models. "Extracted core" means that hemcurve_core was simulated from its extracted layout (capacitance only) and the other six blocks from their schematic netlists. Only the figures of the Model section come from the Verilog-A model. The run named "CI" is the last clean-clone CI run of 2026-12-26 (``.ci/run``, which calls ``make`` and then ``make test``: ``signoff run signoff/hemcurve.toml``, and ``signoff run signoff/hemcurve_core.toml`` for the core's own rows), whose figures are also in the README's Results table. The runs named "datasheet" are the ``signoff sim`` runs of ``make datasheet``, listed under Runs below, on the present circuit. Mismatch rows take 30 fixed seeds at typical, drift over mismatch 10.
+Every figure below comes from a simulation in ngspice 45 with the PDK's models. "Extracted core" means that hemcurve_core was simulated from its extracted layout (capacitance only) and the other six blocks, the buffer among them, from their schematic netlists. Only the figures of the Model section come from the Verilog-A model. Mismatch rows take 30 fixed seeds at typical, drift over mismatch 10.
+
+The run column names the run and the bench that made each figure. Runs named "datasheet" are the ``signoff sim`` runs of ``make datasheet`` of 2026-12-26 on the present circuit, listed under Runs below, so "datasheet corners, psrr" is the psrr bench of the corners run. The run named "CI" is the last clean-clone CI run of 2026-12-26 (``.ci/run``, which calls ``make`` and then ``make test``: ``signoff run signoff/hemcurve.toml``, and ``signoff run signoff/hemcurve_core.toml`` for the core's own rows). That run was made on the circuit with the buffer's first output stage, a PMOS common-source stage, and its figures stand here only for rows that no datasheet run repeats.
 
 .. list-table::
    :header-rows: 1
@@ -122,45 +124,39 @@ Every figure below comes from a simulation in ngspice 45 with the PDK's models. 
    * - drift after one trim at 27 C, box method, -40 to 125 C
      - each corner
      - at most 30 ppm/C
-     - 4.60, 11.99, 14.80 ppm/C
+     - 4.60, 11.98, 14.81 ppm/C
      - extracted core
-     - CI, drift
+     - datasheet drift, drift
    * - drift after trim, 10 mismatch seeds
      - typical
      - at most 30 ppm/C
      - 15.54 ppm/C worst
      - extracted core
      - CI, drift
-   * - supply current, settled
-     - typical
-     - at most 14 uA
-     - 12.76 uA
+   * - supply current, settled, no load on vref
+     - each corner
+     - at most 14 uA at typical
+     - 12.76, 9.18, 18.12 uA
      - extracted core
-     - CI, startup
-   * - supply current, settled
-     - fast_hot
-     -
-     - 18.12 uA
-     - extracted core
-     - CI, startup
+     - datasheet corners, startup
    * - DC supply rejection
      - each corner, at 10 Hz
      - at least 45 dB
      - 100.2, 96.6, 74.3 dB
      - extracted core
-     - CI, psrr
+     - datasheet corners, psrr
    * - start-up error from 50 us after a 10 us ramp
      - each corner
      - at most 1 %
-     - 0, 0.002, 0 %
+     - 0.00002, 0.0004, 0 %
      - extracted core
-     - CI, startup
+     - datasheet corners, startup
    * - largest npn VCE, ramp and settled
      - each corner
      - at most 1.5 V
      - 0.99, 1.09, 0.81 V
      - extracted core
-     - CI, startup
+     - datasheet corners, startup
    * - clamp-loop phase margin
      - each corner
      - at least 45 deg
@@ -173,36 +169,36 @@ Every figure below comes from a simulation in ngspice 45 with the PDK's models. 
      - 84.5, 84.9, 84.0 deg
      - extracted core
      - CI, loop
-   * - saturation margin of every mirror, cascode and npn
+   * - saturation margin of every mirror, cascode and npn, the buffer's included
      - each corner
      - at least 100 mV
      - 157.4, 139.1, 113.9 mV
      - extracted core
-     - CI, headroom
+     - datasheet corners, headroom
    * - residual error after trim, 30 seeds
      - typical, 27 C
      - at most 0.25 %
      - 0.096 % worst
      - extracted core
-     - CI, trim
+     - datasheet trim, trim
    * - trim reach margin, mean less 3 sigma, 30 seeds
      - typical, 27 C
      - at least 0 %
      - 1.234 %
      - extracted core
-     - CI, trim
+     - datasheet trim, trim
    * - largest step between adjacent codes
      - each corner, 27 C
      - at most 0.2 %
-     - 0.185, 0.183, 0.181 %
+     - 0.184, 0.182, 0.182 %
      - extracted core
-     - CI, trim
+     - datasheet trim, trim
    * - largest step between adjacent codes, 30 seeds
      - typical, 27 C
      - at most 0.2 %
      - 0.193 % worst
      - extracted core
-     - CI, trim
+     - datasheet trim, trim
    * - tester reading error, vbg selected
      - each corner, 1 GOhm and 30 pF
      - at most 0.5 mV
@@ -233,18 +229,18 @@ Every figure below comes from a simulation in ngspice 45 with the PDK's models. 
      - 44.7, 67.7, 26.5 us
      - extracted core
      - CI, mux
-   * - whole circuit, vbg at the test pin, code loaded through hemcurve_tap
-     - each corner, untrimmed
+   * - whole circuit, vbg at the test pin, code -1 loaded through hemcurve_tap
+     - each corner
      - 0.99 to 1.01 V at typical, 0.97 to 1.03 V
-     - 0.9974, 1.0039, 0.9897 V
+     - 0.9956, 1.0025, 0.9873 V
      - extracted core
-     - CI, system
+     - datasheet corners, system
    * - power-on clear holds every shifter output low until vdd_logic is up
      - each corner
      - 1
      - 1, 1, 1
      - extracted core
-     - CI, system
+     - datasheet corners, system
    * - core DRC errors and LVS
      - drawn core
      - 0, match
@@ -260,59 +256,47 @@ Every figure below comes from a simulation in ngspice 45 with the PDK's models. 
    * - supply rejection at 1 kHz and 100 kHz
      - typical
      -
-     - 62.8 dB, 24.9 dB
+     - 62.8 dB, 24.8 dB
      - extracted core
-     - datasheet, psrr
-   * - DC supply rejection at 2.7 V and 3.6 V
-     - typical process, 27 C
-     -
-     - not measured at 2.7 V (no operating point from the nodesets of the settled power-up), 86.5 dB at 3.6 V
-     - extracted core
-     - datasheet, line
+     - datasheet corners, psrr
    * - largest swing of vbg over the select sequence, 1 GOhm and 30 pF
      - typical
      -
      - 499 mV, back within 1 mV by the recovery above
      - extracted core
-     - datasheet, tester
+     - datasheet tester, tester
    * - shift of vbg 100 us after vptat is selected, 1 GOhm and 100 pF
      - typical
      -
      - 90.8 mV
      - extracted core
-     - datasheet, tester
-   * - line regulation, vbg at 2.7, 3.3 and 3.6 V
-     - typical process, 27 C
-     -
-     - not measured at 2.7 V, 0.997468 and 0.997476 V at 3.3 and 3.6 V, code 0 (0.03 mV/V)
-     - extracted core
-     - datasheet, line
+     - datasheet tester, tester
    * - peak supply current during start-up from the 10 us ramp
      - typical, slow_cold
      -
-     - 147.8 uA, 228.4 uA
+     - 100.2 uA, 113.8 uA
      - extracted core
-     - datasheet, startup
+     - datasheet corners, startup
    * - output noise density at 10 Hz, 1 kHz and 100 kHz
      - typical, code 0
      -
-     - 2454, 397, 294 nV/rtHz
+     - 2455, 397, 293 nV/rtHz
      - extracted core, .noise
-     - datasheet, noise
+     - datasheet noise, noise
    * - output noise, 0.1 to 10 Hz
      - typical, code 0
      -
      - 19.0 uV rms
      - extracted core, .noise
-     - datasheet, noise
+     - datasheet noise, noise
    * - output noise, 10 Hz to 100 kHz
      - typical, code 0
      -
-     - 104.6 uV rms
+     - 104.5 uV rms
      - extracted core, .noise
-     - datasheet, noise
+     - datasheet noise, noise
 
-The specification's stretch rows, drift of at most 12 ppm/C and DC supply rejection of at least 60 dB at typical, are both met. The supply current row is judged at typical only, as the specification gives it, and the current at fast_hot exceeds its 14 uA.
+The specification's stretch rows, drift of at most 12 ppm/C and DC supply rejection of at least 60 dB at typical, are both met. The supply current row is judged at typical only, as the specification gives it, and the current at fast_hot exceeds its 14 uA. The rejection and the line regulation at 2.7 and 3.6 V are given under Supply rejection.
 
 Trim
 ----
@@ -325,11 +309,11 @@ The output is trimmed once, at 27 C, from one reading of vbg at code 0. The code
 4. The code is the error divided by that step, negated and rounded to the nearest integer.
 5. An exact code more than half a step beyond -16 or 15 is refused, because the trim cannot reach it. A code within half a step of either end is clipped to the end.
 
-The code is loaded as a 5-bit two's complement word on trim[4:0] (bit 0 is trim0), so code 0 is the nominal ladder, -16 is 10000 and 15 is 01111. A larger code raises vbg. The largest step between adjacent codes is 0.179 % at every corner, including the carry from -1 to 0, where four ladder switches close and one opens. The ladder switch gates move over a few microseconds to avoid disturbing vbg, and the trim bench holds each code for 20 us before it reads vbg.
+The code is loaded as a 5-bit two's complement word on trim[4:0] (bit 0 is trim0), so code 0 is the nominal ladder, -16 is 10000 and 15 is 01111. A larger code raises vbg. The largest step between adjacent codes is 0.184 % at typical, 0.182 % at slow_cold and fast_hot, and 0.193 % over the 30 seeds, each at the carry from -1 to 0, where four ladder switches close and one opens. The ladder switch gates move over a few microseconds to avoid disturbing vbg, and the trim bench holds each code for 20 us before it reads vbg.
 
 .. figure:: trim_codes.png
 
-   vbg at 27 C against trim code, extracted core, typical corner, from ``signoff sim signoff/hemcurve.toml trim --corner typical`` (``make datasheet``). The reading at code 0 is 0.997468 V, the procedure returns code 1, and the 32 codes run from 0.97019 to 1.02298 V, an LSB of 1.703 mV.
+   vbg at 27 C against trim code, extracted core, typical corner, from the datasheet trim run. The reading at code 0 is 0.997473 V, the procedure returns code 1, and the 32 codes run from 0.97019 to 1.02299 V, an LSB of 1.703 mV.
 
 Test-access register
 --------------------
@@ -390,20 +374,60 @@ Start-up
 
 The start-up block pulls the mirror gates low and injects current into the output branch until base2 rises, then draws no current. From a 10 us vdda ramp vbg is within 1 % of its final value 50 us after the ramp at every corner, and no npn sees more than 1.5 V collector-emitter on the way.
 
-While the supply ramps, the start-up block and the mirrors charge their gates and the vdda current peaks well above its settled value. On the extracted core the current peaks at 147.8 uA 4.8 us into the ramp at typical and at 228.4 uA 5.8 us into it at slow_cold. A second, smaller pulse of 45.8 and 23.5 uA follows at 14.0 and 17.4 us, when the buffer's hold releases vref. The current is above 20 uA at times from 3.2 to 15.1 us at typical and from 4.2 to 17.7 us at slow_cold. The settled current is 12.76 uA at typical and 9.17 uA at slow_cold. Faster ramps draw more. The hemcurve design review (Review of the first landing) gives 480 uA on a 100 ns ramp at ss, 3.6 V and -40 C, on the schematic of the first landing, and that case has not been rerun on the present core.
+While the supply ramps, the start-up block and the mirrors charge their gates and the vdda current peaks well above its settled value. On the extracted core the current peaks at 100.2 uA 4.8 us into the ramp at typical and at 113.8 uA 5.8 us into it at slow_cold. It is above 20 uA at times from 4.4 to 12.6 us at typical and from 5.4 to 9.7 us at slow_cold, with a second, smaller rise to 26.6 and 19.6 uA at 11.0 and 13.3 us while vref comes up. The settled current is 12.76 uA at typical and 9.18 uA at slow_cold. Faster ramps draw more. The hemcurve design review (Review of the first landing) gives 480 uA on a 100 ns ramp at ss, 3.6 V and -40 C, on the schematic of the first landing, and that case has not been rerun on the present circuit.
 
 .. figure:: startup.png
 
-   vbg, vref (dashed) and the vdda current over the 10 us vdda ramp (grey line at its end), vref with 50 pF and no DC load, extracted core, from ``signoff sim signoff/hemcurve.toml startup --corner typical,slow_cold`` (``make datasheet``).
+   vbg, vref and the vdda current over the 10 us vdda ramp (grey line at its end), vref with 50 pF and either no DC load (dashed) or 10 uA (dotted), the current of the no-load case, extracted core, from the datasheet corners run (startup bench at typical and slow_cold).
 
 Supply rejection
 ----------------
 
 .. figure:: supply_rejection.png
 
-   Supply rejection of vbg and of vref, vdda to each output, from an AC run around the settled operating point at code 0 with 50 pF on vref, extracted core, from ``signoff sim signoff/hemcurve.toml psrr --corner typical`` (``make datasheet``).
+   Supply rejection of vbg and of vref, vdda to each output, from AC runs around the settled operating point at code 0 with vref at no load or 10 uA and 10 or 50 pF, extracted core, from the datasheet corners run (psrr bench at typical).
 
-The rejection of vbg falls by about 20 dB a decade from 10 Hz to its minimum of 21.8 dB near 300 kHz. vbg is unbuffered, with 1 pF of cap_cmim on it, so the rejection is under 45 dB above about 10 kHz, and supply ripple there must be filtered where the application needs it. The rejection of vref is given under Buffered output.
+The rejection of vbg falls by about 20 dB a decade from 10 Hz to its minimum of 21.2 dB near 370 kHz. vbg is unbuffered, with 1 pF of cap_cmim on it, so the rejection is under 45 dB above about 10 kHz, and supply ripple there must be filtered where the application needs it. The rejection of vref is given under Buffered output.
+
+The psrr bench was also run at 2.7 and 3.6 V, with typical process and 27 C, each from a power-up at its own supply. The line regulation is the change of the operating points from 2.7 to 3.6 V. The bench prints the operating points to 1 uV, and over the whole range vbg moves by 10 uV and vref by 7 uV at most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vdda
+     - 2.7 V
+     - 3.3 V
+     - 3.6 V
+   * - vbg, operating point
+     - 0.997483 V
+     - 0.997473 V
+     - 0.997480 V
+   * - vbg rejection at 10 Hz
+     - 88.9 dB
+     - 100.2 dB
+     - 86.5 dB
+   * - vbg rejection at 1 kHz and 100 kHz
+     - 62.8, 25.2 dB
+     - 62.8, 24.8 dB
+     - 62.8, 24.6 dB
+   * - vref, operating point, no load and 10 uA
+     - 0.598489, 0.598489 V
+     - 0.598485, 0.598485 V
+     - 0.598492, 0.598491 V
+   * - vref rejection at 1 Hz, worst load
+     - 94.7 dB
+     - 102.7 dB
+     - 87.7 dB
+   * - vref rejection at 10 kHz, worst load
+     - 42.4 dB
+     - 42.4 dB
+     - 42.4 dB
+   * - least vref rejection, 1 Hz to 10 MHz, worst load
+     - 35.2 dB at 34.6 kHz
+     - 35.2 dB at 35.0 kHz
+     - 35.2 dB at 35.1 kHz
+
+From 2.7 to 3.6 V vbg changes by -3 uV (-0.003 mV/V) and vref by +3 uV with no load and +2 uV with 10 uA (0.003 and 0.002 mV/V). The 3.3 V column is from the datasheet corners run and the other two from the datasheet supply run (``signoff sim signoff/hemcurve.toml psrr --corner typical --at vdd=2.7,3.6``), extracted core and schematic buffer. The worst of vref's four loads is taken at each frequency, as the project's rows take it.
 
 Noise
 -----
@@ -460,19 +484,25 @@ Below a few hundred Hz the flicker noise of the PMOS mirror mains and of the sta
 
 .. figure:: noise_density.png
 
-   Output noise density of vbg and of vref from .noise at code 0, extracted core, from ``signoff sim analysis/datasheet.toml noise --corner typical`` (``make datasheet``).
+   Output noise density of vbg and of vref from .noise at code 0, extracted core, from the datasheet noise run.
 
 Drift
 -----
 
 .. figure:: vbg_temperature.png
 
-   vbg from -40 to 125 C after one trim at 27 C with the trim procedure, extracted core, at the three sign-off corners, from ``signoff sim signoff/hemcurve.toml drift --corner typical,slow_cold,fast_hot`` (``make datasheet``). The procedure returns codes 1, -3 and 5, and the boxes are 0.758, 1.976 and 2.441 mV.
+   vbg from -40 to 125 C after one trim at 27 C with the trim procedure, extracted core, at the three sign-off corners, from the datasheet drift run. The procedure returns codes 1, -3 and 5, and the boxes are 0.758, 1.975 and 2.442 mV.
 
 Buffered output
 ---------------
 
-hemcurve_buffer drives vref at 3/5 of vbg. Its divider is five rppd units of 0.8 MOhm in series from vbg to vss, tapped after the second, and it draws 0.25 uA from vbg. 5 pF of cap_cmim on the tap makes a pole near 33 kHz with the tap's 0.96 MOhm, which filters vbg and the divider ahead of the buffer. The first stage is a folded cascode with a PMOS input pair of 40 um by 20 um, whose tail is half of I_P from the core's mirror, NMOS folding sinks and cascodes, and a simple PMOS mirror load. Every NMOS unit of the buffer stands on 0.1 V of rhigh degeneration and the load on 0.05 V, which cuts their share of the offset. A PMOS common-source stage drives vref against a 0.75 uA NMOS sink. The loop is compensated by 15 pF from out1 to vref in series with a 200 kOhm rppd nulling resistor. vref sources its DC load, so a load must draw its current into vss.
+hemcurve_buffer drives vref at 3/5 of vbg. Its divider is five rppd units of 0.8 MOhm in series from vbg to vss, tapped after the second, and it draws 0.25 uA from vbg. 5 pF of cap_cmim on the tap makes a pole near 33 kHz with the tap's 0.96 MOhm, which filters vbg and the divider ahead of the amplifier.
+
+The amplifier is a unity-gain loop of two stages. The first is a folded cascode with a PMOS input pair of 20 um by 10 um, whose tail is half of I_P from the core's mirror, NMOS folding sinks and cascodes, and a self-biased cascode PMOS mirror load. Every NMOS unit of the buffer stands on 0.1 V of rhigh degeneration and the load on 0.05 V, which cuts their share of the offset. The first stage's output, out1, drives the gate of an NMOS source follower whose drain is on vdda and whose source is vref, with a 0.75 uA NMOS sink. The loop is compensated by 14 pF of cap_cmim from out1 to vss, so out1 sets the dominant pole and the follower's output pole is the second. Because the capacitor holds out1 to vss and the follower's drain is on vdda, supply ripple reaches vref only through the follower's output conductance and drain capacitance.
+
+vref sources its DC load, so a load must draw its current into vss. The follower sinks no more than its 0.75 uA bias, so after an upward disturbance vref falls at about 15 mV/us into 50 pF at typical.
+
+At power-up a hold keeps vref at vss and parks out1 at the follower's threshold, through a diode-connected replica of the follower, until the bias of the folding sinks is up, and it releases by the end of the 10 us ramp at every corner. A slew boost then adds tail current while vref is more than about 45 mV below the tap. It fades about 40 us after the release and draws no static current.
 
 The Verilog-A model gives vref as the divider's ratio, 3/5, of its own vbg. The buffer's offset and gain are not in the model, so every figure below comes from the transistors.
 
@@ -486,148 +516,212 @@ The Verilog-A model gives vref as the divider's ratio, 3/5, of its own vbg. The 
      - value (typical, slow_cold, fast_hot)
      - source
      - run
-   * - whole circuit, vref, code loaded through hemcurve_tap
-     - each corner, untrimmed
+   * - whole circuit, vref, code -1 loaded through hemcurve_tap
+     - each corner, 10 uA and 50 pF
      - 0.594 to 0.606 V at typical, 0.582 to 0.618 V
-     - 0.5985, 0.6023, 0.5939 V
+     - 0.5974, 0.6015, 0.5924 V
      - extracted core
-     - CI, system
+     - datasheet corners, system
    * - vref at 27 C after the one trim of vbg
-     - each corner
+     - each corner, no load, 50 pF
      -
-     - 0.59954, 0.59960, 0.59985 V
+     - 0.59950, 0.59958, 0.59974 V
      - extracted core
-     - CI, drift
+     - datasheet drift, drift
    * - drift of vref after the trim of vbg, box method, -40 to 125 C
-     - each corner
+     - each corner, no load, 50 pF
      - at most 30 ppm/C
-     - 4.63, 11.60, 15.82 ppm/C
+     - 4.67, 11.96, 14.91 ppm/C
      - extracted core
-     - CI, drift
+     - datasheet drift, drift
    * - box of vref, -40 to 125 C
-     - each corner
+     - each corner, no load, 50 pF
      -
-     - 0.458, 1.147, 1.566 mV
+     - 0.462, 1.183, 1.476 mV
      - extracted core
-     - CI, drift
+     - datasheet drift, drift
    * - residual error of vref after the trim of vbg, 30 seeds
      - typical, 27 C
      - at most 0.5 %
-     - 0.247 % worst
+     - 0.341 % worst
      - extracted core
-     - CI, trim
+     - datasheet trim, trim
    * - sigma of the buffer's offset, vref less the tap, 30 seeds
      - typical, 27 C
      - at most 0.8 mV
-     - 0.614 mV
+     - 0.714 mV
      - extracted core
-     - CI, trim
-   * - phase margin of the buffer's loop, worst of 0 and 10 uA with 10 and 50 pF
+     - datasheet trim, trim
+   * - buffer's offset without mismatch, vref less the tap
+     - each corner, no load
+     -
+     - 0.0018, -0.0002, 0.0205 mV
+     - extracted core
+     - datasheet corners, buffer
+   * - phase margin of the buffer's loop, worst of 0, 1 and 10 uA with 10 and 50 pF
      - each corner
      - at least 45 deg
-     - 64.8, 68.0, 60.7 deg
+     - 60.3, 61.4, 59.2 deg
      - extracted core
-     - CI, buffer
-   * - unity-gain frequency in that worst case
-     - each corner
+     - datasheet corners, buffer
+   * - unity-gain frequency and gain margin in that worst case
+     - each corner, no load, 50 pF
      -
-     - 31.3, 27.2, 35.4 kHz
+     - 29.7, 25.3, 34.3 kHz and 22.7, 23.0, 22.4 dB
      - extracted core
-     - CI, buffer
+     - datasheet corners, buffer
    * - first stage, out1 against its input, below the dominant pole
-     - each corner
+     - each corner, worst load
      - at least 47 dB
-     - 73.3, 84.1, 59.6 dB
+     - 110.7, 114.3, 87.6 dB
      - extracted core
-     - CI, buffer
+     - datasheet corners, buffer
    * - load regulation, fall of vref from no load to 10 uA
      - each corner
      - at most 0.5 mV
-     - 0.031, 0.010, 0.160 mV
+     - 0.0004, 0.0003, 0.0032 mV
      - extracted core
-     - CI, buffer
-   * - DC supply rejection at vref
-     - each corner, at 10 Hz
+     - datasheet corners, buffer
+   * - DC supply rejection at vref, at 1 Hz
+     - each corner, worst of 0 and 10 uA with 10 and 50 pF
      - at least 45 dB
-     - 71.2, 70.2, 66.9 dB
+     - 102.7, 105.0, 82.4 dB
      - extracted core
-     - CI, psrr
-   * - DC supply rejection at vref at 2.7 V and 3.6 V
-     - typical process, 27 C, at 10 Hz
-     -
-     - not measured at 2.7 V, 68.7 dB at 3.6 V
+     - datasheet corners, psrr
+   * - supply rejection at vref at 10 kHz
+     - each corner, worst load as above
+     - at least 40 dB
+     - 42.4, 41.8, 43.0 dB
      - extracted core
-     - datasheet, line
-   * - supply rejection at vref at 10 kHz and 100 kHz
-     - typical
-     -
-     - 11.4 dB, 6.4 dB
+     - datasheet corners, psrr
+   * - least supply rejection at vref, 1 Hz to 10 MHz
+     - each corner, worst load as above
+     - at least 25 dB
+     - 35.2 dB at 35 kHz, 35.9 dB at 30 kHz, 34.6 dB at 40 kHz
      - extracted core
-     - datasheet, psrr
+     - datasheet corners, psrr
    * - start-up error of vref from 50 us after a 10 us ramp
-     - each corner, 50 pF, no DC load
+     - each corner, worst of 0 and 10 uA with 10 and 50 pF
      - at most 1 %
-     - 0.015, 0.484, 0.005 %
+     - 0.006, 0.052, 0.002 %
      - extracted core
-     - CI, startup
-   * - supply current, settled, buffer included
-     - typical, fast_hot
-     - at most 14 uA at typical
-     - 12.76 uA, 18.12 uA
+     - datasheet corners, startup
+   * - start-up error of vref with 10 uA and 50 pF
+     - each corner
+     - at most 1 %
+     - 0.005, 0.047, 0.001 %
      - extracted core
-     - CI, startup
+     - datasheet corners, startup
+   * - overshoot of vref above its settled value at start-up
+     - each corner, worst load as above
+     - at most 0.5 %
+     - 0.0002, 0.00002, 0.153 %
+     - extracted core
+     - datasheet corners, startup
+   * - peak error of vref after a 1 us vdda step between 2.7 and 3.6 V
+     - each corner, worst load and edge
+     - at most 5 %
+     - 1.93, 2.11, 1.86 %
+     - extracted core
+     - datasheet corners, line
+   * - error of vref 20 us after the start of that step
+     - each corner, worst load and edge
+     - at most 1 %
+     - 0.35, 0.68, 0.19 %
+     - extracted core
+     - datasheet corners, line
+   * - peak error and error after 20 us of vbg in the same steps
+     - each corner, worst load and edge
+     -
+     - 6.83, 8.92, 5.02 % and 0.0007, 0.0016, 0.0003 %
+     - extracted core
+     - datasheet corners, line
+   * - error of vref from 50 us after trim code -1 is loaded
+     - each corner, worst of 0 and 10 uA with 10 and 50 pF
+     - at most 1 %
+     - 0.004, 0.020, 0.002 %
+     - extracted core
+     - datasheet corners, system
    * - output noise density of vref at 10 Hz, 1 kHz and 100 kHz
-     - typical, code 0, 50 pF
+     - typical, code 0, no load, 50 pF
      -
-     - 1563, 300, 50 nV/rtHz
+     - 1650, 302, 40 nV/rtHz
      - extracted core, .noise
-     - datasheet, noise
+     - datasheet noise, noise
    * - output noise of vref, 0.1 to 10 Hz
-     - typical, code 0, 50 pF
+     - typical, code 0, no load, 50 pF
      -
-     - 12.0 uV rms
+     - 12.8 uV rms
      - extracted core, .noise
-     - datasheet, noise
+     - datasheet noise, noise
    * - output noise of vref, 10 Hz to 100 kHz
-     - typical, code 0, 50 pF
+     - typical, code 0, no load, 50 pF
      -
-     - 55.7 uV rms
+     - 56.4 uV rms
      - extracted core, .noise
-     - datasheet, noise
+     - datasheet noise, noise
 
-The phase margin is taken with the loop broken at the gate of the input transistor on vref, around the bias of a settled power-up.
+The phase margin is taken with the loop broken at the gate of the input transistor on vref, around the bias of a settled power-up. At every corner the worst case is no DC load with 50 pF, where the follower's output pole is lowest. The saturation margin of the buffer's devices is part of the saturation margin row under Characteristics. At typical and fast_hot its thinnest device is the buffer's NMOS bias unit (xbuffer.xmnb), at 113.9 mV at fast_hot.
 
-The supply rejection of vref, drawn with that of vbg under Supply rejection, is about 30 dB below vbg's up to 10 kHz and least near the loop's unity-gain frequency. It is under 32 dB above 1 kHz and under 12 dB from 10 to 100 kHz, so supply ripple there must be filtered where the application needs it.
+Start-up of vref
+~~~~~~~~~~~~~~~~
+
+After the hold releases, vref passes 10 % of its final value at 9.8 us at typical and 12.2 us at slow_cold. With 50 pF it is within 1 % of its final value from 30.6 and 38.1 us with no DC load, and from 33.2 and 41.5 us with 10 uA (datasheet corners, startup). The start-up figure under Start-up draws both loads.
+
+Supply rejection of vref
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Up to about 10 kHz the rejection of vref follows that of vbg. Above it the tap filter attenuates vbg's ripple, and vref's rejection is least near the loop's unity-gain frequency (30 to 40 kHz), then rises again above 100 kHz while vbg's keeps falling. The figure under Supply rejection draws all four loads. The table below gives vbg and the worst of vref's four loads at typical (datasheet corners, psrr), and the rejection at 2.7 and 3.6 V is under Supply rejection.
 
 .. list-table::
    :header-rows: 1
 
    * - frequency
      - vbg
-     - vref
+     - vref, worst load
+   * - 1 Hz
+     - 103.6 dB
+     - 102.7 dB
    * - 10 Hz
      - 100.2 dB
-     - 71.2 dB
+     - 99.3 dB
    * - 1 kHz
      - 62.8 dB
-     - 31.7 dB
+     - 61.9 dB
    * - 10 kHz
-     - 42.7 dB
-     - 11.4 dB
+     - 42.8 dB
+     - 42.4 dB
    * - 100 kHz
-     - 24.9 dB
-     - 6.4 dB
-   * - least
-     - 21.8 dB near 320 kHz
-     - 1.5 dB near 40 kHz
+     - 24.8 dB
+     - 41.2 dB
+   * - least, 1 Hz to 10 MHz
+     - 21.2 dB near 370 kHz
+     - 35.2 dB near 35 kHz
 
-The rejection in this table is from the datasheet psrr run at typical, on the extracted core.
+Supply steps
+~~~~~~~~~~~~
 
-The noise of vbg reaches vref scaled by the divider, and the buffer adds its own. From 0.1 to 10 Hz the core and stack devices of the Noise section give most of it, and the buffer's input pair, xbuffer.xmi1 and xmi2, 2.2 % of the power each. From 10 Hz to 100 kHz the pair gives 6.9 and 8.5 %, the divider's two upper units 9.2 % and its three lower units 6.3 %, and the nulling resistor 4.2 %. The tap's capacitor and the 50 pF on vref roll the density off above about 30 kHz, to 50 nV/rtHz at 100 kHz (datasheet, noise), as the figure under Noise shows.
+The line bench powers up at 2.7 V, steps vdda to 3.6 V at 100 us and back to 2.7 V at 160 us, each with a 1 us edge. The rising edge lifts vbg by 6.8 % at typical and 8.9 % at slow_cold for a few microseconds. vref follows through the tap filter and the loop, by at most 1.9 and 2.1 %, and is within 0.35 and 0.68 % of its settled value 20 us after the edge. The falling edge pulls vref down by 1.3 to 1.6 % at the same two corners. vbg itself is within 0.002 % 20 us after either edge.
 
-At power-up the hold keeps out1 at the output transistor's threshold and vref at vss against the start-up block's kick, until the bias of the folding sinks is up. vref stays under 10 % of its final value until 14.4 us at typical and 19.1 us at slow_cold, and it is within 1 % of its final value from 32.6 and 46.8 us, with 50 pF and no DC load (datasheet, startup). The start-up figure draws it with vbg.
+.. figure:: line_step.png
 
-After a change of trim code vref settles more slowly than vbg, through the tap filter and the buffer's loop. In the trim bench, which holds each code for 20 us, vref lags the tap by 0.15 to 0.31 mV at the end of a step that changes one bit and by 9.6 mV after the carry from -1 to 0 (datasheet run of the circuit before the last sizing of the buffer). The trim bench therefore takes the buffer's offset from its settled first window, 100 us at code 0, and reads vref at the trimmed code at the end of its window where a second reading 5 us earlier agrees within 50 uV, or else from a power-up at that code (Design failures).
+   Change of vbg and of vref from their values before the first edge, through 1 us vdda steps from 2.7 to 3.6 V and back 60 us later (grey lines), vref with 50 pF and no DC load (solid) or 10 uA (dotted), extracted core, from the datasheet corners run (line bench at typical and slow_cold).
+
+Trim code load
+~~~~~~~~~~~~~~
+
+In the system bench the register loads code -1 at about 127.5 us. Every bit of the code flips from 0 to -1, and vbg falls to about 0.50 V at typical (0.48 V at slow_cold, 0.55 V at fast_hot) before it recovers within 1 % in 5.5 us at typical. vref follows the fall through the tap filter to between 0.558 and 0.565 V at typical, 5.4 to 6.5 % low, and the loop brings it back within 1 % of its final value 21 to 22 us after the load. From 50 us after the load its error is at most 0.020 % at every corner and load.
+
+.. figure:: code_load.png
+
+   vbg and vref around the load of trim code -1 through hemcurve_tap (grey line 50 us after it), vref at no load or 10 uA with 10 or 50 pF, extracted core, from the datasheet corners run (system deck at typical).
+
+In the trim bench, which holds each code for 20 us, vref still moves in the last 5 us of some code windows, by up to 20 mV at typical and 39 mV at fast_hot. The bench therefore reads vref at the trimmed code from a power-up at that code wherever its two readings 5 us apart differ by more than 50 uV (Design failures). In the datasheet trim run that was the case at every sign-off corner and in the 25 seeds that did not trim to code 0, which is read in its own 100 us window.
+
+Noise of vref
+~~~~~~~~~~~~~
+
+The noise of vbg reaches vref scaled by the divider, and the buffer adds its own. From 0.1 to 10 Hz the core and stack devices of the Noise section give most of it, and the buffer's input pair, xbuffer.xmi1 and xmi2, 7.7 % of the power each. From 10 Hz to 100 kHz the pair gives 7.1 and 7.6 %, the divider's two upper units 9.4 % and its three lower units 6.4 %. The tap's capacitor and the 50 pF on vref roll the density off above about 30 kHz, to 40 nV/rtHz at 100 kHz (datasheet noise, noise), as the figure under Noise shows.
 
 Model
 -----
@@ -646,26 +740,26 @@ The Verilog-A model of the reference (model/hemcurve.va, compiled with OpenVAF) 
    * - model against transistors, vbg from -40 to 125 C
      - each corner, code 0 and a second code
      - at most 1 mV
-     - 0.113, 0.111, 0.150 mV
+     - 0.114, 0.112, 0.151 mV
      - model and extracted core
-     - CI, model
+     - datasheet model, model
    * - model trim yield, within 0.25 % at 27 C and 30 ppm/C
      - each corner, 10,000 samples
      - at least 99.73 %
-     - 99.99, 99.98, 95.57 %, unmet at fast_hot
+     - 99.99, 99.98, 95.61 %, unmet at fast_hot
      - model
-     - CI, model
+     - datasheet model, model
 
 At fast_hot about 4.4 % of the model's samples drift more than 30 ppm/C after trim or fall outside the trim's reach, against 1.7 % before the divider's load entered the model. The mirrors' threshold offsets leave a slope after the trim, which adds to the corner's own slope (Design failures in doc/).
 
 .. figure:: model_agreement.png
 
-   The model's vbg less the transistors' from -40 to 125 C, without mismatch, at code 0 and at the second code of each corner, model against the extracted core, from ``signoff sim signoff/hemcurve.toml model --corner typical,slow_cold,fast_hot`` (``make datasheet``).
+   The model's vbg less the transistors' from -40 to 125 C, without mismatch, at code 0 and at the second code of each corner, model against the extracted core, from the datasheet model run.
 
 Runs
 ----
 
-``make datasheet`` runs the following into build/datasheet and then draws the plots of this page with analysis/datasheet.py, which also prints the figures it reads from the waveforms.
+``make datasheet`` runs the following into build/datasheet and then draws the plots of this page with analysis/datasheet.py, which also prints the figures that it reads from the runs' logs and waveforms. Each bench runs at the corners of the rows that use it unless the command names corners, so the corners run covers the three sign-off corners and the system deck also at each of vref's four loads. The runs of 2026-12-26 took 98 CPU-minutes, 39 minutes of wall time on 3 cores (``DATASHEET_JOBS=3``). The model run exits with an error because its trim-yield row is unmet at fast_hot, and ``make`` goes on past it to the plots.
 
 .. list-table::
    :header-rows: 1
@@ -674,12 +768,12 @@ Runs
      - command
    * - drift
      - ``signoff sim signoff/hemcurve.toml drift --corner typical,slow_cold,fast_hot --samples 0``
-   * - startup
-     - ``signoff sim signoff/hemcurve.toml startup --corner typical,slow_cold --samples 0``
-   * - psrr, trim
-     - ``signoff sim signoff/hemcurve.toml psrr trim --corner typical --samples 0``
-   * - line
+   * - corners
+     - ``signoff sim signoff/hemcurve.toml startup psrr line buffer headroom system --samples 0``
+   * - supply
      - ``signoff sim signoff/hemcurve.toml psrr --corner typical --at vdd=2.7,3.6``
+   * - trim
+     - ``signoff sim signoff/hemcurve.toml trim --samples 30``
    * - noise
      - ``signoff sim analysis/datasheet.toml noise --corner typical``
    * - tester
