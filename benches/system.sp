@@ -3,8 +3,9 @@ hemcurve whole circuit, power-up and register load
 .include ../cells/hemcurve.spice
 
 .param vdd=3.3 vdd_logic=1.2
-* sel 01 and code -1, which flips every trim bit from reset (the ladder's carry)
-.param tap_word=63 tap_start=120u
+* sel 01 and code -1, which flips every trim bit from reset and pulls vbg down, then code 0,
+* the ladder's carry back, which lifts vbg so that only the follower's sink brings vref down
+.param tap_word=63 tap_start=120u tap_word2=32 tap_start2=200u
 * vref's load, full load unless a row sets another
 .param vref_load=60k vref_cap=50p
 
@@ -25,23 +26,33 @@ ctester test 0 30p
 
 .control
 * a 1 us step limit; the register's edges are breakpoints of their own
-tran 50n 300u 0 1u
+tran 50n 340u 0 1u
 
 * waveforms of the code load, for the datasheet
 wrdata system.data v(vbg) v(vref)
 
 * reading at the test pin
-meas tran vbg_v find v(test) at=300u
-meas tran vbg_pin_side_v find v(vbg) at=300u
-meas tran vref_v find v(vref) at=300u
+meas tran vbg_v find v(test) at=340u
+meas tran vbg_pin_side_v find v(vbg) at=340u
+meas tran vref_v find v(vref) at=340u
 
-* vref's error from 50 us after the code arrives, against its value at the end
-meas tran code_load_at when v(tap_trim4)=0.5 rise=1
-let code_settled_from = code_load_at + 50u
-let vref_deviation = abs(v(vref) - vref_v)
-meas tran vref_code_deviation max vref_deviation from=$&code_settled_from to=300u
-let vref_code_error_pct = 100 * vref_code_deviation / vref_v
-print vref_code_error_pct
+* vref's error from 50 us after each code load, against its value before the next load or at the end
+meas tran first_load_at when v(tap_trim4)=0.5 rise=1
+meas tran second_load_at when v(tap_trim4)=0.5 fall=1
+let first_settled_from = first_load_at + 50u
+let second_settled_from = second_load_at + 50u
+meas tran vref_first_end find v(vref) at=199u
+let vref_first_deviation = abs(v(vref) - vref_first_end)
+meas tran vref_first_error max vref_first_deviation from=$&first_settled_from to=199u
+let vref_second_deviation = abs(v(vref) - vref_v)
+meas tran vref_second_error max vref_second_deviation from=$&second_settled_from to=340u
+let vref_code_first_pct = 100 * vref_first_error / vref_first_end
+let vref_code_second_pct = 100 * vref_second_error / vref_v
+let vref_code_error_pct = vref_code_first_pct
+if vref_code_second_pct gt vref_code_first_pct
+  let vref_code_error_pct = vref_code_second_pct
+end
+print vref_code_first_pct vref_code_second_pct vref_code_error_pct
 
 * every shifter output held low from the end of the vdda ramp until vdd_logic is up
 meas tran vdda_settled find v(vdda) at=20u

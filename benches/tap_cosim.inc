@@ -1,4 +1,5 @@
-* set by the deck: tap_start (s, first sdi bit), tap_word (0 to 127, {sel[1:0], trim[4:0]}, trim in two's complement)
+* set by the deck: tap_start (s, first sdi bit), tap_word (0 to 127, {sel[1:0], trim[4:0]}, trim in two's complement),
+* and a second word, tap_word2 from tap_start2, which must be at least 14 periods after tap_start
 
 * compiled register, written by the build next to the .vvp
 .include ../build/tap/hemcurve_tap_model.inc
@@ -18,12 +19,24 @@
 .param tap_bit1 = {floor(tap_word_checked / 2) - 2 * floor(tap_word_checked / 4)}
 .param tap_bit0 = {tap_word_checked - 2 * floor(tap_word_checked / 2)}
 
+* the second word's bits
+.param tap_word2_checked = {(tap_word2 >= 0 && tap_word2 <= 127 && tap_word2 == floor(tap_word2) && tap_start2 >= tap_start + 14 * tap_period) ? tap_word2 : 1 / 0}
+.param tap2_bit6 = {floor(tap_word2_checked / 64) - 2 * floor(tap_word2_checked / 128)}
+.param tap2_bit5 = {floor(tap_word2_checked / 32) - 2 * floor(tap_word2_checked / 64)}
+.param tap2_bit4 = {floor(tap_word2_checked / 16) - 2 * floor(tap_word2_checked / 32)}
+.param tap2_bit3 = {floor(tap_word2_checked / 8) - 2 * floor(tap_word2_checked / 16)}
+.param tap2_bit2 = {floor(tap_word2_checked / 4) - 2 * floor(tap_word2_checked / 8)}
+.param tap2_bit1 = {floor(tap_word2_checked / 2) - 2 * floor(tap_word2_checked / 4)}
+.param tap2_bit0 = {tap_word2_checked - 2 * floor(tap_word2_checked / 2)}
+
 * stimulus shapes, 0 to 1
-* icarus misses a reset that is already low at time zero, so the clock clocks the reset in. It runs from 14 periods before the first
-* bit to 12 after it, and the rest of the run takes long time steps. rst_n rises two periods before the first bit, so vdd_logic must
-* be up at least three periods before it.
-vtap_clk_shape tap_clk_shape 0 pulse(0 1 {tap_start + tap_period / 2 - tap_period * 14}
+* icarus misses a reset that is already low at time zero, so the clock clocks the reset in. It runs in two bursts, from 14 periods
+* before the first word to 12 after it and from 2 periods before the second to 12 after it, and the rest of the run takes long time
+* steps. rst_n rises two periods before the first bit, so vdd_logic must be up at least three periods before it.
+vtap_clk_first tap_clk_first 0 pulse(0 1 {tap_start + tap_period / 2 - tap_period * 14}
 + {tap_edge} {tap_edge} {tap_period / 2 - tap_edge} {tap_period} 26)
+vtap_clk_shape tap_clk_shape tap_clk_first pulse(0 1 {tap_start2 + tap_period / 2 - tap_period * 2}
++ {tap_edge} {tap_edge} {tap_period / 2 - tap_edge} {tap_period} 14)
 vtap_rst_shape tap_rst_shape 0 pwl(0 0 {tap_start - 2 * tap_period} 0 {tap_start - 2 * tap_period + tap_edge} 1)
 vtap_sdi_shape tap_sdi_shape 0 pwl(0 0
 + {tap_start} 0 {tap_start + tap_edge} {tap_bit6}
@@ -33,9 +46,19 @@ vtap_sdi_shape tap_sdi_shape 0 pwl(0 0
 + {tap_start + 4 * tap_period} {tap_bit3} {tap_start + 4 * tap_period + tap_edge} {tap_bit2}
 + {tap_start + 5 * tap_period} {tap_bit2} {tap_start + 5 * tap_period + tap_edge} {tap_bit1}
 + {tap_start + 6 * tap_period} {tap_bit1} {tap_start + 6 * tap_period + tap_edge} {tap_bit0}
-+ {tap_start + 7 * tap_period} {tap_bit0} {tap_start + 7 * tap_period + tap_edge} 0)
++ {tap_start + 7 * tap_period} {tap_bit0} {tap_start + 7 * tap_period + tap_edge} 0
++ {tap_start2} 0 {tap_start2 + tap_edge} {tap2_bit6}
++ {tap_start2 + 1 * tap_period} {tap2_bit6} {tap_start2 + 1 * tap_period + tap_edge} {tap2_bit5}
++ {tap_start2 + 2 * tap_period} {tap2_bit5} {tap_start2 + 2 * tap_period + tap_edge} {tap2_bit4}
++ {tap_start2 + 3 * tap_period} {tap2_bit4} {tap_start2 + 3 * tap_period + tap_edge} {tap2_bit3}
++ {tap_start2 + 4 * tap_period} {tap2_bit3} {tap_start2 + 4 * tap_period + tap_edge} {tap2_bit2}
++ {tap_start2 + 5 * tap_period} {tap2_bit2} {tap_start2 + 5 * tap_period + tap_edge} {tap2_bit1}
++ {tap_start2 + 6 * tap_period} {tap2_bit1} {tap_start2 + 6 * tap_period + tap_edge} {tap2_bit0}
++ {tap_start2 + 7 * tap_period} {tap2_bit0} {tap_start2 + 7 * tap_period + tap_edge} 0)
 vtap_load_shape tap_load_shape 0 pwl(0 0 {tap_start + 7 * tap_period} 0 {tap_start + 7 * tap_period + tap_edge} 1
-+ {tap_start + 8 * tap_period} 1 {tap_start + 8 * tap_period + tap_edge} 0)
++ {tap_start + 8 * tap_period} 1 {tap_start + 8 * tap_period + tap_edge} 0
++ {tap_start2 + 7 * tap_period} 0 {tap_start2 + 7 * tap_period + tap_edge} 1
++ {tap_start2 + 8 * tap_period} 1 {tap_start2 + 8 * tap_period + tap_edge} 0)
 
 * pins at vdd_logic level
 btap_clk tap_clk 0 v = v(vdd_logic) * v(tap_clk_shape)
