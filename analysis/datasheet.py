@@ -131,13 +131,16 @@ def line_wave(folder, case):
 
 
 def code_load_wave(folder):
-    """Time from the code load, vbg and vref of the system deck, with the deck's own error figure."""
-    found = printed(folder, ["code_load_at", "vref_code_error_pct"], log="run.log")
+    """Time from the second code load, vbg and vref of the system deck, with the deck's error figure for that load.
+
+    The second load, code 0 over code -1, is the ladder's carry, which lifts vbg, so that only the
+    follower's sink brings vref back down."""
+    found = printed(folder, ["second_load_at", "vref_code_second_pct"], log="run.log")
     path = folder / "system.data"
     time, (vbg, vref) = same_time(path, read_wrdata(path, vectors=2))
-    if not time[0] < found["code_load_at"] < time[-1]:
-        raise DatasheetError(f"{path}: the code load at {found['code_load_at']:g} s lies outside the run")
-    return time - found["code_load_at"], vbg, vref, found["vref_code_error_pct"]
+    if not time[0] < found["second_load_at"] < time[-1]:
+        raise DatasheetError(f"{path}: the code load at {found['second_load_at']:g} s lies outside the run")
+    return time - found["second_load_at"], vbg, vref, found["vref_code_second_pct"]
 
 
 def settling_time(time, wave, fraction=0.01):
@@ -361,8 +364,8 @@ def draw_code_load(runs):
         axes.set_ylabel(label)
         axes.axvline(50, color="grey", linewidth=0.8, linestyle="--")
     bottom.legend(fontsize=7)
-    bottom.set_xlabel("time from the load of code -1 (us)")
-    save(fig, "code_load.png", "vbg and vref after the load of trim code -1")
+    bottom.set_xlabel("time from the load of code 0 over code -1 (us)")
+    save(fig, "code_load.png", "vbg and vref after the trim code goes from -1 to 0")
 
 
 def draw_noise(runs):

@@ -129,20 +129,20 @@ def system_run(tmp_path, log):
 
 
 def test_code_load_wave_is_timed_from_the_load(tmp_path):
-    system_run(tmp_path, "code_load_at        =  1.275e-04\nvref_code_error_pct = 2.5e-03\n")
+    system_run(tmp_path, "second_load_at        =  1.275e-04\nvref_code_second_pct = 2.5e-03\n")
     time, vbg, vref, error = datasheet.code_load_wave(tmp_path)
     assert time[0] == pytest.approx(-127.5e-6) and time[2] == pytest.approx(2.5e-6)
     assert vref[2] == pytest.approx(0.55) and error == pytest.approx(0.0025)
 
 
 def test_code_load_wave_refuses_a_missing_or_misplaced_load(tmp_path):
-    system_run(tmp_path, "vref_code_error_pct = 2.5e-03\n")
-    with pytest.raises(ReadingError, match="code_load_at"):
+    system_run(tmp_path, "vref_code_second_pct = 2.5e-03\n")
+    with pytest.raises(ReadingError, match="second_load_at"):
         datasheet.code_load_wave(tmp_path)
-    system_run(tmp_path, "code_load_at = 4e-04\nvref_code_error_pct = 2.5e-03\n")
+    system_run(tmp_path, "second_load_at = 4e-04\nvref_code_second_pct = 2.5e-03\n")
     with pytest.raises(datasheet.DatasheetError, match="outside the run"):
         datasheet.code_load_wave(tmp_path)
-    system_run(tmp_path, "code_load_at = failed\nvref_code_error_pct = 2.5e-03\n")
+    system_run(tmp_path, "second_load_at = failed\nvref_code_second_pct = 2.5e-03\n")
     with pytest.raises(ReadingError, match="garbled"):
         datasheet.code_load_wave(tmp_path)
 
