@@ -87,7 +87,10 @@ def loop_gain(path):
 
 def main():
     corner = simulate.Corner()
-    nodesets, vbg_settled = simulate.settled(corner, "buffer_settle", simulate.CODE_ZERO + "\n" + simulate.DUT)
+    # settled at 10 uA and 10 pF, its best-damped load, so that a loop that rings at 50 pF and no load
+    # still leaves nodesets at its operating point
+    nodesets, vbg_settled = simulate.settled(corner, "buffer_settle",
+                                             simulate.CODE_ZERO + "\n" + simulate.loaded_dut(10, 10))
 
     # the loop alone, so every operating point is the buffer's own
     body = [f"vdda vdda 0 dc {corner.vdd:g}", open_cell(corner.netlist.read_text()), BUFFER, settled_bias(nodesets),

@@ -50,8 +50,9 @@ xrsob sob vss vss rhigh w=1u l=294u b=0 ; same on every nmos unit
 xmnoc vref nbias soc vss sg13_hv_nmos w=4u l=40u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; nmos unit
 xrsoc soc vss vss rhigh w=1u l=294u b=0 ; same on every nmos unit
 
-* compensation, dominant pole at out1
-xcc out1 vss cap_cmim w=97u l=97u ; 14 pf, unity gain near 25 khz against the follower's pole at 50 pf and no load
+* compensation, dominant pole at out1, zero at the follower's pole
+xrz out1 zero vss rppd w=1u l=577u b=0 ; 150 kohm, a zero near the follower's pole at 50 pf and no load
+xcc zero vss cap_cmim w=97u l=97u ; 14 pf, unity gain near 25 khz
 
 * nmos bias, self-biased cascode from one quarter of i_p
 xmpb xb pbias vdda vdda sg13_hv_pmos w=8u l=12u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; core unit
