@@ -3,7 +3,7 @@ CONFIG := signoff/hemcurve.toml
 CORNER ?= typical
 BENCHES := system startup headroom psrr loop buffer line mux trim drift
 
-.PHONY: all tap model test crossings clean logic flow layout extracted layout-picture rules drift-mismatch drift-methods mismatch-breakdown model-breakdown trim-extremes corner-split datasheet datasheet-runs
+.PHONY: all tap model test crossings clean logic flow layout extracted layout-picture rules drift-mismatch ramps ramp-step drift-methods mismatch-breakdown model-breakdown trim-extremes corner-split datasheet datasheet-runs
 
 # the mismatch rows and the model bench, the longest at one corner, are left to make test
 all: tap model extracted
@@ -41,8 +41,10 @@ test: tap model extracted
 clean:
 	rm -rf build
 
+CROSSINGS_JOBS ?= 3
+
 crossings: tap extracted
-	python3 crossings/report.py $(SIGNOFF)
+	python3 crossings/report.py --jobs $(CROSSINGS_JOBS) $(SIGNOFF)
 
 
 PDK_ROOT ?= /opt/pdk
@@ -65,8 +67,21 @@ layout-picture: layout
 	$(KLAYOUT_RUN) $(KLAYOUT) -zz -r layout/picture.py; status=$$?; rm -rf $$scratch; exit $$status
 
 # design studies outside CI, recorded in doc/
+STUDY_JOBS ?= 3
+DRIFT_CORNERS ?= typical slow_cold fast_hot
+
+# one folder a corner, and every corner runs even after a miss
 drift-mismatch: tap extracted
-	$(SIGNOFF) sim $(CONFIG) drift --corner typical,slow_cold,fast_hot --samples 30 --out build/studies/drift-mismatch
+	status=0; for corner in $(DRIFT_CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) drift --corner $$corner --samples 30 -j $(STUDY_JOBS) --out build/studies/drift-mismatch-$$corner || status=1; \
+	done; exit $$status
+
+ramps: tap extracted
+	$(SIGNOFF) sim analysis/hemcurve.toml startup_ramp_100us startup_ramp_1ms startup_ramp_1us --samples 0 -j $(STUDY_JOBS) --out build/studies/ramps
+
+# the 1 ms ramp once more at the start-up bench's own 100 ns step limit
+ramp-step: tap extracted
+	$(SIGNOFF) sim analysis/hemcurve.toml startup_ramp_1ms_fine --corner slow_cold --samples 0 -j 1 --out build/studies/ramp-step
 
 drift-methods: tap extracted
 	$(SIGNOFF) sim analysis/hemcurve.toml drift_methods --corner typical,slow_cold,fast_hot --samples 0 --out build/studies/drift-methods

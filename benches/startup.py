@@ -1,35 +1,96 @@
+import re
+import sys
+from dataclasses import dataclass
+
 from hemcurve import devices, margins, simulate
 
 RAMP = 10e-6
-END = 150e-6
-SETTLED_FROM = 60e-6
-CURRENT_FROM = 140e-6
+STEP = 100e-9
+SETTLED_AFTER_RAMP = 50e-6
+END_AFTER_RAMP = 140e-6
+CURRENT_WINDOW = 10e-6
+
+# ramps and step limits that a run may ask for, in seconds
+RAMP_RANGE = (100e-9, 10e-3)
+STEP_RANGE = (10e-9, 10e-6)
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9}
 
 # vref loads as (uA into vss, pF); the first gives the supply current, the ramp's figures and startup.data
 LOADS = ((0, 50), (0, 10), (10, 10), (10, 50))
 MAIN = simulate.load_case(*LOADS[0])
 
+
+@dataclass(frozen=True)
+class Timing:
+    ramp: float = RAMP
+    step: float = STEP
+
+    @property
+    def end(self):
+        return self.ramp + END_AFTER_RAMP
+
+    @property
+    def settled_from(self):
+        return self.ramp + SETTLED_AFTER_RAMP
+
+    @property
+    def current_from(self):
+        return self.end - CURRENT_WINDOW
+
+    @property
+    def minutes(self):
+        """ngspice's time-out, 20 minutes for the 10 us ramp at 100 ns and longer in step with the count of steps."""
+        return 20 * max(1.0, (self.end / self.step) / ((RAMP + END_AFTER_RAMP) / STEP))
+
+
+def seconds(text, name):
+    """A time written as in a deck (100u, 1m, 2.5e-6), in seconds."""
+    found = re.fullmatch(r"(\d+(?:\.\d*)?(?:e[-+]?\d+)?)([mun]?)s?", text.strip().lower())
+    if not found:
+        raise ValueError(f"{name} {text!r} is not a time such as 100u or 1m")
+    return float(found[1]) * SCALE[found[2]]
+
+
+def chosen_timing(arguments):
+    """The ramp and step limit from --ramp TIME and --step TIME, by default the 10 us ramp at 100 ns."""
+    given = {"--ramp": None, "--step": None}
+    words = list(arguments)
+    while words:
+        option = words.pop(0)
+        if option not in given or given[option] is not None:
+            raise ValueError(f"unknown or repeated argument {option!r}; startup takes --ramp TIME and --step TIME")
+        if not words:
+            raise ValueError(f"{option} needs a time")
+        given[option] = seconds(words.pop(0), option)
+    result = Timing(RAMP if given["--ramp"] is None else given["--ramp"], STEP if given["--step"] is None else given["--step"])
+    for value, (low, high), name in ((result.ramp, RAMP_RANGE, "ramp"), (result.step, STEP_RANGE, "step limit")):
+        if not low <= value <= high:
+            raise ValueError(f"a {name} of {value:g} s lies outside {low:g} to {high:g} s")
+    return result
+
+
 MEASURED = ["vbg_final", "vbg_high", "vbg_low", "vref_final", "vref_high", "vref_low", "vref_peak", "vbg_ramp_end",
             "pbias_ramp_end", "pbias_final", "idd_avg"]
 
 
-def deck_body(corner, design, load, data=None):
+def deck_body(corner, design, load, data=None, timing=Timing()):
     # a 100 ns step limit reads within 0.003 % and 0.5 mV of VCE of a 20 ns one, in a third of the time
-    lines = [simulate.supplies(corner, RAMP), simulate.CODE_ZERO, simulate.loaded_dut(*load), ".control",
-             f"tran 100n {END:g}"]
+    end, settled_from = timing.end, timing.settled_from
+    lines = [simulate.supplies(corner, timing.ramp), simulate.CODE_ZERO, simulate.loaded_dut(*load), ".control",
+             f"tran {timing.step:g} {end:g}"]
     if data:
         lines.append(f"wrdata {data} v(vbg) i(vdda) v(vref)")
-    lines += [f"meas tran vbg_final find v(vbg) at={END:g}",
-              f"meas tran vbg_high max v(vbg) from={SETTLED_FROM:g} to={END:g}",
-              f"meas tran vbg_low min v(vbg) from={SETTLED_FROM:g} to={END:g}",
-              f"meas tran vref_final find v(vref) at={END:g}",
-              f"meas tran vref_high max v(vref) from={SETTLED_FROM:g} to={END:g}",
-              f"meas tran vref_low min v(vref) from={SETTLED_FROM:g} to={END:g}",
-              f"meas tran vref_peak max v(vref) from=0 to={END:g}",
-              f"meas tran vbg_ramp_end find v(vbg) at={RAMP:g}",
-              f"meas tran pbias_ramp_end find v(xdut.pbias) at={RAMP:g}",
-              f"meas tran pbias_final find v(xdut.pbias) at={END:g}",
-              f"meas tran idd_avg avg i(vdda) from={CURRENT_FROM:g} to={END:g}",
+    lines += [f"meas tran vbg_final find v(vbg) at={end:g}",
+              f"meas tran vbg_high max v(vbg) from={settled_from:g} to={end:g}",
+              f"meas tran vbg_low min v(vbg) from={settled_from:g} to={end:g}",
+              f"meas tran vref_final find v(vref) at={end:g}",
+              f"meas tran vref_high max v(vref) from={settled_from:g} to={end:g}",
+              f"meas tran vref_low min v(vref) from={settled_from:g} to={end:g}",
+              f"meas tran vref_peak max v(vref) from=0 to={end:g}",
+              f"meas tran vbg_ramp_end find v(vbg) at={timing.ramp:g}",
+              f"meas tran pbias_ramp_end find v(xdut.pbias) at={timing.ramp:g}",
+              f"meas tran pbias_final find v(xdut.pbias) at={end:g}",
+              f"meas tran idd_avg avg i(vdda) from={timing.current_from:g} to={end:g}",
               f"print {' '.join(MEASURED)}"]
 
     # every npn, ramp and settled
@@ -86,7 +147,7 @@ def summary(found, npn_names):
     return lines
 
 
-def main():
+def main(timing=Timing()):
     corner = simulate.Corner()
     design = devices.checked(corner.netlist)
     npn_names = [npn.name for npn in design.npn]
@@ -97,14 +158,16 @@ def main():
     for load in LOADS:
         case = simulate.load_case(*load)
         run = "startup" if case == MAIN else f"startup_{case}"
-        title = f"hemcurve start-up from a 10 us supply ramp, {load[0]} uA and {load[1]} pF on vref"
-        body = deck_body(corner, design, load, data=f"{run}.data" if case == MAIN else None)
-        log = simulate.run(corner, run, simulate.deck(corner, title, body))
+        title = (f"hemcurve start-up from a {timing.ramp * 1e6:g} us supply ramp, {load[0]} uA and {load[1]} pF on vref, "
+                 f"step limit {timing.step * 1e9:g} ns")
+        body = deck_body(corner, design, load, data=f"{run}.data" if case == MAIN else None, timing=timing)
+        log = simulate.run(corner, run, simulate.deck(corner, title, body), minutes=timing.minutes)
         found[case] = simulate.values(log, names)
 
+    print(f"ramp {timing.ramp * 1e6:g} us, step limit {timing.step * 1e9:g} ns")
     for line in summary(found, npn_names):
         print(line)
 
 
 if __name__ == "__main__":
-    simulate.command("startup", main)
+    simulate.command("startup", lambda: main(chosen_timing(sys.argv[1:])))

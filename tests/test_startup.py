@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import pytest
 
 from benches import startup
@@ -78,3 +80,43 @@ def test_loaded_top_level():
     assert simulate.load_case(10, 50) == "load10_cap50"
     with pytest.raises(simulate.SimulationError, match="no vref load"):
         simulate.loaded_dut(-10, 50)
+
+
+def test_default_timing_is_the_ten_microsecond_ramp():
+    timing = startup.chosen_timing([])
+    assert (timing.ramp, timing.step) == (10e-6, 100e-9)
+    assert timing.settled_from == pytest.approx(60e-6)
+    assert timing.end == pytest.approx(150e-6)
+    assert timing.current_from == pytest.approx(140e-6)
+    assert timing.minutes == pytest.approx(20)
+
+
+def test_ramp_and_step_from_the_command_line():
+    timing = startup.chosen_timing(["--ramp", "1m", "--step", "1u"])
+    assert timing.ramp == pytest.approx(1e-3)
+    assert timing.step == pytest.approx(1e-6)
+    assert timing.settled_from == pytest.approx(1.05e-3)
+    assert timing.end == pytest.approx(1.14e-3)
+    assert timing.minutes == pytest.approx(20)
+    assert startup.Timing(1e-3, 100e-9).minutes == pytest.approx(152)
+    assert startup.chosen_timing(["--ramp", "100u"]).ramp == pytest.approx(100e-6)
+    assert startup.chosen_timing(["--step", "2.5e-7", "--ramp", "1us"]) == startup.Timing(1e-6, 2.5e-7)
+
+
+def test_deck_windows_follow_the_ramp():
+    design = SimpleNamespace(npn=[SimpleNamespace(name="q1", collector="xdut.c1", emitter="0")])
+    corner = SimpleNamespace(vdd=2.7, vdd_logic=1.08)
+    body = startup.deck_body(corner, design, (10, 10), timing=startup.Timing(100e-6, 1e-6)).split("\n")
+    assert "vdda vdda 0 pwl(0 0 0.0001 2.7)" in body
+    assert "tran 1e-06 0.00024" in body
+    assert "meas tran vref_high max v(vref) from=0.00015 to=0.00024" in body
+    assert "meas tran vbg_ramp_end find v(vbg) at=0.0001" in body
+    assert "meas tran idd_avg avg i(vdda) from=0.00023 to=0.00024" in body
+
+
+@pytest.mark.parametrize("arguments", [["--ramp", "fast"], ["--ramp"], ["--ramp", "0"], ["--ramp", "20m"],
+                                       ["--step", "100u"], ["--ramp", "100u", "--ramp", "1m"], ["--wait", "1u"],
+                                       ["100u"], ["--ramp", "1meg"]])
+def test_bad_timing_fails(arguments):
+    with pytest.raises(ValueError):
+        startup.chosen_timing(arguments)
