@@ -1,3 +1,6 @@
+import itertools
+import math
+import os
 import re
 import subprocess
 import sys
@@ -8,10 +11,15 @@ CONFIG = "crossings/hemcurve.toml"
 LIMIT_FILES = ["signoff/hemcurve.limits.toml", "signoff/hemcurve.toml"]
 BENCHES = ["startup", "headroom", "loop", "buffer", "system"]
 ROWS = ["startup", "npn_vce", "saturation_margin", "phase_margin", "ictat_phase_margin", "function_corners", "clear_ok",
-        "vref_startup", "buffer_phase_margin", "function_vref_corners", "vref_overshoot", "vref_code_load"]
-OUT = "build/crossings"
+        "vref_startup", "buffer_phase_margin", "function_vref_corners", "vref_overshoot", "vref_code_load",
+        "buffer_first_stage", "buffer_load_regulation"]
+OUT = Path("build/crossings")
 DOC = Path("doc/crossings.rst")
-FIGURE = re.compile(r"^(\w+)=(\S+)$")
+LOGS = ("command.log", "run.log")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
+
+# per-load figures of the start-up and headroom benches, whose worst is printed beside them
+LOAD_CASE = re.compile(r"_load\d+_cap\d+$")
 
 INTRO = """\
 Crossing corners
@@ -53,7 +61,7 @@ RESULTS = """
 Results
 -------
 
-The figures come from the extracted core and the schematics of the other cells. They were printed by ``{command}``, which ``make crossings`` runs from the root of the repository. A run that failed is listed with the message of signoff, and its rows count as missed.
+The figures come from the extracted core and the schematics of the other cells. They were printed by ``{command}``, which ``make crossings`` runs from the root of the repository. The start-up bench runs four loads on vref (0 and 10 uA with 10 and 50 pF) and the headroom bench two (0 and 10 uA), and each prints the worst of its loads, which is the figure judged. The system deck runs once at its own load (10 uA and 50 pF) and once at each of the four loads of the vref_code_load row, which is judged at the worst of the four. A run that failed is listed with the message of signoff, and its rows count as missed.
 
 .. list-table::
    :header-rows: 1
@@ -67,6 +75,10 @@ The figures come from the extracted core and the schematics of the other cells. 
 """
 
 
+class ReportError(RuntimeError):
+    pass
+
+
 def spec_rows():
     found = {}
     for path in LIMIT_FILES:
@@ -74,7 +86,7 @@ def spec_rows():
             if row["name"] in ROWS:
                 found[row["name"]] = row
     if missing := [name for name in ROWS if name not in found]:
-        sys.exit(f"no row {', '.join(missing)} in {' or '.join(LIMIT_FILES)}")
+        raise ReportError(f"no row {', '.join(missing)} in {' or '.join(LIMIT_FILES)}")
     return [found[name] for name in ROWS]
 
 
@@ -85,45 +97,137 @@ def limit_text(row):
     return f"at least {row['min']:g}{unit}" if "min" in row else f"at most {row['max']:g}{unit}"
 
 
-def within(row, value):
-    return row.get("min", value) <= value <= row.get("max", value)
+def margin(row, value):
+    """Distance inside the row's limits, negative outside."""
+    return min(([value - row["min"]] if "min" in row else []) + ([row["max"] - value] if "max" in row else []))
+
+
+def points(row, corner):
+    """Labels of the runs a row is judged on at one corner, as signoff names them: the corner, then
+    each combination of the row's conditions in the order of their names."""
+    at = sorted((name.lower(), value if isinstance(value, list) else [value]) for name, value in row.get("at", {}).items())
+    return [" ".join([corner, *(f"{name}={value}" for (name, _), value in zip(at, values))])
+            for values in itertools.product(*(values for _, values in at))]
+
+
+def folder(out, bench, label):
+    return out / "spec" / bench / re.sub(r"[^\w.+-]", "_", label)
 
 
 def figures_of(text):
-    """The figures of one summary line as printed, or None when the run failed."""
-    pairs = [FIGURE.match(word) for word in text.split(", ")]
-    if not pairs or not all(pairs):
-        return None
-    return {pair[1]: pair[2] for pair in pairs}
+    """Every 'name = value' line of a log, by name in lower case, with each value as printed."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        found.setdefault(name.lower(), []).append(value)
+    return found
+
+
+def run_figures(path):
+    """Figures of the run in one folder, or None when it left no log."""
+    for name in LOGS:
+        if (path / name).is_file():
+            return figures_of((path / name).read_text())
+    return None
 
 
 def number(text):
     try:
-        return float(text)
-    except ValueError:
+        value = float(text)
+    except (TypeError, ValueError):
         return None
+    return value if math.isfinite(value) else None
+
+
+def judge(row, runs):
+    """The worst value of a row over its runs, with the run, or the reason there is none.
+
+    runs maps each label to its figures, or to None for a run that left no figures. Returns
+    (value, label, reason) with value None where any run lacks a readable figure."""
+    if not runs:
+        raise ReportError(f"row {row['name']} has no runs to judge")
+    name = row["figure"].split(".", 1)[1].lower()
+    found = []
+    for label, figures in runs.items():
+        if figures is None:
+            return None, label, "the run failed"
+        printed = figures.get(name)
+        if not printed:
+            return None, label, f"{name} not printed"
+        values = [number(text) for text in printed]
+        if None in values:
+            return None, label, f"{name} = {printed[values.index(None)]}"
+        found += [(value, label) for value in values]
+    value, label = min(found, key=lambda pair: margin(row, pair[0]))
+    return value, label, ""
+
+
+def shown(figures, names=None):
+    """Figures as text, each name once with its last value, or its range where it was printed more than once."""
+    words = []
+    for name, printed in figures.items():
+        if LOAD_CASE.search(name) or names is not None and name not in names:
+            continue
+        values = [number(text) for text in printed]
+        if None in values:
+            words.append(f"{name} = {printed[values.index(None)]}")
+        elif len(set(values)) > 1:
+            words.append(f"{name} = {min(values):.5g}..{max(values):.5g}")
+        else:
+            words.append(f"{name} = {values[0]:.5g}")
+    return ", ".join(words)
+
+
+def failures(output, benches, names):
+    """signoff's summary line of each run, by (bench, label)."""
+    found = {}
+    for line in output.splitlines():
+        head, colon, summary = line.partition(": ")
+        bench, _, label = head.partition(" ")
+        if colon and bench in benches and label.split(" ")[0] in names:
+            found[bench, label] = summary.strip()
+    return found
 
 
 def item(cells):
     return "   * - " + "\n     - ".join(cell or " " for cell in cells) + "\n"
 
 
-def main(signoff):
-    corners = tomllib.loads(Path(CONFIG).read_text())["corner"]
-    rows = spec_rows()
-    names = [corner["name"] for corner in corners]
-    command = [signoff, "sim", CONFIG, *BENCHES, "--corner", ",".join(names), "-j", "6", "--out", OUT]
-    done = subprocess.run(command, capture_output=True, text=True)
-    output = done.stdout + done.stderr
+def corner_results(corner, bench, rows, out, summaries):
+    """The figures, met and missed cells of one bench at one corner, and the misses as sentences."""
+    judged = [row for row in rows if row["figure"].split(".")[0] == bench]
+    labels = list(dict.fromkeys([corner] + [label for row in judged for label in points(row, corner)]))
+    runs = {label: run_figures(folder(out, bench, label)) for label in labels}
 
-    # one summary line a run, "BENCH CORNER: figures" or the fault
-    summaries = {}
-    for line in done.stdout.splitlines():
-        bench, _, rest = line.partition(" ")
-        corner, colon, summary = rest.partition(": ")
-        if bench in BENCHES and corner in names and colon:
-            summaries[bench, corner] = summary.strip()
+    shown_runs, broken = [], []
+    for label, figures in runs.items():
+        if figures is None:
+            message = summaries.get((bench, label), "no log and no line from signoff")
+            broken.append(f"{label} failed: {message}")
+        elif label == corner:
+            shown_runs.append(shown(figures))
+        else:
+            names = {row["figure"].split(".", 1)[1].lower() for row in judged if label in points(row, corner)}
+            conditions = label[len(corner):].strip().replace(" ", ", ")
+            shown_runs.append(f"{shown(figures, names)} ({conditions})")
 
+    met, missed, misses = [], [], []
+    for row in judged:
+        value, label, reason = judge(row, {label: runs[label] for label in points(row, corner)})
+        where = label[len(corner):].strip().replace(" ", ", ")
+        where = f" at {where}" if where else ""
+        if value is None:
+            missed.append(f"{row['name']} ({reason}{where})")
+            misses.append(f"{corner}, {bench}: {row['name']} not measured, because {reason}{where}")
+        elif margin(row, value) >= 0:
+            met.append(row["name"])
+        else:
+            missed.append(f"{row['name']} ({value:.5g}{where})")
+            misses.append(f"{corner}, {bench}: {row['name']} missed, {value:.5g} against {limit_text(row)}{where}")
+    figures_text = "; ".join(broken + [text for text in shown_runs if text])
+    return [corner, bench, figures_text, ", ".join(met), ", ".join(missed)], misses, broken
+
+
+def page(corners, rows, command, out, summaries):
     text = INTRO
     for corner in corners:
         passives = "/".join(dict.fromkeys(corner[part] for part in ("res", "cap", "hbt")))
@@ -132,47 +236,62 @@ def main(signoff):
     text += LIMITS
     for row in rows:
         text += item([row["name"], f"``{row['figure']}``", limit_text(row)])
-    text += RESULTS.format(command=" ".join(["signoff", *command[1:]]))
+    text += RESULTS.format(command=command)
 
-    misses, failures = [], []
-    for corner in names:
+    misses, broken = [], []
+    for corner in corners:
         for bench in BENCHES:
-            judged = [row for row in rows if row["figure"].split(".")[0] == bench]
-            summary = summaries.get((bench, corner))
-            figures = figures_of(summary) if summary else None
-            if figures is None:
-                message = summary or f"no result printed (exit {done.returncode}): {' '.join(output.split()[-40:]) or 'no output'}"
-                failures.append(f"{corner} {bench}: {message}")
-                misses += [f"{corner}, {bench}: {row['name']} not measured, because the run failed" for row in judged]
-                text += item([corner, bench, f"failed: {message}", "", ", ".join(row["name"] for row in judged)])
-                continue
-            met, missed = [], []
-            for row in judged:
-                name = row["figure"].split(".")[1]
-                value = number(figures.get(name, ""))
-                if value is None:
-                    missed.append(f"{row['name']} ({name} = {figures.get(name, 'not printed')})")
-                elif within(row, value):
-                    met.append(row["name"])
-                else:
-                    missed.append(f"{row['name']} ({name} = {figures[name]})")
-            misses += [f"{corner}, {bench}: {entry}" for entry in missed]
-            text += item([corner, bench, ", ".join(f"{key} = {value}" for key, value in figures.items()),
-                          ", ".join(met), ", ".join(missed)])
+            cells, missed, failed = corner_results(corner["name"], bench, rows, out, summaries)
+            text += item(cells)
+            misses += missed
+            broken += [f"{corner['name']} {bench}: {entry}" for entry in failed]
 
     text += "\nMisses\n------\n\n"
     text += "Every row that missed or was not measured at a crossing is listed below.\n\n" if misses else "Every row was met at every crossing.\n"
     text += "".join(f"- {entry}\n" for entry in misses)
-    DOC.write_text(text)
+    return text, misses, broken
 
+
+def main(signoff, jobs):
+    corners = tomllib.loads(Path(CONFIG).read_text())["corner"]
+    rows = spec_rows()
+    names = [corner["name"] for corner in corners]
+    command = [signoff, "sim", CONFIG, *BENCHES, "--corner", ",".join(names), "-j", str(jobs), "--out", str(OUT)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+
+    # signoff empties its folder first, so its own printout goes in after the run
+    OUT.mkdir(parents=True, exist_ok=True)
+    (OUT / "sim.log").write_text(output)
+    if not (OUT / "spec").is_dir():
+        raise ReportError(f"signoff left no runs in {OUT} (exit {done.returncode}): {' '.join(output.split()[-40:]) or 'no output'}")
+
+    text, misses, broken = page(corners, rows, " ".join(["signoff", *command[1:]]), OUT, failures(output, BENCHES, names))
+    DOC.write_text(text)
     for entry in misses:
         print(f"missed: {entry}")
-    for entry in failures:
+    for entry in broken:
         print(f"failed: {entry}", file=sys.stderr)
-    return 1 if failures else 0
+    return 1 if broken else 0
+
+
+def arguments(words):
+    """SIGNOFF and --jobs N, by default signoff on at most three of the machine's cores."""
+    words = list(words)
+    jobs = min(3, os.cpu_count() or 1)
+    if "--jobs" in words:
+        index = words.index("--jobs")
+        if index + 1 >= len(words) or not words[index + 1].isdigit() or int(words[index + 1]) < 1:
+            raise ReportError("--jobs needs a count of 1 or more")
+        jobs = int(words[index + 1])
+        del words[index:index + 2]
+    if len(words) > 1 or any(word.startswith("-") for word in words):
+        raise ReportError("usage: python3 crossings/report.py [--jobs N] [SIGNOFF]")
+    return (words[0] if words else "signoff"), jobs
 
 
 if __name__ == "__main__":
-    if len(sys.argv) > 2:
-        sys.exit("usage: python3 crossings/report.py [SIGNOFF]")
-    sys.exit(main(sys.argv[1] if len(sys.argv) == 2 else "signoff"))
+    try:
+        sys.exit(main(*arguments(sys.argv[1:])))
+    except ReportError as error:
+        sys.exit(f"crossings: {error}")
