@@ -79,9 +79,9 @@ drift-mismatch: tap extracted
 ramps: tap extracted
 	$(SIGNOFF) sim analysis/hemcurve.toml startup_ramp_100us startup_ramp_1ms startup_ramp_1us --samples 0 -j $(STUDY_JOBS) --out build/studies/ramps
 
-# the 1 ms ramp once more at the start-up bench's own 100 ns step limit
+# the 1 ms and 1 us ramps once more at finer step limits
 ramp-step: tap extracted
-	$(SIGNOFF) sim analysis/hemcurve.toml startup_ramp_1ms_fine --corner slow_cold --samples 0 -j 1 --out build/studies/ramp-step
+	$(SIGNOFF) sim analysis/hemcurve.toml startup_ramp_1ms_fine startup_ramp_1us_fine --samples 0 -j 2 --out build/studies/ramp-step
 
 drift-methods: tap extracted
 	$(SIGNOFF) sim analysis/hemcurve.toml drift_methods --corner typical,slow_cold,fast_hot --samples 0 --out build/studies/drift-methods

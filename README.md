@@ -111,9 +111,9 @@ The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.
 | `make flow` | the register through the kit's OpenROAD flow into build/flow, printing the worst setup and hold slack of the slow and fast corners and the router's leftover violations |
 | `make test` | what CI runs after `make`: pytest, the model, the core's layout, `signoff run` on signoff/hemcurve_core.toml and signoff/hemcurve.toml, then prints `signoff/pending` |
 | `make layout` | draws hemcurve_core into build/layout/hemcurve_core.gds; `make layout-picture` renews doc/core_layout.png |
-| `make crossings` | startup, headroom, loop and system at the crossings of supply, temperature and passive corners, recorded on the Crossing corners page in doc/ (outside CI) |
+| `make crossings` | startup, headroom, loop, buffer and system at the crossings of supply, temperature and passive corners on 3 cores (`CROSSINGS_JOBS=N` for another count), recorded on the Crossing corners page in doc/ (outside CI) |
 | `make datasheet` | the datasheet's runs into build/datasheet and its plots in doc/ (outside CI) |
-| `make drift-mismatch`, `make trim-extremes`, `make corner-split`, `make drift-methods`, `make mismatch-breakdown` | the design studies recorded on the Studies and Mismatch breakdown pages in doc/ (outside CI) |
+| `make drift-mismatch`, `make ramps`, `make ramp-step`, `make trim-extremes`, `make corner-split`, `make drift-methods`, `make mismatch-breakdown` | the design studies recorded on the Studies and Mismatch breakdown pages in doc/ (outside CI); `PYTHONPATH=. python3 analysis/studies.py SECTION ...` renews the named sections of the Studies page (methods, trim, drift, split, ramps) from build/studies |
 | `make model-breakdown` | the model's trim yield at fast_hot with one group of its mismatch at a time, recorded on the Design failures page in doc/ (outside CI) |
 
 `make` prints the figures of each bench, a line for each row it judges and the closing line of `signoff sim`, which is not a sign-off, and it fails when a row is missed or not measured. Every row is judged at that one corner, including the rows that the specification gives at slow_cold or fast_hot. The rules, logic and flow benches have no corner and are left to their own targets, and the model bench, the longest run at one corner, and the mismatch rows to `make test`. `signoff sim` does not read signoff/pending, so a pending row of these benches would fail `make` as well.
