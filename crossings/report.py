@@ -17,9 +17,10 @@ OUT = Path("build/crossings")
 DOC = Path("doc/crossings.rst")
 LOGS = ("command.log", "run.log")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
+PRINTED = re.compile(r"^\w+=")
 
-# per-load figures of the start-up and headroom benches, whose worst is printed beside them
-LOAD_CASE = re.compile(r"_load\d+_cap\d+$")
+# per-load figures of the start-up, headroom and buffer benches, whose worst is printed beside them
+LOAD_CASE = re.compile(r"_load\d+_cap\d+(_|$)")
 
 INTRO = """\
 Crossing corners
@@ -177,7 +178,7 @@ def shown(figures, names=None):
     return ", ".join(words)
 
 
-def failures(output, benches, names):
+def summaries_of(output, benches, names):
     """signoff's summary line of each run, by (bench, label)."""
     found = {}
     for line in output.splitlines():
@@ -198,10 +199,13 @@ def corner_results(corner, bench, rows, out, summaries):
     labels = list(dict.fromkeys([corner] + [label for row in judged for label in points(row, corner)]))
     runs = {label: run_figures(folder(out, bench, label)) for label in labels}
 
+    # signoff's line of a failed run gives its fault instead of figures, whatever its log holds
     shown_runs, broken = [], []
     for label, figures in runs.items():
-        if figures is None:
-            message = summaries.get((bench, label), "no log and no line from signoff")
+        summary = summaries.get((bench, label))
+        if figures is None or summary is not None and not PRINTED.match(summary):
+            runs[label] = None
+            message = re.sub(r"\s*\(see [^)]*\)", "", summary or "no log and no line from signoff")
             broken.append(f"{label} failed: {message}")
         elif label == corner:
             shown_runs.append(shown(figures))
@@ -221,7 +225,8 @@ def corner_results(corner, bench, rows, out, summaries):
         elif margin(row, value) >= 0:
             met.append(row["name"])
         else:
-            missed.append(f"{row['name']} ({value:.5g}{where})")
+            unit = f" {row['unit']}" if row.get("unit") else ""
+            missed.append(f"{row['name']} ({value:.5g}{unit}{where})")
             misses.append(f"{corner}, {bench}: {row['name']} missed, {value:.5g} against {limit_text(row)}{where}")
     figures_text = "; ".join(broken + [text for text in shown_runs if text])
     return [corner, bench, figures_text, ", ".join(met), ", ".join(missed)], misses, broken
@@ -244,7 +249,7 @@ def page(corners, rows, command, out, summaries):
             cells, missed, failed = corner_results(corner["name"], bench, rows, out, summaries)
             text += item(cells)
             misses += missed
-            broken += [f"{corner['name']} {bench}: {entry}" for entry in failed]
+            broken += [f"{bench} {entry}" for entry in failed]
 
     text += "\nMisses\n------\n\n"
     text += "Every row that missed or was not measured at a crossing is listed below.\n\n" if misses else "Every row was met at every crossing.\n"
@@ -252,21 +257,39 @@ def page(corners, rows, command, out, summaries):
     return text, misses, broken
 
 
-def main(signoff, jobs):
-    corners = tomllib.loads(Path(CONFIG).read_text())["corner"]
-    rows = spec_rows()
-    names = [corner["name"] for corner in corners]
+def simulated(signoff, jobs, names):
+    """Runs signoff and returns the command as the page gives it and its printout, which is kept in OUT/sim.log."""
     command = [signoff, "sim", CONFIG, *BENCHES, "--corner", ",".join(names), "-j", str(jobs), "--out", str(OUT)]
     done = subprocess.run(command, capture_output=True, text=True)
     output = done.stdout + done.stderr
+    shown_command = " ".join(["signoff", *command[1:]])
 
     # signoff empties its folder first, so its own printout goes in after the run
     OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / "sim.log").write_text(output)
+    (OUT / "sim.log").write_text(f"command: {shown_command}\n{output}")
     if not (OUT / "spec").is_dir():
         raise ReportError(f"signoff left no runs in {OUT} (exit {done.returncode}): {' '.join(output.split()[-40:]) or 'no output'}")
+    return shown_command, output
 
-    text, misses, broken = page(corners, rows, " ".join(["signoff", *command[1:]]), OUT, failures(output, BENCHES, names))
+
+def kept():
+    """The command and printout of the last run, from OUT/sim.log."""
+    path = OUT / "sim.log"
+    if not path.is_file() or not (OUT / "spec").is_dir():
+        raise ReportError(f"no runs in {OUT}: run make crossings first")
+    first, _, output = path.read_text().partition("\n")
+    if not first.startswith("command: "):
+        raise ReportError(f"{path} does not begin with the command that made it")
+    return first[len("command: "):], output
+
+
+def main(signoff, jobs, again=True):
+    corners = tomllib.loads(Path(CONFIG).read_text())["corner"]
+    rows = spec_rows()
+    names = [corner["name"] for corner in corners]
+    command, output = simulated(signoff, jobs, names) if again else kept()
+
+    text, misses, broken = page(corners, rows, command, OUT, summaries_of(output, BENCHES, names))
     DOC.write_text(text)
     for entry in misses:
         print(f"missed: {entry}")
@@ -276,8 +299,11 @@ def main(signoff, jobs):
 
 
 def arguments(words):
-    """SIGNOFF and --jobs N, by default signoff on at most three of the machine's cores."""
+    """SIGNOFF, --jobs N (by default at most three of the machine's cores) and --written, which writes the
+    page again from the runs in OUT without running them."""
     words = list(words)
+    again = "--written" not in words
+    words = [word for word in words if word != "--written"]
     jobs = min(3, os.cpu_count() or 1)
     if "--jobs" in words:
         index = words.index("--jobs")
@@ -286,8 +312,8 @@ def arguments(words):
         jobs = int(words[index + 1])
         del words[index:index + 2]
     if len(words) > 1 or any(word.startswith("-") for word in words):
-        raise ReportError("usage: python3 crossings/report.py [--jobs N] [SIGNOFF]")
-    return (words[0] if words else "signoff"), jobs
+        raise ReportError("usage: python3 crossings/report.py [--jobs N] [--written] [SIGNOFF]")
+    return (words[0] if words else "signoff"), jobs, again
 
 
 if __name__ == "__main__":

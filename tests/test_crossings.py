@@ -63,7 +63,7 @@ def test_system_bench_at_one_corner(tmp_path):
         path = report.folder(out, "system", f"fs_hot {label}")
         path.mkdir()
         (path / "run.log").write_text(plain.replace("2.000000e-01", error))
-    summaries = report.failures("system fs_hot vref_cap=50p vref_load=60k: ngspice: timestep too small; see run.log\n"
+    summaries = report.summaries_of("system fs_hot vref_cap=50p vref_load=60k: ngspice: timestep too small; see run.log\n"
                                 "system fs_hot: vbg_v=0.99689\nrow clear_ok, met: 1\n", ["system"], ["fs_hot"])
     assert summaries[("system", "fs_hot vref_cap=50p vref_load=60k")].startswith("ngspice: timestep too small")
 
@@ -75,24 +75,44 @@ def test_system_bench_at_one_corner(tmp_path):
     assert "held_high = 1.4901e-06..0.0058295" in cells[2]
     assert misses == ["fs_hot, system: vref_code_load not measured, because the run failed at vref_cap=50p, vref_load=60k"]
 
+    # a log with figures of a run that signoff calls failed
     path = report.folder(out, "system", "fs_hot vref_cap=50p vref_load=60k")
     path.mkdir()
     (path / "run.log").write_text(plain)
     cells, misses, broken = report.corner_results("fs_hot", "system", [FUNCTION, CODE_LOAD], out, summaries)
-    assert cells[4] == "vref_code_load (1.37 at vref_cap=10p, vref_load=60k)"
+    assert cells[4] == "vref_code_load (the run failed at vref_cap=50p, vref_load=60k)"
+    assert len(broken) == 1
+
+    del summaries[("system", "fs_hot vref_cap=50p vref_load=60k")]
+    cells, misses, broken = report.corner_results("fs_hot", "system", [FUNCTION, CODE_LOAD], out, summaries)
+    assert cells[4] == "vref_code_load (1.37 % at vref_cap=10p, vref_load=60k)"
     assert misses == ["fs_hot, system: vref_code_load missed, 1.37 against at most 1 % at vref_cap=10p, vref_load=60k"]
     assert broken == []
 
 
 def test_load_cases_left_out_of_the_figures():
-    text = report.shown({"vref_error_pct_load10_cap50": ["0.9"], "vref_error_pct": ["0.9"], "pm_load0_cap10_deg": ["95.2"]})
-    assert text == "vref_error_pct = 0.9, pm_load0_cap10_deg = 95.2"
+    text = report.shown({"vref_error_pct_load10_cap50": ["0.9"], "vref_error_pct": ["0.9"], "pm_load0_cap10_deg": ["95.2"],
+                         "pm_deg": ["61.5"], "vce_q2_v": ["0.72"]})
+    assert text == "vref_error_pct = 0.9, pm_deg = 61.5, vce_q2_v = 0.72"
 
 
 def test_arguments():
-    assert report.arguments(["--jobs", "2", "/opt/bin/signoff"]) == ("/opt/bin/signoff", 2)
-    signoff, jobs = report.arguments([])
-    assert signoff == "signoff" and 1 <= jobs <= 3
+    assert report.arguments(["--jobs", "2", "/opt/bin/signoff"]) == ("/opt/bin/signoff", 2, True)
+    assert report.arguments(["--written", "--jobs", "1"]) == ("signoff", 1, False)
+    signoff, jobs, again = report.arguments([])
+    assert signoff == "signoff" and 1 <= jobs <= 3 and again
     for words in (["--jobs"], ["--jobs", "0"], ["--jobs", "two"], ["--fast"], ["a", "b"]):
         with pytest.raises(report.ReportError):
             report.arguments(words)
+
+
+def test_page_written_again_from_the_kept_runs(tmp_path, monkeypatch):
+    monkeypatch.setattr(report, "OUT", tmp_path)
+    with pytest.raises(report.ReportError, match="run make crossings first"):
+        report.kept()
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "sim.log").write_text("system fs_hot: vbg_v=0.99689\n")
+    with pytest.raises(report.ReportError, match="does not begin with the command"):
+        report.kept()
+    (tmp_path / "sim.log").write_text("command: signoff sim crossings/hemcurve.toml system\nsystem fs_hot: vbg_v=0.99689\n")
+    assert report.kept() == ("signoff sim crossings/hemcurve.toml system", "system fs_hot: vbg_v=0.99689\n")
