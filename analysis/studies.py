@@ -376,6 +376,19 @@ def ramp_table(found, rows):
     return table(RAMP_HEADER, [cells for cells, _ in results]), [miss for _, misses in results for miss in misses]
 
 
+def step_changes(coarse, fine, rows):
+    """A sentence on how the finer step limit moves the overshoot and the npn VCE of each ramp run at both."""
+    cells = {(bench.removesuffix("_fine"), corner): ramp_row(bench, corner, path, rows)[0] for bench, corner, path in fine}
+    changes = []
+    for bench, corner, path in coarse:
+        if (bench, corner) in cells:
+            first, second = ramp_row(bench, corner, path, rows)[0], cells[bench, corner]
+            if first[2] and second[2]:
+                changes.append(f"at the {first[0]} ramp from {first[3]} to {second[3]} % of overshoot and from "
+                               f"{first[9]} to {second[9]} V of npn VCE ({first[2]} against {second[2]})")
+    return f"\nThe finer limit moves the figures {' and '.join(changes)}.\n" if changes else ""
+
+
 def ramps():
     rows = study_rows()
     found = ramp_runs("ramps", RAMP_BENCHES)
@@ -387,7 +400,7 @@ def ramps():
     if fine:
         compared, fine_misses = ramp_table(fine, rows)
         misses += fine_misses
-        text += RAMP_STEPS + compared
+        text += RAMP_STEPS + compared + step_changes(found, fine, rows)
     if misses:
         text += "\nMissed:\n\n" + "".join(f"- {miss}\n" for miss in misses)
     else:

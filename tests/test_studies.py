@@ -124,3 +124,18 @@ def test_sections_not_named_are_kept(monkeypatch):
     with pytest.raises(studies.StudyError):
         studies.write(["ramps"], old)
     assert studies.main(["nonsense"]) == 1
+
+
+def test_step_changes_pair_each_ramp_with_its_finer_run(tmp_path):
+    coarse = CASES / "ramps/spec/startup_ramp_100us/slow_cold"
+    fine = tmp_path / "slow_cold"
+    fine.mkdir()
+    (fine / "startup.data").write_bytes((coarse / "startup.data").read_bytes())
+    log = (coarse / "command.log").read_text()
+    (fine / "command.log").write_text(log.replace("step limit 100 ns", "step limit 20 ns")
+                                      .replace("vref_overshoot_pct = 1.11000", "vref_overshoot_pct = 1.25000"))
+    text = studies.step_changes([("startup_ramp_100us", "slow_cold", coarse)],
+                                [("startup_ramp_100us_fine", "slow_cold", fine)], ROWS)
+    assert "at the 100 us ramp from 1.110 to 1.250 % of overshoot" in text
+    assert "(100 ns against 20 ns)" in text
+    assert studies.step_changes([("startup_ramp_100us", "slow_cold", coarse)], [], ROWS) == ""
