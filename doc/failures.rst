@@ -243,3 +243,35 @@ System bench at four loads
 --------------------------
 
 The code-load row must hold over vref's load range. Four parts on one register in one deck took 660 s of CPU at typical, against about 113 s for one part, so the row takes vref's load as deck parameters and signoff runs the deck at each of the four loads. Each run still took 113 s with a 1 us step limit, because the register's clock ran for the whole 300 us. The clock now runs only from 14 periods before the first bit to 12 after it, and a run takes about 33 s with the same figures (signoff sim system at typical).
+
+Follower output: overshoot with no load and 50 pF
+-------------------------------------------------
+
+The overshoot row is met with the 10 us ramp at the three sign-off corners (Follower output: the tap kicked by the input pair) and at seven of the eight crossings. At the eighth and at other ramps vref overshoots with no load and 50 pF, while the other three loads stay within 0.20 % (``make crossings`` and ``make ramps``, schematic buffer, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - ramp
+     - corner
+     - vref overshoot (%)
+     - vref after the slew
+   * - 10 us
+     - ss_cold_bcs crossing
+     - 1.240
+     - 7.4 mV above its settled value at 20.3 us, 6.3 mV below at 28.8 us, within 0.2 % from 36 us
+   * - 100 us
+     - slow_cold
+     - 1.131
+     - passes its settled value at about 105 us, 6.8 mV above it at 110 us, within 0.2 % from 121 us
+   * - 1 us
+     - fast_hot
+     - 3.177
+     - 18.9 mV above its settled value at 8.4 us, 49.7 mV below at 16.3 us, within 0.2 % from 32 us
+
+At the 100 us ramp vbg peaks 1.04 % above its settled value at 86 us, near the end of the ramp, but it is back within 0.02 % by 105 us, when vref passes the tap, so vbg's own overshoot does not make vref's. A 20 ns step limit gives 3.191 % at the 1 us ramp, so the figure does not come from the time step either. The slew ends in an overshoot and an undershoot in the one load case with the least phase and gain margin in the buffer bench (57.7 degrees and 21.8 dB at ss_cold_bcs, no load and 50 pF). The buffer is unchanged, and these cases stand as missed on the Crossing corners and Studies pages.
+
+Settled power-up at the sf_cold crossing
+----------------------------------------
+
+The loop and buffer benches start from a power-up with a 1 us step limit. At the sf_cold crossing it stops with a timestep too small 1.70 us into the ramp, at one of the core's npn units (x35), so neither bench gives figures there and their five rows are not measured (``make crossings``). The headroom and start-up benches power up the same circuit at that crossing with 50 ns and 100 ns limits and run through. The psrr bench starts from the same power-up and is not among the crossings. The drift bench's power-ups repeat a run that stops this way at 100 ns, and this power-up does not. The benches are unchanged, and the rows stand as not measured on the Crossing corners page.

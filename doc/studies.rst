@@ -2,15 +2,17 @@ Studies
 =======
 
 These runs are made outside CI, each by a make target, on the extracted netlist of the drawn core and the
-schematic netlists of the other five cells. This page is written by analysis/studies.py from their folders
-under build/studies. The mismatch breakdown by device group has a page of its own.
+schematic netlists of the other cells. This page is written by analysis/studies.py from their folders under
+build/studies. The script writes the sections named on its command line (every section by default) and keeps
+the others as they stand, so sections can come from different versions of the circuit, and each says which
+runs it was written from. The mismatch breakdown by device group has a page of its own.
 
 Drift sweep methods
 -------------------
 
 ``make drift-methods`` runs the drift_methods bench of analysis/hemcurve.toml. At each corner it compares
 the dc walk of the drift bench (1 C steps from the settled 27 C power-up) with a fresh power-up at every
-5 C point, after the same trim. The sweep_agreement row allows 10 uV.
+5 C point, after the same trim. The sweep_agreement row allows 10 uV. These runs were made before the buffered output was added.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +44,7 @@ Trim at the extreme corners
 ---------------------------
 
 ``make trim-extremes`` runs the trim bench over 10 mismatch seeds other than CI's (``--seed 2``) at slow_cold
-and fast_hot.
+and fast_hot. These runs were made before the buffered output was added.
 
 .. list-table::
    :header-rows: 1
@@ -75,42 +77,67 @@ and fast_hot.
 Drift under mismatch
 --------------------
 
-``make drift-mismatch`` runs the drift bench over 30 mismatch seeds (CI's set) at each sign-off corner.
+``make drift-mismatch`` runs the drift bench over 30 mismatch seeds (CI's set) at each sign-off corner, one
+folder a corner (build/studies/drift-mismatch-CORNER, and ``DRIFT_CORNERS=slow_cold`` runs one corner alone).
+Every power-up is read once vbg and vref have settled, and every sample walks temperature in 1 C dc steps
+where the walk converges. The vbg columns give the drift of vbg after its one trim at 27 C, the vref columns
+the drift of vref after the same trim. The run column names the folder that each row was written from, or
+the earlier run that a row was kept from.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
+     - run
      - runs with figures
-     - least (ppm/C)
-     - mean (ppm/C)
-     - worst (ppm/C)
-     - slope (uV/C)
-     - seeds over 30 ppm/C
+     - vbg least (ppm/C)
+     - vbg mean (ppm/C)
+     - vbg worst (ppm/C)
+     - vbg slope (uV/C)
+     - vbg seeds over 30 ppm/C
+     - vref least (ppm/C)
+     - vref mean (ppm/C)
+     - vref worst (ppm/C)
+     - vref seeds over 30 ppm/C
      - seeds without figures
    * - typical
+     - before the buffered output was added
      - 30 of 30
      - 4.00
      - 9.60
      - 21.56
      - -21.8 to 14.0
      - none
+     - 
+     - 
+     - 
+     - 
      - none
    * - slow_cold
+     - drift-mismatch-slow_cold
      - 30 of 30
-     - 4.72
-     - 12.58
-     - 30.38
-     - -31.4 to 3.9
+     - 4.66
+     - 11.34
+     - 30.86
+     - -32.8 to 3.1
      - 16
+     - 4.78
+     - 11.55
+     - 29.20
+     - none
      - none
    * - fast_hot
+     - before the buffered output was added
      - 29 of 30
      - 4.28
      - 15.18
      - 29.02
      - -7.7 to 27.4
      - none
+     - 
+     - 
+     - 
+     - 
      - 1 (drift bench failed: drift_powered_0: ngspice ran past 20 minutes)
 
 Corner split
@@ -118,7 +145,7 @@ Corner split
 
 ``make corner-split`` runs the drift bench with one corner section changed at a time from typical
 (analysis/hemcurve.toml), and the spread bench (VBG at code 0 after a power-up) over 10 seeds other than
-CI's at the corners that move most.
+CI's at the corners that move most. These runs were made before the buffered output was added.
 
 .. list-table::
    :header-rows: 1
@@ -206,4 +233,121 @@ CI's at the corners that move most.
      - -1.57
      - 4.86
      - dc walk, 1 C steps
-     - 
+     -
+
+Start-up at other supply ramps
+------------------------------
+
+``make ramps`` runs the start-up bench from supply ramps other than the specification's 10 us, as the
+startup_ramp benches of analysis/hemcurve.toml: 100 us and 1 ms at slow_cold, where vref settles slowest, and
+1 us at fast_hot, where a fast ramp lifts vbg and the npn collectors most. Each runs the bench's four loads
+on vref (0 and 10 uA with 10 and 50 pF) and gives the worst of them. vref's overshoot is its highest point
+above its settled value (its value 140 us after the ramp) at any time, and its error the largest excursion
+from the settled value from 50 us after the ramp on. Project rows in analysis/hemcurve.toml hold the
+overshoot to 0.5 % and the npn VCE to 1.5 V at the corner named. These rows are outside CI, because the
+specification's start-up row and the vref_overshoot row are judged at the 10 us ramp alone. vbg's peak is
+read from the no-load, 50 pF case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ramp
+     - corner
+     - step limit
+     - vref overshoot (%)
+     - at
+     - vref error from 50 us after the ramp (%)
+     - at
+     - vbg peak above settled (%)
+     - vbg peak at (us)
+     - largest npn VCE (V)
+     - npn, at
+     - rows
+   * - 100 us
+     - slow_cold
+     - 100 ns
+     - 1.131
+     - 0 uA, 50 pF
+     - 0.0086
+     - 10 uA, 10 pF
+     - 1.04
+     - 86.0
+     - 1.177
+     - q13, 10 uA, 50 pF
+     - vref_overshoot_ramp_100us missed, npn_vce_ramp_100us met
+   * - 1 ms
+     - slow_cold
+     - 1 us
+     - 0.127
+     - 10 uA, 50 pF
+     - 0.0001
+     - 10 uA, 10 pF
+     - 0.10
+     - 801.6
+     - 1.189
+     - q13, 0 uA, 50 pF
+     - vref_overshoot_ramp_1ms met, npn_vce_ramp_1ms met
+   * - 1 us
+     - fast_hot
+     - 100 ns
+     - 3.177
+     - 0 uA, 50 pF
+     - 0.0031
+     - 10 uA, 10 pF
+     - 141.66
+     - 1.7
+     - 1.329
+     - b1, 10 uA, 10 pF
+     - vref_overshoot_ramp_1us missed, npn_vce_ramp_1us met
+
+The 1 ms ramp runs at a 1 us step limit, ten times the bench's own, and the 1 us ramp at the bench's own
+100 ns. ``make ramp-step`` runs the two once more at 100 ns and 20 ns (the startup_ramp_1ms_fine and
+startup_ramp_1us_fine benches, whose rows hold the overshoot alone):
+
+.. list-table::
+   :header-rows: 1
+
+   * - ramp
+     - corner
+     - step limit
+     - vref overshoot (%)
+     - at
+     - vref error from 50 us after the ramp (%)
+     - at
+     - vbg peak above settled (%)
+     - vbg peak at (us)
+     - largest npn VCE (V)
+     - npn, at
+     - rows
+   * - 1 ms
+     - slow_cold
+     - 100 ns
+     - 0.127
+     - 10 uA, 50 pF
+     - 0.0001
+     - 10 uA, 10 pF
+     - 0.10
+     - 801.6
+     - 1.189
+     - q13, 10 uA, 50 pF
+     - vref_overshoot_ramp_1ms_fine met
+   * - 1 us
+     - fast_hot
+     - 20 ns
+     - 3.191
+     - 0 uA, 50 pF
+     - 0.0032
+     - 10 uA, 10 pF
+     - 141.66
+     - 1.7
+     - 1.329
+     - b1, 0 uA, 50 pF
+     - vref_overshoot_ramp_1us_fine missed
+
+The finer limit moves the figures at the 1 ms ramp from 0.127 to 0.127 % of overshoot and from 1.189 to 1.189 V of npn VCE (1 us against 100 ns) and at the 1 us ramp from 3.177 to 3.191 % of overshoot and from 1.329 to 1.329 V of npn VCE (100 ns against 20 ns).
+
+Missed:
+
+- vref_overshoot_ramp_100us (1.131 % against at most 0.5 % at the 100 us ramp at slow_cold)
+- vref_overshoot_ramp_1us (3.177 % against at most 0.5 % at the 1 us ramp at fast_hot)
+- vref_overshoot_ramp_1us_fine (3.191 % against at most 0.5 % at the 1 us ramp at fast_hot)
