@@ -1,7 +1,4 @@
-"""Writes doc/studies.rst from the folders of the make targets of the design studies.
-
-Sections named on the command line are written from their folders, the others are kept as they
-stand in the page, so a study can be run again without the others."""
+"""Writes doc/studies.rst from the folders of the make targets of the design studies."""
 import re
 import statistics
 import sys
