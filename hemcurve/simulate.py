@@ -192,11 +192,18 @@ def settled(corner, name, circuit, settle=60e-6, temperature=None):
     """Settles the circuit from a supply ramp and returns nodesets of its last point and its vbg there.
 
     ngspice finds no operating point of the reference from scratch, and its transient fallback is
-    switched off, so the small-signal benches start from a real power-up instead."""
-    body = [supplies(corner), circuit, ".control", *_temperature(temperature), f"tran 100n {settle:g} 0 {STEP_LIMIT:g}", "remzerovec",
-            f"write {name}.raw",
-            f"meas tran vbg_settled find v(vbg) at={settle:g}", ".endc"]
-    log = run(corner, name, deck(corner, f"hemcurve {name}, settled from power-up", "\n".join(body)))
+    switched off, so the small-signal benches start from a real power-up instead. A power-up that
+    stops with a timestep too small at the 1 us step limit (at the sf, -40 C crossing) runs again at
+    100 ns."""
+    def text(step):
+        body = [supplies(corner), circuit, ".control", *_temperature(temperature), f"tran 100n {settle:g} 0 {step:g}",
+                "remzerovec", f"write {name}.raw", f"meas tran vbg_settled find v(vbg) at={settle:g}", ".endc"]
+        return deck(corner, f"hemcurve {name}, settled from power-up", "\n".join(body))
+
+    try:
+        log = run(corner, name, text(STEP_LIMIT))
+    except TimestepError:
+        log = run(corner, name, text(SAFE_STEP))
     return nodesets(corner.folder / f"{name}.raw"), values(log, ["vbg_settled"])["vbg_settled"]
 
 
