@@ -205,7 +205,7 @@ The landed buffer was run outside CI at its load and supply extremes, at supply 
    * - H1
      - vref followed vdda above the first buffer's loop bandwidth, about 1 dB of rejection near 40 kHz, and a 2.7 to 3.6 V supply step with a 10 us edge lifted vref by 631 mV at slow_cold, because the Miller capacitor tied the output PMOS's gate to vref.
      - fails a buffered reference in use
-     - The output is an NMOS source follower with its drain on vdda and 14 pF from its gate to vss. The 0.6 pF capacitor from vdda to out1 is gone.
+     - The output is an NMOS source follower with its drain on vdda and 14 pF from its gate to vss, through a 150 kohm zero near the follower's pole at 50 pF and no load. The 0.6 pF capacitor from vdda to out1 is gone.
      - psrr bench at 0 and 10 uA with 10 and 50 pF (vref_supply_rejection, vref_supply_rejection_10k, vref_supply_rejection_min); line bench at the same loads (vref_line_peak, vref_line_settle). CI: @H1@
    * - H2
      - vref missed its 1 % start-up at slow_cold with 10 uA (1.78 %), because the hold released at 16.6 us and the first stage slewed at about 20 mV/us.
@@ -215,7 +215,7 @@ The landed buffer was run outside CI at its load and supply extremes, at supply 
    * - H3
      - The input pair's gate charge kicked the tap during the release, and vref overshot by 0.5 to 1.1 % while the README said it never did.
      - costs the start-up margin, a false claim
-     - The pair went to 20 um by 10 um, a quarter of the area, with the 5 pF tap kept, and the boost pair sits in a well on vdda so that its fading tail does not pull the tap (Design failures in doc/). The README now gives the overshoot as measured. A row holds it to 0.5 %, the architecture's budget.
+     - The pair went to 20 um by 10 um, a quarter of the area, with the 5 pF tap kept, and the boost pair sits in a well on vdda so that its fading tail does not pull the tap (Design failures in doc/). The compensation's zero keeps the slew from ending in an overshoot with no load and 50 pF, which it did at the ss_cold_bcs crossing and at 100 us and 1 us ramps before the zero (Design failures in doc/). The README now gives the overshoot as measured. A row holds it to 0.5 %, the architecture's budget.
      - startup bench, four loads (vref_overshoot). CI: @H3@
    * - H4
      - After a trim code load vref recovered slowly from vbg's glitch, within 1 % only 23.5 to 35.4 us after the carry from -1 to 0, and no row measured it.

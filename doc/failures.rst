@@ -269,9 +269,9 @@ The overshoot row is met with the 10 us ramp at the three sign-off corners (Foll
      - 3.177
      - 18.9 mV above its settled value at 8.4 us, 49.7 mV below at 16.3 us, within 0.2 % from 32 us
 
-At the 100 us ramp vbg peaks 1.04 % above its settled value at 86 us, near the end of the ramp, but it is back within 0.02 % by 105 us, when vref passes the tap, so vbg's own overshoot does not make vref's. A 20 ns step limit gives 3.191 % at the 1 us ramp, so the figure does not come from the time step either. The slew ends in an overshoot and an undershoot in the one load case with the least phase and gain margin in the buffer bench (57.7 degrees and 21.8 dB at ss_cold_bcs, no load and 50 pF). The buffer is unchanged, and these cases stand as missed on the Crossing corners and Studies pages.
+At the 100 us ramp vbg peaks 1.04 % above its settled value at 86 us, near the end of the ramp, but it is back within 0.02 % by 105 us, when vref passes the tap, so vbg's own overshoot does not make vref's. A 20 ns step limit gives 3.191 % at the 1 us ramp, so the figure does not come from the time step either. The slew ends in an overshoot and an undershoot in the one load case with the least phase and gain margin in the buffer bench (57.7 degrees and 21.8 dB at ss_cold_bcs, no load and 50 pF). These runs were made before the compensation got its zero. A 150 kohm rppd in series with the 14 pF now puts a zero near the follower's pole at 50 pF and no load, which lifts that case's phase margin from 59 to 79 degrees at fast_hot and 61 to 83 degrees at slow_cold (signoff sim buffer). At the ss_cold_bcs crossing vref's overshoot is then 0 % at every load (signoff sim startup on crossings/hemcurve.toml), and the line bench's error 20 us after the edge falls from 0.68 to 0.60 % at slow_cold. The zero costs vref's least supply rejection about 3 dB (31.8 dB at slow_cold, against 25 dB) and its start-up error rises to 0.26 % at slow_cold with 10 uA and 10 pF. The Studies page gives the ramps again on the present circuit. The Crossing corners page holds the run before the zero, and the two crossings that missed there were run again after it.
 
 Settled power-up at the sf_cold crossing
 ----------------------------------------
 
-The loop and buffer benches start from a power-up with a 1 us step limit. At the sf_cold crossing it stops with a timestep too small 1.70 us into the ramp, at one of the core's npn units (x35), so neither bench gives figures there and their five rows are not measured (``make crossings``). The headroom and start-up benches power up the same circuit at that crossing with 50 ns and 100 ns limits and run through. The psrr bench starts from the same power-up and is not among the crossings. The drift bench's power-ups repeat a run that stops this way at 100 ns, and this power-up does not. The benches are unchanged, and the rows stand as not measured on the Crossing corners page.
+The loop and buffer benches start from a power-up with a 1 us step limit. At the sf_cold crossing it stops with a timestep too small 1.70 us into the ramp, at one of the core's npn units (x35), so neither bench gives figures there and their five rows are not measured (``make crossings``). The headroom and start-up benches power up the same circuit at that crossing with 50 ns and 100 ns limits and run through. The psrr bench starts from the same power-up and is not among the crossings. The drift bench's power-ups repeated a run that stopped this way at 100 ns, and this power-up did not. It now does too, and at sf_cold the loop and buffer benches give 77.7 and 79.9 degrees, with every row of theirs met (signoff sim loop buffer on crossings/hemcurve.toml, after the buffer's zero). The Crossing corners page holds the run before the change, where these rows stand as not measured.

@@ -11,7 +11,7 @@ A 1:8 npn pair (Q1 of 16 units, Q2 of 128 units with R2 in its emitter, ringed b
 
 Every resistor in a ratio is rppd, so the ratios carry no resistor TC. The zero-slope voltage of the kit's npn13G2 lies near 1.0 V, so k is small (see Design failures in doc/).
 
-The buffer divides vbg by an rppd divider of five 0.8 Mohm units, tapped at 3/5, with 5 pF of cap_cmim on the tap. The divider draws 0.25 uA through vbg's 29.5 kohm source resistance, a fixed share of vbg at every temperature, so k is centred for the loaded vbg. A unity-gain amplifier follows the tap. Its first stage is a PMOS-input folded cascode (a 20 um by 10 um pair, NMOS folding sinks with 0.1 V of rhigh degeneration, a self-biased cascode PMOS load), and its output out1 drives the gate of an NMOS source follower whose drain is on vdda and whose source is vref, with a 0.75 uA NMOS sink. 14 pF of cap_cmim from out1 to vss sets the dominant pole, the follower's output pole is the second, and supply ripple reaches vref only through the follower's output conductance. The bias currents are cascoded copies of I_P. Until the folding sinks' bias is up, a hold keeps vref at vss and parks out1 at the follower's threshold through a switched diode-connected replica of the follower, and it releases by the end of the 10 us ramp. A slew boost then pulls extra current through the load's diode side while vref is more than about 45 mV below the tap. Its tail fades with a 0.5 pF timer after the release, so it draws no current once vref is up.
+The buffer divides vbg by an rppd divider of five 0.8 Mohm units, tapped at 3/5, with 5 pF of cap_cmim on the tap. The divider draws 0.25 uA through vbg's 29.5 kohm source resistance, a fixed share of vbg at every temperature, so k is centred for the loaded vbg. A unity-gain amplifier follows the tap. Its first stage is a PMOS-input folded cascode (a 20 um by 10 um pair, NMOS folding sinks with 0.1 V of rhigh degeneration, a self-biased cascode PMOS load), and its output out1 drives the gate of an NMOS source follower whose drain is on vdda and whose source is vref, with a 0.75 uA NMOS sink. 14 pF of cap_cmim from out1 to vss, through a 150 kohm rppd, sets the dominant pole and puts a zero near the follower's output pole at 50 pF and no load, and supply ripple reaches vref only through the follower's output conductance. The bias currents are cascoded copies of I_P. Until the folding sinks' bias is up, a hold keeps vref at vss and parks out1 at the follower's threshold through a switched diode-connected replica of the follower, and it releases by the end of the 10 us ramp. A slew boost then pulls extra current through the load's diode side while vref is more than about 45 mV below the tap. Its tail fades with a 0.5 pF timer after the release, so it draws no current once vref is up.
 
 ## Block diagram
 
