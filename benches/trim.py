@@ -31,16 +31,14 @@ def main():
                      f"meas tran tap_{index} find v(xdut.xbuffer.tap) at={end - 0.2e-6:.9g}"]
 
     def code_steps(step):
-        body = [simulate.supplies(corner), simulate.inputs(corner, codes, [0] * len(codes), windows), simulate.DUT,
-                ".control", "option temp=27", f"tran {step:g} {windows[-1][1]:.9g}", *readings, ".endc"]
-        return simulate.run(corner, "trim_codes", simulate.deck(corner, "hemcurve trim codes at 27 C", "\n".join(body),
-                                                                  trtol=DEFAULT_TRTOL))
+        return "\n".join([simulate.supplies(corner), simulate.inputs(corner, codes, [0] * len(codes), windows),
+                          simulate.DUT, ".control", "option temp=27", f"tran {step:g} {windows[-1][1]:.9g}", *readings,
+                          ".endc"])
 
-    try:
-        log = code_steps(STEP)
-    except simulate.TimestepError as error:
-        print(f"code steps run again at {simulate.SAFE_STEP * 1e9:g} ns, after {error}")
-        log = code_steps(simulate.SAFE_STEP)
+    log, (step, trtol) = simulate.run_stepped(corner, "trim_codes", "hemcurve trim codes at 27 C", code_steps, STEP,
+                                              DEFAULT_TRTOL)
+    if (step, trtol) != (STEP, DEFAULT_TRTOL):
+        print(f"code steps ran at {step * 1e9:g} ns and trtol={trtol}, after a timestep too small")
     found = simulate.values(log, [f"{node}_{index}" for node in ("vbg", "vref", "vref_early", "tap")
                                   for index in range(len(codes))])
     vbg = [found[f"vbg_{index}"] for index in range(len(codes))]

@@ -284,18 +284,14 @@ def ladder(corner):
                      f"meas tran fixed_{index} find fixed at={end - 0.2e-6:.9g}"]
 
     def code_steps(step):
-        body = [simulate.supplies(corner), simulate.inputs(corner, codes, [0] * len(codes), windows), simulate.DUT,
-                ".control", f"option temp={TRIM_TEMPERATURE}", f"tran {step:g} {windows[-1][1]:.9g}",
-                "let ladder = v(xdut.emit2) - v(xdut.ptap)", "let fixed = v(xdut.ptap) - v(xdut.vptat)", *readings,
-                ".endc"]
-        return simulate.run(corner, "model_ladder", simulate.deck(corner, "hemcurve model, trim ladder at every code",
-                                                                  "\n".join(body), trtol=7))
+        return "\n".join([simulate.supplies(corner), simulate.inputs(corner, codes, [0] * len(codes), windows),
+                          simulate.DUT, ".control", f"option temp={TRIM_TEMPERATURE}",
+                          f"tran {step:g} {windows[-1][1]:.9g}", "let ladder = v(xdut.emit2) - v(xdut.ptap)",
+                          "let fixed = v(xdut.ptap) - v(xdut.vptat)", *readings, ".endc"])
 
-    # the trim bench's code steps take 1 us time steps too, and 100 ns where those stop
-    try:
-        log = code_steps(simulate.STEP_LIMIT)
-    except simulate.TimestepError:
-        log = code_steps(simulate.SAFE_STEP)
+    # the trim bench's code steps take the same step limits
+    log, _ = simulate.run_stepped(corner, "model_ladder", "hemcurve model, trim ladder at every code", code_steps,
+                                  simulate.STEP_LIMIT, 7)
     found = simulate.values(log, [f"{kind}_{index}" for kind in ("ladder", "fixed") for index in range(len(codes))])
     ratio = np.array([found[f"ladder_{index}"] / found[f"fixed_{index}"] for index in range(len(codes))])
     if np.any(ratio <= 0):

@@ -23,6 +23,9 @@ _VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
 
 # largest time step of a power-up that is read once settled, where ngspice would take the print step
 STEP_LIMIT = 1e-6
+# the time step and trtol that a power-up falls back to where it stops with a timestep too small
+SAFE_STEP = 100e-9
+SAFE_TRTOL = 1
 
 
 class SimulationError(RuntimeError):
@@ -188,6 +191,20 @@ def loaded_dut(load_ua, capacitance_pf):
     return "\n".join(lines)
 
 
+def run_stepped(corner, name, title, body, step=STEP_LIMIT, trtol=1):
+    """Runs a transient deck whose body is given for a step limit, at that step and trtol first.
+
+    A run that stops with a timestep too small runs again at 100 ns, and then with trtol=1 as well.
+    Returns the log and the step and trtol that ran."""
+    attempts = list(dict.fromkeys([(step, trtol), (SAFE_STEP, trtol), (SAFE_STEP, SAFE_TRTOL)]))
+    for attempt, (step, trtol) in enumerate(attempts):
+        try:
+            return run(corner, name, deck(corner, title, body(step), trtol=trtol)), (step, trtol)
+        except TimestepError:
+            if attempt == len(attempts) - 1:
+                raise
+
+
 def settled(corner, name, circuit, settle=60e-6, temperature=None):
     """Settles the circuit from a supply ramp and returns nodesets of its last point and its vbg there.
 
@@ -195,21 +212,15 @@ def settled(corner, name, circuit, settle=60e-6, temperature=None):
     switched off, so the small-signal benches start from a real power-up instead. A power-up that
     stops with a timestep too small at the 1 us step limit (at the sf, -40 C crossing) runs again at
     100 ns."""
-    def text(step):
-        body = [supplies(corner), circuit, ".control", *_temperature(temperature), f"tran 100n {settle:g} 0 {step:g}",
-                "remzerovec", f"write {name}.raw", f"meas tran vbg_settled find v(vbg) at={settle:g}", ".endc"]
-        return deck(corner, f"hemcurve {name}, settled from power-up", "\n".join(body))
+    def body(step):
+        return "\n".join([supplies(corner), circuit, ".control", *_temperature(temperature),
+                          f"tran 100n {settle:g} 0 {step:g}", "remzerovec", f"write {name}.raw",
+                          f"meas tran vbg_settled find v(vbg) at={settle:g}", ".endc"])
 
-    try:
-        log = run(corner, name, text(STEP_LIMIT))
-    except TimestepError:
-        log = run(corner, name, text(SAFE_STEP))
+    log, _ = run_stepped(corner, name, f"hemcurve {name}, settled from power-up", body)
     return nodesets(corner.folder / f"{name}.raw"), values(log, ["vbg_settled"])["vbg_settled"]
 
 
-# the time step and trtol that every other transient from power-up runs with
-SAFE_STEP = 100e-9
-SAFE_TRTOL = 1
 
 
 def settled_power_up(corner, name, circuit, nodes, tolerance, temperature=None, first=60e-6, gap=10e-6,
