@@ -194,9 +194,11 @@ def loaded_dut(load_ua, capacitance_pf):
 def run_stepped(corner, name, title, body, step=STEP_LIMIT, trtol=1):
     """Runs a transient deck whose body is given for a step limit, at that step and trtol first.
 
-    A run that stops with a timestep too small runs again at 100 ns, and then with trtol=1 as well.
-    Returns the log and the step and trtol that ran."""
-    attempts = list(dict.fromkeys([(step, trtol), (SAFE_STEP, trtol), (SAFE_STEP, SAFE_TRTOL)]))
+    A run that stops with a timestep too small runs again with trtol=1, and then at 100 ns as well:
+    with the trim bench's 1 us steps and trtol=7, six of CI's 30 mismatch samples stopped at 12 us
+    on an off dummy npn of the core, at 100 ns and trtol=7 as well, and ran through at 1 us and
+    trtol=1. Returns the log and the step and trtol that ran."""
+    attempts = list(dict.fromkeys([(step, trtol), (step, SAFE_TRTOL), (SAFE_STEP, SAFE_TRTOL)]))
     for attempt, (step, trtol) in enumerate(attempts):
         try:
             return run(corner, name, deck(corner, title, body(step), trtol=trtol)), (step, trtol)

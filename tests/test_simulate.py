@@ -200,13 +200,13 @@ def test_off_npns_found_through_the_hierarchy():
     assert simulate.off_npns("xdut vdda 0 vbg unknown_cell", cells) == []
 
 
-def test_run_stepped_falls_back_to_a_smaller_step_then_trtol_one(tmp_path, monkeypatch):
+def test_run_stepped_falls_back_to_trtol_one_then_a_smaller_step(tmp_path, monkeypatch):
     failure = simulate.TimestepError("deck: Timestep too small")
     decks = _fake_runs(monkeypatch, [failure, failure, "done\n"])
     log, settings = simulate.run_stepped(_corner(tmp_path), "deck", "t", lambda step: f"tran {step:g} 1e-05", 1e-6, 7)
     assert log == "done\n" and settings == (100e-9, 1)
     assert "tran 1e-06 1e-05" in decks[0] and "trtol=7" in decks[0]
-    assert "tran 1e-07 1e-05" in decks[1] and "trtol=7" in decks[1]
+    assert "tran 1e-06 1e-05" in decks[1] and "trtol=1" in decks[1]
     assert "tran 1e-07 1e-05" in decks[2] and "trtol=1" in decks[2]
 
     decks = _fake_runs(monkeypatch, ["done\n"])

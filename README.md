@@ -53,39 +53,45 @@ Every figure below comes from the last clean-clone CI run of 2026-12-26 (`.ci/ru
 
 | row | limit | typical | slow_cold | fast_hot | source | status |
 |---|---|---|---|---|---|---|
-| drift after trim at 27 C (ppm/C) | at most 30 | 4.60 | 11.99 | 14.80 | extracted core | met |
-| drift after trim, 10 mismatch seeds (ppm/C) | at most 30 | 15.54 worst | | | extracted core | met |
+| drift after trim at 27 C (ppm/C) | at most 30 | 4.60 | 11.98 | 14.81 | extracted core | met |
+| drift after trim, 10 mismatch seeds (ppm/C) | at most 30 | 15.56 worst | | | extracted core | met |
 | supply current, buffer included, no load on vref (uA) | at most 14 | 12.76 | | | extracted core | met |
 | DC supply rejection (dB) | at least 45 | 100.2 | 96.6 | 74.3 | extracted core | met |
-| start-up error from 50 us after the ramp (%) | at most 1 | 0 | 0.002 | 0 | extracted core | met |
-| largest npn VCE, ramp and settled (V) | at most 1.5 | 0.99 | 1.09 | 0.81 | extracted core | met |
-| clamp-loop phase margin (deg) | at least 45 | 78.6 | 81.4 | 73.6 | extracted core | met |
-| saturation margin, buffer included (mV) | at least 100 | 157.4 | 139.1 | 113.9 | extracted core | met |
-| residual after trim, 30 seeds (%) | at most 0.25 | 0.096 worst | | | extracted core | met |
-| trim reach margin, mean less 3 sigma (%) | at least 0 | 1.234 | | | extracted core | met |
-| largest trim step (%) | at most 0.2 | 0.185 | 0.183 | 0.181 | extracted core | met |
-| largest trim step, 30 seeds (%) | at most 0.2 | 0.193 worst | | | extracted core | met |
-| tester reading error (mV) | at most 0.5 | 0.057 | 0.099 | 0.060 | extracted core | met |
-| VBG shift, vptat selected (mV) | at most 0.5 | 0.021 | 0.046 | 0.026 | extracted core | met |
-| VBG shift, IPTAT selected (mV) | at most 0.5 | 0.001 | 0.028 | 0.001 | extracted core | met |
+| start-up error from 50 us after the ramp, worst load (%) | at most 1 | 0 | 0.0003 | 0 | extracted core | met |
+| largest npn VCE, ramp and settled, worst load (V) | at most 1.5 | 0.99 | 1.09 | 0.81 | extracted core | met |
+| clamp-loop phase margin (deg) | at least 45 | 78.7 | 81.4 | 73.6 | extracted core | met |
+| saturation margin, buffer included, 0 and 10 uA on vref (mV) | at least 100 | 157.4 | 139.1 | 113.9 | extracted core | met |
+| residual after trim, 30 seeds (%) | at most 0.25 | @TRES@ worst | | | extracted core | met |
+| trim reach margin, mean less 3 sigma (%) | at least 0 | @REACH@ | | | extracted core | met |
+| largest trim step (%) | at most 0.2 | 0.184 | 0.182 | 0.183 | extracted core | met |
+| largest trim step, 30 seeds (%) | at most 0.2 | @STEP@ worst | | | extracted core | met |
+| tester reading error (mV) | at most 0.5 | 0.058 | 0.065 | 0.059 | extracted core | met |
+| VBG shift, vptat selected (mV) | at most 0.5 | 0.022 | 0.013 | 0.026 | extracted core | met |
+| VBG shift, IPTAT selected (mV) | at most 0.5 | 0 | 0.005 | 0.0004 | extracted core | met |
 | whole circuit, VBG at the test pin (V) | 0.99 to 1.01 at typical, 0.97 to 1.03 | 0.9974 | 1.0039 | 0.9897 | extracted core | met |
 | whole circuit, vref with 10 uA and 50 pF (V) | 0.594 to 0.606 at typical, 0.582 to 0.618 | 0.5985 | 0.6023 | 0.5939 | extracted core | met |
-| buffer phase margin, worst of 0 and 10 uA with 10 and 50 pF (deg) | at least 45 | 64.8 | 68.0 | 60.7 | extracted core | met |
-| vref drift after the vbg trim (ppm/C) | at most 30 | 4.63 | 11.60 | 15.82 | extracted core | met |
-| vref DC supply rejection (dB) | at least 45 | 71.2 | 70.2 | 66.9 | extracted core | met |
-| vref start-up error from 50 us after the ramp (%) | at most 1 | 0.015 | 0.484 | 0.005 | extracted core | met |
-| vref residual after the vbg trim, 30 seeds (%) | at most 0.5 | 0.247 worst | | | extracted core | met |
-| buffer offset sigma, 30 seeds (mV) | at most 0.8 | 0.614 | | | extracted core | met |
-| buffer first stage gain (dB) | at least 47 | 73.3 | 84.1 | 59.6 | extracted core | met |
-| vref load regulation, 0 to 10 uA (mV) | at most 0.5 | 0.031 | 0.010 | 0.160 | extracted core | met |
+| buffer phase margin, worst of 0, 1 and 10 uA with 10 and 50 pF (deg) | at least 45 | 81.2 | 82.7 | 79.2 | extracted core | met |
+| vref drift after the vbg trim (ppm/C) | at most 30 | 4.67 | 11.96 | 14.91 | extracted core | met |
+| vref supply rejection at 1 Hz, worst load (dB) | at least 45 | 102.7 | 105.0 | 82.4 | extracted core | met |
+| vref supply rejection at 10 kHz, worst load (dB) | at least 40 | 42.8 | 42.3 | 43.3 | extracted core | met |
+| vref least supply rejection, 1 Hz to 10 MHz, worst load (dB) | at least 25 | 33.7 | 31.8 | 34.5 | extracted core | met |
+| vref start-up error from 50 us after the ramp, worst load (%) | at most 1 | 0.058 | 0.263 | 0.024 | extracted core | met |
+| vref overshoot at start-up, worst load (%) | at most 0.5 | 0 | 0 | 0.0003 | extracted core | met |
+| vref peak error after a 1 us vdda step between 2.7 and 3.6 V, worst load (%) | at most 5 | 2.08 | 2.03 | 2.09 | extracted core | met |
+| vref error 20 us after that step, worst load (%) | at most 1 | 0.36 | 0.60 | 0.23 | extracted core | met |
+| vref error from 50 us after each code load, worst load (%) | at most 1 | 0.038 | 0.076 | 0.006 | extracted core | met |
+| vref residual after the vbg trim, 30 seeds (%) | at most 0.5 | @RES@ worst | | | extracted core | met |
+| buffer offset sigma, 30 seeds (mV) | at most 0.8 | @OFF@ | | | extracted core | met |
+| buffer first stage gain (dB) | at least 47 | 110.7 | 114.3 | 87.6 | extracted core | met |
+| vref load regulation, 0 to 10 uA (mV) | at most 0.5 | 0.0004 | 0.0003 | 0.0032 | extracted core | met |
 | ICTAT-loop phase margin (deg) | at least 45 | 84.5 | 84.9 | 84.0 | extracted core | met |
 | power-on clear holds every shifter low | 1 | 1 | 1 | 1 | extracted core | met |
 | reverse VBE over the mux sequence (V) | at most 0.8 | 0.01 | 0.01 | 0.00 | extracted core | met |
-| VBG recovery after a select change (us) | at most 80 | 44.7 | 67.7 | 26.5 | extracted core | met |
+| VBG recovery after a select change (us) | at most 80 | 44.3 | 67.9 | 26.5 | extracted core | met |
 | core DRC errors, LVS | 0, match | 0, match | | | drawn core | met |
 | core delta VBE over VT ln 8 | 1.00 to 1.05 | 1.023 | 1.012 | 1.040 | extracted core alone | met |
-| model against transistors, -40 to 125 C (mV) | at most 1 | 0.113 | 0.111 | 0.150 | model and extracted core | met |
-| model trim yield, 10,000 samples (%) | at least 99.73 | 99.99 | 99.98 | 95.57 | model | unmet at fast_hot, pending |
+| model against transistors, -40 to 125 C (mV) | at most 1 | 0.114 | 0.111 | 0.151 | model and extracted core | met |
+| model trim yield, 10,000 samples (%) | at least 99.73 | 99.99 | 99.98 | 95.61 | model | unmet at fast_hot, pending |
 | LU.b, farthest N+ from a substrate tie (um) | at most 20 | 14.30 | | | drawn core, own script | met |
 | wide-metal spacing violations | 0 | 0 | | | drawn core, own script | met |
 | register testbench, failed checks | 0 | 0 | | | RTL in Icarus | met |
