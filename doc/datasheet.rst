@@ -498,11 +498,11 @@ Buffered output
 
 hemcurve_buffer drives vref at 3/5 of vbg. Its divider is five rppd units of 0.8 MOhm in series from vbg to vss, tapped after the second, and it draws 0.25 uA from vbg. 5 pF of cap_cmim on the tap makes a pole near 33 kHz with the tap's 0.96 MOhm, which filters vbg and the divider ahead of the amplifier.
 
-The amplifier is a unity-gain loop of two stages. The first is a folded cascode with a PMOS input pair of 20 um by 10 um, whose tail is half of I_P from the core's mirror, NMOS folding sinks and cascodes, and a self-biased cascode PMOS mirror load. Every NMOS unit of the buffer stands on 0.1 V of rhigh degeneration and the load on 0.05 V, which cuts their share of the offset. The first stage's output, out1, drives the gate of an NMOS source follower whose drain is on vdda and whose source is vref, with a 0.75 uA NMOS sink. The loop is compensated by 14 pF of cap_cmim from out1 to vss, so out1 sets the dominant pole and the follower's output pole is the second. Because the capacitor holds out1 to vss and the follower's drain is on vdda, supply ripple reaches vref only through the follower's output conductance and drain capacitance.
+The amplifier is a unity-gain loop of two stages. The first is a folded cascode with a PMOS input pair of 20 um by 10 um, whose tail is half of I_P from the core's mirror, NMOS folding sinks and cascodes, and a self-biased cascode PMOS mirror load. Every NMOS unit of the buffer stands on 0.1 V of rhigh degeneration and the load on 0.05 V, which cuts their share of the offset. The first stage's output, out1, drives the gate of an NMOS source follower whose drain is on vdda and whose source is vref, with a 0.75 uA NMOS sink. The loop is compensated by 14 pF of cap_cmim from out1 to vss through a 150 kOhm rppd, so out1 sets the dominant pole, the follower's output pole is the second, and the resistor's zero lies near that pole at 50 pF and no load. Because the capacitor holds out1 to vss and the follower's drain is on vdda, supply ripple reaches vref only through the follower's output conductance and drain capacitance.
 
 vref sources its DC load, so a load must draw its current into vss. The follower sinks no more than its 0.75 uA bias, so after an upward disturbance vref falls at about 15 mV/us into 50 pF at typical.
 
-At power-up a hold keeps vref at vss and parks out1 at the follower's threshold, through a diode-connected replica of the follower, until the bias of the folding sinks is up, and it releases by the end of the 10 us ramp at every corner. A slew boost then adds tail current while vref is more than about 45 mV below the tap. It fades about 40 us after the release and draws no static current.
+At power-up a hold keeps vref at vss and parks out1 at the follower's threshold, through a diode-connected replica of the follower, until the bias of the folding sinks is up, and it releases by the end of the 10 us ramp at every corner. A slew boost then pulls extra current through the load's diode side while vref is more than about 45 mV below the tap. It fades about 40 us after the release and draws no static current.
 
 The Verilog-A model gives vref as the divider's ratio, 3/5, of its own vbg. The buffer's offset and gain are not in the model, so every figure below comes from the transistors.
 

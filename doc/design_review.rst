@@ -206,64 +206,64 @@ The landed buffer was run outside CI at its load and supply extremes, at supply 
      - vref followed vdda above the first buffer's loop bandwidth, about 1 dB of rejection near 40 kHz, and a 2.7 to 3.6 V supply step with a 10 us edge lifted vref by 631 mV at slow_cold, because the Miller capacitor tied the output PMOS's gate to vref.
      - fails a buffered reference in use
      - The output is an NMOS source follower with its drain on vdda and 14 pF from its gate to vss, through a 150 kohm zero near the follower's pole at 50 pF and no load. The 0.6 pF capacitor from vdda to out1 is gone.
-     - psrr bench at 0 and 10 uA with 10 and 50 pF (vref_supply_rejection, vref_supply_rejection_10k, vref_supply_rejection_min); line bench at the same loads (vref_line_peak, vref_line_settle). CI: @H1@
+     - psrr bench at 0 and 10 uA with 10 and 50 pF (vref_supply_rejection, vref_supply_rejection_10k, vref_supply_rejection_min); line bench at the same loads (vref_line_peak, vref_line_settle). CI: vref's rejection worst of the four loads 102.7, 105.0 and 82.4 dB at 1 Hz, 42.8, 42.3 and 43.3 dB at 10 kHz, and at least 33.7, 31.8 and 34.5 dB from 1 Hz to 10 MHz; after a 1 us step between 2.7 and 3.6 V vref peaks 2.08, 2.03 and 2.09 % away and is within 0.36, 0.60 and 0.23 % 20 us after the edge, following vbg's own glitch of 6.8, 8.9 and 5.0 % through the tap.
    * - H2
      - vref missed its 1 % start-up at slow_cold with 10 uA (1.78 %), because the hold released at 16.6 us and the first stage slewed at about 20 mV/us.
      - fails vref_startup inside vref's load range
      - The hold's pull-down wins as nbias rises and releases by 9 us at every corner, out1 is parked at the follower's threshold, and a slew boost that acts only while vref is more than about 45 mV below the tap lifts out1 at about 50 mV/us. The start-up bench runs the four loads and takes the worst.
-     - startup bench (vref_startup). CI: @H2@
+     - startup bench (vref_startup). CI: 0.058, 0.263 and 0.024 % from 50 us after the ramp, the worst of the four loads.
    * - H3
      - The input pair's gate charge kicked the tap during the release, and vref overshot by 0.5 to 1.1 % while the README said it never did.
      - costs the start-up margin, a false claim
      - The pair went to 20 um by 10 um, a quarter of the area, with the 5 pF tap kept, and the boost pair sits in a well on vdda so that its fading tail does not pull the tap (Design failures in doc/). The compensation's zero keeps the slew from ending in an overshoot with no load and 50 pF, which it did at the ss_cold_bcs crossing and at 100 us and 1 us ramps before the zero (Design failures in doc/). The README now gives the overshoot as measured. A row holds it to 0.5 %, the architecture's budget.
-     - startup bench, four loads (vref_overshoot). CI: @H3@
+     - startup bench, four loads (vref_overshoot). CI: overshoot 0, 0 and 0.0003 %. Outside CI, ``make ramps`` gives 0.037 % at a 100 us ramp and 0.127 % at a 1 ms ramp at slow_cold and 0 % at a 1 us ramp at fast_hot (Studies page in doc/).
    * - H4
      - After a trim code load vref recovered slowly from vbg's glitch, within 1 % only 23.5 to 35.4 us after the carry from -1 to 0, and no row measured it.
      - no row on a code load at every power-up of a trimmed part
      - The system bench loads code -1, which flips every trim bit from reset, and a row holds vref's error from 50 us after the load to the end of the run at the four loads. The follower recovers at its sink's rate into 50 pF.
-     - system bench through the row's four loads (vref_code_load). CI: @H4@
+     - system bench through the row's four loads (vref_code_load). CI: 0.038, 0.076 and 0.006 % at the worst load, the second load (the carry back to code 0) the larger at every corner.
    * - H5
      - vref_startup and the headroom bench ran no DC load, psrr ran only 50 pF and no load, vref's DC rejection was read at 10 Hz on a 20 dB a decade slope, and trim.vref_residual_pct was vbg at the trimmed code times the code-0 ratio.
      - hides H1 and H2
      - Every vref row is judged at the worst of its loads. DC rejection is read at 1 Hz. The trim bench reads vref at the trimmed code, in its window where two readings 5 us apart agree within 50 uV and from a power-up at that code where they do not.
-     - startup, headroom, psrr, buffer (0, 1 and 10 uA), line, system and trim benches. CI: @H5@
+     - startup, headroom, psrr, buffer (0, 1 and 10 uA), line, system and trim benches. CI: as in H1 and H2; vref residual after the vbg trim @RES@ % worst over the 30 seeds, read at the trimmed code.
    * - H6
      - The drift bench read each mismatch power-up at 60 us, while vref at slow_cold was still in its overshoot, so held-out seeds read 24 to 43 ppm/C of vref drift against 4.4 to 21.0 settled.
      - a figure that measured settling, not drift
      - Every power-up is read twice, 10 us apart, and runs on in the same transient, at most eight times, until vbg and vref move by 10 uV or less. Mismatch samples now take the dc walk in 1 C steps, because the operating point from the settled nodesets converges under mismatch (H7).
-     - drift bench, drift_mismatch at typical in CI, ``make drift-mismatch`` at slow_cold (Studies page in doc/). CI: @H6@
+     - drift bench, drift_mismatch at typical in CI, ``make drift-mismatch`` at slow_cold (Studies page in doc/). CI: drift_mismatch 15.56 ppm/C worst over 10 seeds at typical. ``make drift-mismatch`` at slow_cold, 30 seeds: vref 4.78 to 29.20 ppm/C, vbg 4.66 to 30.86 ppm/C with seed 16 over 30 (H8).
    * - H7
      - The psrr bench found no operating point at typical and 2.7 V, and plain Newton failed at 3.3 V as well.
      - a datasheet figure missing, fragile small-signal benches
      - The cause was the core's 112 dummy npns, whose base and emitter are one net. ngspice starts every npn as if it conducted, and an off npn13G2 then never settles. They are marked off before every operating point, and gmin stepping stays the fallback with a step factor of 3.
-     - psrr, loop, buffer and drift at every corner, and psrr at typical with 2.7 and 3.6 V in the datasheet's runs. CI: @H7@
+     - psrr, loop, buffer and drift at every corner, and psrr at typical with 2.7 and 3.6 V in the datasheet's runs. CI: plain Newton from the nodesets at every corner; in the datasheet's supply run at typical vbg's rejection is 88.9, 100.2 and 86.5 dB and vref's 94.7, 102.7 and 87.7 dB at 2.7, 3.3 and 3.6 V.
    * - H8
      - On held-out seeds at fast_hot the slope after trim has a mean of +15.7 uV/C and a sigma of 7.5 uV/C, and one sample in fifteen drifts over 30 ppm/C.
      - fails the drift limit for about one part in twenty at fast_hot
      - Not mended here. It belongs to the work on the slope after trim, and model_trim_yield stays in signoff/pending.
-     - model_trim_yield, ``make drift-mismatch``. CI: @H8@
+     - model_trim_yield, ``make drift-mismatch``. CI: model_trim_yield 99.99, 99.98 and 95.61 %, pending.
    * - H9
      - The extraction of the drawn core dropped the schematic's selft=0, so its 256 npn units ran with self-heating and every schematic npn without it.
      - the extracted and schematic cores were not the same model
      - ``make extracted`` takes Magic's netlist from ``signoff extract`` and writes it again with selft=0 on every npn13G2 (layout/selft.py), and signoff/hemcurve.toml simulates that netlist through the cell's ``extracted`` key. Every npn of the whole circuit now runs without self-heating, and the kit's warning on its temperature function is gone from the logs.
-     - every bench of signoff/hemcurve.toml; tests/test_selft.py. CI: @H9@
+     - every bench of signoff/hemcurve.toml; tests/test_selft.py. CI: every bench of signoff/hemcurve.toml on the selft=0 netlist.
    * - K1
      - With out1 held at vss, out1 must rise about 1.4 V at slow_cold before vref settles, the first 0.7 V before vref moves at all.
      - blocks vref_startup at slow_cold
      - The hold parks out1 at the follower's threshold through a switched diode-connected replica of the follower, fed by a few uA during the hold so that it charges the compensation capacitor.
-     - startup bench at every load, slow_cold. CI: @K1@
+     - startup bench at every load, slow_cold. CI: the hold releases by 9 us, and vref's start-up error from 50 us after the ramp is 0.263 % at slow_cold at its worst load.
    * - K2
      - A lower first-stage transconductance for slew raises the offset over its budget, and the simple load mirror adds a systematic 0.2 to 0.35 mV.
      - blocks buffer_offset_mismatch
      - The transconductance stays. The slew comes from the boost, which has no static current, and the load is a self-biased cascode mirror, which fits under out1 at 2.7 V.
-     - trim bench over 30 seeds (buffer_offset_mismatch, vref_residual_mismatch). CI: @K2@
+     - trim bench over 30 seeds (buffer_offset_mismatch, vref_residual_mismatch). CI: offset sigma @OFF@ mV, vref residual @RES@ % worst, first stage 110.7, 114.3 and 87.6 dB.
    * - K3
      - With 10 uA on vref in the start-up bench the supply-current row would read about 22.8 uA.
      - blocks supply_current or hides the worst start-up
      - vref's figures are the worst of the four loads, and the supply current comes from the no-load case alone.
-     - startup bench (supply_current, vref_startup). CI: @K3@
+     - startup bench (supply_current, vref_startup). CI: supply current 12.76 uA at typical with no load on vref.
    * - K4
      - A divider stiff enough to absorb the pair's kick costs 0.6 to 1.4 uA and moves vbg, a slower tap takes too long, and a lower gm/Id doubles the kick.
      - blocks the overshoot budget and the start-up time
      - A smaller pair. At a quarter of the area its own offset doubles to about 0.45 mV and its kick falls by four. The tap keeps 5 pF, because 10 pF left vref 0.2 % low 60 us after the ramp at slow_cold.
-     - startup bench (vref_overshoot, vref_startup). CI: @K4@
+     - startup bench (vref_overshoot, vref_startup). CI: overshoot 0, 0 and 0.0003 %, start-up error 0.058, 0.263 and 0.024 %.

@@ -275,3 +275,8 @@ Settled power-up at the sf_cold crossing
 ----------------------------------------
 
 The loop and buffer benches start from a power-up with a 1 us step limit. At the sf_cold crossing it stops with a timestep too small 1.70 us into the ramp, at one of the core's npn units (x35), so neither bench gives figures there and their five rows are not measured (``make crossings``). The headroom and start-up benches power up the same circuit at that crossing with 50 ns and 100 ns limits and run through. The psrr bench starts from the same power-up and is not among the crossings. The drift bench's power-ups repeated a run that stopped this way at 100 ns, and this power-up did not. It now does too, and at sf_cold the loop and buffer benches give 77.7 and 79.9 degrees, with every row of theirs met (signoff sim loop buffer on crossings/hemcurve.toml, after the buffer's zero). The Crossing corners page holds the run before the change, where these rows stand as not measured.
+
+Timestep too small in the trim bench's mismatch samples
+-------------------------------------------------------
+
+In the clean-clone CI run after the compensation got its zero, 6 of the trim bench's 30 mismatch samples stopped with a timestep too small 12 us into the power-up, on one of the core's off dummy npns (x35), at the bench's 1 us step limit with trtol=7 and again at 100 ns with trtol=7. The same decks ran through with the zero shorted, with the extracted core's npns at selft=1, or with trtol=1 at the 1 us limit. A 0.5 pF capacitor on out1 mended five of the six, not the sixth. Runs that stop this way now go again at the same step limit with trtol=1, and then at 100 ns (``run_stepped`` in ``hemcurve/simulate.py``), which the trim bench, the model's ladder run and the small-signal benches' power-ups share. All six samples ran through at 1 us with trtol=1 (their 740 us decks by hand on the headers that signoff wrote for them).

@@ -100,7 +100,7 @@ Every figure below comes from the last clean-clone CI run of 2026-12-26 (`.ci/ru
 | register hold slack, slow and fast (ns) | at least 0 | 0.196 | | | routed register | met |
 | router violations left | 0 | 0 | | | routed register | met |
 
-The stretch rows are met at typical: drift 4.6 ppm/C (at most 12) and supply rejection 100.2 dB (at least 60). The supply current row is judged at typical; at fast_hot the start-up bench reads 18.12 uA. vref's supply rejection falls to 11.4 dB at 10 kHz and 6.4 dB at 100 kHz (datasheet run at typical, extracted core), so supply ripple there must be filtered where vref is used. The model's trim yield misses its project row at fast_hot, where the slope left after trim by the mirrors' threshold offsets adds to the corner's own slope of about +11 uV/C; with the divider's load in the model the yield there fell from 98.32 to 95.57 %, and the row stays in signoff/pending. The model is on its own page in doc/. Four planted faults are caught: R7 drawn as rppd fails drift, an open Q2 emitter in the layout fails LVS, a register whose chain also shifts during a load fails its testbench, and the buffer's Miller capacitor returned straight to out1 without its nulling resistor fails buffer_phase_margin (34.9, 37.0 and 32.5 degrees at typical, slow_cold and fast_hot). The fifth, an MSB segment at half its value, lowers the model's trim yield, but signoff counts no catch while that row is open at fast_hot, so it stands in signoff/pending as well. The core's DRC runs the kit's rules without the density and antenna rules, which signoff does not run on this cell. The kit's LU.b rule counts uncontacted p+ rings as ties, so the project's own script, which counts contacted ties only, added four tie strips in the array's column gaps. The flow times the routed register at its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a 10 MHz clock, 20 ns port delays and a 5 % derate. signoff/pending lists every part not built yet. The crossings of supply, temperature, passives and skewed processes, the buffer included, are recorded on the Crossing corners page in doc/, the design studies outside CI on the Studies page.
+The stretch rows are met at typical: drift 4.6 ppm/C (at most 12) and supply rejection 100.2 dB (at least 60). The supply current row is judged at typical; at fast_hot the start-up bench reads 18.12 uA. vref is held at the worst of its load range, 0 and 10 uA with 10 and 50 pF (0, 1 and 10 uA in the buffer bench). Its least supply rejection lies near 5 MHz with 10 uA and 10 pF at typical and slow_cold and near 545 kHz at fast_hot, and vbg's own rejection, unbuffered, is 21 to 25 dB from about 100 kHz to 1 MHz, so supply ripple there must be filtered where vbg is used. The model's trim yield misses its project row at fast_hot, where the slope left after trim by the mirrors' threshold offsets adds to the corner's own slope of about +11 uV/C, and the row stays in signoff/pending at 95.61 %. The model is on its own page in doc/. Four planted faults are caught: R7 drawn as rppd fails drift, an open Q2 emitter in the layout fails LVS, a register whose chain also shifts during a load fails its testbench, and the buffer's compensation capacitor at a tenth of its value fails buffer_phase_margin (@FAULTPM@ degrees at typical, slow_cold and fast_hot). The fifth, an MSB segment at half its value, lowers the model's trim yield, but signoff counts no catch while that row is open at fast_hot, so it stands in signoff/pending as well. The drawn core's npn units run with selft=0 in every bench of signoff/hemcurve.toml, as the schematic cells' do, through the netlist that `make extracted` writes; the core's own configuration simulates Magic's netlist as extracted. The core's DRC runs the kit's rules without the density and antenna rules, which signoff does not run on this cell. The kit's LU.b rule counts uncontacted p+ rings as ties, so the project's own script, which counts contacted ties only, added four tie strips in the array's column gaps. The flow times the routed register at its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a 10 MHz clock, 20 ns port delays and a 5 % derate. signoff/pending lists every part not built yet. The crossings of supply, temperature, passives and skewed processes, the buffer included, are recorded on the Crossing corners page in doc/, the design studies outside CI, start-up at other ramps among them, on the Studies page. That CI run took @WALL@ minutes of wall time and @CPU@ CPU-minutes (user and system time of `.ci/run` and everything it started) on an idle machine of 8 cores.
 
 The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.gds by layout/picture.py: the 16 by 16 npn array with Q1 in a symmetric ring inside two rings of dummies and contacted substrate ties in four of its column gaps, the interdigitated PMOS mirrors above it, R1 and R2 beside it.
 
@@ -110,7 +110,7 @@ The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.
 
 | command | what it does |
 |---|---|
-| `make` | builds the register for ngspice's d_cosim, the Verilog-A model and the core's layout, then runs `signoff sim` on signoff/hemcurve.toml with the system, startup, headroom, psrr, loop, buffer, line, mux, trim and drift benches at typical without mismatch samples (another corner with `make CORNER=slow_cold`), about 5 minutes on 8 cores in the CI run of 2026-12-26 |
+| `make` | builds the register for ngspice's d_cosim, the Verilog-A model, the core's layout and its extracted netlist, then runs `signoff sim` on signoff/hemcurve.toml with the system, startup, headroom, psrr, loop, buffer, line, mux, trim and drift benches at typical without mismatch samples (another corner with `make CORNER=slow_cold`), about 5 minutes on 8 cores in the CI run of 2026-12-26 |
 | `make model` | compiles model/hemcurve.va with OpenVAF into build/model/hemcurve.osdi, which the model bench loads |
 | `make rules` | measures LU.b and the wide-metal spacing on the drawn core with layout/rules.py |
 | `make logic` | the register's testbench and reset test in Icarus, printing the failed checks and unknown outputs |
