@@ -226,7 +226,7 @@ The landed buffer was run outside CI at its load and supply extremes, at supply 
      - vref_startup and the headroom bench ran no DC load, psrr ran only 50 pF and no load, vref's DC rejection was read at 10 Hz on a 20 dB a decade slope, and trim.vref_residual_pct was vbg at the trimmed code times the code-0 ratio.
      - hides H1 and H2
      - Every vref row is judged at the worst of its loads. DC rejection is read at 1 Hz. The trim bench reads vref at the trimmed code, in its window where two readings 5 us apart agree within 50 uV and from a power-up at that code where they do not.
-     - startup, headroom, psrr, buffer (0, 1 and 10 uA), line, system and trim benches. CI: as in H1 and H2; vref residual after the vbg trim @RES@ % worst over the 30 seeds, read at the trimmed code.
+     - startup, headroom, psrr, buffer (0, 1 and 10 uA), line, system and trim benches. CI: as in H1 and H2; vref residual after the vbg trim 0.341 % worst over the 30 seeds, read at the trimmed code.
    * - H6
      - The drift bench read each mismatch power-up at 60 us, while vref at slow_cold was still in its overshoot, so held-out seeds read 24 to 43 ppm/C of vref drift against 4.4 to 21.0 settled.
      - a figure that measured settling, not drift
@@ -256,7 +256,7 @@ The landed buffer was run outside CI at its load and supply extremes, at supply 
      - A lower first-stage transconductance for slew raises the offset over its budget, and the simple load mirror adds a systematic 0.2 to 0.35 mV.
      - blocks buffer_offset_mismatch
      - The transconductance stays. The slew comes from the boost, which has no static current, and the load is a self-biased cascode mirror, which fits under out1 at 2.7 V.
-     - trim bench over 30 seeds (buffer_offset_mismatch, vref_residual_mismatch). CI: offset sigma @OFF@ mV, vref residual @RES@ % worst, first stage 110.7, 114.3 and 87.6 dB.
+     - trim bench over 30 seeds (buffer_offset_mismatch, vref_residual_mismatch). CI: offset sigma 0.713 mV, vref residual 0.341 % worst, first stage 110.7, 114.3 and 87.6 dB.
    * - K3
      - With 10 uA on vref in the start-up bench the supply-current row would read about 22.8 uA.
      - blocks supply_current or hides the worst start-up
@@ -267,3 +267,5 @@ The landed buffer was run outside CI at its load and supply extremes, at supply 
      - blocks the overshoot budget and the start-up time
      - A smaller pair. At a quarter of the area its own offset doubles to about 0.45 mV and its kick falls by four. The tap keeps 5 pF, because 10 pF left vref 0.2 % low 60 us after the ramp at slow_cold.
      - startup bench (vref_overshoot, vref_startup). CI: overshoot 0, 0 and 0.0003 %, start-up error 0.058, 0.263 and 0.024 %.
+
+The clean-clone CI run of 2026-12-26 that these figures come from took 31.9 minutes of wall time and 178 CPU-minutes (user and system time of ``.ci/run`` and everything it started, from ``/usr/bin/time``) on an idle machine of 8 cores: ``make`` at typical about 3 minutes, pytest and the core's configuration under 1, the spec group of signoff/hemcurve.toml 19.0 and its faults 9.3. The last landing took 187 CPU-minutes on such a machine. The load cases add power-ups to the start-up (four a corner), headroom (two), line (four) and system benches (five runs a corner through the code-load row's loads). Against them, the settled power-ups of the small-signal benches, the drift bench's power-ups, the trim and ladder code steps and the headroom bench run at a 1 us step limit, the mux bench at 500 ns, the register's clock runs only around its loads, and the drift bench's mismatch samples take the dc walk. The six trim samples that need trtol=1 rerun their code steps, about 11 CPU-minutes. CI stays over the aim of about 150 CPU-minutes, which would give about 90 minutes on a machine of 2 cores.

@@ -61,10 +61,10 @@ Every figure below comes from the last clean-clone CI run of 2026-12-26 (`.ci/ru
 | largest npn VCE, ramp and settled, worst load (V) | at most 1.5 | 0.99 | 1.09 | 0.81 | extracted core | met |
 | clamp-loop phase margin (deg) | at least 45 | 78.7 | 81.4 | 73.6 | extracted core | met |
 | saturation margin, buffer included, 0 and 10 uA on vref (mV) | at least 100 | 157.4 | 139.1 | 113.9 | extracted core | met |
-| residual after trim, 30 seeds (%) | at most 0.25 | @TRES@ worst | | | extracted core | met |
-| trim reach margin, mean less 3 sigma (%) | at least 0 | @REACH@ | | | extracted core | met |
+| residual after trim, 30 seeds (%) | at most 0.25 | 0.096 worst | | | extracted core | met |
+| trim reach margin, mean less 3 sigma (%) | at least 0 | 1.234 | | | extracted core | met |
 | largest trim step (%) | at most 0.2 | 0.184 | 0.182 | 0.183 | extracted core | met |
-| largest trim step, 30 seeds (%) | at most 0.2 | @STEP@ worst | | | extracted core | met |
+| largest trim step, 30 seeds (%) | at most 0.2 | 0.193 worst | | | extracted core | met |
 | tester reading error (mV) | at most 0.5 | 0.058 | 0.065 | 0.059 | extracted core | met |
 | VBG shift, vptat selected (mV) | at most 0.5 | 0.022 | 0.013 | 0.026 | extracted core | met |
 | VBG shift, IPTAT selected (mV) | at most 0.5 | 0 | 0.005 | 0.0004 | extracted core | met |
@@ -80,8 +80,8 @@ Every figure below comes from the last clean-clone CI run of 2026-12-26 (`.ci/ru
 | vref peak error after a 1 us vdda step between 2.7 and 3.6 V, worst load (%) | at most 5 | 2.08 | 2.03 | 2.09 | extracted core | met |
 | vref error 20 us after that step, worst load (%) | at most 1 | 0.36 | 0.60 | 0.23 | extracted core | met |
 | vref error from 50 us after each code load, worst load (%) | at most 1 | 0.038 | 0.076 | 0.006 | extracted core | met |
-| vref residual after the vbg trim, 30 seeds (%) | at most 0.5 | @RES@ worst | | | extracted core | met |
-| buffer offset sigma, 30 seeds (mV) | at most 0.8 | @OFF@ | | | extracted core | met |
+| vref residual after the vbg trim, 30 seeds (%) | at most 0.5 | 0.341 worst | | | extracted core | met |
+| buffer offset sigma, 30 seeds (mV) | at most 0.8 | 0.713 | | | extracted core | met |
 | buffer first stage gain (dB) | at least 47 | 110.7 | 114.3 | 87.6 | extracted core | met |
 | vref load regulation, 0 to 10 uA (mV) | at most 0.5 | 0.0004 | 0.0003 | 0.0032 | extracted core | met |
 | ICTAT-loop phase margin (deg) | at least 45 | 84.5 | 84.9 | 84.0 | extracted core | met |
@@ -100,7 +100,7 @@ Every figure below comes from the last clean-clone CI run of 2026-12-26 (`.ci/ru
 | register hold slack, slow and fast (ns) | at least 0 | 0.196 | | | routed register | met |
 | router violations left | 0 | 0 | | | routed register | met |
 
-The stretch rows are met at typical: drift 4.6 ppm/C (at most 12) and supply rejection 100.2 dB (at least 60). The supply current row is judged at typical; at fast_hot the start-up bench reads 18.12 uA. vref is held at the worst of its load range, 0 and 10 uA with 10 and 50 pF (0, 1 and 10 uA in the buffer bench). Its least supply rejection lies near 5 MHz with 10 uA and 10 pF at typical and slow_cold and near 545 kHz at fast_hot, and vbg's own rejection, unbuffered, is 21 to 25 dB from about 100 kHz to 1 MHz, so supply ripple there must be filtered where vbg is used. The model's trim yield misses its project row at fast_hot, where the slope left after trim by the mirrors' threshold offsets adds to the corner's own slope of about +11 uV/C, and the row stays in signoff/pending at 95.61 %. The model is on its own page in doc/. Four planted faults are caught: R7 drawn as rppd fails drift, an open Q2 emitter in the layout fails LVS, a register whose chain also shifts during a load fails its testbench, and the buffer's compensation capacitor at a tenth of its value fails buffer_phase_margin (@FAULTPM@ degrees at typical, slow_cold and fast_hot). The fifth, an MSB segment at half its value, lowers the model's trim yield, but signoff counts no catch while that row is open at fast_hot, so it stands in signoff/pending as well. The drawn core's npn units run with selft=0 in every bench of signoff/hemcurve.toml, as the schematic cells' do, through the netlist that `make extracted` writes; the core's own configuration simulates Magic's netlist as extracted. The core's DRC runs the kit's rules without the density and antenna rules, which signoff does not run on this cell. The kit's LU.b rule counts uncontacted p+ rings as ties, so the project's own script, which counts contacted ties only, added four tie strips in the array's column gaps. The flow times the routed register at its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a 10 MHz clock, 20 ns port delays and a 5 % derate. signoff/pending lists every part not built yet. The crossings of supply, temperature, passives and skewed processes, the buffer included, are recorded on the Crossing corners page in doc/, the design studies outside CI, start-up at other ramps among them, on the Studies page. That CI run took @WALL@ minutes of wall time and @CPU@ CPU-minutes (user and system time of `.ci/run` and everything it started) on an idle machine of 8 cores.
+The stretch rows are met at typical: drift 4.6 ppm/C (at most 12) and supply rejection 100.2 dB (at least 60). The supply current row is judged at typical; at fast_hot the start-up bench reads 18.12 uA. vref is held at the worst of its load range, 0 and 10 uA with 10 and 50 pF (0, 1 and 10 uA in the buffer bench). Its least supply rejection lies near 5 MHz with 10 uA and 10 pF at typical and slow_cold and near 545 kHz at fast_hot, and vbg's own rejection, unbuffered, is 21 to 25 dB from about 100 kHz to 1 MHz, so supply ripple there must be filtered where vbg is used. The model's trim yield misses its project row at fast_hot, where the slope left after trim by the mirrors' threshold offsets adds to the corner's own slope of about +11 uV/C, and the row stays in signoff/pending at 95.61 %. The model is on its own page in doc/. Four planted faults are caught: R7 drawn as rppd fails drift, an open Q2 emitter in the layout fails LVS, a register whose chain also shifts during a load fails its testbench, and the buffer's compensation capacitor at a tenth of its value fails buffer_phase_margin (15.9, 16.8 and 15.0 degrees at typical, slow_cold and fast_hot). The fifth, an MSB segment at half its value, lowers the model's trim yield, but signoff counts no catch while that row is open at fast_hot, so it stands in signoff/pending as well. The drawn core's npn units run with selft=0 in every bench of signoff/hemcurve.toml, as the schematic cells' do, through the netlist that `make extracted` writes; the core's own configuration simulates Magic's netlist as extracted. The core's DRC runs the kit's rules without the density and antenna rules, which signoff does not run on this cell. The kit's LU.b rule counts uncontacted p+ rings as ties, so the project's own script, which counts contacted ties only, added four tie strips in the array's column gaps. The flow times the routed register at its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a 10 MHz clock, 20 ns port delays and a 5 % derate. signoff/pending lists every part not built yet. The crossings of supply, temperature, passives and skewed processes, the buffer included, are recorded on the Crossing corners page in doc/, the design studies outside CI, start-up at other ramps among them, on the Studies page. That CI run took 31.9 minutes of wall time and 178 CPU-minutes (user and system time of `.ci/run` and everything it started) on an idle machine of 8 cores.
 
 The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.gds by layout/picture.py: the 16 by 16 npn array with Q1 in a symmetric ring inside two rings of dummies and contacted substrate ties in four of its column gaps, the interdigitated PMOS mirrors above it, R1 and R2 beside it.
 
@@ -110,7 +110,7 @@ The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.
 
 | command | what it does |
 |---|---|
-| `make` | builds the register for ngspice's d_cosim, the Verilog-A model, the core's layout and its extracted netlist, then runs `signoff sim` on signoff/hemcurve.toml with the system, startup, headroom, psrr, loop, buffer, line, mux, trim and drift benches at typical without mismatch samples (another corner with `make CORNER=slow_cold`), about 5 minutes on 8 cores in the CI run of 2026-12-26 |
+| `make` | builds the register for ngspice's d_cosim, the Verilog-A model, the core's layout and its extracted netlist, then runs `signoff sim` on signoff/hemcurve.toml with the system, startup, headroom, psrr, loop, buffer, line, mux, trim and drift benches at typical without mismatch samples (another corner with `make CORNER=slow_cold`), about 3 minutes on 8 cores in the CI run of 2026-12-26 |
 | `make model` | compiles model/hemcurve.va with OpenVAF into build/model/hemcurve.osdi, which the model bench loads |
 | `make rules` | measures LU.b and the wide-metal spacing on the drawn core with layout/rules.py |
 | `make logic` | the register's testbench and reset test in Icarus, printing the failed checks and unknown outputs |
