@@ -109,7 +109,7 @@ Characteristics
 
 Every figure below comes from a simulation in ngspice 45 with the PDK's models. "Extracted core" means that hemcurve_core was simulated from its extracted layout (capacitance only) and the other six blocks, the buffer among them, from their schematic netlists. Only the figures of the Model section come from the Verilog-A model. Mismatch rows take 30 fixed seeds at typical, drift over mismatch 10.
 
-The run column names the run and the bench that made each figure. Runs named "datasheet" are the ``signoff sim`` runs of ``make datasheet`` of 2026-12-26 on the present circuit, listed under Runs below, so "datasheet corners, psrr" is the psrr bench of the corners run. The run named "CI" is the last clean-clone CI run of 2026-12-26 (``.ci/run``, which calls ``make`` and then ``make test``: ``signoff run signoff/hemcurve.toml``, and ``signoff run signoff/hemcurve_core.toml`` for the core's own rows). That run was made on the circuit with the buffer's first output stage, a PMOS common-source stage, and its figures stand here only for rows that no datasheet run repeats.
+The run column names the run and the bench that made each figure. Runs named "datasheet" are the ``signoff sim`` runs of ``make datasheet`` of 2026-12-26 on the present circuit, listed under Runs below, so "datasheet corners, psrr" is the psrr bench of the corners run. The run named "CI" is the last clean-clone CI run of 2026-12-26 (``.ci/run``, which calls ``make`` and then ``make test``: ``signoff run signoff/hemcurve.toml``, and ``signoff run signoff/hemcurve_core.toml`` for the core's own rows). The drift, trim, tester and model runs of ``make datasheet`` were made before the buffer's compensation got its 150 kOhm zero, which changes no DC figure, and its corners, supply and noise runs were made again after it. The CI run was made on the present circuit, and its figures stand here for rows that no datasheet run makes.
 
 .. list-table::
    :header-rows: 1
@@ -516,10 +516,10 @@ The Verilog-A model gives vref as the divider's ratio, 3/5, of its own vbg. The 
      - value (typical, slow_cold, fast_hot)
      - source
      - run
-   * - whole circuit, vref, code -1 loaded through hemcurve_tap
+   * - whole circuit, vref, codes -1 and then 0 loaded through hemcurve_tap
      - each corner, 10 uA and 50 pF
      - 0.594 to 0.606 V at typical, 0.582 to 0.618 V
-     - 0.5974, 0.6015, 0.5924 V
+     - 0.5985, 0.6023, 0.5939 V
      - extracted core
      - datasheet corners, system
    * - vref at 27 C after the one trim of vbg
@@ -561,13 +561,13 @@ The Verilog-A model gives vref as the divider's ratio, 3/5, of its own vbg. The 
    * - phase margin of the buffer's loop, worst of 0, 1 and 10 uA with 10 and 50 pF
      - each corner
      - at least 45 deg
-     - 60.3, 61.4, 59.2 deg
+     - 81.2, 82.7, 79.2 deg
      - extracted core
      - datasheet corners, buffer
    * - unity-gain frequency and gain margin in that worst case
      - each corner, no load, 50 pF
      -
-     - 29.7, 25.3, 34.3 kHz and 22.7, 23.0, 22.4 dB
+     - 31.6, 27.1, 36.3 kHz, and a gain margin of 21.8, 20.7, 23.7 dB at 10 uA and 10 pF, the worst case of the gain margin
      - extracted core
      - datasheet corners, buffer
    * - first stage, out1 against its input, below the dominant pole
@@ -591,43 +591,43 @@ The Verilog-A model gives vref as the divider's ratio, 3/5, of its own vbg. The 
    * - supply rejection at vref at 10 kHz
      - each corner, worst load as above
      - at least 40 dB
-     - 42.4, 41.8, 43.0 dB
+     - 42.8, 42.3, 43.3 dB
      - extracted core
      - datasheet corners, psrr
    * - least supply rejection at vref, 1 Hz to 10 MHz
      - each corner, worst load as above
      - at least 25 dB
-     - 35.2 dB at 35 kHz, 35.9 dB at 30 kHz, 34.6 dB at 40 kHz
+     - 33.7 dB at 5.8 MHz, 31.8 dB at 5.3 MHz, 34.5 dB at 545 kHz
      - extracted core
      - datasheet corners, psrr
    * - start-up error of vref from 50 us after a 10 us ramp
      - each corner, worst of 0 and 10 uA with 10 and 50 pF
      - at most 1 %
-     - 0.006, 0.052, 0.002 %
+     - 0.058, 0.263, 0.024 %
      - extracted core
      - datasheet corners, startup
    * - start-up error of vref with 10 uA and 50 pF
      - each corner
      - at most 1 %
-     - 0.005, 0.047, 0.001 %
+     - 0.049, 0.242, 0.018 %
      - extracted core
      - datasheet corners, startup
    * - overshoot of vref above its settled value at start-up
      - each corner, worst load as above
      - at most 0.5 %
-     - 0.0002, 0.00002, 0.153 %
+     - 0, 0, 0.0003 %
      - extracted core
      - datasheet corners, startup
    * - peak error of vref after a 1 us vdda step between 2.7 and 3.6 V
      - each corner, worst load and edge
      - at most 5 %
-     - 1.93, 2.11, 1.86 %
+     - 2.08, 2.03, 2.09 %
      - extracted core
      - datasheet corners, line
    * - error of vref 20 us after the start of that step
      - each corner, worst load and edge
      - at most 1 %
-     - 0.35, 0.68, 0.19 %
+     - 0.36, 0.60, 0.23 %
      - extracted core
      - datasheet corners, line
    * - peak error and error after 20 us of vbg in the same steps
@@ -636,16 +636,16 @@ The Verilog-A model gives vref as the divider's ratio, 3/5, of its own vbg. The 
      - 6.83, 8.92, 5.02 % and 0.0007, 0.0016, 0.0003 %
      - extracted core
      - datasheet corners, line
-   * - error of vref from 50 us after trim code -1 is loaded
+   * - error of vref from 50 us after each of the loads of codes -1 and 0
      - each corner, worst of 0 and 10 uA with 10 and 50 pF
      - at most 1 %
-     - 0.004, 0.020, 0.002 %
+     - 0.038, 0.076, 0.006 %
      - extracted core
      - datasheet corners, system
    * - output noise density of vref at 10 Hz, 1 kHz and 100 kHz
      - typical, code 0, no load, 50 pF
      -
-     - 1650, 302, 40 nV/rtHz
+     - 1650, 302, 58 nV/rtHz
      - extracted core, .noise
      - datasheet noise, noise
    * - output noise of vref, 0.1 to 10 Hz
@@ -657,7 +657,7 @@ The Verilog-A model gives vref as the divider's ratio, 3/5, of its own vbg. The 
    * - output noise of vref, 10 Hz to 100 kHz
      - typical, code 0, no load, 50 pF
      -
-     - 56.4 uV rms
+     - 50.8 uV rms
      - extracted core, .noise
      - datasheet noise, noise
 
@@ -666,12 +666,12 @@ The phase margin is taken with the loop broken at the gate of the input transist
 Start-up of vref
 ~~~~~~~~~~~~~~~~
 
-After the hold releases, vref passes 10 % of its final value at 9.8 us at typical and 12.2 us at slow_cold. With 50 pF it is within 1 % of its final value from 30.6 and 38.1 us with no DC load, and from 33.2 and 41.5 us with 10 uA (datasheet corners, startup). The start-up figure under Start-up draws both loads.
+After the hold releases, vref passes 10 % of its final value at 8.5 us at typical and 10.3 us at slow_cold. With 50 pF it is within 1 % of its final value from 35.8 and 43.9 us with no DC load, and from 40.6 and 48.8 us with 10 uA (datasheet corners, startup). It never rises above its final value at typical and slow_cold and by 0.0003 % at fast_hot. The start-up figure under Start-up draws both loads.
 
 Supply rejection of vref
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Up to about 10 kHz the rejection of vref follows that of vbg. Above it the tap filter attenuates vbg's ripple, and vref's rejection is least near the loop's unity-gain frequency (30 to 40 kHz), then rises again above 100 kHz while vbg's keeps falling. The figure under Supply rejection draws all four loads. The table below gives vbg and the worst of vref's four loads at typical (datasheet corners, psrr), and the rejection at 2.7 and 3.6 V is under Supply rejection.
+Up to about 10 kHz the rejection of vref follows that of vbg. Above it the tap filter attenuates vbg's ripple, and with 50 pF and no load vref's rejection is least near the loop's unity-gain frequency (37.4 dB near 33 kHz at typical), then rises again above 100 kHz while vbg's keeps falling. With 10 pF the follower's output node is lighter, and the least rejection moves to several MHz (33.7 dB near 5.8 MHz with 10 uA at typical). The figure under Supply rejection draws all four loads. The table below gives vbg and the worst of vref's four loads at typical (datasheet corners, psrr), and the rejection at 2.7 and 3.6 V is under Supply rejection.
 
 .. list-table::
    :header-rows: 1
@@ -690,18 +690,18 @@ Up to about 10 kHz the rejection of vref follows that of vbg. Above it the tap f
      - 61.9 dB
    * - 10 kHz
      - 42.8 dB
-     - 42.4 dB
+     - 42.8 dB
    * - 100 kHz
      - 24.8 dB
-     - 41.2 dB
+     - 39.7 dB
    * - least, 1 Hz to 10 MHz
      - 21.2 dB near 370 kHz
-     - 35.2 dB near 35 kHz
+     - 33.7 dB near 5.8 MHz
 
 Supply steps
 ~~~~~~~~~~~~
 
-The line bench powers up at 2.7 V, steps vdda to 3.6 V at 100 us and back to 2.7 V at 160 us, each with a 1 us edge. The rising edge lifts vbg by 6.8 % at typical and 8.9 % at slow_cold for a few microseconds. vref follows through the tap filter and the loop, by at most 1.9 and 2.1 %, and is within 0.35 and 0.68 % of its settled value 20 us after the edge. The falling edge pulls vref down by 1.3 to 1.6 % at the same two corners. vbg itself is within 0.002 % 20 us after either edge.
+The line bench powers up at 2.7 V, steps vdda to 3.6 V at 100 us and back to 2.7 V at 160 us, each with a 1 us edge. The rising edge lifts vbg by 6.8 % at typical and 8.9 % at slow_cold for a few microseconds. vref follows through the tap filter and the loop, by at most 2.1 and 2.0 % over the four loads, and is within 0.36 and 0.60 % of its settled value 20 us after the edge. The falling edge pulls vref down by 1.2 to 1.9 % at the same two corners. vbg itself is within 0.002 % 20 us after either edge.
 
 .. figure:: line_step.png
 
@@ -710,11 +710,11 @@ The line bench powers up at 2.7 V, steps vdda to 3.6 V at 100 us and back to 2.7
 Trim code load
 ~~~~~~~~~~~~~~
 
-In the system bench the register loads code -1 at about 127.5 us. Every bit of the code flips from 0 to -1, and vbg falls to about 0.50 V at typical (0.48 V at slow_cold, 0.55 V at fast_hot) before it recovers within 1 % in 5.5 us at typical. vref follows the fall through the tap filter to between 0.558 and 0.565 V at typical, 5.4 to 6.5 % low, and the loop brings it back within 1 % of its final value 21 to 22 us after the load. From 50 us after the load its error is at most 0.020 % at every corner and load.
+In the system bench the register loads code -1 at about 127.5 us and then code 0 at about 207.5 us. The first load flips every bit from 0 to -1 and pulls vbg down. The second is the ladder's carry back, which lifts vbg to 1.20 V at typical for a few microseconds, and vref follows the rise through the tap filter to 0.630 to 0.635 V at typical, about 6 % high. Only the follower's sink brings it down again, and it is within 1 % of its final value 25 to 27 us after the load. From 50 us after either load its error is at most 0.076 % at every corner and load.
 
 .. figure:: code_load.png
 
-   vbg and vref around the load of trim code -1 through hemcurve_tap (grey line 50 us after it), vref at no load or 10 uA with 10 or 50 pF, extracted core, from the datasheet corners run (system deck at typical).
+   vbg and vref around the load of trim code 0 over code -1 through hemcurve_tap, the carry that lifts vbg (grey line 50 us after it), vref at no load or 10 uA with 10 or 50 pF, extracted core, from the datasheet corners run (system deck at typical).
 
 In the trim bench, which holds each code for 20 us, vref still moves in the last 5 us of some code windows, by up to 20 mV at typical and 39 mV at fast_hot. The bench therefore reads vref at the trimmed code from a power-up at that code wherever its two readings 5 us apart differ by more than 50 uV (Design failures). In the datasheet trim run that was the case at every sign-off corner and in the 25 seeds that did not trim to code 0, which is read in its own 100 us window.
 
