@@ -130,7 +130,7 @@ The run column names the run and the bench that made each figure. Runs named "da
    * - drift after trim, 10 mismatch seeds
      - typical
      - at most 30 ppm/C
-     - 15.54 ppm/C worst
+     - 15.56 ppm/C worst
      - extracted core
      - CI, drift
    * - supply current, settled, no load on vref
@@ -160,7 +160,7 @@ The run column names the run and the bench that made each figure. Runs named "da
    * - clamp-loop phase margin
      - each corner
      - at least 45 deg
-     - 78.6, 81.4, 73.6 deg
+     - 78.7, 81.4, 73.6 deg
      - extracted core
      - CI, loop
    * - ICTAT-loop phase margin
@@ -202,19 +202,19 @@ The run column names the run and the bench that made each figure. Runs named "da
    * - tester reading error, vbg selected
      - each corner, 1 GOhm and 30 pF
      - at most 0.5 mV
-     - 0.057, 0.099, 0.060 mV
+     - 0.058, 0.065, 0.059 mV
      - extracted core
      - CI, mux
    * - shift of vbg, vptat selected
      - each corner, 1 GOhm and 30 pF
      - at most 0.5 mV
-     - 0.021, 0.046, 0.026 mV
+     - 0.022, 0.013, 0.026 mV
      - extracted core
      - CI, mux
    * - shift of vbg, IPTAT selected
      - each corner, 1 GOhm and 30 pF
      - at most 0.5 mV
-     - 0.001, 0.028, 0.001 mV
+     - 0, 0.005, 0.0004 mV
      - extracted core
      - CI, mux
    * - largest reverse VBE over the select sequence
@@ -226,7 +226,7 @@ The run column names the run and the bench that made each figure. Runs named "da
    * - recovery of vbg within 1 mV after a select change
      - each corner
      - at most 80 us
-     - 44.7, 67.7, 26.5 us
+     - 44.3, 67.9, 26.5 us
      - extracted core
      - CI, mux
    * - whole circuit, vbg at the test pin, code -1 loaded through hemcurve_tap
