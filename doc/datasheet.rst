@@ -148,7 +148,7 @@ The run column names the run and the bench that made each figure. Runs named "da
    * - start-up error from 50 us after a 10 us ramp
      - each corner
      - at most 1 %
-     - 0.00002, 0.0004, 0 %
+     - 0.00004, 0.0003, 0.00003 %
      - extracted core
      - datasheet corners, startup
    * - largest npn VCE, ramp and settled
