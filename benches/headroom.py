@@ -10,12 +10,12 @@ LOADS_UA = (0, 10)
 CAPACITANCE_PF = 50
 
 
-def deck_body(corner, design, probes, load_ua=0):
+def deck_body(corner, design, probes, load_ua=0, step=simulate.STEP_LIMIT):
     nodes = devices.node_names([node for mos in design.mos for node in mos.terminals().values()] +
                                [node for npn in design.npn for node in (npn.collector, npn.base, npn.emitter)])
     lines = [simulate.supplies(corner), simulate.CODE_ZERO, simulate.loaded_dut(load_ua, CAPACITANCE_PF),
              devices.shadow_lines(design.mos), ".control",
-             f"tran 50n {SETTLE:g} 0 {simulate.STEP_LIMIT:g}", "let last = length(v(vbg)) - 1", "let vbg_settled = v(vbg)[last]",
+             f"tran 50n {SETTLE:g} 0 {step:g}", "let last = length(v(vbg)) - 1", "let vbg_settled = v(vbg)[last]",
              "print vbg_settled"]
     for node, name in nodes.items():
         lines += [f"let {name} = v({node})[last]", f"print {name}"]
@@ -58,10 +58,11 @@ def main(probes=False):
         case = simulate.load_case(load, CAPACITANCE_PF)
         first = load == LOADS_UA[0]
         probed_here = probes and first
-        body, nodes = deck_body(corner, design, probed_here, load)
+        _, nodes = deck_body(corner, design, probed_here, load)
         title = f"hemcurve saturation margin, settled after a 10 us supply ramp, {load} uA on vref"
-        log = simulate.run(corner, "headroom" if first else f"headroom_load{load}",
-                           simulate.deck(corner, title, body))
+        # at the ss_cold_bcs crossing the 1 us step limit stops with a timestep too small, 100 ns runs through
+        log, _ = simulate.run_stepped(corner, "headroom" if first else f"headroom_load{load}", title,
+                                      lambda step: deck_body(corner, design, probed_here, load, step)[0])
 
         names = ["vbg_settled", *nodes.values(), *(f"vdsat_{index}" for index in range(len(design.mos)))]
         if probed_here:

@@ -123,7 +123,7 @@ The rows below are judged at every crossing. Other printed figures are listed an
 Results
 -------
 
-The figures come from the extracted core and the schematics of the other cells. They were printed by ``signoff sim crossings/hemcurve.toml startup headroom loop buffer system --corner ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs,sf_cold,fs_cold,sf_hot,fs_hot -j 3 --out build/crossings``, which ``make crossings`` runs from the root of the repository. The start-up bench runs four loads on vref (0 and 10 uA with 10 and 50 pF) and the headroom bench two (0 and 10 uA), and each prints the worst of its loads, which is the figure judged. The system deck runs once at its own load (10 uA and 50 pF) and once at each of the four loads of the vref_code_load row, which is judged at the worst of the four. A run that failed is listed with the message of signoff, and its rows count as missed.
+The figures come from the extracted core and the schematics of the other cells. They were printed by ``signoff sim crossings/hemcurve.toml startup headroom loop buffer system --corner ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs,sf_cold,fs_cold,sf_hot,fs_hot -j 8 --out build/crossings``, which ``make crossings`` runs from the root of the repository. The start-up bench runs four loads on vref (0 and 10 uA with 10 and 50 pF) and the headroom bench two (0 and 10 uA), and each prints the worst of its loads, which is the figure judged. The system deck runs once at its own load (10 uA and 50 pF) and once at each of the four loads of the vref_code_load row, which is judged at the worst of the four. A run that failed is listed with the message of signoff, and its rows count as missed.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,7 @@ The figures come from the extracted core and the schematics of the other cells. 
      - missed
    * - ss_cold_high
      - startup
-     - vce_q1_peak_v = 0.7876, vce_q2_peak_v = 0.7349, vce_dummies_peak_v = 0.1523, vce_q13_peak_v = 1.1298, vce_q14_peak_v = 0.7634, vce_a1_peak_v = 0.7616, vce_b1_peak_v = 1.0558, vce_a2_peak_v = 0.7903, vce_b2_peak_v = 1.0136, vce_a3_peak_v = 0.7903, vce_b3_peak_v = 0.7775, vce_q3_peak_v = 0.7688, vbg_final = 1.0039, error_pct = 0.02689, vbg_ramp_end_v = 1.248, pbias_ramp_end_mv = -7.902, vref_final = 0.60237, vref_error_pct = 0.01727, vref_overshoot_pct = 3e-05, vce_max_v = 1.1298, idd_ua = 9.7051
+     - vce_q1_peak_v = 0.7876, vce_q2_peak_v = 0.7349, vce_dummies_peak_v = 0.1523, vce_q13_peak_v = 1.1293, vce_q14_peak_v = 0.7634, vce_a1_peak_v = 0.7616, vce_b1_peak_v = 1.0558, vce_a2_peak_v = 0.7903, vce_b2_peak_v = 1.0136, vce_a3_peak_v = 0.7903, vce_b3_peak_v = 0.7776, vce_q3_peak_v = 0.7688, vbg_final = 1.0039, error_pct = 0.02689, vbg_ramp_end_v = 1.2484, pbias_ramp_end_mv = -7.899, vref_final = 0.60237, vref_error_pct = 0.18616, vref_overshoot_pct = 0, vce_max_v = 1.1293, idd_ua = 9.7051
      - startup, npn_vce, vref_startup, vref_overshoot
      -  
    * - ss_cold_high
@@ -151,17 +151,17 @@ The figures come from the extracted core and the schematics of the other cells. 
      -  
    * - ss_cold_high
      - buffer
-     - vbg_op_v = 1.0039, vref_op_v = 0.60236, pm_deg = 61.53, unity_khz = 25.338, gm_db = 23, first_stage_db = 114.26, load_regulation_mv = 0.0003, offset_mv = 0.0022
+     - vbg_op_v = 1.0039, vref_op_v = 0.60237, pm_deg = 82.86, unity_khz = 27.103, gm_db = 20.69, first_stage_db = 114.26, load_regulation_mv = 0.0003, offset_mv = 0.0022
      - buffer_phase_margin, buffer_first_stage, buffer_load_regulation
      -  
    * - ss_cold_high
      - system
-     - vbg_v = 1.0026, vbg_pin_side_v = 1.0026, vref_v = 0.60155, code_load_at = 0.0001275, vref_code_deviation = 9.0908e-05, vref_code_error_pct = 0.015112, vdda_settled = 3.6, held_high = 8.6853e-07..0.0042072, clear_ok = 1; vref_code_error_pct = 0.0093617 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.017481 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 0.012438 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.015112 (vref_cap=50p, vref_load=60k)
+     - vbg_v = 1.0039, vbg_pin_side_v = 1.0039, vref_v = 0.60235, first_load_at = 0.0001275, second_load_at = 0.0002075, vref_first_end = 0.60153, vref_first_error = 0.00028969, vref_second_error = 0.001487, vref_code_first_pct = 0.048159, vref_code_second_pct = 0.24686, vref_code_error_pct = 0.24686, vdda_settled = 3.6, held_high = 8.6844e-07..0.0042057, clear_ok = 1; vref_code_error_pct = 0.18651 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.25837 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 0.067508 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.24686 (vref_cap=50p, vref_load=60k)
      - function_corners, clear_ok, function_vref_corners, vref_code_load
      -  
    * - ff_hot_low
      - startup
-     - vce_q1_peak_v = 0.5224, vce_q2_peak_v = 0.4457, vce_dummies_peak_v = 0.2214, vce_q13_peak_v = 0.7353, vce_q14_peak_v = 0.507, vce_a1_peak_v = 0.5049, vce_b1_peak_v = 0.7153, vce_a2_peak_v = 0.5036, vce_b2_peak_v = 0.6241, vce_a3_peak_v = 0.5035, vce_b3_peak_v = 0.508, vce_q3_peak_v = 0.4876, vbg_final = 0.98984, error_pct = 1e-05, vbg_ramp_end_v = 1.0376, pbias_ramp_end_mv = -3.256, vref_final = 0.59391, vref_error_pct = 0.00071, vref_overshoot_pct = 0.0294, vce_max_v = 0.7353, idd_ua = 17.744
+     - vce_q1_peak_v = 0.5224, vce_q2_peak_v = 0.4457, vce_dummies_peak_v = 0.2215, vce_q13_peak_v = 0.7354, vce_q14_peak_v = 0.507, vce_a1_peak_v = 0.5049, vce_b1_peak_v = 0.7155, vce_a2_peak_v = 0.5036, vce_b2_peak_v = 0.6243, vce_a3_peak_v = 0.5035, vce_b3_peak_v = 0.508, vce_q3_peak_v = 0.4876, vbg_final = 0.98984, error_pct = 4e-05, vbg_ramp_end_v = 1.0381, pbias_ramp_end_mv = -3.264, vref_final = 0.59391, vref_error_pct = 0.03298, vref_overshoot_pct = 0.00051, vce_max_v = 0.7354, idd_ua = 17.744
      - startup, npn_vce, vref_startup, vref_overshoot
      -  
    * - ff_hot_low
@@ -176,24 +176,24 @@ The figures come from the extracted core and the schematics of the other cells. 
      -  
    * - ff_hot_low
      - buffer
-     - vbg_op_v = 0.98984, vref_op_v = 0.59391, pm_deg = 59.18, unity_khz = 34.276, gm_db = 22.44, first_stage_db = 88.93, load_regulation_mv = 0.0032, offset_mv = 0.005
+     - vbg_op_v = 0.98984, vref_op_v = 0.59391, pm_deg = 79.16, unity_khz = 36.24, gm_db = 23.69, first_stage_db = 88.93, load_regulation_mv = 0.0032, offset_mv = 0.005
      - buffer_phase_margin, buffer_first_stage, buffer_load_regulation
      -  
    * - ff_hot_low
      - system
-     - vbg_v = 0.98728, vbg_pin_side_v = 0.98735, vref_v = 0.59241, code_load_at = 0.0001275, vref_code_deviation = 6.9865e-07, vref_code_error_pct = 0.00011793, vdda_settled = 2.7, held_high = 1.8321e-06..0.0050449, clear_ok = 1; vref_code_error_pct = 0.0001463 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.00031208 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 0.0016084 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.00011793 (vref_cap=50p, vref_load=60k)
+     - vbg_v = 0.98975, vbg_pin_side_v = 0.98982, vref_v = 0.59389, first_load_at = 0.0001275, second_load_at = 0.0002075, vref_first_end = 0.59241, vref_first_error = 2.7454e-05, vref_second_error = 1.3797e-05, vref_code_first_pct = 0.0046343, vref_code_second_pct = 0.0023231, vref_code_error_pct = 0.0046343, vdda_settled = 2.7, held_high = 1.8321e-06..0.0050477, clear_ok = 1; vref_code_error_pct = 0.0024241 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.0057396 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 5.347e-05 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.0046343 (vref_cap=50p, vref_load=60k)
      - function_corners, clear_ok, function_vref_corners, vref_code_load
      -  
    * - ss_cold_bcs
      - startup
-     - vce_q1_peak_v = 0.7727, vce_q2_peak_v = 0.7213, vce_dummies_peak_v = 0.1568, vce_q13_peak_v = 1.0686, vce_q14_peak_v = 0.7419, vce_a1_peak_v = 0.7518, vce_b1_peak_v = 0.8864, vce_a2_peak_v = 0.7678, vce_b2_peak_v = 0.8454, vce_a3_peak_v = 0.7677, vce_b3_peak_v = 0.7427, vce_q3_peak_v = 0.749, vbg_final = 0.99287, error_pct = 0, vbg_ramp_end_v = 1.0877, pbias_ramp_end_mv = -8.252, vref_final = 0.59572, vref_error_pct = 0.00185, vref_overshoot_pct = 1.2403, vce_max_v = 1.0686, idd_ua = 11.651
-     - startup, npn_vce, vref_startup
-     - vref_overshoot (1.2403 %)
+     - vce_q1_peak_v = 0.7727, vce_q2_peak_v = 0.7213, vce_dummies_peak_v = 0.1566, vce_q13_peak_v = 1.0684, vce_q14_peak_v = 0.7419, vce_a1_peak_v = 0.7518, vce_b1_peak_v = 0.8863, vce_a2_peak_v = 0.7678, vce_b2_peak_v = 0.8453, vce_a3_peak_v = 0.7677, vce_b3_peak_v = 0.7427, vce_q3_peak_v = 0.749, vbg_final = 0.99287, error_pct = 1e-05, vbg_ramp_end_v = 1.0883, pbias_ramp_end_mv = -8.261, vref_final = 0.59572, vref_error_pct = 0.01319, vref_overshoot_pct = 0, vce_max_v = 1.0684, idd_ua = 11.651
+     - startup, npn_vce, vref_startup, vref_overshoot
+     -  
    * - ss_cold_bcs
      - headroom
-     - margin_mv = 113.53, vce_q2_v = 0.71511, vbg_settled_v = 0.99287
-     - saturation_margin
+     - ss_cold_bcs failed: the command of bench headroom exited with 1: headroom bench failed: headroom: doAnalyses: TRAN:  Timestep too small; time = 1.79062e-06, timestep = 1.25e-18: trouble with xdut.xcore.x35:npn13g2_nx_vbic-instance q.xdut.xcore.x35.qnpn13g2; see build/crossings/spec/headroom/ss_cold_bcs/command.log
      -  
+     - saturation_margin (the run failed)
    * - ss_cold_bcs
      - loop
      - walk_c = 0, vbg_op_v = 0.99287, pm_deg = 73.49, unity_khz = 3835.4, loop_dc_db = 100.05, ictat_pm_deg = 84.74, ictat_unity_khz = 2353, ictat_loop_dc_db = 121.52
@@ -201,17 +201,17 @@ The figures come from the extracted core and the schematics of the other cells. 
      -  
    * - ss_cold_bcs
      - buffer
-     - vbg_op_v = 0.99287, vref_op_v = 0.59572, pm_deg = 57.66, unity_khz = 34.568, gm_db = 21.76, first_stage_db = 109.26, load_regulation_mv = 0.0005, offset_mv = -0.0001
+     - vbg_op_v = 0.99287, vref_op_v = 0.59572, pm_deg = 77.15, unity_khz = 36.41, gm_db = 21.94, first_stage_db = 109.26, load_regulation_mv = 0.0005, offset_mv = -0.0001
      - buffer_phase_margin, buffer_first_stage, buffer_load_regulation
      -  
    * - ss_cold_bcs
      - system
-     - vbg_v = 0.99143, vbg_pin_side_v = 0.99147, vref_v = 0.59488, code_load_at = 0.0001275, vref_code_deviation = 3.4697e-07, vref_code_error_pct = 5.8326e-05, vdda_settled = 2.7, held_high = 7.5691e-07..0.0033298, clear_ok = 1; vref_code_error_pct = 8.6275e-06 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 4.7885e-05 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 0.0033564 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 5.8326e-05 (vref_cap=50p, vref_load=60k)
+     - vbg_v = 0.99281, vbg_pin_side_v = 0.99285, vref_v = 0.59571, first_load_at = 0.0001275, second_load_at = 0.0002075, vref_first_end = 0.59488, vref_first_error = 1.7986e-05, vref_second_error = 1.857e-05, vref_code_first_pct = 0.0030234, vref_code_second_pct = 0.0031173, vref_code_error_pct = 0.0031173, vdda_settled = 2.7, held_high = 7.5691e-07..0.0033285, clear_ok = 1; vref_code_error_pct = 0.0016203 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.0037676 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 4.2862e-05 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.0031173 (vref_cap=50p, vref_load=60k)
      - function_corners, clear_ok, function_vref_corners, vref_code_load
      -  
    * - ff_hot_wcs
      - startup
-     - vce_q1_peak_v = 0.5315, vce_q2_peak_v = 0.4516, vce_dummies_peak_v = 0.2307, vce_q13_peak_v = 0.7416, vce_q14_peak_v = 0.5268, vce_a1_peak_v = 0.5197, vce_b1_peak_v = 0.6899, vce_a2_peak_v = 0.5221, vce_b2_peak_v = 0.6107, vce_a3_peak_v = 0.5219, vce_b3_peak_v = 0.5241, vce_q3_peak_v = 0.5021, vbg_final = 1.0048, error_pct = 0.0001, vbg_ramp_end_v = 1.0666, pbias_ramp_end_mv = -8.286, vref_final = 0.60288, vref_error_pct = 0.06791, vref_overshoot_pct = 0, vce_max_v = 0.7416, idd_ua = 14.177
+     - vce_q1_peak_v = 0.5314, vce_q2_peak_v = 0.4516, vce_dummies_peak_v = 0.2307, vce_q13_peak_v = 0.7416, vce_q14_peak_v = 0.5268, vce_a1_peak_v = 0.5197, vce_b1_peak_v = 0.6902, vce_a2_peak_v = 0.5221, vce_b2_peak_v = 0.6106, vce_a3_peak_v = 0.5219, vce_b3_peak_v = 0.5241, vce_q3_peak_v = 0.5021, vbg_final = 1.0048, error_pct = 0.0001, vbg_ramp_end_v = 1.0677, pbias_ramp_end_mv = -8.278, vref_final = 0.60288, vref_error_pct = 0.44516, vref_overshoot_pct = 0, vce_max_v = 0.7416, idd_ua = 14.177
      - startup, npn_vce, vref_startup, vref_overshoot
      -  
    * - ff_hot_wcs
@@ -226,17 +226,17 @@ The figures come from the extracted core and the schematics of the other cells. 
      -  
    * - ff_hot_wcs
      - buffer
-     - vbg_op_v = 1.0048, vref_op_v = 0.60288, pm_deg = 62.97, unity_khz = 25.027, gm_db = 23.73, first_stage_db = 89.35, load_regulation_mv = 0.0027, offset_mv = 0.0036
+     - vbg_op_v = 1.0048, vref_op_v = 0.60288, pm_deg = 84.74, unity_khz = 26.87, gm_db = 22.35, first_stage_db = 89.35, load_regulation_mv = 0.0027, offset_mv = 0.0036
      - buffer_phase_margin, buffer_first_stage, buffer_load_regulation
      -  
    * - ff_hot_wcs
      - system
-     - vbg_v = 1.0023, vbg_pin_side_v = 1.0023, vref_v = 0.60141, code_load_at = 0.0001275, vref_code_deviation = 0.00015693, vref_code_error_pct = 0.026093, vdda_settled = 2.7, held_high = 1.8321e-06..0.0052711, clear_ok = 1; vref_code_error_pct = 0.016617 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.030096 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 0.011736 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.026093 (vref_cap=50p, vref_load=60k)
+     - vbg_v = 1.0047, vbg_pin_side_v = 1.0048, vref_v = 0.60286, first_load_at = 0.0001275, second_load_at = 0.0002075, vref_first_end = 0.60138, vref_first_error = 0.00040247, vref_second_error = 0.00019124, vref_code_first_pct = 0.066925, vref_code_second_pct = 0.031722, vref_code_error_pct = 0.066925, vdda_settled = 2.7, held_high = 1.8321e-06..0.0052708, clear_ok = 1; vref_code_error_pct = 0.049488 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.070553 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 0.02536 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.066925 (vref_cap=50p, vref_load=60k)
      - function_corners, clear_ok, function_vref_corners, vref_code_load
      -  
    * - sf_cold
      - startup
-     - vce_q1_peak_v = 0.7706, vce_q2_peak_v = 0.7202, vce_dummies_peak_v = 0.1455, vce_q13_peak_v = 1.0548, vce_q14_peak_v = 0.7441, vce_a1_peak_v = 0.7537, vce_b1_peak_v = 0.9164, vce_a2_peak_v = 0.7751, vce_b2_peak_v = 0.8745, vce_a3_peak_v = 0.7753, vce_b3_peak_v = 0.7426, vce_q3_peak_v = 0.7586, vbg_final = 0.99808, error_pct = 3e-05, vbg_ramp_end_v = 1.1144, pbias_ramp_end_mv = -7.4, vref_final = 0.59885, vref_error_pct = 0.01131, vref_overshoot_pct = 0.00224, vce_max_v = 1.0548, idd_ua = 10.307
+     - vce_q1_peak_v = 0.7706, vce_q2_peak_v = 0.7202, vce_dummies_peak_v = 0.1455, vce_q13_peak_v = 1.0548, vce_q14_peak_v = 0.7441, vce_a1_peak_v = 0.7537, vce_b1_peak_v = 0.9163, vce_a2_peak_v = 0.7751, vce_b2_peak_v = 0.8745, vce_a3_peak_v = 0.7753, vce_b3_peak_v = 0.7426, vce_q3_peak_v = 0.7586, vbg_final = 0.99808, error_pct = 4e-05, vbg_ramp_end_v = 1.115, pbias_ramp_end_mv = -7.411, vref_final = 0.59885, vref_error_pct = 0.07125, vref_overshoot_pct = 0, vce_max_v = 1.0548, idd_ua = 10.307
      - startup, npn_vce, vref_startup, vref_overshoot
      -  
    * - sf_cold
@@ -246,22 +246,22 @@ The figures come from the extracted core and the schematics of the other cells. 
      -  
    * - sf_cold
      - loop
-     - sf_cold failed: the command of bench loop exited with 1: loop bench failed: loop_settle: doAnalyses: TRAN:  Timestep too small; time = 1.70448e-06, timestep = 1.25e-18: trouble with xcore.x35:npn13g2_nx_vbic-instance q.xcore.x35.qnpn13g2; see build/crossings/spec/loop/sf_cold/command.log
+     - walk_c = 0, vbg_op_v = 0.99808, pm_deg = 77.7, unity_khz = 3124.1, loop_dc_db = 100.4, ictat_pm_deg = 84.79, ictat_unity_khz = 1921.9, ictat_loop_dc_db = 121.35
+     - phase_margin, ictat_phase_margin
      -  
-     - phase_margin (the run failed), ictat_phase_margin (the run failed)
    * - sf_cold
      - buffer
-     - sf_cold failed: the command of bench buffer exited with 1: buffer bench failed: buffer_settle: doAnalyses: TRAN:  Timestep too small; time = 1.70448e-06, timestep = 1.25e-18: trouble with xdut.xcore.x35:npn13g2_nx_vbic-instance q.xdut.xcore.x35.qnpn13g2; see build/crossings/spec/buffer/sf_cold/command.log
+     - vbg_op_v = 0.99808, vref_op_v = 0.59885, pm_deg = 79.87, unity_khz = 32.094, gm_db = 20.97, first_stage_db = 112.49, load_regulation_mv = 0.0003, offset_mv = 0.0001
+     - buffer_phase_margin, buffer_first_stage, buffer_load_regulation
      -  
-     - buffer_phase_margin (the run failed), buffer_first_stage (the run failed), buffer_load_regulation (the run failed)
    * - sf_cold
      - system
-     - vbg_v = 0.99665, vbg_pin_side_v = 0.99669, vref_v = 0.59802, code_load_at = 0.0001275, vref_code_deviation = 1.046e-05, vref_code_error_pct = 0.0017491, vdda_settled = 2.7, held_high = 7.2889e-07..0.0035167, clear_ok = 1; vref_code_error_pct = 0.0011433 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.0023321 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 0.0018664 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.0017491 (vref_cap=50p, vref_load=60k)
+     - vbg_v = 0.99801, vbg_pin_side_v = 0.99806, vref_v = 0.59883, first_load_at = 0.0001275, second_load_at = 0.0002075, vref_first_end = 0.59801, vref_first_error = 8.2348e-05, vref_second_error = 0.00013216, vref_code_first_pct = 0.01377, vref_code_second_pct = 0.022069, vref_code_error_pct = 0.022069, vdda_settled = 2.7, held_high = 7.2889e-07..0.0035121, clear_ok = 1; vref_code_error_pct = 0.014654 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.024215 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 0.0029691 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.022069 (vref_cap=50p, vref_load=60k)
      - function_corners, clear_ok, function_vref_corners, vref_code_load
      -  
    * - fs_cold
      - startup
-     - vce_q1_peak_v = 0.7719, vce_q2_peak_v = 0.7211, vce_dummies_peak_v = 0.1528, vce_q13_peak_v = 1.0675, vce_q14_peak_v = 0.7472, vce_a1_peak_v = 0.7539, vce_b1_peak_v = 0.919, vce_a2_peak_v = 0.7756, vce_b2_peak_v = 0.8772, vce_a3_peak_v = 0.7759, vce_b3_peak_v = 0.7473, vce_q3_peak_v = 0.7524, vbg_final = 0.99773, error_pct = 2e-05, vbg_ramp_end_v = 1.1191, pbias_ramp_end_mv = -11.187, vref_final = 0.59864, vref_error_pct = 0.01052, vref_overshoot_pct = 0.00448, vce_max_v = 1.0675, idd_ua = 10.262
+     - vce_q1_peak_v = 0.7719, vce_q2_peak_v = 0.7212, vce_dummies_peak_v = 0.1528, vce_q13_peak_v = 1.0671, vce_q14_peak_v = 0.7472, vce_a1_peak_v = 0.7539, vce_b1_peak_v = 0.919, vce_a2_peak_v = 0.7756, vce_b2_peak_v = 0.8771, vce_a3_peak_v = 0.7759, vce_b3_peak_v = 0.7473, vce_q3_peak_v = 0.7524, vbg_final = 0.99773, error_pct = 4e-05, vbg_ramp_end_v = 1.1194, pbias_ramp_end_mv = -11.19, vref_final = 0.59864, vref_error_pct = 0.05843, vref_overshoot_pct = 0, vce_max_v = 1.0671, idd_ua = 10.262
      - startup, npn_vce, vref_startup, vref_overshoot
      -  
    * - fs_cold
@@ -276,17 +276,17 @@ The figures come from the extracted core and the schematics of the other cells. 
      -  
    * - fs_cold
      - buffer
-     - vbg_op_v = 0.99773, vref_op_v = 0.59864, pm_deg = 59.43, unity_khz = 29.869, gm_db = 22.26, first_stage_db = 112.29, load_regulation_mv = 0.0003, offset_mv = 0.0001
+     - vbg_op_v = 0.99773, vref_op_v = 0.59864, pm_deg = 80.18, unity_khz = 31.783, gm_db = 20.91, first_stage_db = 112.29, load_regulation_mv = 0.0003, offset_mv = 0.0001
      - buffer_phase_margin, buffer_first_stage, buffer_load_regulation
      -  
    * - fs_cold
      - system
-     - vbg_v = 0.99631, vbg_pin_side_v = 0.99635, vref_v = 0.59781, code_load_at = 0.0001275, vref_code_deviation = 1.1656e-05, vref_code_error_pct = 0.0019498, vdda_settled = 2.7, held_high = 7.0751e-07..0.0033545, clear_ok = 1; vref_code_error_pct = 0.0012211 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.0025887 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 0.0024604 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.0019498 (vref_cap=50p, vref_load=60k)
+     - vbg_v = 0.99767, vbg_pin_side_v = 0.9977, vref_v = 0.59862, first_load_at = 0.0001275, second_load_at = 0.0002075, vref_first_end = 0.5978, vref_first_error = 8.7886e-05, vref_second_error = 0.00016587, vref_code_first_pct = 0.014702, vref_code_second_pct = 0.027709, vref_code_error_pct = 0.027709, vdda_settled = 2.7, held_high = 7.0751e-07..0.0033534, clear_ok = 1; vref_code_error_pct = 0.018638 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.030267 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 0.0039909 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.027709 (vref_cap=50p, vref_load=60k)
      - function_corners, clear_ok, function_vref_corners, vref_code_load
      -  
    * - sf_hot
      - startup
-     - vce_q1_peak_v = 0.5397, vce_q2_peak_v = 0.4584, vce_dummies_peak_v = 0.2587, vce_q13_peak_v = 0.7869, vce_q14_peak_v = 0.5264, vce_a1_peak_v = 0.5186, vce_b1_peak_v = 0.7658, vce_a2_peak_v = 0.5227, vce_b2_peak_v = 0.6738, vce_a3_peak_v = 0.5226, vce_b3_peak_v = 0.5307, vce_q3_peak_v = 0.5029, vbg_final = 0.99734, error_pct = 2e-05, vbg_ramp_end_v = 1.0953, pbias_ramp_end_mv = -6.037, vref_final = 0.59842, vref_error_pct = 0.01014, vref_overshoot_pct = 0.00018, vce_max_v = 0.7869, idd_ua = 16.059
+     - vce_q1_peak_v = 0.5397, vce_q2_peak_v = 0.4584, vce_dummies_peak_v = 0.2587, vce_q13_peak_v = 0.7868, vce_q14_peak_v = 0.5264, vce_a1_peak_v = 0.5186, vce_b1_peak_v = 0.7665, vce_a2_peak_v = 0.5227, vce_b2_peak_v = 0.6745, vce_a3_peak_v = 0.5226, vce_b3_peak_v = 0.5307, vce_q3_peak_v = 0.5028, vbg_final = 0.99734, error_pct = 0.0001, vbg_ramp_end_v = 1.096, pbias_ramp_end_mv = -6.035, vref_final = 0.59842, vref_error_pct = 0.13561, vref_overshoot_pct = 0.00012, vce_max_v = 0.7868, idd_ua = 16.059
      - startup, npn_vce, vref_startup, vref_overshoot
      -  
    * - sf_hot
@@ -301,17 +301,17 @@ The figures come from the extracted core and the schematics of the other cells. 
      -  
    * - sf_hot
      - buffer
-     - vbg_op_v = 0.99734, vref_op_v = 0.59842, pm_deg = 61.46, unity_khz = 28.658, gm_db = 23.24, first_stage_db = 93.19, load_regulation_mv = 0.0018, offset_mv = 0.0158
+     - vbg_op_v = 0.99734, vref_op_v = 0.59842, pm_deg = 82.09, unity_khz = 30.474, gm_db = 23.32, first_stage_db = 93.19, load_regulation_mv = 0.0018, offset_mv = 0.0158
      - buffer_phase_margin, buffer_first_stage, buffer_load_regulation
      -  
    * - sf_hot
      - system
-     - vbg_v = 0.99485, vbg_pin_side_v = 0.9949, vref_v = 0.59695, code_load_at = 0.0001275, vref_code_deviation = 2.7201e-05, vref_code_error_pct = 0.0045566, vdda_settled = 3.6, held_high = 1.8073e-06..0.0059028, clear_ok = 1; vref_code_error_pct = 0.0024803 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.0062128 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 0.0050604 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.0045566 (vref_cap=50p, vref_load=60k)
+     - vbg_v = 0.99727, vbg_pin_side_v = 0.99731, vref_v = 0.5984, first_load_at = 0.0001275, second_load_at = 0.0002075, vref_first_end = 0.59694, vref_first_error = 0.00014932, vref_second_error = 0.00013703, vref_code_first_pct = 0.025015, vref_code_second_pct = 0.0229, vref_code_error_pct = 0.025015, vdda_settled = 3.6, held_high = 1.8073e-06..0.0059011, clear_ok = 1; vref_code_error_pct = 0.015981 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.027812 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 0.0042163 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.025015 (vref_cap=50p, vref_load=60k)
      - function_corners, clear_ok, function_vref_corners, vref_code_load
      -  
    * - fs_hot
      - startup
-     - vce_q1_peak_v = 0.5375, vce_q2_peak_v = 0.4565, vce_dummies_peak_v = 0.259, vce_q13_peak_v = 0.7552, vce_q14_peak_v = 0.5239, vce_a1_peak_v = 0.5171, vce_b1_peak_v = 0.8654, vce_a2_peak_v = 0.5198, vce_b2_peak_v = 0.7654, vce_a3_peak_v = 0.5197, vce_b3_peak_v = 0.5359, vce_q3_peak_v = 0.4999, vbg_final = 0.99696, error_pct = 2e-05, vbg_ramp_end_v = 1.1014, pbias_ramp_end_mv = -6.329, vref_final = 0.59819, vref_error_pct = 0.01095, vref_overshoot_pct = 0, vce_max_v = 0.8654, idd_ua = 16.018
+     - vce_q1_peak_v = 0.5375, vce_q2_peak_v = 0.4565, vce_dummies_peak_v = 0.259, vce_q13_peak_v = 0.7554, vce_q14_peak_v = 0.5239, vce_a1_peak_v = 0.5171, vce_b1_peak_v = 0.8659, vce_a2_peak_v = 0.5198, vce_b2_peak_v = 0.766, vce_a3_peak_v = 0.5197, vce_b3_peak_v = 0.5359, vce_q3_peak_v = 0.4999, vbg_final = 0.99696, error_pct = 0.0001, vbg_ramp_end_v = 1.1021, pbias_ramp_end_mv = -6.331, vref_final = 0.59819, vref_error_pct = 0.14004, vref_overshoot_pct = 0, vce_max_v = 0.8659, idd_ua = 16.018
      - startup, npn_vce, vref_startup, vref_overshoot
      -  
    * - fs_hot
@@ -326,12 +326,12 @@ The figures come from the extracted core and the schematics of the other cells. 
      -  
    * - fs_hot
      - buffer
-     - vbg_op_v = 0.99696, vref_op_v = 0.59819, pm_deg = 61.9, unity_khz = 28.409, gm_db = 23.42, first_stage_db = 90.26, load_regulation_mv = 0.0022, offset_mv = 0.0139
+     - vbg_op_v = 0.99696, vref_op_v = 0.59819, pm_deg = 82.36, unity_khz = 30.179, gm_db = 23.23, first_stage_db = 90.26, load_regulation_mv = 0.0022, offset_mv = 0.0139
      - buffer_phase_margin, buffer_first_stage, buffer_load_regulation
      -  
    * - fs_hot
      - system
-     - vbg_v = 0.99449, vbg_pin_side_v = 0.99453, vref_v = 0.59673, code_load_at = 0.0001275, vref_code_deviation = 2.9516e-05, vref_code_error_pct = 0.0049463, vdda_settled = 3.6, held_high = 1.49e-06..0.0058378, clear_ok = 1; vref_code_error_pct = 0.0026659 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.0066734 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 0.0051726 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.0049463 (vref_cap=50p, vref_load=60k)
+     - vbg_v = 0.9969, vbg_pin_side_v = 0.99694, vref_v = 0.59817, first_load_at = 0.0001275, second_load_at = 0.0002075, vref_first_end = 0.59672, vref_first_error = 0.00015547, vref_second_error = 0.00016031, vref_code_first_pct = 0.026055, vref_code_second_pct = 0.026799, vref_code_error_pct = 0.026799, vdda_settled = 3.6, held_high = 1.49e-06..0.0058343, clear_ok = 1; vref_code_error_pct = 0.017907 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.029399 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 0.0052204 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.026799 (vref_cap=50p, vref_load=60k)
      - function_corners, clear_ok, function_vref_corners, vref_code_load
      -  
 
@@ -340,9 +340,4 @@ Misses
 
 Every row that missed or was not measured at a crossing is listed below.
 
-- ss_cold_bcs, startup: vref_overshoot missed, 1.2403 against at most 0.5 %
-- sf_cold, loop: phase_margin not measured, because the run failed
-- sf_cold, loop: ictat_phase_margin not measured, because the run failed
-- sf_cold, buffer: buffer_phase_margin not measured, because the run failed
-- sf_cold, buffer: buffer_first_stage not measured, because the run failed
-- sf_cold, buffer: buffer_load_regulation not measured, because the run failed
+- ss_cold_bcs, headroom: saturation_margin not measured, because the run failed

@@ -269,14 +269,19 @@ The overshoot row is met with the 10 us ramp at the three sign-off corners (Foll
      - 3.177
      - 18.9 mV above its settled value at 8.4 us, 49.7 mV below at 16.3 us, within 0.2 % from 32 us
 
-At the 100 us ramp vbg peaks 1.04 % above its settled value at 86 us, near the end of the ramp, but it is back within 0.02 % by 105 us, when vref passes the tap, so vbg's own overshoot does not make vref's. A 20 ns step limit gives 3.191 % at the 1 us ramp, so the figure does not come from the time step either. The slew ends in an overshoot and an undershoot in the one load case with the least phase and gain margin in the buffer bench (57.7 degrees and 21.8 dB at ss_cold_bcs, no load and 50 pF). These runs were made before the compensation got its zero. A 150 kohm rppd in series with the 14 pF now puts a zero near the follower's pole at 50 pF and no load, which lifts that case's phase margin from 59 to 79 degrees at fast_hot and 61 to 83 degrees at slow_cold (signoff sim buffer). At the ss_cold_bcs crossing vref's overshoot is then 0 % at every load (signoff sim startup on crossings/hemcurve.toml), and the line bench's error 20 us after the edge falls from 0.68 to 0.60 % at slow_cold. The zero costs vref's least supply rejection about 3 dB (31.8 dB at slow_cold, against 25 dB) and its start-up error rises to 0.26 % at slow_cold with 10 uA and 10 pF. The Studies page gives the ramps again on the present circuit. The Crossing corners page holds the run before the zero, and the two crossings that missed there were run again after it.
+At the 100 us ramp vbg peaks 1.04 % above its settled value at 86 us, near the end of the ramp, but it is back within 0.02 % by 105 us, when vref passes the tap, so vbg's own overshoot does not make vref's. A 20 ns step limit gives 3.191 % at the 1 us ramp, so the figure does not come from the time step either. The slew ends in an overshoot and an undershoot in the one load case with the least phase and gain margin in the buffer bench (57.7 degrees and 21.8 dB at ss_cold_bcs, no load and 50 pF). These runs were made before the compensation got its zero. A 150 kohm rppd in series with the 14 pF now puts a zero near the follower's pole at 50 pF and no load, which lifts that case's phase margin from 59 to 79 degrees at fast_hot and 61 to 83 degrees at slow_cold (signoff sim buffer). At the ss_cold_bcs crossing vref's overshoot is then 0 % at every load (signoff sim startup on crossings/hemcurve.toml), and the line bench's error 20 us after the edge falls from 0.68 to 0.60 % at slow_cold. The zero costs vref's least supply rejection about 3 dB (31.8 dB at slow_cold, against 25 dB) and its start-up error rises to 0.26 % at slow_cold with 10 uA and 10 pF. The Studies page gives the ramps again on the present circuit, and the Crossing corners page the crossings after the zero, where vref's overshoot is within its row at every crossing.
 
 Settled power-up at the sf_cold crossing
 ----------------------------------------
 
-The loop and buffer benches start from a power-up with a 1 us step limit. At the sf_cold crossing it stops with a timestep too small 1.70 us into the ramp, at one of the core's npn units (x35), so neither bench gives figures there and their five rows are not measured (``make crossings``). The headroom and start-up benches power up the same circuit at that crossing with 50 ns and 100 ns limits and run through. The psrr bench starts from the same power-up and is not among the crossings. The drift bench's power-ups repeated a run that stopped this way at 100 ns, and this power-up did not. It now does too, and at sf_cold the loop and buffer benches give 77.7 and 79.9 degrees, with every row of theirs met (signoff sim loop buffer on crossings/hemcurve.toml, after the buffer's zero). The Crossing corners page holds the run before the change, where these rows stand as not measured.
+The loop and buffer benches start from a power-up with a 1 us step limit. At the sf_cold crossing it stops with a timestep too small 1.70 us into the ramp, at one of the core's npn units (x35), so neither bench gives figures there and their five rows are not measured (``make crossings``). The headroom and start-up benches power up the same circuit at that crossing with 50 ns and 100 ns limits and run through. The psrr bench starts from the same power-up and is not among the crossings. The drift bench's power-ups repeated a run that stopped this way at 100 ns, and this power-up did not. It now does too, and at sf_cold the loop and buffer benches give 77.7 and 79.9 degrees, with every row of theirs met (signoff sim loop buffer on crossings/hemcurve.toml, after the buffer's zero). The Crossing corners page holds the run after the change.
 
 Timestep too small in the trim bench's mismatch samples
 -------------------------------------------------------
 
 In the clean-clone CI run after the compensation got its zero, 6 of the trim bench's 30 mismatch samples stopped with a timestep too small 12 us into the power-up, on one of the core's off dummy npns (x35), at the bench's 1 us step limit with trtol=7 and again at 100 ns with trtol=7. The same decks ran through with the zero shorted, with the extracted core's npns at selft=1, or with trtol=1 at the 1 us limit. A 0.5 pF capacitor on out1 mended five of the six, not the sixth. Runs that stop this way now go again at the same step limit with trtol=1, and then at 100 ns (``run_stepped`` in ``hemcurve/simulate.py``), which the trim bench, the model's ladder run and the small-signal benches' power-ups share. All six samples ran through at 1 us with trtol=1 (their 740 us decks by hand on the headers that signoff wrote for them).
+
+Headroom power-up at the ss_cold_bcs crossing
+---------------------------------------------
+
+With a 1 us step limit the headroom bench's power-up stopped with a timestep too small 1.8 us into the ramp at the ss_cold_bcs crossing, on the core's dummy npn x35 (``make crossings`` after the compensation's zero, whose page lists that run as failed). It now runs through ``run_stepped`` as well, and falls back to 100 ns there: 113.5 mV of saturation margin at ss_cold_bcs and an unchanged 157.4 mV at typical (signoff sim headroom on crossings/hemcurve.toml and signoff/hemcurve.toml).
