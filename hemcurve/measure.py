@@ -127,10 +127,7 @@ def largest_step_pct(codes, vbg, *, target=None):
     )
 
 
-def phase_margin(frequency, gain):
-    """Phase margin of a loop gain T(f) at its first unity crossing, in degrees.
-
-    Returns the margin, the crossing frequency and the gain at the first frequency in dB."""
+def _loop_gain(frequency, gain):
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 2:
@@ -139,6 +136,14 @@ def phase_margin(frequency, gain):
         raise MeasureError("frequency or gain holds a value that is not finite")
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise MeasureError("frequency must be positive and rising")
+    return frequency, gain
+
+
+def phase_margin(frequency, gain):
+    """Phase margin of a loop gain T(f) at its first unity crossing, in degrees.
+
+    Returns the margin, the crossing frequency and the gain at the first frequency in dB."""
+    frequency, gain = _loop_gain(frequency, gain)
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise MeasureError(f"loop gain {magnitude[0]:.3g} is below 1 at {frequency[0]:g} Hz")
@@ -314,14 +319,7 @@ def gain_margin(frequency, gain):
     the least over every crossing. A phase that never gets there inside the sweep gives the
     margin at the last frequency instead, a lower bound, with crossed false. A loop gain whose
     phase does not start between 0 and -180 degrees has the wrong sign and raises."""
-    frequency = np.asarray(frequency, dtype=float)
-    gain = np.asarray(gain, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 2:
-        raise MeasureError("frequency and gain must be one-dimensional, of equal length and at least 2 points")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
-        raise MeasureError("frequency or gain holds a value that is not finite")
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("frequency must be positive and rising")
+    frequency, gain = _loop_gain(frequency, gain)
     if np.any(gain == 0):
         raise MeasureError("loop gain is zero at some frequency")
 
