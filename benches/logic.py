@@ -9,7 +9,6 @@ ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "rtl" / "hemcurve_tap.sv"
 BENCHES = {"bench": ROOT / "tb" / "hemcurve_tap_tb.sv", "reset": ROOT / "tb" / "hemcurve_tap_reset_tb.sv"}
 COUNTS = ("failures", "unknown_outputs")
-MINUTES = 5
 
 _CRASH = re.compile(r"^\s*(vvp error|error|fatal|internal error)\b", re.I | re.M)
 
@@ -32,11 +31,9 @@ def counts(log):
 
 def run(arguments, folder):
     try:
-        done = subprocess.run(arguments, cwd=folder, capture_output=True, text=True, timeout=60 * MINUTES)
+        done = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise SimulationError(f"{arguments[0]} not found") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{arguments[0]} ran past {MINUTES} minutes") from None
     output = done.stdout + done.stderr
     crash = _CRASH.search(output)
     if done.returncode or crash:

@@ -39,11 +39,6 @@ class Timing:
     def current_from(self):
         return self.end - CURRENT_WINDOW
 
-    @property
-    def minutes(self):
-        """ngspice's time-out, 20 minutes for the 10 us ramp at 100 ns and longer in step with the count of steps."""
-        return 20 * max(1.0, (self.end / self.step) / ((RAMP + END_AFTER_RAMP) / STEP))
-
 
 def seconds(text, name):
     """A time written as in a deck (100u, 1m, 2.5e-6), in seconds."""
@@ -163,7 +158,7 @@ def main(timing=Timing()):
         title = (f"hemcurve start-up from a {timing.ramp * 1e6:g} us supply ramp, {load[0]} uA and {load[1]} pF on vref, "
                  f"step limit {timing.step * 1e9:g} ns")
         body = deck_body(corner, design, load, data=f"{run}.data" if case in DRAWN else None, timing=timing)
-        log = simulate.run(corner, run, simulate.deck(corner, title, body), minutes=timing.minutes)
+        log = simulate.run(corner, run, simulate.deck(corner, title, body))
         found[case] = simulate.values(log, names)
 
     print(f"ramp {timing.ramp * 1e6:g} us, step limit {timing.step * 1e9:g} ns")

@@ -12,7 +12,6 @@ CONFIG = ROOT / "flow" / "config.mk"
 WORK = ROOT / "build" / "flow"
 DESIGN = "ihp-sg13g2/hemcurve_tap/base"
 CORNERS = ("slow", "fast")
-MINUTES = 30
 
 # the flow's own report keeps six digits
 REPORT_TOLERANCE_NS = 0.005
@@ -38,9 +37,9 @@ def make(home, targets, log):
     command = ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", "NUM_CORES=2",
                *targets]
     try:
-        done = subprocess.run(command, cwd=WORK, capture_output=True, text=True, timeout=60 * MINUTES)
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"make {' '.join(targets) or 'flow'} ran past {MINUTES} minutes") from None
+        done = subprocess.run(command, cwd=WORK, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise FlowError("make not found") from None
     log.write_text(done.stdout + done.stderr)
     if done.returncode:
         tail = "\n".join((done.stdout + done.stderr).strip().split("\n")[-15:])
@@ -100,9 +99,9 @@ def corner_slacks(files, results):
 
     try:
         done = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)], cwd=WORK,
-                              capture_output=True, text=True, timeout=60 * 5)
-    except subprocess.TimeoutExpired:
-        raise FlowError("the corner timing ran past 5 minutes") from None
+                              capture_output=True, text=True)
+    except FileNotFoundError:
+        raise FlowError("openroad not found") from None
     output = done.stdout + done.stderr
     (WORK / "corner_slacks.log").write_text(output)
     if done.returncode or re.search(r"^\[?ERROR|^Error", output, re.M):

@@ -69,18 +69,19 @@ def deck(corner, title, body, trtol=1):
             f".option method=gear reltol=1e-4 trtol={trtol:g}\n{body}\n.end\n")
 
 
-def run(corner, name, text, minutes=20):
-    """Runs one deck in the corner's folder and returns its log; any error in the log raises."""
+def run(corner, name, text):
+    """Runs one deck in the corner's folder and returns its log; any error in the log raises.
+
+    A run is limited by ngspice's own counts, not by the clock: its iteration limits per operating
+    point (itl1) and per time point (itl4), and its smallest time step, each of which ends the run
+    with an error that this function raises."""
     path = corner.folder / f"{name}.sp"
     log = corner.folder / f"{name}.log"
     path.write_text(text)
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, capture_output=True, text=True,
-                              timeout=60 * minutes)
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise SimulationError("ngspice not found") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
     output = done.stdout + done.stderr
     log.write_text(output)
     fatal = [line.strip() for line in output.split("\n") if _FATAL.search(line)]

@@ -103,7 +103,7 @@ read_at = 9e-05
 def _fake_runs(monkeypatch, outcomes):
     decks = []
 
-    def run(corner, name, text, minutes=20):
+    def run(corner, name, text):
         decks.append(text)
         outcome = outcomes[len(decks) - 1]
         if isinstance(outcome, Exception):

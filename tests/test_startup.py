@@ -88,7 +88,6 @@ def test_default_timing_is_the_ten_microsecond_ramp():
     assert timing.settled_from == pytest.approx(60e-6)
     assert timing.end == pytest.approx(150e-6)
     assert timing.current_from == pytest.approx(140e-6)
-    assert timing.minutes == pytest.approx(20)
 
 
 def test_ramp_and_step_from_the_command_line():
@@ -97,8 +96,6 @@ def test_ramp_and_step_from_the_command_line():
     assert timing.step == pytest.approx(1e-6)
     assert timing.settled_from == pytest.approx(1.05e-3)
     assert timing.end == pytest.approx(1.14e-3)
-    assert timing.minutes == pytest.approx(20)
-    assert startup.Timing(1e-3, 100e-9).minutes == pytest.approx(152)
     assert startup.chosen_timing(["--ramp", "100u"]).ramp == pytest.approx(100e-6)
     assert startup.chosen_timing(["--step", "2.5e-7", "--ramp", "1us"]) == startup.Timing(1e-6, 2.5e-7)
 
