@@ -367,7 +367,7 @@ Test mode
    * - 11
      - a switched copy of I_P into an on-chip rppd load to vss, about 0.5 V and PTAT
 
-The tester must load the pin with at least 1 GOhm and at most 30 pF. Into that load the reading of vbg lies within 0.5 mV of the unloaded output, and selecting vptat or IPTAT moves vbg by under 0.5 mV once settled. Every select change shares charge between the tester capacitance and vbg, which holds only 1 pF. Over the select sequence of the mux bench vbg swings by up to 499 mV from its settled value and is back within 1 mV in at most 67.8 us, so vbg must be read, and the output used, no sooner than 80 us after a change. A larger tester capacitance must not be used, because vbg then recovers too slowly. With 100 pF, vbg is still 90.8 mV off 100 us after vptat is selected.
+The tester must load the pin with at least 1 GOhm and at most 30 pF. Into that load the reading of vbg lies within 0.5 mV of the unloaded output, and selecting vptat or IPTAT moves vbg by under 0.5 mV once settled. Every select change shares charge between the tester capacitance and vbg, which holds only 1 pF. Over the select sequence of the mux bench vbg swings by up to 499 mV from its settled value at typical (the only corner run for the swing), and at each CI corner it is back within 1 mV in at most 67.9 us, so vbg must be read, and the output used, no sooner than 80 us after a change. A larger tester capacitance must not be used, because vbg then recovers too slowly. With 100 pF at typical, vbg is still 90.8 mV off 100 us after vptat is selected.
 
 Start-up
 --------
