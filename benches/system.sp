@@ -6,6 +6,8 @@ hemcurve whole circuit, power-up and register load
 * sel 01 and code -1, which flips every trim bit from reset and pulls vbg down, then code 0,
 * the ladder's carry back, which lifts vbg so that only the follower's sink brings vref down
 .param tap_word=63 tap_start=120u tap_word2=32 tap_start2=200u
+* the register's clock, 1 MHz, from 14 periods before the first word
+.param tap_period=1u tap_lead=14
 * vref's load, full load unless a row sets another
 .param vref_load=60k vref_cap=50p
 

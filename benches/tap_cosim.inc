@@ -1,10 +1,10 @@
-* set by the deck: tap_start (s, first sdi bit), tap_word (0 to 127, {sel[1:0], trim[4:0]}, trim in two's complement),
+* set by the deck: tap_period (s, clock period), tap_lead (clock periods before the first sdi bit, at least 14),
+* tap_start (s, first sdi bit), tap_word (0 to 127, {sel[1:0], trim[4:0]}, trim in two's complement),
 * and a second word, tap_word2 from tap_start2, which must be at least 14 periods after tap_start
 
 * compiled register, written by the build next to the .vvp
 .include ../build/tap/hemcurve_tap_model.inc
 
-.param tap_period = 1u
 .param tap_edge = 2n
 
 * a word outside 0 to 127, or not an integer, turns the bits into nan, which stops the deck at the sdi source.
@@ -30,11 +30,12 @@
 .param tap2_bit0 = {tap_word2_checked - 2 * floor(tap_word2_checked / 2)}
 
 * stimulus shapes, 0 to 1
-* icarus misses a reset that is already low at time zero, so the clock clocks the reset in. It runs in two bursts, from 14 periods
-* before the first word to 12 after it and from 2 periods before the second to 12 after it, and the rest of the run takes long time
-* steps. rst_n rises two periods before the first bit, so vdd_logic must be up at least three periods before it.
-vtap_clk_first tap_clk_first 0 pulse(0 1 {tap_start + tap_period / 2 - tap_period * 14}
-+ {tap_edge} {tap_edge} {tap_period / 2 - tap_edge} {tap_period} 26)
+* icarus misses a reset that is already low at time zero, so the clock clocks the reset in. It runs in two bursts, from tap_lead
+* periods before the first word to 12 after it and from 2 periods before the second to 12 after it, and the rest of the run takes
+* long time steps. rst_n rises two periods before the first bit, so vdd_logic must be up at least three periods before it.
+.param tap_lead_checked = {(tap_lead >= 14 && tap_lead == floor(tap_lead) && tap_start >= (tap_lead - 0.5) * tap_period) ? tap_lead : 1 / 0}
+vtap_clk_first tap_clk_first 0 pulse(0 1 {tap_start + tap_period / 2 - tap_period * tap_lead_checked}
++ {tap_edge} {tap_edge} {tap_period / 2 - tap_edge} {tap_period} {tap_lead_checked + 12})
 vtap_clk_shape tap_clk_shape tap_clk_first pulse(0 1 {tap_start2 + tap_period / 2 - tap_period * 2}
 + {tap_edge} {tap_edge} {tap_period / 2 - tap_edge} {tap_period} 14)
 vtap_rst_shape tap_rst_shape 0 pwl(0 0 {tap_start - 2 * tap_period} 0 {tap_start - 2 * tap_period + tap_edge} 1)

@@ -9,10 +9,10 @@ from pathlib import Path
 
 CONFIG = "crossings/hemcurve.toml"
 LIMIT_FILES = ["signoff/hemcurve.limits.toml", "signoff/hemcurve.toml"]
-BENCHES = ["startup", "headroom", "loop", "buffer", "system"]
+BENCHES = ["startup", "headroom", "loop", "buffer", "system", "power_up_code"]
 ROWS = ["startup", "npn_vce", "saturation_margin", "phase_margin", "ictat_phase_margin", "function_corners", "clear_ok",
         "vref_startup", "buffer_phase_margin", "function_vref_corners", "vref_overshoot", "vref_code_load",
-        "buffer_first_stage", "buffer_load_regulation"]
+        "buffer_first_stage", "buffer_load_regulation", "startup_code_load"]
 OUT = Path("build/crossings")
 DOC = Path("doc/crossings.rst")
 LOGS = ("command.log", "run.log")
@@ -26,7 +26,7 @@ INTRO = """\
 Crossing corners
 ================
 
-The three sign-off corners tie slow MOS to cold, low vdda and worst-case passives, and fast MOS to hot, high vdda and best-case passives. The crossing corners below combine the ranges of the specification in the ways those three leave out. The corners count as closed only after the start-up, headroom, loop, buffer and system benches have run once at every crossing. These runs are made outside CI, on the extracted netlist of the drawn core and the schematic netlists of the other six cells. This page is written by crossings/report.py, which ``make crossings`` runs.
+The three sign-off corners tie slow MOS to cold, low vdda and worst-case passives, and fast MOS to hot, high vdda and best-case passives. The crossing corners below combine the ranges of the specification in the ways those three leave out. The corners count as closed only after the start-up, headroom, loop, buffer, system and power_up_code benches have run once at every crossing. These runs are made outside CI, on the extracted netlist of the drawn core and the schematic netlists of the other six cells. This page is written by crossings/report.py, which ``make crossings`` runs.
 
 Corners
 -------
