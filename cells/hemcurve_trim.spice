@@ -55,10 +55,13 @@ xslow4 b4 vss cap_cmim w=18u l=18u ; 0.5 pf, edges of a few us
 
 * power-on clear
 * the pull-up copies pbias, so clear needs the core bias. xhold keeps sense high while vdda
-* ramps before the bias has started.
+* ramps before the bias has started. once released, the keep pair holds sense low while
+* vdd_logic is up, against a pull-up that a start-up kick drives far above its 0.1 ua.
 xpull sense pbias vdda vdda sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 0.1 ua from pbias
 xdetect sense vdd_logic vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, trips near 0.9 v
 xhold sense vdda cap_cmim w=3u l=3u ; holds sense up during a vdda ramp
+xkeep_a sense vdd_logic keep vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; beats a kicked pull-up at 1.08 v
+xkeep_b keep release vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; on only once released
 xrelease_p release sense vdda vdda sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long, limits crowbar on slow sense
 xrelease_n release sense vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long, limits crowbar on slow sense
 xclear_p clear release vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives seven clear gates
@@ -80,7 +83,7 @@ xb0_load_b b0_latch b0_latch_b vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p 
 xb0_out_p b0 b0_latch_b vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; light load
 xb0_out_n b0 b0_latch_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; light load
 xshort0_drive_p short0 b0_latch vdda vdda sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slow gate edge, spreads the switch charge
-xshort0_drive_n short0 b0_latch vss vss sg13_hv_nmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slow gate edge
+xshort0_drive_n short0 b0_latch vss vss sg13_hv_nmos w=0.3u l=160u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slower opening edge, less ladder charge
 
 * trim1 shifter
 xtrim1_inv_p trim1_b trim1 vdd_logic vdd_logic sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; vdd_logic domain, balanced
@@ -94,7 +97,7 @@ xb1_load_b b1_latch b1_latch_b vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p 
 xb1_out_p b1 b1_latch_b vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; light load
 xb1_out_n b1 b1_latch_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; light load
 xshort1_drive_p short1 b1_latch vdda vdda sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slow gate edge, spreads the switch charge
-xshort1_drive_n short1 b1_latch vss vss sg13_hv_nmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slow gate edge
+xshort1_drive_n short1 b1_latch vss vss sg13_hv_nmos w=0.3u l=160u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slower opening edge, less ladder charge
 
 * trim2 shifter
 xtrim2_inv_p trim2_b trim2 vdd_logic vdd_logic sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; vdd_logic domain, balanced
@@ -108,7 +111,7 @@ xb2_load_b b2_latch b2_latch_b vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p 
 xb2_out_p b2 b2_latch_b vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; light load
 xb2_out_n b2 b2_latch_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; light load
 xshort2_drive_p short2 b2_latch vdda vdda sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slow gate edge, spreads the switch charge
-xshort2_drive_n short2 b2_latch vss vss sg13_hv_nmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slow gate edge
+xshort2_drive_n short2 b2_latch vss vss sg13_hv_nmos w=0.3u l=160u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slower opening edge, less ladder charge
 
 * trim3 shifter
 xtrim3_inv_p trim3_b trim3 vdd_logic vdd_logic sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; vdd_logic domain, balanced
@@ -122,7 +125,7 @@ xb3_load_b b3_latch b3_latch_b vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p 
 xb3_out_p b3 b3_latch_b vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; light load
 xb3_out_n b3 b3_latch_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; light load
 xshort3_drive_p short3 b3_latch vdda vdda sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slow gate edge, spreads the switch charge
-xshort3_drive_n short3 b3_latch vss vss sg13_hv_nmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slow gate edge
+xshort3_drive_n short3 b3_latch vss vss sg13_hv_nmos w=0.3u l=160u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slower opening edge, less ladder charge
 
 * trim4 shifter
 xtrim4_inv_p trim4_b trim4 vdd_logic vdd_logic sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; vdd_logic domain, balanced
@@ -134,7 +137,7 @@ xb4_clear b4_latch clear vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34
 xb4_load_a b4_latch_b b4_latch vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, so the nmos wins
 xb4_load_b b4_latch b4_latch_b vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, so the nmos wins
 xb4_out_p b4 b4_latch_b vdda vdda sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slow gate edge, spreads the switch charge
-xb4_out_n b4 b4_latch_b vss vss sg13_hv_nmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slow gate edge
+xb4_out_n b4 b4_latch_b vss vss sg13_hv_nmos w=0.3u l=160u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; slower opening edge, less ladder charge
 
 * sel0 shifter
 xsel0_inv_p sel0_b sel0 vdd_logic vdd_logic sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; vdd_logic domain, balanced

@@ -88,7 +88,8 @@ o("")
 # power-on clear
 o("* power-on clear")
 o("* the pull-up copies pbias, so clear needs the core bias. xhold keeps sense high while vdda")
-o("* ramps before the bias has started.")
+o("* ramps before the bias has started. once released, the keep pair holds sense low while")
+o("* vdd_logic is up, against a pull-up that a start-up kick drives far above its 0.1 ua.")
 o(mos("pull", "pmos", "sense", "pbias", "vdda", "vdda", P["pull_w"], P["pull_l"], 1,
       "about 0.1 ua from pbias"))
 if P.get("det_stack", 0):
@@ -100,6 +101,8 @@ else:
     o(mos("detect", "nmos", "sense", "vdd_logic", "vss", "vss", P["det_w"], P["det_l"], 1,
           "weak, trips near 0.9 v"))
 o("xhold sense vdda cap_cmim w=3u l=3u ; holds sense up during a vdda ramp")
+o(mos("keep_a", "nmos", "sense", "vdd_logic", "keep", "vss", 10, 1, 1, "beats a kicked pull-up at 1.08 v"))
+o(mos("keep_b", "nmos", "keep", "release", "vss", "vss", 4, 0.45, 1, "on only once released"))
 out += inverter("release", "sense", "release", "vdda", 0.3, 10, 0.3, 10,
                 "long, limits crowbar on slow sense", "long, limits crowbar on slow sense")
 out += inverter("clear", "release", "clear", "vdda", 1, 0.45, 0.5, 0.45,
@@ -134,10 +137,12 @@ for pin, bit in channels:
                         "light load", "light load")
         idx = bit[1]
         out += inverter(f"short{idx}_drive", f"{bit}_latch", f"short{idx}", "vdda",
-                        0.3, 40, 0.3, 40, "slow gate edge, spreads the switch charge", "slow gate edge")
+                        0.3, 40, 0.3, 160, "slow gate edge, spreads the switch charge",
+                        "slower opening edge, less ladder charge")
     elif bit == "b4":
-        out += inverter("b4_out", "b4_latch_b", "b4", "vdda", 0.3, 40, 0.3, 40,
-                        "slow gate edge, spreads the switch charge", "slow gate edge")
+        out += inverter("b4_out", "b4_latch_b", "b4", "vdda", 0.3, 40, 0.3, 160,
+                        "slow gate edge, spreads the switch charge",
+                        "slower opening edge, less ladder charge")
     else:
         out += inverter(f"{bit}_out", f"{bit}_latch_b", bit, "vdda", 1, 0.45, 0.5, 0.45,
                         "light load", "light load")

@@ -51,7 +51,7 @@ EXEMPT = {
     ),
     "hemcurve_trim": (
         (r"xsw\d", "ladder shorts, on in triode or off"),
-        (r"xpull|xdetect|xrelease_[pn]|xclear_[pn]", "power-on clear, a logic detector"),
+        (r"xpull|xdetect|xkeep_[ab]|xrelease_[pn]|xclear_[pn]", "power-on clear, a logic detector"),
         (r"x(trim\d|sel\d)_inv_[pn]", "level-shifter input inverters"),
         (r"x[bs]\d_(pull_[ab]|enable|clear|load_[ab]|out_[pn]|out_b_[pn])", "level-shifter latches and outputs"),
         (r"xshort\d_drive_[pn]", "ladder short gate drivers"),
