@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/hemcurve.toml
 CORNER ?= typical
-BENCHES := system startup headroom psrr loop buffer line mux trim drift
+BENCHES := system power_up_code startup headroom psrr loop buffer line mux trim drift
 
 .PHONY: all tap model test crossings clean logic flow layout extracted layout-picture rules drift-mismatch ramps ramp-step drift-methods mismatch-breakdown model-breakdown trim-extremes corner-split datasheet datasheet-runs
 

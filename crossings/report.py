@@ -26,7 +26,7 @@ INTRO = """\
 Crossing corners
 ================
 
-The three sign-off corners tie slow MOS to cold, low vdda and worst-case passives, and fast MOS to hot, high vdda and best-case passives. The crossing corners below combine the ranges of the specification in the ways those three leave out. The corners count as closed only after the start-up, headroom, loop, buffer, system and power_up_code benches have run once at every crossing. These runs are made outside CI, on the extracted netlist of the drawn core and the schematic netlists of the other six cells. This page is written by crossings/report.py, which ``make crossings`` runs.
+The three sign-off corners tie slow MOS to cold, low vdda and worst-case passives, and fast MOS to hot, high vdda and best-case passives. The crossing corners below combine the ranges of the specification in the ways those three leave out. The corners count as closed only after the start-up, headroom, loop, buffer, system and power_up_code benches have run once at every crossing. The power_up_code bench runs with vdda at 3.6 V and codes 15 and -1 at every crossing, as its rows set them. These runs are made outside CI, on the extracted netlist of the drawn core and the schematic netlists of the other six cells. This page is written by crossings/report.py, which ``make crossings`` runs.
 
 Corners
 -------
@@ -196,7 +196,8 @@ def item(cells):
 def corner_results(corner, bench, rows, out, summaries):
     """The figures, met and missed cells of one bench at one corner, and the misses as sentences."""
     judged = [row for row in rows if row["figure"].split(".")[0] == bench]
-    labels = list(dict.fromkeys([corner] + [label for row in judged for label in points(row, corner)]))
+    # the corner's own run exists only where a row of the bench sets no conditions, or no row judges the bench
+    labels = list(dict.fromkeys([label for row in judged for label in points(row, corner)] or [corner]))
     runs = {label: run_figures(folder(out, bench, label)) for label in labels}
 
     # signoff's line of a failed run gives its fault instead of figures, whatever its log holds

@@ -157,6 +157,12 @@ The run column names the run and the bench that made each figure. Runs named "da
      - 0.99, 1.09, 0.81 V
      - extracted core
      - datasheet corners, startup
+   * - start-up error from 50 us after a 10 us ramp of both supplies, code 15 or -1 loaded 1.2 us after it, vdda 3.6 V
+     - each corner
+     - at most 1 %
+     - 0.00003, 0.028, 0.0001 %
+     - extracted core
+     - sim, power_up_code
    * - clamp-loop phase margin
      - each corner
      - at least 45 deg
@@ -348,7 +354,7 @@ hemcurve_tap is a 7-bit shift register and a 7-bit output register on vdd_logic.
      - output
      - test mux select
 
-The word is {sel[1:0], trim[4:0]}, shifted in MSB first. With load low, every rising edge of clk shifts sdi into the shift register. With load high, the next rising edge copies the shift register to the output register, so the analog side never sees a partial code. Reset clears both registers, which is code 0 with the mux off. rst_n must be held low while vdd_logic ramps. A power-on clear on the vdda side holds all seven level-shifter outputs low until vdd_logic passes about 0.9 V, so the analog side sees code 0 and the mux off before the logic supply is up.
+The word is {sel[1:0], trim[4:0]}, shifted in MSB first. With load low, every rising edge of clk shifts sdi into the shift register. With load high, the next rising edge copies the shift register to the output register, so the analog side never sees a partial code. Reset clears both registers, which is code 0 with the mux off. rst_n must be held low while vdd_logic ramps. A power-on clear on the vdda side holds all seven level-shifter outputs low until vdd_logic passes about 0.9 V, so the analog side sees code 0 and the mux off before the logic supply is up. Once released it stays released while vdd_logic is up, so a start-up kick on the vdda side does not clear a loaded code: with vdd_logic ramped up and down over 200 us it releases at 0.926, 0.864 and 0.802 V and re-asserts at 0.599, 0.485 and 0.321 V at slow_cold, typical and fast_hot (ngspice decks of the whole circuit, outside signoff, 2026-12-27). A code may be loaded at any time after reset, during the start-up as well.
 
 Test mode
 ---------
@@ -710,11 +716,11 @@ The line bench powers up at 2.7 V, steps vdda to 3.6 V at 100 us and back to 2.7
 Trim code load
 ~~~~~~~~~~~~~~
 
-In the system bench the register loads code -1 at about 127.5 us and then code 0 at about 207.5 us. The first load flips every bit from 0 to -1 and pulls vbg down. The second is the ladder's carry back, which lifts vbg to 1.20 V at typical for a few microseconds, and vref follows the rise through the tap filter to 0.630 to 0.635 V at typical, about 6 % high. Only the follower's sink brings it down again, and it is within 1 % of its final value 25 to 27 us after the load. From 50 us after either load its error is at most 0.076 % at every corner and load.
+In the system bench the register loads code -1 at about 127.5 us and then code 0 at about 207.5 us. The first load flips every bit from 0 to -1 and pulls vbg down. The second is the ladder's carry back, which lifts vbg to 1.109 V at typical for a few microseconds, and vref follows the rise through the tap filter to 0.613 to 0.615 V at typical, about 2.6 % high. Only the follower's sink brings it down again, and it is within 1 % of its final value 20.2 us after the load at each of the four loads (signoff sim system at typical, 2026-12-27). From 50 us after either load its error is at most 0.076 % at every corner and load.
 
 .. figure:: code_load.png
 
-   vbg and vref around the load of trim code 0 over code -1 through hemcurve_tap, the carry that lifts vbg (grey line 50 us after it), vref at no load or 10 uA with 10 or 50 pF, extracted core, from the datasheet corners run (system deck at typical).
+   vbg and vref around the load of trim code 0 over code -1 through hemcurve_tap, the carry that lifts vbg (grey line 50 us after it), vref at no load or 10 uA with 10 or 50 pF, extracted core, from signoff sim system at typical of 2026-12-27.
 
 In the trim bench, which holds each code for 20 us, vref still moves in the last 5 us of some code windows, by up to 20 mV at typical and 39 mV at fast_hot. The bench therefore reads vref at the trimmed code from a power-up at that code wherever its two readings 5 us apart differ by more than 50 uV (Design failures). In the datasheet trim run that was the case at every sign-off corner and in the 25 seeds that did not trim to code 0, which is read in its own 100 us window.
 

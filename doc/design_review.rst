@@ -269,3 +269,21 @@ The landed buffer was run outside CI at its load and supply extremes, at supply 
      - startup bench (vref_overshoot, vref_startup). CI: overshoot 0, 0 and 0.0003 %, start-up error 0.058, 0.263 and 0.024 %.
 
 The clean-clone CI run of 2026-12-26 that these figures come from took 31.9 minutes of wall time and 178 CPU-minutes (user and system time of ``.ci/run`` and everything it started, from ``/usr/bin/time``) on an idle machine of 8 cores: ``make`` at typical about 3 minutes, pytest and the core's configuration under 1, the spec group of signoff/hemcurve.toml 19.0 and its faults 9.3. The last landing took 187 CPU-minutes on such a machine. The load cases add power-ups to the start-up (four a corner), headroom (two), line (four) and system benches (five runs a corner through the code-load row's loads). Against them, the settled power-ups of the small-signal benches, the drift bench's power-ups, the trim and ladder code steps and the headroom bench run at a 1 us step limit, the mux bench at 500 ns, the register's clock runs only around its loads, and the drift bench's mismatch samples take the dc walk. The six trim samples that need trtol=1 rerun their code steps, about 11 CPU-minutes. CI stays over the aim of about 150 CPU-minutes, which would give about 90 minutes on a machine of 2 cores.
+
+Review of a code load during the start-up
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 12 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - L1
+     - Code 15 or -1 loaded right after reset kept vbg oscillating at slow_cold, 3.6 V.
+     - fails the start-up row
+     - Slower switch opening edges; a keep pair holds the clear released while vdd_logic is up.
+     - power_up_code bench (startup_code_load, clear_after_load).

@@ -284,4 +284,9 @@ In the clean-clone CI run after the compensation got its zero, 6 of the trim ben
 Headroom power-up at the ss_cold_bcs crossing
 ---------------------------------------------
 
-With a 1 us step limit the headroom bench's power-up stopped with a timestep too small 1.8 us into the ramp at the ss_cold_bcs crossing, on the core's dummy npn x35 (``make crossings`` after the compensation's zero, whose page lists that run as failed). It now runs through ``run_stepped`` as well, and falls back to 100 ns there: 113.5 mV of saturation margin at ss_cold_bcs and an unchanged 157.4 mV at typical (signoff sim headroom on crossings/hemcurve.toml and signoff/hemcurve.toml).
+With a 1 us step limit the headroom bench's power-up stopped with a timestep too small 1.8 us into the ramp at the ss_cold_bcs crossing, on the core's dummy npn x35 (``make crossings`` after the compensation's zero). It now runs through ``run_stepped`` as well, and falls back to 100 ns there: 113.5 mV of saturation margin at ss_cold_bcs and an unchanged 157.4 mV at typical (signoff sim headroom on crossings/hemcurve.toml and signoff/hemcurve.toml), and the Crossing corners page holds a later run in which every row is met there.
+
+Code load during the start-up
+-----------------------------
+
+With both supplies ramping together and code 15 loaded 1.2 us after the ramp, vbg never settled at slow_cold with vdda at 3.6 V: from 60 us on it swung between 0.64 and 2.27 V, a cycle about every 2.9 us (power_up_code bench, error 70.95 %). Code -1 did the same. The code arrived while vbg was still near 1.24 V from the power-up. The gates of the four low switches of the ladder fell from 3.6 to about 1.2 V within 0.6 us, the charge they pulled from the ladder drew emit2 down, the clamp loop followed with base2 down to 0.51 V, and the start-up kicked. The kick pulled pbias to about 1.75 V, and the pull-up of the power-on clear, a copy of pbias, then overpowered its detector at vdd_logic 1.08 V. The clear re-asserted, every shifter went back to code 0 while the kick drove vbg to 2.27 V, and the clear released again with vbg high, so the cycle repeated. The pull-down of each switch gate's driver is now 160 um long in place of 40, a quarter of the current on the opening edge, and a keep pair (an NMOS on vdd_logic in series with one on release) holds sense low once released for as long as vdd_logic is up. With the keep pair alone the core dropped out once and settled by about 17 us; with the slower edge vbg stays above 0.952 V after the load and the start-up does not kick (ngspice decks from the bench's run, 60 us). The bench now gives at most 0.028 % at every sign-off corner with vdda at 3.6 V and codes 15 and -1 (signoff sim power_up_code).

@@ -11,6 +11,8 @@ FUNCTION = {"name": "function_vref_corners", "figure": "system.vref_v", "min": 0
 CODE_LOAD = {"name": "vref_code_load", "figure": "system.vref_code_error_pct", "max": 1, "unit": "%",
              "at": {"vref_load": ["1t", "60k"], "vref_cap": ["10p", "50p"]}}
 CLEAR = {"name": "clear_ok", "figure": "system.clear_ok", "min": 1}
+CODE_AT_POWER_UP = {"name": "startup_code_load", "figure": "power_up_code.error_pct", "max": 1, "unit": "%",
+                    "at": {"vdd": 3.6, "tap_word": [15, 31]}}
 
 
 def test_labels_and_folders_as_signoff_names_them():
@@ -88,6 +90,18 @@ def test_system_bench_at_one_corner(tmp_path):
     assert cells[4] == "vref_code_load (1.37 % at vref_cap=10p, vref_load=60k)"
     assert misses == ["fs_hot, system: vref_code_load missed, 1.37 against at most 1 % at vref_cap=10p, vref_load=60k"]
     assert broken == []
+
+
+def test_bench_whose_rows_all_set_conditions_has_no_run_of_its_own(tmp_path):
+    out = tmp_path / "crossings"
+    for word, error in ((15, "0.03"), (31, "1.5")):
+        path = report.folder(out, "power_up_code", f"ss_cold_high tap_word={word} vdd=3.6")
+        path.mkdir(parents=True)
+        (path / "run.log").write_text(f"error_pct = {error}\n")
+    cells, misses, broken = report.corner_results("ss_cold_high", "power_up_code", [CODE_AT_POWER_UP], out, {})
+    assert broken == []
+    assert cells[2] == "error_pct = 0.03 (tap_word=15, vdd=3.6); error_pct = 1.5 (tap_word=31, vdd=3.6)"
+    assert misses == ["ss_cold_high, power_up_code: startup_code_load missed, 1.5 against at most 1 % at tap_word=31, vdd=3.6"]
 
 
 def test_load_cases_left_out_of_the_figures():

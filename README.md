@@ -110,7 +110,7 @@ The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.
 
 | command | what it does |
 |---|---|
-| `make` | builds the register for ngspice's d_cosim, the Verilog-A model, the core's layout and its extracted netlist, then runs `signoff sim` on signoff/hemcurve.toml with the system, startup, headroom, psrr, loop, buffer, line, mux, trim and drift benches at typical without mismatch samples (another corner with `make CORNER=slow_cold`), about 3 minutes on 8 cores in the CI run of 2026-12-26 |
+| `make` | builds the register for ngspice's d_cosim, the Verilog-A model, the core's layout and its extracted netlist, then runs `signoff sim` on signoff/hemcurve.toml with the system, power_up_code, startup, headroom, psrr, loop, buffer, line, mux, trim and drift benches at typical without mismatch samples (another corner with `make CORNER=slow_cold`), about 3 minutes on 8 cores in the CI run of 2026-12-26 |
 | `make model` | compiles model/hemcurve.va with OpenVAF into build/model/hemcurve.osdi, which the model bench loads |
 | `make rules` | measures LU.b and the wide-metal spacing on the drawn core with layout/rules.py |
 | `make logic` | the register's testbench and reset test in Icarus, printing the failed checks and unknown outputs |
@@ -118,7 +118,7 @@ The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.
 | `make test` | what CI runs after `make`: pytest, the model, the core's layout, `signoff run` on signoff/hemcurve_core.toml and signoff/hemcurve.toml, then prints `signoff/pending` |
 | `make layout` | draws hemcurve_core into build/layout/hemcurve_core.gds; `make layout-picture` renews doc/core_layout.png |
 | `make extracted` | extracts the drawn core with `signoff extract` and writes build/layout/hemcurve_core_extracted.spice with selft=0 on its 256 npn units, as the schematic cells have it, which signoff/hemcurve.toml simulates in place of Magic's own netlist |
-| `make crossings` | startup, headroom, loop, buffer and system at the crossings of supply, temperature and passive corners on 3 cores (`CROSSINGS_JOBS=N` for another count), recorded on the Crossing corners page in doc/ (outside CI) |
+| `make crossings` | startup, headroom, loop, buffer, system and power_up_code at the crossings of supply, temperature and passive corners on 3 cores (`CROSSINGS_JOBS=N` for another count), recorded on the Crossing corners page in doc/ (outside CI) |
 | `make datasheet` | the datasheet's runs into build/datasheet and its plots in doc/ (outside CI) |
 | `make drift-mismatch`, `make ramps`, `make ramp-step`, `make trim-extremes`, `make corner-split`, `make drift-methods`, `make mismatch-breakdown` | the design studies recorded on the Studies and Mismatch breakdown pages in doc/ (outside CI); `PYTHONPATH=. python3 analysis/studies.py SECTION ...` renews the named sections of the Studies page (methods, trim, drift, split, ramps) from build/studies |
 | `make model-breakdown` | the model's trim yield at fast_hot with one group of its mismatch at a time, recorded on the Design failures page in doc/ (outside CI) |
@@ -139,7 +139,7 @@ The simulator is ngspice 45 with the ihp-sg13g2 kit under $PDK_ROOT, and the reg
 | rtl/hemcurve_tap.sv | test-access register |
 | tb/ | the register's self-checking testbench and its reset test |
 | flow/ | the register's OpenROAD flow configuration, constraints and run script |
-| benches/ | command benches (drift, trim, psrr, loop, buffer, line, headroom, startup, mux, model, logic) and the ngspice decks of the system and core benches; the noise and tester benches of the datasheet are under analysis/ |
+| benches/ | command benches (drift, trim, psrr, loop, buffer, line, headroom, startup, mux, model, logic) and the ngspice decks of the system, power_up_code and core benches; the noise and tester benches of the datasheet are under analysis/ |
 | hemcurve/ | trim procedure, device list, margins, measurements, simulation runner, the model's block runs and fits |
 | tests/ | pytest, with own inputs in tests/cases and the planted faults in tests/faults |
 | signoff/ | configurations of the whole circuit and of the drawn core, locked limits, pending list |
