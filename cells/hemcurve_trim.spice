@@ -61,7 +61,7 @@ xpull sense pbias vdda vdda sg13_hv_pmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.
 xdetect sense vdd_logic vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, trips near 0.9 v
 xhold sense vdda cap_cmim w=3u l=3u ; holds sense up during a vdda ramp
 xkeep_a sense vdd_logic keep vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; beats a kicked pull-up at 1.08 v
-xkeep_b keep release vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; on only once released
+xkeep_b keep release vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; on once released, long for a soft edge
 xrelease_p release sense vdda vdda sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long, limits crowbar on slow sense
 xrelease_n release sense vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long, limits crowbar on slow sense
 xclear_p clear release vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives seven clear gates

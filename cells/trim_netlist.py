@@ -102,7 +102,7 @@ else:
           "weak, trips near 0.9 v"))
 o("xhold sense vdda cap_cmim w=3u l=3u ; holds sense up during a vdda ramp")
 o(mos("keep_a", "nmos", "sense", "vdd_logic", "keep", "vss", 10, 1, 1, "beats a kicked pull-up at 1.08 v"))
-o(mos("keep_b", "nmos", "keep", "release", "vss", "vss", 4, 0.45, 1, "on only once released"))
+o(mos("keep_b", "nmos", "keep", "release", "vss", "vss", 1, 4, 1, "on once released, long for a soft edge"))
 out += inverter("release", "sense", "release", "vdda", 0.3, 10, 0.3, 10,
                 "long, limits crowbar on slow sense", "long, limits crowbar on slow sense")
 out += inverter("clear", "release", "clear", "vdda", 1, 0.45, 0.5, 0.45,

@@ -354,7 +354,7 @@ hemcurve_tap is a 7-bit shift register and a 7-bit output register on vdd_logic.
      - output
      - test mux select
 
-The word is {sel[1:0], trim[4:0]}, shifted in MSB first. With load low, every rising edge of clk shifts sdi into the shift register. With load high, the next rising edge copies the shift register to the output register, so the analog side never sees a partial code. Reset clears both registers, which is code 0 with the mux off. rst_n must be held low while vdd_logic ramps. A power-on clear on the vdda side holds all seven level-shifter outputs low until vdd_logic passes about 0.9 V, so the analog side sees code 0 and the mux off before the logic supply is up. Once released it stays released while vdd_logic is up, so a start-up kick on the vdda side does not clear a loaded code: with vdd_logic ramped up and down over 200 us it releases at 0.926, 0.864 and 0.802 V and re-asserts at 0.599, 0.485 and 0.321 V at slow_cold, typical and fast_hot (ngspice decks of the whole circuit, outside signoff, 2026-12-27). A code may be loaded at any time after reset, during the start-up as well.
+The word is {sel[1:0], trim[4:0]}, shifted in MSB first. With load low, every rising edge of clk shifts sdi into the shift register. With load high, the next rising edge copies the shift register to the output register, so the analog side never sees a partial code. Reset clears both registers, which is code 0 with the mux off. rst_n must be held low while vdd_logic ramps. A power-on clear on the vdda side holds all seven level-shifter outputs low until vdd_logic passes about 0.9 V, so the analog side sees code 0 and the mux off before the logic supply is up. Once released it stays released while vdd_logic is up, so a start-up kick on the vdda side does not clear a loaded code: with vdd_logic ramped up and down over 200 us it releases at 0.926, 0.870 and 0.804 V and re-asserts at 0.599, 0.486 and 0.323 V at slow_cold, typical and fast_hot (ngspice decks of the whole circuit, outside signoff, 2026-12-27). A code may be loaded during the start-up: the power_up_code bench loads one 1.2 us after the supply ramp (Characteristics), and loads at 20.7 and 45.7 us left vbg within 1 % 3.5 us later (ngspice decks at slow_cold with vdda at 3.6 V, code -1).
 
 Test mode
 ---------
