@@ -126,7 +126,7 @@ The rows below are judged at every crossing. Other printed figures are listed an
 Results
 -------
 
-The figures come from the extracted core and the schematics of the other cells. They were printed by ``signoff sim crossings/hemcurve.toml startup headroom loop buffer system power_up_code --corner ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs,sf_cold,fs_cold,sf_hot,fs_hot -j 6 --out build/crossings``, which ``make crossings`` runs from the root of the repository. The start-up bench runs four loads on vref (0 and 10 uA with 10 and 50 pF) and the headroom bench two (0 and 10 uA), and each prints the worst of its loads, which is the figure judged. The system deck runs once at its own load (10 uA and 50 pF) and once at each of the four loads of the vref_code_load row, which is judged at the worst of the four. A run that failed is listed with the message of signoff, and its rows count as missed.
+The figures come from the extracted core and the schematics of the other cells. They were printed by ``signoff sim crossings/hemcurve.toml startup headroom loop buffer system power_up_code --corner ss_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs,sf_cold,fs_cold,sf_hot,fs_hot -j 4 --out build/crossings``, which ``make crossings`` runs from the root of the repository. The start-up bench runs four loads on vref (0 and 10 uA with 10 and 50 pF) and the headroom bench two (0 and 10 uA), and each prints the worst of its loads, which is the figure judged. The system deck runs once at its own load (10 uA and 50 pF) and once at each of the four loads of the vref_code_load row, which is judged at the worst of the four. A run that failed is listed with the message of signoff, and its rows count as missed.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +139,7 @@ The figures come from the extracted core and the schematics of the other cells. 
      - missed
    * - ss_cold_high
      - startup
-     - vce_q1_peak_v = 0.7876, vce_q2_peak_v = 0.7349, vce_dummies_peak_v = 0.1522, vce_q13_peak_v = 1.1293, vce_q14_peak_v = 0.7634, vce_a1_peak_v = 0.7616, vce_b1_peak_v = 1.0552, vce_a2_peak_v = 0.7903, vce_b2_peak_v = 1.013, vce_a3_peak_v = 0.7903, vce_b3_peak_v = 0.7776, vce_q3_peak_v = 0.7688, vbg_final = 1.0039, error_pct = 0.02689, vbg_ramp_end_v = 1.248, pbias_ramp_end_mv = -7.925, vref_final = 0.60237, vref_error_pct = 0.18666, vref_overshoot_pct = 0, vce_max_v = 1.1293, idd_ua = 9.7052
+     - vce_q1_peak_v = 0.7876, vce_q2_peak_v = 0.7349, vce_dummies_peak_v = 0.1522, vce_q13_peak_v = 1.1293, vce_q14_peak_v = 0.7634, vce_a1_peak_v = 0.7616, vce_b1_peak_v = 1.0552, vce_a2_peak_v = 0.7903, vce_b2_peak_v = 1.013, vce_a3_peak_v = 0.7903, vce_b3_peak_v = 0.7776, vce_q3_peak_v = 0.7688, vbg_final = 1.0039, error_pct = 0.02689, vbg_ramp_end_v = 1.248, pbias_ramp_end_mv = -7.926, vref_final = 0.60237, vref_error_pct = 0.18665, vref_overshoot_pct = 0, vce_max_v = 1.1293, idd_ua = 9.7052
      - startup, npn_vce, vref_startup, vref_overshoot
      -  
    * - ss_cold_high
@@ -159,17 +159,17 @@ The figures come from the extracted core and the schematics of the other cells. 
      -  
    * - ss_cold_high
      - system
-     - vbg_v = 1.0039, vbg_pin_side_v = 1.0039, vref_v = 0.60235, first_load_at = 0.0001275, second_load_at = 0.0002075, vref_first_end = 0.60152, vref_first_error = 0.00035094, vref_second_error = 0.00080505, vref_code_first_pct = 0.058342, vref_code_second_pct = 0.13365, vref_code_error_pct = 0.13365, vdda_settled = 3.6, held_high = 8.6844e-07..0.056477, clear_ok = 1; vref_code_error_pct = 0.1003 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.14021 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 0.043209 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.13365 (vref_cap=50p, vref_load=60k)
+     - vbg_v = 1.0039, vbg_pin_side_v = 1.0039, vref_v = 0.60235, first_load_at = 0.0001275, second_load_at = 0.0002075, vref_first_end = 0.60152, vref_first_error = 0.00035094, vref_second_error = 0.00080504, vref_code_first_pct = 0.058342, vref_code_second_pct = 0.13365, vref_code_error_pct = 0.13365, vdda_settled = 3.6, held_high = 8.6844e-07..0.056477, clear_ok = 1; vref_code_error_pct = 0.1003 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.14021 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 0.043209 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.13365 (vref_cap=50p, vref_load=60k)
      - function_corners, clear_ok, function_vref_corners, vref_code_load
      -  
    * - ss_cold_high
      - power_up_code
-     - error_pct = 0.027942 (tap_word=15, vdd=3.6); error_pct = 0.027528 (tap_word=31, vdd=3.6)
+     - error_pct = 0.028724 (tap_word=15, vdd=3.6); error_pct = 0.02683 (tap_word=31, vdd=3.6)
      - startup_code_load
      -  
    * - ff_hot_low
      - startup
-     - vce_q1_peak_v = 0.5224, vce_q2_peak_v = 0.4457, vce_dummies_peak_v = 0.2214, vce_q13_peak_v = 0.7354, vce_q14_peak_v = 0.507, vce_a1_peak_v = 0.5049, vce_b1_peak_v = 0.7157, vce_a2_peak_v = 0.5035, vce_b2_peak_v = 0.6246, vce_a3_peak_v = 0.5035, vce_b3_peak_v = 0.5079, vce_q3_peak_v = 0.4876, vbg_final = 0.98984, error_pct = 4e-05, vbg_ramp_end_v = 1.0379, pbias_ramp_end_mv = -3.251, vref_final = 0.59391, vref_error_pct = 0.03295, vref_overshoot_pct = 0.00051, vce_max_v = 0.7354, idd_ua = 17.744
+     - vce_q1_peak_v = 0.5224, vce_q2_peak_v = 0.4457, vce_dummies_peak_v = 0.2214, vce_q13_peak_v = 0.7354, vce_q14_peak_v = 0.507, vce_a1_peak_v = 0.5049, vce_b1_peak_v = 0.7157, vce_a2_peak_v = 0.5035, vce_b2_peak_v = 0.6246, vce_a3_peak_v = 0.5035, vce_b3_peak_v = 0.5079, vce_q3_peak_v = 0.4876, vbg_final = 0.98984, error_pct = 4e-05, vbg_ramp_end_v = 1.0379, pbias_ramp_end_mv = -3.25, vref_final = 0.59391, vref_error_pct = 0.03295, vref_overshoot_pct = 0.00051, vce_max_v = 0.7354, idd_ua = 17.744
      - startup, npn_vce, vref_startup, vref_overshoot
      -  
    * - ff_hot_low
@@ -189,7 +189,7 @@ The figures come from the extracted core and the schematics of the other cells. 
      -  
    * - ff_hot_low
      - system
-     - vbg_v = 0.98975, vbg_pin_side_v = 0.98982, vref_v = 0.59389, first_load_at = 0.0001275, second_load_at = 0.0002075, vref_first_end = 0.59241, vref_first_error = 3.705e-05, vref_second_error = 3.8046e-06, vref_code_first_pct = 0.0062541, vref_code_second_pct = 0.00064062, vref_code_error_pct = 0.0062541, vdda_settled = 2.7, held_high = 1.8321e-06..0.098882, clear_ok = 1; vref_code_error_pct = 0.0033547 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.0076731 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 5.8805e-05 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.0062541 (vref_cap=50p, vref_load=60k)
+     - vbg_v = 0.98975, vbg_pin_side_v = 0.98982, vref_v = 0.59389, first_load_at = 0.0001275, second_load_at = 0.0002075, vref_first_end = 0.59241, vref_first_error = 3.705e-05, vref_second_error = 3.8043e-06, vref_code_first_pct = 0.0062541, vref_code_second_pct = 0.00064057, vref_code_error_pct = 0.0062541, vdda_settled = 2.7, held_high = 1.8321e-06..0.098882, clear_ok = 1; vref_code_error_pct = 0.0033547 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.0076732 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 5.8825e-05 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.0062541 (vref_cap=50p, vref_load=60k)
      - function_corners, clear_ok, function_vref_corners, vref_code_load
      -  
    * - ff_hot_low
@@ -199,7 +199,7 @@ The figures come from the extracted core and the schematics of the other cells. 
      -  
    * - ss_cold_bcs
      - startup
-     - vce_q1_peak_v = 0.7727, vce_q2_peak_v = 0.7213, vce_dummies_peak_v = 0.1566, vce_q13_peak_v = 1.0685, vce_q14_peak_v = 0.7419, vce_a1_peak_v = 0.7518, vce_b1_peak_v = 0.8859, vce_a2_peak_v = 0.7679, vce_b2_peak_v = 0.8449, vce_a3_peak_v = 0.7677, vce_b3_peak_v = 0.7427, vce_q3_peak_v = 0.749, vbg_final = 0.99287, error_pct = 1e-05, vbg_ramp_end_v = 1.0881, pbias_ramp_end_mv = -8.269, vref_final = 0.59572, vref_error_pct = 0.01336, vref_overshoot_pct = 0, vce_max_v = 1.0685, idd_ua = 11.651
+     - vce_q1_peak_v = 0.7727, vce_q2_peak_v = 0.7213, vce_dummies_peak_v = 0.1566, vce_q13_peak_v = 1.0685, vce_q14_peak_v = 0.7419, vce_a1_peak_v = 0.7518, vce_b1_peak_v = 0.8859, vce_a2_peak_v = 0.7679, vce_b2_peak_v = 0.8449, vce_a3_peak_v = 0.7677, vce_b3_peak_v = 0.7427, vce_q3_peak_v = 0.749, vbg_final = 0.99287, error_pct = 1e-05, vbg_ramp_end_v = 1.0881, pbias_ramp_end_mv = -8.27, vref_final = 0.59572, vref_error_pct = 0.01336, vref_overshoot_pct = 0, vce_max_v = 1.0685, idd_ua = 11.651
      - startup, npn_vce, vref_startup, vref_overshoot
      -  
    * - ss_cold_bcs
@@ -219,7 +219,7 @@ The figures come from the extracted core and the schematics of the other cells. 
      -  
    * - ss_cold_bcs
      - system
-     - vbg_v = 0.99281, vbg_pin_side_v = 0.99285, vref_v = 0.59571, first_load_at = 0.0001275, second_load_at = 0.0002075, vref_first_end = 0.59488, vref_first_error = 2.4399e-05, vref_second_error = 7.8514e-06, vref_code_first_pct = 0.0041014, vref_code_second_pct = 0.001318, vref_code_error_pct = 0.0041014, vdda_settled = 2.7, held_high = 7.5691e-07..0.055746, clear_ok = 1; vref_code_error_pct = 0.0020758 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.0049959 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 6.8671e-05 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.0041014 (vref_cap=50p, vref_load=60k)
+     - vbg_v = 0.99281, vbg_pin_side_v = 0.99285, vref_v = 0.59571, first_load_at = 0.0001275, second_load_at = 0.0002075, vref_first_end = 0.59488, vref_first_error = 2.4399e-05, vref_second_error = 7.851e-06, vref_code_first_pct = 0.0041014, vref_code_second_pct = 0.0013179, vref_code_error_pct = 0.0041014, vdda_settled = 2.7, held_high = 7.5691e-07..0.055746, clear_ok = 1; vref_code_error_pct = 0.0020758 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.0049959 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 6.8754e-05 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.0041014 (vref_cap=50p, vref_load=60k)
      - function_corners, clear_ok, function_vref_corners, vref_code_load
      -  
    * - ss_cold_bcs
@@ -229,7 +229,7 @@ The figures come from the extracted core and the schematics of the other cells. 
      -  
    * - ff_hot_wcs
      - startup
-     - vce_q1_peak_v = 0.5314, vce_q2_peak_v = 0.4516, vce_dummies_peak_v = 0.2307, vce_q13_peak_v = 0.7411, vce_q14_peak_v = 0.5268, vce_a1_peak_v = 0.5197, vce_b1_peak_v = 0.6906, vce_a2_peak_v = 0.5221, vce_b2_peak_v = 0.6103, vce_a3_peak_v = 0.5219, vce_b3_peak_v = 0.5241, vce_q3_peak_v = 0.502, vbg_final = 1.0048, error_pct = 0.0001, vbg_ramp_end_v = 1.0676, pbias_ramp_end_mv = -8.256, vref_final = 0.60288, vref_error_pct = 0.44382, vref_overshoot_pct = 0, vce_max_v = 0.7411, idd_ua = 14.177
+     - vce_q1_peak_v = 0.5314, vce_q2_peak_v = 0.4516, vce_dummies_peak_v = 0.2307, vce_q13_peak_v = 0.7412, vce_q14_peak_v = 0.5268, vce_a1_peak_v = 0.5197, vce_b1_peak_v = 0.6905, vce_a2_peak_v = 0.5221, vce_b2_peak_v = 0.6103, vce_a3_peak_v = 0.5219, vce_b3_peak_v = 0.5241, vce_q3_peak_v = 0.502, vbg_final = 1.0048, error_pct = 0.0001, vbg_ramp_end_v = 1.0676, pbias_ramp_end_mv = -8.255, vref_final = 0.60288, vref_error_pct = 0.44538, vref_overshoot_pct = 0, vce_max_v = 0.7412, idd_ua = 14.177
      - startup, npn_vce, vref_startup, vref_overshoot
      -  
    * - ff_hot_wcs
@@ -249,7 +249,7 @@ The figures come from the extracted core and the schematics of the other cells. 
      -  
    * - ff_hot_wcs
      - system
-     - vbg_v = 1.0047, vbg_pin_side_v = 1.0048, vref_v = 0.60286, first_load_at = 0.0001275, second_load_at = 0.0002075, vref_first_end = 0.60137, vref_first_error = 0.00055874, vref_second_error = 5.8133e-05, vref_code_first_pct = 0.092912, vref_code_second_pct = 0.0096428, vref_code_error_pct = 0.092912, vdda_settled = 2.7, held_high = 1.8321e-06..0.10051, clear_ok = 1; vref_code_error_pct = 0.069813 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.097574 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 0.037764 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.092912 (vref_cap=50p, vref_load=60k)
+     - vbg_v = 1.0047, vbg_pin_side_v = 1.0048, vref_v = 0.60286, first_load_at = 0.0001275, second_load_at = 0.0002075, vref_first_end = 0.60137, vref_first_error = 0.00055874, vref_second_error = 5.8133e-05, vref_code_first_pct = 0.092912, vref_code_second_pct = 0.0096427, vref_code_error_pct = 0.092912, vdda_settled = 2.7, held_high = 1.8321e-06..0.10051, clear_ok = 1; vref_code_error_pct = 0.069813 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.097574 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 0.037764 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.092912 (vref_cap=50p, vref_load=60k)
      - function_corners, clear_ok, function_vref_corners, vref_code_load
      -  
    * - ff_hot_wcs
@@ -259,7 +259,7 @@ The figures come from the extracted core and the schematics of the other cells. 
      -  
    * - sf_cold
      - startup
-     - vce_q1_peak_v = 0.7706, vce_q2_peak_v = 0.7202, vce_dummies_peak_v = 0.1455, vce_q13_peak_v = 1.0548, vce_q14_peak_v = 0.7441, vce_a1_peak_v = 0.7537, vce_b1_peak_v = 0.9158, vce_a2_peak_v = 0.7751, vce_b2_peak_v = 0.8739, vce_a3_peak_v = 0.7753, vce_b3_peak_v = 0.7426, vce_q3_peak_v = 0.7586, vbg_final = 0.99808, error_pct = 4e-05, vbg_ramp_end_v = 1.1148, pbias_ramp_end_mv = -7.411, vref_final = 0.59885, vref_error_pct = 0.07154, vref_overshoot_pct = 0, vce_max_v = 1.0548, idd_ua = 10.307
+     - vce_q1_peak_v = 0.7706, vce_q2_peak_v = 0.7202, vce_dummies_peak_v = 0.1455, vce_q13_peak_v = 1.0548, vce_q14_peak_v = 0.7441, vce_a1_peak_v = 0.7537, vce_b1_peak_v = 0.9158, vce_a2_peak_v = 0.7751, vce_b2_peak_v = 0.8739, vce_a3_peak_v = 0.7753, vce_b3_peak_v = 0.7426, vce_q3_peak_v = 0.7586, vbg_final = 0.99808, error_pct = 4e-05, vbg_ramp_end_v = 1.1148, pbias_ramp_end_mv = -7.412, vref_final = 0.59885, vref_error_pct = 0.07154, vref_overshoot_pct = 0, vce_max_v = 1.0548, idd_ua = 10.307
      - startup, npn_vce, vref_startup, vref_overshoot
      -  
    * - sf_cold
@@ -279,17 +279,17 @@ The figures come from the extracted core and the schematics of the other cells. 
      -  
    * - sf_cold
      - system
-     - vbg_v = 0.99801, vbg_pin_side_v = 0.99806, vref_v = 0.59883, first_load_at = 0.0001275, second_load_at = 0.0002075, vref_first_end = 0.59801, vref_first_error = 0.00010536, vref_second_error = 5.9585e-05, vref_code_first_pct = 0.017618, vref_code_second_pct = 0.0099502, vref_code_error_pct = 0.017618, vdda_settled = 2.7, held_high = 7.2889e-07..0.055499, clear_ok = 1; vref_code_error_pct = 0.011282 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.019552 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 0.0016538 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.017618 (vref_cap=50p, vref_load=60k)
+     - vbg_v = 0.99801, vbg_pin_side_v = 0.99806, vref_v = 0.59883, first_load_at = 0.0001275, second_load_at = 0.0002075, vref_first_end = 0.59801, vref_first_error = 0.00010536, vref_second_error = 5.9585e-05, vref_code_first_pct = 0.017618, vref_code_second_pct = 0.0099501, vref_code_error_pct = 0.017618, vdda_settled = 2.7, held_high = 7.2889e-07..0.055499, clear_ok = 1; vref_code_error_pct = 0.011282 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.019552 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 0.0016538 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.017618 (vref_cap=50p, vref_load=60k)
      - function_corners, clear_ok, function_vref_corners, vref_code_load
      -  
    * - sf_cold
      - power_up_code
-     - error_pct = 9.8254e-05 (tap_word=15, vdd=3.6); error_pct = 0.00012039 (tap_word=31, vdd=3.6)
+     - error_pct = 9.8254e-05 (tap_word=15, vdd=3.6); error_pct = 0.00015049 (tap_word=31, vdd=3.6)
      - startup_code_load
      -  
    * - fs_cold
      - startup
-     - vce_q1_peak_v = 0.7719, vce_q2_peak_v = 0.7212, vce_dummies_peak_v = 0.1527, vce_q13_peak_v = 1.0671, vce_q14_peak_v = 0.7472, vce_a1_peak_v = 0.7539, vce_b1_peak_v = 0.9184, vce_a2_peak_v = 0.7756, vce_b2_peak_v = 0.8765, vce_a3_peak_v = 0.7759, vce_b3_peak_v = 0.7473, vce_q3_peak_v = 0.7524, vbg_final = 0.99773, error_pct = 4e-05, vbg_ramp_end_v = 1.1192, pbias_ramp_end_mv = -11.192, vref_final = 0.59864, vref_error_pct = 0.05843, vref_overshoot_pct = 0, vce_max_v = 1.0671, idd_ua = 10.262
+     - vce_q1_peak_v = 0.7719, vce_q2_peak_v = 0.7212, vce_dummies_peak_v = 0.1527, vce_q13_peak_v = 1.0671, vce_q14_peak_v = 0.7472, vce_a1_peak_v = 0.7539, vce_b1_peak_v = 0.9184, vce_a2_peak_v = 0.7756, vce_b2_peak_v = 0.8765, vce_a3_peak_v = 0.7759, vce_b3_peak_v = 0.7473, vce_q3_peak_v = 0.7524, vbg_final = 0.99773, error_pct = 4e-05, vbg_ramp_end_v = 1.1192, pbias_ramp_end_mv = -11.193, vref_final = 0.59864, vref_error_pct = 0.05878, vref_overshoot_pct = 0, vce_max_v = 1.0671, idd_ua = 10.262
      - startup, npn_vce, vref_startup, vref_overshoot
      -  
    * - fs_cold
@@ -319,7 +319,7 @@ The figures come from the extracted core and the schematics of the other cells. 
      -  
    * - sf_hot
      - startup
-     - vce_q1_peak_v = 0.5397, vce_q2_peak_v = 0.4584, vce_dummies_peak_v = 0.2586, vce_q13_peak_v = 0.7866, vce_q14_peak_v = 0.5263, vce_a1_peak_v = 0.5186, vce_b1_peak_v = 0.767, vce_a2_peak_v = 0.5227, vce_b2_peak_v = 0.6749, vce_a3_peak_v = 0.5225, vce_b3_peak_v = 0.5307, vce_q3_peak_v = 0.5028, vbg_final = 0.99734, error_pct = 0.0001, vbg_ramp_end_v = 1.0958, pbias_ramp_end_mv = -6.031, vref_final = 0.59842, vref_error_pct = 0.13745, vref_overshoot_pct = 0.00012, vce_max_v = 0.7866, idd_ua = 16.059
+     - vce_q1_peak_v = 0.5397, vce_q2_peak_v = 0.4584, vce_dummies_peak_v = 0.2586, vce_q13_peak_v = 0.7863, vce_q14_peak_v = 0.5263, vce_a1_peak_v = 0.5186, vce_b1_peak_v = 0.767, vce_a2_peak_v = 0.5227, vce_b2_peak_v = 0.6749, vce_a3_peak_v = 0.5225, vce_b3_peak_v = 0.5307, vce_q3_peak_v = 0.5028, vbg_final = 0.99734, error_pct = 0.0001, vbg_ramp_end_v = 1.0958, pbias_ramp_end_mv = -6.031, vref_final = 0.59842, vref_error_pct = 0.13746, vref_overshoot_pct = 0.00012, vce_max_v = 0.7863, idd_ua = 16.059
      - startup, npn_vce, vref_startup, vref_overshoot
      -  
    * - sf_hot
@@ -339,7 +339,7 @@ The figures come from the extracted core and the schematics of the other cells. 
      -  
    * - sf_hot
      - system
-     - vbg_v = 0.99727, vbg_pin_side_v = 0.99731, vref_v = 0.5984, first_load_at = 0.0001275, second_load_at = 0.0002075, vref_first_end = 0.59694, vref_first_error = 0.0001966, vref_second_error = 4.9486e-05, vref_code_first_pct = 0.032935, vref_code_second_pct = 0.0082698, vref_code_error_pct = 0.032935, vdda_settled = 3.6, held_high = 1.8073e-06..0.10388, clear_ok = 1; vref_code_error_pct = 0.021362 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.036477 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 0.0054465 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.032935 (vref_cap=50p, vref_load=60k)
+     - vbg_v = 0.99727, vbg_pin_side_v = 0.99731, vref_v = 0.5984, first_load_at = 0.0001275, second_load_at = 0.0002075, vref_first_end = 0.59694, vref_first_error = 0.0001966, vref_second_error = 4.9487e-05, vref_code_first_pct = 0.032935, vref_code_second_pct = 0.0082698, vref_code_error_pct = 0.032935, vdda_settled = 3.6, held_high = 1.8073e-06..0.10388, clear_ok = 1; vref_code_error_pct = 0.021362 (vref_cap=10p, vref_load=1t); vref_code_error_pct = 0.036477 (vref_cap=10p, vref_load=60k); vref_code_error_pct = 0.0054464 (vref_cap=50p, vref_load=1t); vref_code_error_pct = 0.032935 (vref_cap=50p, vref_load=60k)
      - function_corners, clear_ok, function_vref_corners, vref_code_load
      -  
    * - sf_hot
@@ -349,7 +349,7 @@ The figures come from the extracted core and the schematics of the other cells. 
      -  
    * - fs_hot
      - startup
-     - vce_q1_peak_v = 0.5375, vce_q2_peak_v = 0.4565, vce_dummies_peak_v = 0.2589, vce_q13_peak_v = 0.7553, vce_q14_peak_v = 0.5239, vce_a1_peak_v = 0.5171, vce_b1_peak_v = 0.8666, vce_a2_peak_v = 0.5198, vce_b2_peak_v = 0.7667, vce_a3_peak_v = 0.5197, vce_b3_peak_v = 0.5359, vce_q3_peak_v = 0.4999, vbg_final = 0.99696, error_pct = 0.0001, vbg_ramp_end_v = 1.1019, pbias_ramp_end_mv = -6.324, vref_final = 0.59819, vref_error_pct = 0.14016, vref_overshoot_pct = 0, vce_max_v = 0.8666, idd_ua = 16.018
+     - vce_q1_peak_v = 0.5375, vce_q2_peak_v = 0.4565, vce_dummies_peak_v = 0.259, vce_q13_peak_v = 0.7554, vce_q14_peak_v = 0.5239, vce_a1_peak_v = 0.5171, vce_b1_peak_v = 0.8666, vce_a2_peak_v = 0.5198, vce_b2_peak_v = 0.7666, vce_a3_peak_v = 0.5197, vce_b3_peak_v = 0.5359, vce_q3_peak_v = 0.4999, vbg_final = 0.99696, error_pct = 0.0001, vbg_ramp_end_v = 1.1019, pbias_ramp_end_mv = -6.325, vref_final = 0.59819, vref_error_pct = 0.14016, vref_overshoot_pct = 0, vce_max_v = 0.8666, idd_ua = 16.018
      - startup, npn_vce, vref_startup, vref_overshoot
      -  
    * - fs_hot

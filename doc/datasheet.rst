@@ -109,7 +109,7 @@ Characteristics
 
 Every figure below comes from a simulation in ngspice 45 with the PDK's models. "Extracted core" means that hemcurve_core was simulated from its extracted layout (capacitance only) and the other six blocks, the buffer among them, from their schematic netlists. Only the figures of the Model section come from the Verilog-A model. Mismatch rows take 30 fixed seeds at typical, drift over mismatch 10.
 
-The run column names the run and the bench that made each figure. Runs named "datasheet" are the ``signoff sim`` runs of ``make datasheet`` of 2026-12-26 on the present circuit, listed under Runs below, so "datasheet corners, psrr" is the psrr bench of the corners run. The run named "CI" is the last clean-clone CI run of 2026-12-26 (``.ci/run``, which calls ``make`` and then ``make test``: ``signoff run signoff/hemcurve.toml``, and ``signoff run signoff/hemcurve_core.toml`` for the core's own rows). The drift, trim, tester and model runs of ``make datasheet`` were made before the buffer's compensation got its 150 kOhm zero, which changes no DC figure, and its corners, supply and noise runs were made again after it. The CI run was made on the present circuit, and its figures stand here for rows that no datasheet run makes.
+The run column names the run and the bench that made each figure. Runs named "datasheet" are the ``signoff sim`` runs of ``make datasheet`` of 2026-12-26, listed under Runs below, so "datasheet corners, psrr" is the psrr bench of the corners run. The run named "CI" is the last clean-clone CI run of 2026-12-27 (``.ci/run``, which calls ``make`` and then ``make test``: ``signoff run signoff/hemcurve.toml``, and ``signoff run signoff/hemcurve_core.toml`` for the core's own rows), made on the present circuit. The runs of ``make datasheet`` were made before the ladder switches got their slower opening edge and the power-on clear its keep pair (Design failures, Code load during the start-up), which moves no DC figure but changes the code steps of the trim and system benches and the clear's release in every power-up. Where a datasheet row's figure is also a CI row, the CI figure stands here; the datasheet runs' other figures were not run again, except the system deck at typical for the code-load plot. The drift, trim, tester and model runs of ``make datasheet`` were also made before the buffer's compensation got its 150 kOhm zero, which changes no DC figure, and its corners, supply and noise runs were made again after the zero.
 
 .. list-table::
    :header-rows: 1
@@ -160,9 +160,9 @@ The run column names the run and the bench that made each figure. Runs named "da
    * - start-up error from 50 us after a 10 us ramp of both supplies, code 15 or -1 loaded 1.2 us after it, vdda 3.6 V
      - each corner
      - at most 1 %
-     - 0.00003, 0.028, 0.0001 %
+     - 0.00003, 0.029, 0.0001 %
      - extracted core
-     - sim, power_up_code
+     - CI, power_up_code
    * - clamp-loop phase margin
      - each corner
      - at least 45 deg
@@ -186,25 +186,25 @@ The run column names the run and the bench that made each figure. Runs named "da
      - at most 0.25 %
      - 0.096 % worst
      - extracted core
-     - datasheet trim, trim
+     - CI, trim
    * - trim reach margin, mean less 3 sigma, 30 seeds
      - typical, 27 C
      - at least 0 %
-     - 1.234 %
+     - 1.233 %
      - extracted core
-     - datasheet trim, trim
+     - CI, trim
    * - largest step between adjacent codes
      - each corner, 27 C
      - at most 0.2 %
-     - 0.184, 0.182, 0.182 %
+     - 0.181, 0.180, 0.180 %
      - extracted core
-     - datasheet trim, trim
+     - CI, trim
    * - largest step between adjacent codes, 30 seeds
      - typical, 27 C
      - at most 0.2 %
-     - 0.193 % worst
+     - 0.189 % worst
      - extracted core
-     - datasheet trim, trim
+     - CI, trim
    * - tester reading error, vbg selected
      - each corner, 1 GOhm and 30 pF
      - at most 0.5 mV
@@ -232,15 +232,15 @@ The run column names the run and the bench that made each figure. Runs named "da
    * - recovery of vbg within 1 mV after a select change
      - each corner
      - at most 80 us
-     - 44.3, 67.9, 26.5 us
+     - 44.4, 67.7, 26.3 us
      - extracted core
      - CI, mux
-   * - whole circuit, vbg at the test pin, code -1 loaded through hemcurve_tap
+   * - whole circuit, vbg at the test pin, codes -1 and then 0 loaded through hemcurve_tap
      - each corner
      - 0.99 to 1.01 V at typical, 0.97 to 1.03 V
-     - 0.9956, 1.0025, 0.9873 V
+     - 0.9974, 1.0039, 0.9897 V
      - extracted core
-     - datasheet corners, system
+     - CI, system
    * - power-on clear holds every shifter output low until vdd_logic is up
      - each corner
      - 1
@@ -373,7 +373,7 @@ Test mode
    * - 11
      - a switched copy of I_P into an on-chip rppd load to vss, about 0.5 V and PTAT
 
-The tester must load the pin with at least 1 GOhm and at most 30 pF. Into that load the reading of vbg lies within 0.5 mV of the unloaded output, and selecting vptat or IPTAT moves vbg by under 0.5 mV once settled. Every select change shares charge between the tester capacitance and vbg, which holds only 1 pF. Over the select sequence of the mux bench vbg swings by up to 499 mV from its settled value at typical (the only corner run for the swing), and at each CI corner it is back within 1 mV in at most 67.9 us, so vbg must be read, and the output used, no sooner than 80 us after a change. A larger tester capacitance must not be used, because vbg then recovers too slowly. With 100 pF at typical, vbg is still 90.8 mV off 100 us after vptat is selected.
+The tester must load the pin with at least 1 GOhm and at most 30 pF. Into that load the reading of vbg lies within 0.5 mV of the unloaded output, and selecting vptat or IPTAT moves vbg by under 0.5 mV once settled. Every select change shares charge between the tester capacitance and vbg, which holds only 1 pF. Over the select sequence of the mux bench vbg swings by up to 499 mV from its settled value at typical (the only corner run for the swing), and at each CI corner it is back within 1 mV in at most 67.7 us, so vbg must be read, and the output used, no sooner than 80 us after a change. A larger tester capacitance must not be used, because vbg then recovers too slowly. With 100 pF at typical, vbg is still 90.8 mV off 100 us after vptat is selected.
 
 Start-up
 --------
@@ -549,15 +549,15 @@ The Verilog-A model gives vref as the divider's ratio, 3/5, of its own vbg. The 
    * - residual error of vref after the trim of vbg, 30 seeds
      - typical, 27 C
      - at most 0.5 %
-     - 0.341 % worst
+     - 0.275 % worst
      - extracted core
-     - datasheet trim, trim
+     - CI, trim
    * - sigma of the buffer's offset, vref less the tap, 30 seeds
      - typical, 27 C
      - at most 0.8 mV
-     - 0.714 mV
+     - 0.668 mV
      - extracted core
-     - datasheet trim, trim
+     - CI, trim
    * - buffer's offset without mismatch, vref less the tap
      - each corner, no load
      -
@@ -609,9 +609,9 @@ The Verilog-A model gives vref as the divider's ratio, 3/5, of its own vbg. The 
    * - start-up error of vref from 50 us after a 10 us ramp
      - each corner, worst of 0 and 10 uA with 10 and 50 pF
      - at most 1 %
-     - 0.058, 0.263, 0.024 %
+     - 0.058, 0.265, 0.024 %
      - extracted core
-     - datasheet corners, startup
+     - CI, startup
    * - start-up error of vref with 10 uA and 50 pF
      - each corner
      - at most 1 %
@@ -645,9 +645,9 @@ The Verilog-A model gives vref as the divider's ratio, 3/5, of its own vbg. The 
    * - error of vref from 50 us after each of the loads of codes -1 and 0
      - each corner, worst of 0 and 10 uA with 10 and 50 pF
      - at most 1 %
-     - 0.038, 0.076, 0.006 %
+     - 0.024, 0.069, 0.007 %
      - extracted core
-     - datasheet corners, system
+     - CI, system
    * - output noise density of vref at 10 Hz, 1 kHz and 100 kHz
      - typical, code 0, no load, 50 pF
      -
@@ -716,7 +716,7 @@ The line bench powers up at 2.7 V, steps vdda to 3.6 V at 100 us and back to 2.7
 Trim code load
 ~~~~~~~~~~~~~~
 
-In the system bench the register loads code -1 at about 127.5 us and then code 0 at about 207.5 us. The first load flips every bit from 0 to -1 and pulls vbg down. The second is the ladder's carry back, which lifts vbg to 1.109 V at typical for a few microseconds, and vref follows the rise through the tap filter to 0.613 to 0.615 V at typical, about 2.6 % high. Only the follower's sink brings it down again, and it is within 1 % of its final value 20.2 us after the load at each of the four loads (signoff sim system at typical, 2026-12-27). From 50 us after either load its error is at most 0.076 % at every corner and load.
+In the system bench the register loads code -1 at about 127.5 us and then code 0 at about 207.5 us. The first load flips every bit from 0 to -1 and pulls vbg down. The second is the ladder's carry back, which lifts vbg to 1.109 V at typical for a few microseconds, and vref follows the rise through the tap filter to 0.613 to 0.615 V at typical, about 2.6 % high. Only the follower's sink brings it down again, and it is within 1 % of its final value 20.2 us after the load at each of the four loads (signoff sim system at typical, 2026-12-27). From 50 us after either load its error is at most 0.069 % at every corner and load (CI, system).
 
 .. figure:: code_load.png
 

@@ -49,7 +49,7 @@ The buffer divides vbg by an rppd divider of five 0.8 Mohm units, tapped at 3/5,
 
 ## Results
 
-Every figure below comes from the last clean-clone CI run of 2026-12-26 (`.ci/run`, which calls `make` and then `make test`): `signoff run signoff/hemcurve.toml`, and `signoff run signoff/hemcurve_core.toml` for the two core rows. In the first configuration hemcurve_core is simulated from its extracted layout (capacitance only) and the other six cells from their schematic netlists, which the source column calls "extracted core". Mismatch rows take the 30 fixed seeds at typical, drift_mismatch 10. The model rows come from the Verilog-A model with parameters fitted to block runs on the extracted core at each corner, and the trim yield is the model's, over 10,000 samples.
+Every figure below comes from the last clean-clone CI run of 2026-12-27 (`.ci/run`, which calls `make` and then `make test`): `signoff run signoff/hemcurve.toml`, and `signoff run signoff/hemcurve_core.toml` for the two core rows. In the first configuration hemcurve_core is simulated from its extracted layout (capacitance only) and the other six cells from their schematic netlists, which the source column calls "extracted core". Mismatch rows take the 30 fixed seeds at typical, drift_mismatch 10. The model rows come from the Verilog-A model with parameters fitted to block runs on the extracted core at each corner, and the trim yield is the model's, over 10,000 samples.
 
 | row | limit | typical | slow_cold | fast_hot | source | status |
 |---|---|---|---|---|---|---|
@@ -62,9 +62,9 @@ Every figure below comes from the last clean-clone CI run of 2026-12-26 (`.ci/ru
 | clamp-loop phase margin (deg) | at least 45 | 78.7 | 81.4 | 73.6 | extracted core | met |
 | saturation margin, buffer included, 0 and 10 uA on vref (mV) | at least 100 | 157.4 | 139.1 | 113.9 | extracted core | met |
 | residual after trim, 30 seeds (%) | at most 0.25 | 0.096 worst | | | extracted core | met |
-| trim reach margin, mean less 3 sigma (%) | at least 0 | 1.234 | | | extracted core | met |
-| largest trim step (%) | at most 0.2 | 0.184 | 0.182 | 0.183 | extracted core | met |
-| largest trim step, 30 seeds (%) | at most 0.2 | 0.193 worst | | | extracted core | met |
+| trim reach margin, mean less 3 sigma (%) | at least 0 | 1.233 | | | extracted core | met |
+| largest trim step (%) | at most 0.2 | 0.181 | 0.180 | 0.180 | extracted core | met |
+| largest trim step, 30 seeds (%) | at most 0.2 | 0.189 worst | | | extracted core | met |
 | tester reading error (mV) | at most 0.5 | 0.058 | 0.065 | 0.059 | extracted core | met |
 | VBG shift, vptat selected (mV) | at most 0.5 | 0.022 | 0.013 | 0.026 | extracted core | met |
 | VBG shift, IPTAT selected (mV) | at most 0.5 | 0 | 0.005 | 0.0004 | extracted core | met |
@@ -75,19 +75,21 @@ Every figure below comes from the last clean-clone CI run of 2026-12-26 (`.ci/ru
 | vref supply rejection at 1 Hz, worst load (dB) | at least 45 | 102.7 | 105.0 | 82.4 | extracted core | met |
 | vref supply rejection at 10 kHz, worst load (dB) | at least 40 | 42.8 | 42.3 | 43.3 | extracted core | met |
 | vref least supply rejection, 1 Hz to 10 MHz, worst load (dB) | at least 25 | 33.7 | 31.8 | 34.5 | extracted core | met |
-| vref start-up error from 50 us after the ramp, worst load (%) | at most 1 | 0.058 | 0.263 | 0.024 | extracted core | met |
+| vref start-up error from 50 us after the ramp, worst load (%) | at most 1 | 0.058 | 0.265 | 0.024 | extracted core | met |
 | vref overshoot at start-up, worst load (%) | at most 0.5 | 0 | 0 | 0.0003 | extracted core | met |
 | vref peak error after a 1 us vdda step between 2.7 and 3.6 V, worst load (%) | at most 5 | 2.08 | 2.03 | 2.09 | extracted core | met |
 | vref error 20 us after that step, worst load (%) | at most 1 | 0.36 | 0.60 | 0.23 | extracted core | met |
-| vref error from 50 us after each code load, worst load (%) | at most 1 | 0.038 | 0.076 | 0.006 | extracted core | met |
-| vref residual after the vbg trim, 30 seeds (%) | at most 0.5 | 0.341 worst | | | extracted core | met |
-| buffer offset sigma, 30 seeds (mV) | at most 0.8 | 0.713 | | | extracted core | met |
+| vref error from 50 us after each code load, worst load (%) | at most 1 | 0.024 | 0.069 | 0.007 | extracted core | met |
+| vref residual after the vbg trim, 30 seeds (%) | at most 0.5 | 0.275 worst | | | extracted core | met |
+| buffer offset sigma, 30 seeds (mV) | at most 0.8 | 0.668 | | | extracted core | met |
 | buffer first stage gain (dB) | at least 47 | 110.7 | 114.3 | 87.6 | extracted core | met |
 | vref load regulation, 0 to 10 uA (mV) | at most 0.5 | 0.0004 | 0.0003 | 0.0032 | extracted core | met |
 | ICTAT-loop phase margin (deg) | at least 45 | 84.5 | 84.9 | 84.0 | extracted core | met |
 | power-on clear holds every shifter low | 1 | 1 | 1 | 1 | extracted core | met |
+| start-up error from 50 us after a 10 us ramp of both supplies, code 15 or -1 loaded 1.2 us after it, vdda 3.6 V (%) | at most 1 | 0.00003 | 0.029 | 0.0001 | extracted core | met |
+| power-on clear after that load, highest, fraction of vdda | at most 0.1 | 0.0007 | 0.0005 | 0.0009 | extracted core | met |
 | reverse VBE over the mux sequence (V) | at most 0.8 | 0.01 | 0.01 | 0.00 | extracted core | met |
-| VBG recovery after a select change (us) | at most 80 | 44.3 | 67.9 | 26.5 | extracted core | met |
+| VBG recovery after a select change (us) | at most 80 | 44.4 | 67.7 | 26.3 | extracted core | met |
 | core DRC errors, LVS | 0, match | 0, match | | | drawn core | met |
 | core delta VBE over VT ln 8 | 1.00 to 1.05 | 1.023 | 1.012 | 1.040 | extracted core alone | met |
 | model against transistors, -40 to 125 C (mV) | at most 1 | 0.114 | 0.111 | 0.151 | model and extracted core | met |
