@@ -102,7 +102,7 @@ Every figure below comes from the last clean-clone CI run of 2026-12-27 (`.ci/ru
 | register hold slack, slow and fast (ns) | at least 0 | 0.196 | | | routed register | met |
 | router violations left | 0 | 0 | | | routed register | met |
 
-The stretch rows are met at typical: drift 4.6 ppm/C (at most 12) and supply rejection 100.2 dB (at least 60). The supply current row is judged at typical; at fast_hot the start-up bench reads 18.12 uA. vref is held at the worst of its load range, 0 and 10 uA with 10 and 50 pF (0, 1 and 10 uA in the buffer bench). Its least supply rejection lies near 5 MHz with 10 uA and 10 pF at typical and slow_cold and near 545 kHz at fast_hot, and vbg's own rejection, unbuffered, is 21 to 25 dB from about 100 kHz to 1 MHz, so supply ripple there must be filtered where vbg is used. The model's trim yield misses its project row at fast_hot, where the slope left after trim by the mirrors' threshold offsets adds to the corner's own slope of about +11 uV/C, and the row stays in signoff/pending at 95.61 %. The model is on its own page in doc/. Four planted faults are caught: R7 drawn as rppd fails drift, an open Q2 emitter in the layout fails LVS, a register whose chain also shifts during a load fails its testbench, and the buffer's compensation capacitor at a tenth of its value fails buffer_phase_margin (15.9, 16.8 and 15.0 degrees at typical, slow_cold and fast_hot). The fifth, an MSB segment at half its value, lowers the model's trim yield, but signoff counts no catch while that row is open at fast_hot, so it stands in signoff/pending as well. The drawn core's npn units run with selft=0 in every bench of signoff/hemcurve.toml, as the schematic cells' do, through the netlist that `make extracted` writes; the core's own configuration simulates Magic's netlist as extracted. The core's DRC runs the kit's rules without the density and antenna rules, which signoff does not run on this cell. The kit's LU.b rule counts uncontacted p+ rings as ties, so the project's own script, which counts contacted ties only, added four tie strips in the array's column gaps. The flow times the routed register at its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a 10 MHz clock, 20 ns port delays and a 5 % derate. signoff/pending lists every part not built yet. The crossings of supply, temperature, passives and skewed processes, the buffer included, are recorded on the Crossing corners page in doc/, the design studies outside CI, start-up at other ramps among them, on the Studies page. That CI run took 31.9 minutes of wall time and 178 CPU-minutes (user and system time of `.ci/run` and everything it started) on an idle machine of 8 cores.
+The stretch rows are met at typical: drift 4.6 ppm/C (at most 12) and supply rejection 100.2 dB (at least 60). The supply current row is judged at typical; at fast_hot the start-up bench reads 18.12 uA. vref is held at the worst of its load range, 0 and 10 uA with 10 and 50 pF (0, 1 and 10 uA in the buffer bench). Its least supply rejection lies near 5 MHz with 10 uA and 10 pF at typical and slow_cold and near 545 kHz at fast_hot, and vbg's own rejection, unbuffered, is 21 to 25 dB from about 100 kHz to 1 MHz, so supply ripple there must be filtered where vbg is used. The model's trim yield misses its project row at fast_hot, where the slope left after trim by the mirrors' threshold offsets adds to the corner's own slope of about +11 uV/C, and the row stays in signoff/pending at 95.61 %. The model is on its own page in doc/. Four planted faults are caught: R7 drawn as rppd fails drift, an open Q2 emitter in the layout fails LVS, a register whose chain also shifts during a load fails its testbench, and the buffer's compensation capacitor at a tenth of its value fails buffer_phase_margin (15.9, 16.8 and 15.0 degrees at typical, slow_cold and fast_hot). The fifth, an MSB segment at half its value, lowers the model's trim yield, but signoff counts no catch while that row is open at fast_hot, so it stands in signoff/pending as well. The drawn core's npn units run with selft=0 in every bench of signoff/hemcurve.toml, as the schematic cells' do, through the netlist that `make extracted` writes; the core's own configuration simulates Magic's netlist as extracted. The core's DRC runs the kit's rules without the density and antenna rules, which signoff does not run on this cell. The kit's LU.b rule counts uncontacted p+ rings as ties, so the project's own script, which counts contacted ties only, added four tie strips in the array's column gaps. The flow times the routed register at its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a 10 MHz clock, 20 ns port delays and a 5 % derate. signoff/pending lists every part not built yet. The crossings of supply, temperature, passives and skewed processes, the buffer included, are recorded on the Crossing corners page in doc/, the design studies outside CI, start-up at other ramps among them, on the Studies page. That CI run took 44.0 minutes of wall time and 255 CPU-minutes (user and system time of `.ci/run` and everything it started, from `/usr/bin/time`) on an idle machine of 8 cores. The previous landing's commit, run the same way on the same machine on the same day, with the crossing runs beside it for most of the time, took 233 CPU-minutes (178 in its own session's measurement, on another day), so the power_up_code bench and the trim cell's slower edges add about 22. CI is over the aim of about 150 CPU-minutes.
 
 The drawn core (184.3 um by 182.6 um), rendered from build/layout/hemcurve_core.gds by layout/picture.py: the 16 by 16 npn array with Q1 in a symmetric ring inside two rings of dummies and contacted substrate ties in four of its column gaps, the interdigitated PMOS mirrors above it, R1 and R2 beside it.
 
