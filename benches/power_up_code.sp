@@ -18,14 +18,7 @@ vlogic vdd_logic 0 pwl(0 0 10u {vdd_logic})
 
 .include tap_cosim.inc
 
-xdut vdda 0 vdd_logic tap_trim0 tap_trim1 tap_trim2 tap_trim3 tap_trim4 tap_sel0 tap_sel1 vbg vref test hemcurve
-
-* next stages, vref's load, and tester
-cload vbg 0 0.1p
-cvref vref 0 {vref_cap}
-rvref vref 0 {vref_load}
-rtester test 0 1g
-ctester test 0 30p
+.include top_loads.inc
 
 .control
 * a 1 us step limit; the register's edges are breakpoints of their own
