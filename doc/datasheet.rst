@@ -354,7 +354,7 @@ hemcurve_tap is a 7-bit shift register and a 7-bit output register on vdd_logic.
      - output
      - test mux select
 
-The word is {sel[1:0], trim[4:0]}, shifted in MSB first. With load low, every rising edge of clk shifts sdi into the shift register. With load high, the next rising edge copies the shift register to the output register, so the analog side never sees a partial code. Reset clears both registers, which is code 0 with the mux off. rst_n must be held low while vdd_logic ramps. A power-on clear on the vdda side holds all seven level-shifter outputs low until vdd_logic passes about 0.9 V, so the analog side sees code 0 and the mux off before the logic supply is up. Once released it stays released while vdd_logic is up, so a start-up kick on the vdda side does not clear a loaded code: with vdd_logic ramped up and down over 200 us it releases at 0.926, 0.870 and 0.804 V and re-asserts at 0.599, 0.486 and 0.323 V at slow_cold, typical and fast_hot (ngspice decks of the whole circuit, outside signoff, 2026-12-27). A code may be loaded during the start-up: the power_up_code bench loads one 1.2 us after the supply ramp (Characteristics), and loads at 20.7 and 45.7 us left vbg within 1 % 3.5 us later (ngspice decks at slow_cold with vdda at 3.6 V, code -1).
+The word is {sel[1:0], trim[4:0]}, shifted in MSB first. With load low, every rising edge of clk shifts sdi into the shift register. With load high, the next rising edge copies the shift register to the output register, so the analog side never sees a partial code. Reset clears both registers, which is code 0 with the mux off. rst_n must be held low while vdd_logic ramps. A power-on clear on the vdda side holds all seven level-shifter outputs low until vdd_logic passes about 0.9 V, so the analog side sees code 0 and the mux off before the logic supply is up. Once released it stays released while vdd_logic is up, so a start-up kick on the vdda side does not clear a loaded code: with vdd_logic ramped up and down over 200 us it releases at 0.926, 0.870 and 0.804 V and re-asserts at 0.599, 0.486 and 0.323 V at slow_cold, typical and fast_hot (ngspice decks of the whole circuit, extracted core, outside signoff, 2026-12-27). A code may be loaded during the start-up: the power_up_code bench loads one 1.2 us after the supply ramp (Characteristics), and loads at 20.7 and 45.7 us left vbg within 1 % 3.5 us later (ngspice decks at slow_cold with vdda at 3.6 V, code -1, extracted core).
 
 Test mode
 ---------
@@ -716,7 +716,7 @@ The line bench powers up at 2.7 V, steps vdda to 3.6 V at 100 us and back to 2.7
 Trim code load
 ~~~~~~~~~~~~~~
 
-In the system bench the register loads code -1 at about 127.5 us and then code 0 at about 207.5 us. The first load flips every bit from 0 to -1 and pulls vbg down. The second is the ladder's carry back, which lifts vbg to 1.109 V at typical for a few microseconds, and vref follows the rise through the tap filter to 0.613 to 0.615 V at typical, about 2.6 % high. Only the follower's sink brings it down again, and it is within 1 % of its final value 20.2 us after the load at each of the four loads (signoff sim system at typical, 2026-12-27). From 50 us after either load its error is at most 0.069 % at every corner and load (CI, system).
+In the system bench the register loads code -1 at about 127.5 us and then code 0 at about 207.5 us. The first load flips every bit from 0 to -1 and pulls vbg down. The second is the ladder's carry back, which lifts vbg to 1.109 V at typical for a few microseconds, and vref follows the rise through the tap filter to 0.613 to 0.615 V at typical, about 2.6 % high. Only the follower's sink brings it down again, and it is within 1 % of its final value 20.2 us after the load at each of the four loads (signoff sim system at typical, 2026-12-27, extracted core). From 50 us after either load its error is at most 0.069 % at every corner and load (CI, system).
 
 .. figure:: code_load.png
 

@@ -289,4 +289,9 @@ With a 1 us step limit the headroom bench's power-up stopped with a timestep too
 Code load during the start-up
 -----------------------------
 
-With both supplies ramping together and code 15 loaded 1.2 us after the ramp, vbg never settled at slow_cold with vdda at 3.6 V: from 60 us on it swung between 0.64 and 2.27 V, a cycle about every 2.9 us (power_up_code bench, error 70.95 %). Code -1 did the same. The code arrived while vbg was still near 1.24 V from the power-up. The gates of the four low switches of the ladder fell from 3.6 to about 1.2 V within 0.6 us, the charge they pulled from the ladder drew emit2 down, the clamp loop followed with base2 down to 0.51 V, and the start-up kicked. The kick pulled pbias to about 1.75 V, and the pull-up of the power-on clear, a copy of pbias, then overpowered its detector at vdd_logic 1.08 V. The clear re-asserted, every shifter went back to code 0 while the kick drove vbg to 2.27 V, and the clear released again with vbg high, so the cycle repeated. The pull-down of each switch gate's driver is now 160 um long in place of 40, a quarter of the current on the opening edge, and a keep pair (an NMOS on vdd_logic in series with one on release) holds sense low once released for as long as vdd_logic is up. With the keep pair alone the core dropped out once and settled by about 17 us; with the slower edge vbg stays above 0.952 V after the load and the start-up does not kick (ngspice decks from the bench's run, 60 us). The bench now gives at most 0.029 % at every sign-off corner with vdda at 3.6 V and codes 15 and -1 (signoff sim power_up_code). The keep pair's lower device was first 4 um by 0.45 um. In the clean-clone CI run with it, 17 of the trim bench's 33 runs stopped with a timestep too small on the core's dummy npn x35 and went again with trtol=1, against 6 of 33 before, and CI took 252 CPU-minutes. Its first 40 us, run on the 33 decks of that CI, stopped in 20 of them with that device, in 10 with the circuit before both changes and in 7 with the device at 1 um by 4 um, which turns the keep pair on more softly as release rises; it holds the clear released through the kick as well (the keep pair alone, slow_cold at 3.6 V).
+With both supplies ramping together and code 15 loaded 1.2 us after the ramp, vbg never settled at slow_cold with vdda at 3.6 V: from 60 us on it swung between 0.64 and 2.27 V, a cycle about every 2.9 us (power_up_code bench, error 70.95 %). Code -1 did the same. The code arrived while vbg was still near 1.24 V from the power-up. The gates of the four low switches of the ladder fell from 3.6 to about 1.2 V within 0.6 us, the charge they pulled from the ladder drew emit2 down, the clamp loop followed with base2 down to 0.51 V, and the start-up kicked. The kick pulled pbias to about 1.75 V, and the pull-up of the power-on clear, a copy of pbias, then overpowered its detector at vdd_logic 1.08 V. The clear re-asserted, every shifter went back to code 0 while the kick drove vbg to 2.27 V, and the clear released again with vbg high, so the cycle repeated. The pull-down of each switch gate's driver is now 160 um long in place of 40, a quarter of the current on the opening edge, and a keep pair (an NMOS on vdd_logic in series with one on release) holds sense low once released for as long as vdd_logic is up. With the keep pair alone the core dropped out once and settled by about 17 us; with the slower edge vbg stays above 0.952 V after the load and the start-up does not kick (ngspice decks from the bench's run, 60 us). The bench now gives at most 0.029 % at every sign-off corner with vdda at 3.6 V and codes 15 and -1 (signoff sim power_up_code). Every run of this note simulates the extracted core and the other six cells' schematics. The keep pair's lower device was first 4 um by 0.45 um. In the clean-clone CI run with it, 17 of the trim bench's 33 runs stopped with a timestep too small on the core's dummy npn x35 and went again with trtol=1, against 6 of 33 before, and CI took 252 CPU-minutes. Its first 40 us, run on the 33 decks of that CI, stopped in 20 of them with that device, in 10 with the circuit before both changes and in 7 with the device at 1 um by 4 um, which turns the keep pair on more softly as release rises; it holds the clear released through the kick as well (the keep pair alone, slow_cold at 3.6 V).
+
+Crossing page without a corner's own run
+----------------------------------------
+
+The first crossing page after the power_up_code bench listed that bench as failed at every crossing, with no log. crossings/report.py read the run of each corner itself as well as the runs of its rows' conditions, and signoff makes no run of the corner itself when every row of a bench sets conditions, as both rows of power_up_code do. The report now takes the corner's own run only where a row sets no conditions or no row judges the bench (tests/test_crossings.py), and the page written again from the same runs meets every row.
